@@ -1,0 +1,37 @@
+from dataclasses import dataclass, asdict
+
+
+@dataclass(frozen=True)
+class SwitchSize:
+    n_width: float = 24.0
+    n_fingers: int = 3
+    p_width: float = 24.0
+    p_fingers: int = 9
+    length: float = 0.5
+    tie_width: float = 1.0
+    tie_length: float = 0.5
+
+    @property
+    def wn(self):
+        return self.n_width * self.n_fingers
+
+    @property
+    def wp(self):
+        return self.p_width * self.p_fingers
+
+    def as_dict(self):
+        return asdict(self)
+
+
+@dataclass(frozen=True)
+class UnitSize:
+    width: float = 5.73
+    length: float = 5.57
+    parallel: int = 2
+
+    def as_dict(self):
+        return asdict(self)
+
+
+SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
+UNIT_PORTS = ("P", "N", "GND")

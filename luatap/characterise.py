@@ -1,0 +1,124 @@
+import hashlib
+import json
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .cells import SwitchSize
+from .netlist import render
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "switch.sp"
+LIMITS = ROOT / "signoff" / "dpp.limits.toml"
+CURVE = "switch_curve.txt"
+
+
+@dataclass
+class SwitchPoint:
+    corner: str
+    temp: float
+    vdd: float
+    ron_max: float
+    v_at_max: float
+    ioff_max: float
+    va: list = field(default_factory=list)
+    ron: list = field(default_factory=list)
+
+    def ron_at(self, va):
+        return float(np.interp(va, self.va, self.ron))
+
+
+def locked_corners(path=LIMITS, row="switch_ron"):
+    """Corners of the locked limits, each at every temperature and supply of one row."""
+    data = tomllib.loads(Path(path).read_text())
+    specs = {spec["name"]: spec for spec in data.get("spec", [])}
+    if row not in specs:
+        raise KeyError(f"row {row} is not in {path}")
+    at = specs[row].get("at", {})
+
+    def values(key):
+        value = at.get(key)
+        if value is None:
+            return [None]
+        return value if isinstance(value, list) else [value]
+
+    corners = []
+    for entry in data["corner"]:
+        base = ngspice.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("res", "nom"), entry.get("cap", "nom"))
+        for vdd in values("vdd"):
+            for temp in values("temp"):
+                corners.append(base.at(vdd=vdd, temp=temp))
+    return corners
+
+
+def bench_deck(netlist, corner, bench=BENCH):
+    lines = Path(bench).read_text().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    return "\n".join([
+        title,
+        f".param vdd={corner.vdd}",
+        ngspice.header(corner),
+        netlist,
+        body,
+    ]) + "\n"
+
+
+def read_curve(path):
+    path = Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 12:
+        raise ngspice.SimulationError(f"{path} has shape {data.shape}, expected 12 columns")
+    return data[:, 1], data[:, 3]
+
+
+def parse_run(text, curve_path, corner):
+    found = ngspice.figures(text, ["ron_max_ohm", "ioff_max_a"])
+    va, ron = read_curve(curve_path)
+    ron = np.abs(ron)
+    index = int(np.argmax(ron))
+    return SwitchPoint(corner.name, corner.temp, corner.vdd, found["ron_max_ohm"][-1], float(va[index]),
+                       found["ioff_max_a"][-1], va.tolist(), ron.tolist())
+
+
+def run_point(netlist, corner, workdir):
+    deck = bench_deck(netlist, corner)
+    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
+    folder = Path(workdir) / f"{corner.name}_t{corner.temp:g}_v{corner.vdd:g}_{key}"
+    cached = folder / "point.json"
+    if cached.exists():
+        return SwitchPoint(**json.loads(cached.read_text()))
+    text = ngspice.run(deck, folder)
+    point = parse_run(text, folder / CURVE, corner)
+    cached.write_text(json.dumps(point.__dict__))
+    return point
+
+
+def characterise_switch(size=SwitchSize(), corners=None, workdir="build/characterise/switch", jobs=4):
+    corners = corners if corners is not None else locked_corners()
+    netlist = render("dpp_switch", size=size)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda corner: run_point(netlist, corner, workdir), corners))
+
+
+def worst(points, key="ron_max"):
+    """The point with the largest value of key; ties keep the first."""
+    if not points:
+        raise ValueError("no characterisation points to pick from")
+    best = None
+    for point in points:
+        value = getattr(point, key)
+        if value != value:
+            raise ValueError(f"{key} is not a number at {point.corner} {point.temp:g} C")
+        if best is None or value > getattr(best, key):
+            best = point
+    return best

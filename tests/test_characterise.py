@@ -1,0 +1,107 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from luatap import characterise, ngspice, size
+from luatap.cells import SwitchSize
+from luatap.characterise import SwitchPoint, worst
+
+CASES = Path(__file__).parent / "cases" / "switch"
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def point(corner, ron, ioff=1e-9, temp=27.0):
+    return SwitchPoint(corner, temp, 2.7, ron, 1.0, ioff, [0.0, 2.7], [ron, ron])
+
+
+# worst-case pick
+
+def test_worst_picks_largest_ron_in_both_orders():
+    low, high = point("tt", 58.3), point("ss", 68.5)
+    assert worst([low, high]).corner == "ss"
+    assert worst([high, low]).corner == "ss"
+
+
+def test_worst_picks_largest_leakage_in_both_orders():
+    low, high = point("tt", 60, ioff=2e-9), point("sf", 55, ioff=1.8e-8)
+    assert worst([low, high], "ioff_max").corner == "sf"
+    assert worst([high, low], "ioff_max").corner == "sf"
+
+
+def test_worst_separates_close_values():
+    a, b = point("fs", 61.095), point("sf", 61.096)
+    assert worst([a, b]).corner == "sf"
+    assert worst([b, a]).corner == "sf"
+
+
+def test_worst_refuses_empty_and_nan():
+    with pytest.raises(ValueError):
+        worst([])
+    with pytest.raises(ValueError):
+        worst([point("tt", 50.0), point("ss", float("nan"))])
+
+
+# output parsing
+
+def test_parse_run_reads_figures_and_curve():
+    result = characterise.parse_run((CASES / "good.out").read_text(), CASES / "good_curve.txt",
+                                    ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high"))
+    assert result.ron_max == pytest.approx(68.4842)
+    assert result.ioff_max == pytest.approx(7.11852e-9)
+    assert result.v_at_max == pytest.approx(0.0216)
+    assert result.ron_at(0.0108) == pytest.approx(43.6)
+
+
+@pytest.mark.parametrize("output", ["garbled_figure.out", "missing_figure.out"])
+def test_bad_figures_fail(output):
+    with pytest.raises(ngspice.SimulationError):
+        characterise.parse_run((CASES / output).read_text(), CASES / "good_curve.txt", ngspice.Corner("tt"))
+
+
+@pytest.mark.parametrize("curve", ["garbled_curve.txt", "short_curve.txt", "absent_curve.txt"])
+def test_bad_curves_fail(curve):
+    with pytest.raises(ngspice.SimulationError):
+        characterise.parse_run((CASES / "good.out").read_text(), CASES / curve, ngspice.Corner("tt"))
+
+
+def test_empty_output_fails():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.figures("", ["ron_max_ohm"])
+
+
+# corners
+
+def test_locked_corners_cover_switch_row():
+    corners = characterise.locked_corners()
+    assert len(corners) == 15
+    assert {corner.vdd for corner in corners} == {2.7}
+    assert {corner.temp for corner in corners} == {-40, 27, 85}
+    assert {corner.process for corner in corners} == {"tt", "ss", "ff", "sf", "fs"}
+
+
+def test_missing_row_fails(tmp_path):
+    with pytest.raises(KeyError):
+        characterise.locked_corners(row="nokit_row")
+
+
+# sizing arithmetic
+
+def test_finger_count_rounds_up():
+    assert size.switch_for_width(72.0).n_fingers == 3
+    assert size.switch_for_width(72.01).n_fingers == 4
+    assert size.switch_for_width(71.99).n_fingers == 3
+    assert size.switch_for_width(72.0).p_fingers == 9
+
+
+# prediction against the bench
+
+@needs_ngspice
+def test_predicted_ron_matches_bench(tmp_path):
+    corner = ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
+    reference = characterise.characterise_switch(size.REFERENCE_SWITCH, [corner], tmp_path / "reference", jobs=1)[0]
+    chosen = SwitchSize()
+    predicted = size.predict_ron(reference, size.REFERENCE_SWITCH, chosen, 1.8)
+    bench = characterise.characterise_switch(chosen, [corner], tmp_path / "chosen", jobs=1)[0]
+    assert predicted == pytest.approx(bench.ron_at(1.8), rel=0.15)
+    assert bench.ron_max == pytest.approx(max(bench.ron), rel=1e-3)
