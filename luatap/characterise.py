@@ -28,6 +28,9 @@ class SwitchPoint:
     va: list = field(default_factory=list)
     ron: list = field(default_factory=list)
 
+    def corner_key(self):
+        return (self.corner, float(self.temp), float(self.vdd))
+
     def ron_at(self, va):
         return float(np.interp(va, self.va, self.ron))
 

@@ -29,6 +29,9 @@ class Corner:
     res: str = "nom"
     cap: str = "nom"
 
+    def key(self):
+        return (self.name, float(self.temp), float(self.vdd))
+
     def at(self, vdd=None, temp=None):
         return Corner(self.name, self.process, self.vdd if vdd is None else vdd,
                       self.temp if temp is None else temp, self.res, self.cap)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import resistor
 from .cells import SwitchSize, UnitSize
-from .characterise import characterise_switch, worst
+from .characterise import characterise_switch, locked_corners, worst
 
 # the switch is characterised at this width and scaled, R_on going as 1/W
 REFERENCE_SWITCH = SwitchSize(n_width=20.0, n_fingers=2, p_width=20.0, p_fingers=6)
@@ -29,7 +29,9 @@ class SwitchSizing:
     worst_temp: float
     worst_va: float
     ioff_max_a: float
+    ioff_corner: str
     passes: int
+    table: list
 
 
 @dataclass
@@ -53,19 +55,31 @@ def switch_for_width(wn):
     return SwitchSize(n_width=FINGER_WIDTH, n_fingers=fingers, p_width=FINGER_WIDTH, p_fingers=3 * fingers)
 
 
+def conditions():
+    """Every corner of the R_on row and of the leakage row, once each."""
+    ron = locked_corners(row="switch_ron")
+    leakage = [corner for corner in locked_corners(row="switch_ioff") if corner not in ron]
+    return ron, ron + leakage
+
+
 def size_switch(target_ohm, workdir="build/characterise/switch", jobs=4):
     """Smallest finger count whose worst R_on over the locked corners meets the target."""
-    reference = characterise_switch(REFERENCE_SWITCH, workdir=workdir, jobs=jobs)
-    reference_worst = worst(reference)
-    size = switch_for_width(REFERENCE_SWITCH.wn * reference_worst.ron_max / target_ohm)
-    predicted = reference_worst.ron_max * REFERENCE_SWITCH.wn / size.wn
+    ron_corners, all_corners = conditions()
+    leakage_corners = locked_corners(row="switch_ioff")
+    reference = worst(characterise_switch(REFERENCE_SWITCH, ron_corners, workdir, jobs))
+    size = switch_for_width(REFERENCE_SWITCH.wn * reference.ron_max / target_ohm)
+    predicted = reference.ron_max * REFERENCE_SWITCH.wn / size.wn
     for passes in range(1, MAX_PASSES + 1):
-        measured = worst(characterise_switch(size, workdir=workdir, jobs=jobs))
+        points = characterise_switch(size, all_corners, workdir, jobs)
+        measured = worst([point for point in points if point.corner_key() in {c.key() for c in ron_corners}])
         if measured.ron_max <= target_ohm:
-            return SwitchSizing(size, target_ohm, reference_worst.ron_max, predicted, measured.ron_max,
-                                measured.corner, measured.temp, measured.v_at_max,
-                                worst(characterise_switch(size, workdir=workdir, jobs=jobs), "ioff_max").ioff_max,
-                                passes)
+            leaky = worst([point for point in points if point.corner_key() in {c.key() for c in leakage_corners}],
+                          "ioff_max")
+            table = [[point.corner, point.temp, point.vdd, point.ron_max, point.v_at_max, point.ioff_max]
+                     for point in points]
+            return SwitchSizing(size, target_ohm, reference.ron_max, predicted, measured.ron_max, measured.corner,
+                                measured.temp, measured.v_at_max, leaky.ioff_max,
+                                f"{leaky.corner} {leaky.temp:g} C {leaky.vdd:g} V", passes, table)
         size = switch_for_width(size.wn + FINGER_WIDTH)
     raise RuntimeError(f"no switch within {MAX_PASSES} passes meets {target_ohm} Ohm")
 

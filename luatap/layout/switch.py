@@ -1,0 +1,354 @@
+"""dpp_switch: the bulk-driven transmission gate, with its pass devices in their own switched wells."""
+from pathlib import Path
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from ..cells import SWITCH_PORTS, SwitchSize
+from . import magic, tech
+
+CELL = "dpp_switch"
+LIBNAME = "luatap"
+
+# n-well ring around the deep n-well (nwell.5a, nwell.7)
+NWELL_INSIDE = 1030
+NWELL_OUTSIDE = 400
+DNWELL_TO_NWELL = 4500
+# bulk ring diffusion to the deep n-well edge: 0.76 um from the VCC tap (diff/tap.20) and the
+# generator's p-well kept clear of the n-well ring
+DNWELL_MARGIN = 1300
+# VCC tap diffusion outer edge beyond the deep n-well edge
+VCC_TAP_OUT = 50
+MV_NTAP_TO_PTAP = 760
+PTAP_TO_NWELL = 130
+NDIFF_TO_NWELL = 350
+NWELL_OVER_PDIFF = 335
+# poly contact of a tie to the bulk ring's diffusion (licon.14 asks 0.19 um)
+GATE_TO_RING = 240
+# half the gap between the A and B straps over the pass devices
+STRAP_GAP = 600
+STRAP_INSET = 300
+VIA_INSET = 100
+# li and m1 jumpers beside a tie
+JUMPER = 300
+JUMPER_OUT = 470
+LI_WIDTH = 170
+M1_HALF = 115
+
+
+def fmt(value):
+    return f"{value:.2f}".replace(".", "p")
+
+
+def union(boxes):
+    boxes = list(boxes)
+    if not boxes:
+        raise ValueError("no shapes")
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def snap(value):
+    return tech.snap(value)
+
+
+class Placed:
+    """A device cell and where its bbox's lower-left corner sits in the switch."""
+
+    def __init__(self, name, device, kind):
+        self.name = name
+        self.device = device
+        self.kind = kind  # "n" or "p"
+        self.x = 0
+        self.y = 0
+
+    def rects(self, layer):
+        return [(x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+                for x0, y0, x1, y1 in self.device.rects.get(layer, [])]
+
+    def box(self, layer):
+        return union(self.rects(layer))
+
+    @property
+    def bbox(self):
+        x0, y0, x1, y1 = self.device.bbox
+        return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+
+    @property
+    def diff(self):
+        return self.box("mvndiff" if self.kind == "n" else "mvpdiff")
+
+    @property
+    def strips(self):
+        return sorted(self.rects("mvndiffc" if self.kind == "n" else "mvpdiffc"))
+
+    @property
+    def gate(self):
+        return self.box("polycont")
+
+    @property
+    def ring(self):
+        return self.box("mvpsubdiff" if self.kind == "n" else "mvnsubdiff")
+
+    @property
+    def ring_contacts(self):
+        return self.rects("mvpsubdiffcont" if self.kind == "n" else "mvnsubdiffcont")
+
+    def ring_top(self):
+        return max(self.ring_contacts, key=lambda b: b[3])
+
+    def ring_side(self, side):
+        """The ring's contact column on the left or right, which the generator covers with metal1."""
+        tall = [b for b in self.ring_contacts if b[3] - b[1] > b[2] - b[0]]
+        return min(tall) if side == "left" else max(tall)
+
+    def centre_x(self):
+        x0, _, x1, _ = self.diff
+        return (x0 + x1) // 2
+
+    def move_to(self, x, y):
+        if x % tech.MFG_GRID or y % tech.MFG_GRID:
+            raise ValueError(f"{self.name} placed off grid at {x}, {y}")
+        self.x, self.y = x, y
+
+
+def device_params(size):
+    """(name, generator, kind, params) of every device cell of the switch."""
+    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    pass_n = {"w": size.n_width, "l": size.length, "nf": size.n_fingers}
+    pass_p = {"w": size.p_width, "l": size.length, "nf": size.p_fingers}
+    tie = {"w": size.tie_width, "l": size.tie_length, "nf": 1}
+    tag_n = f"w{fmt(size.n_width)}_l{fmt(size.length)}_nf{size.n_fingers}"
+    tag_p = f"w{fmt(size.p_width)}_l{fmt(size.length)}_nf{size.p_fingers}"
+    tag_t = f"w{fmt(size.tie_width)}_l{fmt(size.tie_length)}"
+    # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap
+    return {
+        "XMN": (f"{LIBNAME}_sw_mn_{tag_n}", nfet, "n", dict(pass_n, guard=1, topc=1, botc=0, viagr=100)),
+        "XMP": (f"{LIBNAME}_sw_mp_{tag_p}", pfet, "p", dict(pass_p, guard=1, topc=1, botc=0, viagl=100)),
+        "XTN": (f"{LIBNAME}_sw_tn_{tag_t}", nfet, "n", dict(tie, guard=0, topc=0, botc=1)),
+        "XTP": (f"{LIBNAME}_sw_tp_{tag_t}", pfet, "p", dict(tie, guard=0, topc=0, botc=1)),
+        "XGN": (f"{LIBNAME}_sw_gn_{tag_t}", nfet, "n", dict(tie, guard=1, topc=0, botc=1, viagr=100)),
+        "XGP": (f"{LIBNAME}_sw_gp_{tag_t}", pfet, "p", dict(tie, guard=0, topc=1, botc=0)),
+    }
+
+
+def draw_devices(size, libdir, workdir):
+    devices = {}
+    for inst, (name, generator, kind, params) in device_params(size).items():
+        cell = magic.draw_device(name, generator, params, libdir, [], workdir=Path(workdir) / name)
+        devices[inst] = (cell, kind)
+    return devices
+
+
+def floorplan(devices):
+    """Place the device cells; returns them and the well boxes, in nm."""
+    placed = {inst: Placed(inst, cell, kind) for inst, (cell, kind) in devices.items()}
+    mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
+    wells = {}
+
+    # isolated p-well: pass device, on tie above it, off tie in the VCC well above that
+    mn.move_to(0, 0)
+    ring = mn.ring
+    tn.move_to(snap(mn.centre_x() - tn.centre_x() + tn.x), ring[3] + GATE_TO_RING - tn.gate[1])
+    well_floor = tn.diff[3] + NDIFF_TO_NWELL
+    gp.move_to(snap(mn.centre_x() + 1000 - gp.centre_x()), well_floor + NWELL_OVER_PDIFF - gp.diff[1])
+    left, bottom, right = ring[0] - DNWELL_MARGIN, ring[1] - DNWELL_MARGIN, ring[2] + DNWELL_MARGIN
+    top = gp.gate[3] + GATE_TO_RING + tech.TAP_WIDTH - VCC_TAP_OUT
+    wells["dnwell"] = (left, bottom, right, top)
+    wells["pwell"] = (left + NWELL_INSIDE, bottom + NWELL_INSIDE, right - NWELL_INSIDE, well_floor)
+    wells["vcc_nwell"] = [
+        (left - NWELL_OUTSIDE, bottom - NWELL_OUTSIDE, left + NWELL_INSIDE, top + NWELL_OUTSIDE),
+        (right - NWELL_INSIDE, bottom - NWELL_OUTSIDE, right + NWELL_OUTSIDE, top + NWELL_OUTSIDE),
+        (left - NWELL_OUTSIDE, bottom - NWELL_OUTSIDE, right + NWELL_OUTSIDE, bottom + NWELL_INSIDE),
+        (left - NWELL_OUTSIDE, well_floor, right + NWELL_OUTSIDE, top + NWELL_OUTSIDE),
+    ]
+    wells["vcc_tap"] = (left - VCC_TAP_OUT, bottom - VCC_TAP_OUT, right + VCC_TAP_OUT, top + VCC_TAP_OUT)
+
+    # switched n-well, its pass device's strips level with the n side's
+    nwell = mp.box("nwell")
+    centre_n = (mn.strips[0][1] + mn.strips[0][3]) // 2
+    centre_p = (mp.strips[0][1] + mp.strips[0][3]) // 2
+    mp.move_to(right + DNWELL_TO_NWELL - nwell[0], snap(centre_n - centre_p))
+    ring_p = mp.ring
+    tp.move_to(snap(mp.centre_x() - tp.centre_x() + tp.x), ring_p[3] + GATE_TO_RING - tp.gate[1])
+    nwell = mp.box("nwell")
+    wells["bp_nwell"] = (nwell[0], ring_p[3], nwell[2], tp.diff[3] + NWELL_OVER_PDIFF)
+
+    # ground tie in the substrate between the deep n-well and the switched n-well
+    lo = max(wells["vcc_tap"][2] + MV_NTAP_TO_PTAP, right + NWELL_OUTSIDE + PTAP_TO_NWELL)
+    hi = min(ring_p[0] - MV_NTAP_TO_PTAP, nwell[0] - PTAP_TO_NWELL)
+    ring_g = gn.ring
+    width = ring_g[2] - ring_g[0]
+    if hi - lo < width:
+        raise ValueError(f"ground tie ring {width} nm wide does not fit in {hi - lo} nm of substrate")
+    gn.move_to(snap((lo + hi - width) // 2 - ring_g[0]), ring[1] - ring_g[1])
+    return placed, wells
+
+
+def box_rect(layer_name, box, netname=None):
+    return tech.rect(layer_name, *box, netname=netname)
+
+
+def via_stack(x, y, names, netname=None):
+    """Pads and cuts of the named vias, centred on (x, y)."""
+    shapes = []
+    for name in names:
+        via = tech.VIAS[name]
+        for metal, (w, h) in ((via.bottom, via.bottom_pad), (via.top, via.top_pad)):
+            shapes.append(tech.rect(metal, x - w // 2, y - h // 2, x + w // 2, y + h // 2, netname))
+        s = via.size // 2
+        shapes.append(tech.rect(via.name, x - s, y - s, x + s, y + s, netname))
+    return shapes
+
+
+def strip_via(contact, y0, y1, netname=None):
+    """via1 along a source or drain contact, with metal1 widened under it (via.5a)."""
+    x = (contact[0] + contact[2]) // 2
+    s = tech.VIAS["via1"].size // 2
+    return [
+        tech.rect("metal1", x - s, y0 - 60, x + s, y1 + 60, netname),
+        tech.rect("via1", x - s, y0, x + s, y1, netname),
+    ]
+
+
+def gate_bar(device):
+    """metal1 over every poly contact pad of a device (pads are the contact plus 0.06 by 0.03 um)."""
+    x0, y0, x1, y1 = device.gate
+    return (x0 - 60, y0 - 30, x1 + 60, y1 + 30)
+
+
+def tie_to_ring(tie, ring_li, netname, up=True):
+    """li from the tie's left contact, out to the side and on to the ring's li."""
+    c = tie.strips[0]
+    x0 = c[0] - JUMPER_OUT
+    if up:
+        arm = (x0, c[3] - JUMPER, c[2], c[3])
+        leg = (x0, ring_li[1], x0 + LI_WIDTH, c[3])
+    else:
+        arm = (x0, c[1], c[2], c[1] + JUMPER)
+        leg = (x0, c[1], x0 + LI_WIDTH, ring_li[3])
+    return [box_rect("li", arm, netname), box_rect("li", leg, netname)]
+
+
+def design(size, devices):
+    placed, wells = floorplan(devices)
+    mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
+    left, bottom, right, top = wells["dnwell"]
+    x0, y0 = left - NWELL_OUTSIDE, bottom - NWELL_OUTSIDE
+    x1 = max(mp.box("nwell")[2], wells["bp_nwell"][2])
+    y1 = max(top + NWELL_OUTSIDE, wells["bp_nwell"][3], mp.box("nwell")[3])
+    shapes, pins = [], []
+
+    # wells
+    shapes.append(box_rect("dnwell", wells["dnwell"]))
+    shapes.append(box_rect("pwell", wells["pwell"]))
+    shapes += [box_rect("nwell", b) for b in wells["vcc_nwell"]]
+    shapes.append(box_rect("nwell", wells["bp_nwell"]))
+
+    # VCC tap around the deep n-well, with metal1 only on its left side so that wires cross the others
+    tx0, ty0, tx1, ty1 = wells["vcc_tap"]
+    t = tech.TAP_WIDTH
+    sides = [
+        (tx0, ty0, tx0 + t, ty1, True),
+        (tx1 - t, ty0, tx1, ty1, False),
+        (tx0, ty0, tx1, ty0 + t, False),
+        (tx0, ty1 - t, tx1, ty1, False),
+    ]
+    for sx0, sy0, sx1, sy1, metal in sides:
+        for shape in tech.tap_strip(sx0, sy0, sx1, sy1, "mvntap", "VCC"):
+            if metal or shape.layer[0] not in ("metal1", "viali"):
+                shapes.append(shape)
+    vcc_li_top = (tx0, ty1 - t + 120, tx1, ty1 - 120)
+
+    # gates, each pass device's bar joined to its on tie's gate
+    for device, tie, net in ((mn, tn, "ON"), (mp, tp, "ONB")):
+        bar = gate_bar(device)
+        shapes.append(box_rect("metal1", bar, net))
+        gx = (tie.gate[0] + tie.gate[2]) // 2
+        shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, tie.gate[3] + 30, net))
+        vx, vy = bar[0] + 160, bar[1] + 160
+        shapes += via_stack(vx, vy, ("via1", "via2"), net)
+        shapes.append(tech.rect("metal3", vx - 150, vy - 165, vx + 150, y1, net))
+        pins.append((net, "metal3", (vx - 150, y1 - 600, vx + 150, y1)))
+
+    # A and B straps over both pass devices
+    strips_n, strips_p = mn.strips, mp.strips
+    middle = (strips_n[0][1] + strips_n[0][3]) // 2
+    a_band = (x0, middle + STRAP_GAP, x1, min(strips_n[0][3], strips_p[0][3]) - STRAP_INSET)
+    b_band = (x0, max(strips_n[0][1], strips_p[0][1]) + STRAP_INSET, x1, middle - STRAP_GAP)
+    for strips in (strips_n, strips_p):
+        for k, contact in enumerate(strips):
+            net, band = ("A", a_band) if k % 2 == 0 else ("B", b_band)
+            shapes += strip_via(contact, band[1] + VIA_INSET, band[3] - VIA_INSET, net)
+    shapes.append(box_rect("metal2", a_band, "A"))
+    shapes.append(box_rect("metal2", b_band, "B"))
+    gap = (right + NWELL_OUTSIDE + 200, mp.box("nwell")[0] - 200)
+    pins.append(("A", "metal2", (gap[0], a_band[1], gap[1], a_band[3])))
+    pins.append(("B", "metal2", (gap[0], b_band[1], gap[1], b_band[3])))
+
+    # on ties: source to A, drain to the bulk ring
+    for tie, device, net in ((tn, mn, "BN"), (tp, mp, "BP")):
+        c = tie.strips[-1]
+        shapes += strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
+        sx = (c[0] + c[2]) // 2
+        shapes.append(tech.rect("metal2", sx - 160, a_band[3] - 100, sx + 160, c[3] - VIA_INSET, "A"))
+        shapes += tie_to_ring(tie, device.ring_top(), net)
+
+    # VCC off tie: source to the VCC tap, drain to BP's ring, gate out at the top
+    shapes += tie_to_ring(gp, vcc_li_top, "VCC", up=False)
+    c = gp.strips[-1]
+    column = mp.ring_side("left")
+    shapes.append(tech.rect("metal1", c[0] - 30, c[1] - 60, column[2] + 30, c[1] + 240, "BP"))
+    shapes.append(tech.rect("metal1", column[0] - 30, column[3] - 600, column[2] + 30, c[1] + 240, "BP"))
+    gx = (gp.gate[0] + gp.gate[2]) // 2
+    shapes.append(tech.rect("metal1", gx - M1_HALF, gp.gate[1] - 30, gx + M1_HALF, y1, "OFFB"))
+    pins.append(("OFFB", "metal1", (gx - M1_HALF, y1 - 600, gx + M1_HALF, y1)))
+
+    # GND off tie: drain to BN's ring, source to its own ring, gate out at the bottom
+    c = gn.strips[0]
+    column = mn.ring_side("right")
+    shapes.append(tech.rect("metal1", column[0] - 30, c[3] - 240, c[2] + 30, c[3] + 60, "BN"))
+    c = gn.strips[-1]
+    ring_g = gn.ring_side("right")
+    shapes.append(tech.rect("li", c[0], c[3] - JUMPER, ring_g[2], c[3], "GND"))
+    gx = (gn.gate[0] + gn.gate[2]) // 2
+    shapes.append(tech.rect("metal1", gx - M1_HALF, y0, gx + M1_HALF, gn.gate[3] + 30, "OFF"))
+    pins.append(("OFF", "metal1", (gx - M1_HALF, y0, gx + M1_HALF, y0 + 600)))
+    # labels beside the rings' mcon, so that they land on metal1 alone
+    column = max((b for b in gn.rects("metal1") if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[2])
+    middle_g = (column[1] + column[3]) // 2
+    pins.append(("GND", "metal1", (column[2], middle_g - 300, column[2] + 300, middle_g + 300)))
+    inset = (tech.TAP_WIDTH - tech.VIAS["mcon"].size) // 2
+    middle_v = (bottom + top) // 2
+    pins.append(("VCC", "metal1", (tx0, middle_v - 300, tx0 + inset, middle_v + 300)))
+
+    dsn = Design(name=CELL, libname=LIBNAME)
+    grid = tech.grids()["placement"]
+    for inst, device in placed.items():
+        template = tech.native_template(device.device, LIBNAME)
+        instance = template.generate(name=inst)
+        dsn.place(inst=instance, grid=grid, mn=[device.x // tech.PLACEMENT_PITCH, device.y // tech.PLACEMENT_PITCH])
+    for shape in shapes:
+        dsn.append(shape)
+    for net, metal, box in pins:
+        dsn.append(Pin(xy=tech.box(*box), layer=tech.layer(metal, "pin"), netname=net, name=net))
+    return dsn, (x0, y0, x1, y1), placed, wells
+
+
+def emit_tcl(dsn, workdir):
+    return magic.laygo2_tcl(dsn, LIBNAME, SWITCH_PORTS, workdir, scale=tech.SCALE, techname=tech.TECH_NAME)
+
+
+def build(size=None, outdir="build"):
+    size = size or SwitchSize()
+    outdir = Path(outdir)
+    libdir = outdir / "mag"
+    workdir = (outdir / "magic" / CELL).resolve()
+    devices = draw_devices(size, libdir, workdir)
+    dsn, bbox, _, _ = design(size, devices)
+    tcl = emit_tcl(dsn, workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{CELL}_laygo2.tcl").write_text(tcl)
+    # The parent's wells and ring overlap the devices' own wells, which Magic only accepts flat.
+    mag, gds = magic.write_cell(CELL, tcl, outdir, libpaths=[libdir], flatten=True, workdir=workdir)
+    width, height = (bbox[2] - bbox[0]) / tech.UM, (bbox[3] - bbox[1]) / tech.UM
+    return {"mag": mag, "gds": gds, "size_um": (width, height), "area_um2": width * height}

@@ -1,0 +1,47 @@
+import re
+
+import pytest
+
+from luatap import cli, netlist
+from luatap.cells import SWITCH_PORTS, UNIT_PORTS, SwitchSize, UnitSize
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_switch_netlist_follows_size():
+    size = SwitchSize(n_width=20.0, n_fingers=2, p_width=20.0, p_fingers=6)
+    text = netlist.render("dpp_switch", size=size)
+    assert re.search(r"^\.subckt dpp_switch " + " ".join(SWITCH_PORTS) + "$", text, re.MULTILINE)
+    parts = devices(text)
+    assert sum(1 for part in parts if part[0].startswith("XMN")) == 2
+    assert sum(1 for part in parts if part[0].startswith("XMP")) == 6
+    assert all("m=" not in " ".join(part) for part in parts)
+
+
+def test_switch_ties_sit_on_their_own_wells():
+    terminals = {part[0]: part[1:5] for part in devices(netlist.render("dpp_switch", size=SwitchSize()))}
+    assert terminals["XTN"] == ["BN", "ON", "A", "BN"]
+    assert terminals["XTP"] == ["BP", "ONB", "A", "BP"]
+    assert terminals["XGN"] == ["BN", "OFF", "GND", "GND"]
+    assert terminals["XGP"] == ["BP", "OFFB", "VCC", "VCC"]
+
+
+def test_unit_netlist_follows_size():
+    text = netlist.render("dpp_unit", size=UnitSize(width=5.73, length=5.57, parallel=2))
+    assert re.search(r"^\.subckt dpp_unit " + " ".join(UNIT_PORTS) + "$", text, re.MULTILINE)
+    parts = devices(text)
+    assert len(parts) == 2
+    assert {part[4] for part in parts} == {"sky130_fd_pr__res_high_po_5p73"}
+    assert {part[5] for part in parts} == {"l=5.57"}
+
+
+def test_cli_stops_on_bad_kit(capsys):
+    assert cli.main(["size", "tests/cases/spec/nokit.toml"]) == 2
+    assert "kit.name" in capsys.readouterr().err
+
+
+def test_cli_needs_sizes_before_netlists(tmp_path):
+    with pytest.raises(SystemExit, match="luatap size"):
+        cli.main(["--build", str(tmp_path), "netlist"])
