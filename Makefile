@@ -3,7 +3,7 @@ SPEC ?= specs/dpp_50k.toml
 BUILD ?= build
 JOBS ?= 4
 
-.PHONY: all venv size netlist layout extract signoff test clean
+.PHONY: all venv size netlist layout extract signoff crossings test clean
 
 all: layout
 
@@ -28,6 +28,9 @@ extract: layout
 
 signoff: layout
 	signoff run signoff/dpp.toml
+
+crossings: size
+	$(PYTHON) -m luatap.crossings --build $(BUILD) --jobs $(JOBS)
 
 test: layout
 	$(PYTHON) -m pytest -q tests
