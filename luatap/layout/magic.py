@@ -94,7 +94,8 @@ def read_mag(path):
     """Paint of a .mag file: {layer: [(x0, y0, x1, y1) in nm]}, and its labels."""
     rects, labels = {}, []
     layer = None
-    scale = INTERNAL_NM
+    # a file without a magscale line is in lambda (10 nm)
+    scale = 2 * INTERNAL_NM
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
@@ -147,7 +148,7 @@ def draw_device(name, device, params, libdir, terminals, workdir=None):
     """
     libdir = Path(libdir).resolve()
     libdir.mkdir(parents=True, exist_ok=True)
-    workdir = Path(workdir or libdir / "work").resolve()
+    workdir = Path(workdir or libdir.parent / "magic" / name).resolve()
     lines = [
         f"cellname create {name}",
         f"load {name}",
@@ -221,10 +222,9 @@ def write_cell(cell, body, outdir, libpaths=(), flatten=False, workdir=None):
     ]
     if flatten:
         tail += [
-            f"flatten {cell}_flat",
-            f"load {cell}_flat",
             f"cellname rename {cell} {cell}_hier",
-            f"cellname rename {cell}_flat {cell}",
+            f"flatten {cell}",
+            f"load {cell}",
             "select top cell",
         ]
     tail += [f"gds write {tcl_string(gds)}"]

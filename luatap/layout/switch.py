@@ -8,6 +8,7 @@ from ..cells import SWITCH_PORTS, SwitchSize
 from . import magic, tech
 
 CELL = "dpp_switch"
+HIER = CELL + "_placed"
 LIBNAME = "luatap"
 
 # n-well ring around the deep n-well (nwell.5a, nwell.7)
@@ -29,11 +30,16 @@ GATE_TO_RING = 240
 STRAP_GAP = 600
 STRAP_INSET = 300
 VIA_INSET = 100
+# via1's metal2 pad, half across
+STRAP_HALF = 160
+PIN_LENGTH = 600
 # li and m1 jumpers beside a tie
 JUMPER = 300
 JUMPER_OUT = 470
 LI_WIDTH = 170
 M1_HALF = 115
+# the VCC off tie sits right of the n pass device's centre, nearer the switched n-well it ties
+OFF_TIE_SHIFT = 1000
 
 
 def fmt(value):
@@ -45,10 +51,6 @@ def union(boxes):
     if not boxes:
         raise ValueError("no shapes")
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def snap(value):
-    return tech.snap(value)
 
 
 class Placed:
@@ -67,11 +69,6 @@ class Placed:
 
     def box(self, layer):
         return union(self.rects(layer))
-
-    @property
-    def bbox(self):
-        x0, y0, x1, y1 = self.device.bbox
-        return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
 
     @property
     def diff(self):
@@ -139,18 +136,19 @@ def draw_devices(size, libdir, workdir):
     return devices
 
 
-def floorplan(devices):
-    """Place the device cells; returns them and the well boxes, in nm."""
+def floorplan(devices, origin=(0, 0)):
+    """Place the device cells, the n pass device's bbox at origin; returns them and the well boxes, in nm."""
     placed = {inst: Placed(inst, cell, kind) for inst, (cell, kind) in devices.items()}
     mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
     wells = {}
 
     # isolated p-well: pass device, on tie above it, off tie in the VCC well above that
-    mn.move_to(0, 0)
+    mn.move_to(*origin)
     ring = mn.ring
-    tn.move_to(snap(mn.centre_x() - tn.centre_x() + tn.x), ring[3] + GATE_TO_RING - tn.gate[1])
+    tn.move_to(tech.snap(mn.centre_x() - tn.centre_x() + tn.x), ring[3] + GATE_TO_RING - tn.gate[1])
     well_floor = tn.diff[3] + NDIFF_TO_NWELL
-    gp.move_to(snap(mn.centre_x() + 1000 - gp.centre_x()), well_floor + NWELL_OVER_PDIFF - gp.diff[1])
+    gp.move_to(tech.snap(mn.centre_x() + OFF_TIE_SHIFT - gp.centre_x()),
+               well_floor + NWELL_OVER_PDIFF - gp.diff[1])
     left, bottom, right = ring[0] - DNWELL_MARGIN, ring[1] - DNWELL_MARGIN, ring[2] + DNWELL_MARGIN
     top = gp.gate[3] + GATE_TO_RING + tech.TAP_WIDTH - VCC_TAP_OUT
     wells["dnwell"] = (left, bottom, right, top)
@@ -167,9 +165,9 @@ def floorplan(devices):
     nwell = mp.box("nwell")
     centre_n = (mn.strips[0][1] + mn.strips[0][3]) // 2
     centre_p = (mp.strips[0][1] + mp.strips[0][3]) // 2
-    mp.move_to(right + DNWELL_TO_NWELL - nwell[0], snap(centre_n - centre_p))
+    mp.move_to(right + DNWELL_TO_NWELL - nwell[0], tech.snap(centre_n - centre_p))
     ring_p = mp.ring
-    tp.move_to(snap(mp.centre_x() - tp.centre_x() + tp.x), ring_p[3] + GATE_TO_RING - tp.gate[1])
+    tp.move_to(tech.snap(mp.centre_x() - tp.centre_x() + tp.x), ring_p[3] + GATE_TO_RING - tp.gate[1])
     nwell = mp.box("nwell")
     wells["bp_nwell"] = (nwell[0], ring_p[3], nwell[2], tp.diff[3] + NWELL_OVER_PDIFF)
 
@@ -180,7 +178,7 @@ def floorplan(devices):
     width = ring_g[2] - ring_g[0]
     if hi - lo < width:
         raise ValueError(f"ground tie ring {width} nm wide does not fit in {hi - lo} nm of substrate")
-    gn.move_to(snap((lo + hi - width) // 2 - ring_g[0]), ring[1] - ring_g[1])
+    gn.move_to(tech.snap((lo + hi - width) // 2 - ring_g[0]), ring[1] - ring_g[1])
     return placed, wells
 
 
@@ -229,13 +227,21 @@ def tie_to_ring(tie, ring_li, netname, up=True):
     return [box_rect("li", arm, netname), box_rect("li", leg, netname)]
 
 
+def outline(placed, wells):
+    """The cell's box: the wells, and the switched n-well's device, which may stand taller."""
+    left, bottom, right, top = wells["dnwell"]
+    nwell = placed["XMP"].box("nwell")
+    return (left - NWELL_OUTSIDE, min(bottom - NWELL_OUTSIDE, nwell[1]),
+            max(nwell[2], wells["bp_nwell"][2]), max(top + NWELL_OUTSIDE, nwell[3], wells["bp_nwell"][3]))
+
+
 def design(size, devices):
     placed, wells = floorplan(devices)
+    x0, y0, _, _ = outline(placed, wells)
+    placed, wells = floorplan(devices, (-x0, -y0))
     mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
     left, bottom, right, top = wells["dnwell"]
-    x0, y0 = left - NWELL_OUTSIDE, bottom - NWELL_OUTSIDE
-    x1 = max(mp.box("nwell")[2], wells["bp_nwell"][2])
-    y1 = max(top + NWELL_OUTSIDE, wells["bp_nwell"][3], mp.box("nwell")[3])
+    x0, y0, x1, y1 = outline(placed, wells)
     shapes, pins = [], []
 
     # wells
@@ -265,10 +271,14 @@ def design(size, devices):
         shapes.append(box_rect("metal1", bar, net))
         gx = (tie.gate[0] + tie.gate[2]) // 2
         shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, tie.gate[3] + 30, net))
-        vx, vy = bar[0] + 160, bar[1] + 160
+        # via stack at the bar's left end, clear of the tie's A strap on its right
+        strap = (tie.strips[-1][0] + tie.strips[-1][2]) // 2 - STRAP_HALF
+        vx = min(bar[0] + STRAP_HALF, strap - tech.METALS["metal2"].space - tech.VIAS["via2"].bottom_pad[0] // 2)
+        vy = bar[1] + tech.VIAS["via1"].bottom_pad[1] // 2
         shapes += via_stack(vx, vy, ("via1", "via2"), net)
-        shapes.append(tech.rect("metal3", vx - 150, vy - 165, vx + 150, y1, net))
-        pins.append((net, "metal3", (vx - 150, y1 - 600, vx + 150, y1)))
+        half = tech.WIDTH["metal3"] // 2
+        shapes.append(tech.rect("metal3", vx - half, vy - tech.VIAS["via2"].top_pad[1] // 2, vx + half, y1, net))
+        pins.append((net, "metal3", (vx - half, y1 - PIN_LENGTH, vx + half, y1)))
 
     # A and B straps over both pass devices
     strips_n, strips_p = mn.strips, mp.strips
@@ -290,7 +300,8 @@ def design(size, devices):
         c = tie.strips[-1]
         shapes += strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
         sx = (c[0] + c[2]) // 2
-        shapes.append(tech.rect("metal2", sx - 160, a_band[3] - 100, sx + 160, c[3] - VIA_INSET, "A"))
+        shapes.append(tech.rect("metal2", sx - STRAP_HALF, a_band[3] - VIA_INSET, sx + STRAP_HALF,
+                                c[3] - VIA_INSET, "A"))
         shapes += tie_to_ring(tie, device.ring_top(), net)
 
     # VCC off tie: source to the VCC tap, drain to BP's ring, gate out at the top
@@ -301,7 +312,7 @@ def design(size, devices):
     shapes.append(tech.rect("metal1", column[0] - 30, column[3] - 600, column[2] + 30, c[1] + 240, "BP"))
     gx = (gp.gate[0] + gp.gate[2]) // 2
     shapes.append(tech.rect("metal1", gx - M1_HALF, gp.gate[1] - 30, gx + M1_HALF, y1, "OFFB"))
-    pins.append(("OFFB", "metal1", (gx - M1_HALF, y1 - 600, gx + M1_HALF, y1)))
+    pins.append(("OFFB", "metal1", (gx - M1_HALF, y1 - PIN_LENGTH, gx + M1_HALF, y1)))
 
     # GND off tie: drain to BN's ring, source to its own ring, gate out at the bottom
     c = gn.strips[0]
@@ -312,7 +323,7 @@ def design(size, devices):
     shapes.append(tech.rect("li", c[0], c[3] - JUMPER, ring_g[2], c[3], "GND"))
     gx = (gn.gate[0] + gn.gate[2]) // 2
     shapes.append(tech.rect("metal1", gx - M1_HALF, y0, gx + M1_HALF, gn.gate[3] + 30, "OFF"))
-    pins.append(("OFF", "metal1", (gx - M1_HALF, y0, gx + M1_HALF, y0 + 600)))
+    pins.append(("OFF", "metal1", (gx - M1_HALF, y0, gx + M1_HALF, y0 + PIN_LENGTH)))
     # labels beside the rings' mcon, so that they land on metal1 alone
     column = max((b for b in gn.rects("metal1") if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[2])
     middle_g = (column[1] + column[3]) // 2
@@ -321,12 +332,13 @@ def design(size, devices):
     middle_v = (bottom + top) // 2
     pins.append(("VCC", "metal1", (tx0, middle_v - 300, tx0 + inset, middle_v + 300)))
 
-    dsn = Design(name=CELL, libname=LIBNAME)
+    dsn = Design(name=HIER, libname=LIBNAME)
     grid = tech.grids()["placement"]
     for inst, device in placed.items():
         template = tech.native_template(device.device, LIBNAME)
         instance = template.generate(name=inst)
-        dsn.place(inst=instance, grid=grid, mn=[device.x // tech.PLACEMENT_PITCH, device.y // tech.PLACEMENT_PITCH])
+        pitch = tech.PLACEMENT_PITCH
+        dsn.place(inst=instance, grid=grid, mn=[device.x // pitch, device.y // pitch])
     for shape in shapes:
         dsn.append(shape)
     for net, metal, box in pins:
@@ -335,7 +347,17 @@ def design(size, devices):
 
 
 def emit_tcl(dsn, workdir):
-    return magic.laygo2_tcl(dsn, LIBNAME, SWITCH_PORTS, workdir, scale=tech.SCALE, techname=tech.TECH_NAME)
+    """laygo2's cell, flattened into the switch.
+
+    The switch's own wells and rings overlap the wells that the generators drew in the device cells,
+    which Magic's hierarchical checks refuse, so the cell is written flat. Flattening drops the ports,
+    which are made again in the schematic's order.
+    """
+    lines = [magic.laygo2_tcl(dsn, LIBNAME, SWITCH_PORTS, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),
+             f"flatten {CELL}", f"load {CELL}", "select top cell", "edit"]
+    for index, port in enumerate(SWITCH_PORTS, start=1):
+        lines += [f"findlabel {port}", f"port make {index}"]
+    return "\n".join(lines) + "\n"
 
 
 def build(size=None, outdir="build"):
@@ -348,7 +370,6 @@ def build(size=None, outdir="build"):
     tcl = emit_tcl(dsn, workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{CELL}_laygo2.tcl").write_text(tcl)
-    # The parent's wells and ring overlap the devices' own wells, which Magic only accepts flat.
-    mag, gds = magic.write_cell(CELL, tcl, outdir, libpaths=[libdir], flatten=True, workdir=workdir)
+    mag, gds = magic.write_cell(CELL, tcl, outdir, libpaths=[libdir], workdir=workdir)
     width, height = (bbox[2] - bbox[0]) / tech.UM, (bbox[3] - bbox[1]) / tech.UM
     return {"mag": mag, "gds": gds, "size_um": (width, height), "area_um2": width * height}

@@ -67,14 +67,12 @@ def design(size, device):
     for shape in tech.tap_ring(0, 0, width, height, "ptap", "GND"):
         dsn.append(shape)
 
-    straps = {}
     for port in ("P", "N"):
         heads = [inst.pins[port].bbox for inst in insts]
         x0 = min(b[0][0] for b in heads)
         x1 = max(b[1][0] for b in heads)
         y0 = max(b[0][1] for b in heads)
         y1 = min(b[1][1] for b in heads)
-        straps[port] = ((x0, y0), (x1, y1))
         # wide metal1 and metal2 over the heads, joined by a via1 at every routing_12 crossing on a head
         dsn.append(tech.rect("metal1", x0, y0, x1, y1, port))
         dsn.append(tech.rect("metal2", x0, y0, x1, y1, port))

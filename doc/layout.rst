@@ -1,0 +1,123 @@
+Layout
+======
+
+``.venv/bin/python -m luatap.layout [BUILD]`` writes the netlists and every layout cell:
+``BUILD/netlist/{cell}.spice``, ``BUILD/mag/{cell}.mag`` (with its device subcells beside it) and
+``BUILD/gds/{cell}.gds`` (self-contained, with the device subcells). Scratch goes to ``BUILD/magic/{cell}/``:
+each Magic script, the Tcl that laygo2 emitted (``{cell}_laygo2.tcl``) and Magic's log.
+
+The flow
+--------
+
+1. ``magic.draw_device`` runs the kit's generator (``sky130::{device}_draw`` with the generator's defaults
+   merged with the given parameters) into a subcell of its own, moves its bbox to (0, 0), saves it in
+   ``BUILD/mag`` and prints its bbox and terminal boxes. A terminal is the bbox of one layer under a probe
+   box, given in fractions of the device's bbox (the resistor: metal1 in the top half is P, in the bottom
+   half N).
+2. ``tech.native_template`` turns that into a laygo2 ``NativeInstanceTemplate`` (bbox and pins).
+3. laygo2 places the instances on the placement grid, draws vias at routing-grid crossings and the
+   project's rects (straps, tap rings) and pins.
+4. ``magic.laygo2_tcl`` exports the design with ``laygo2.interface.magic.export`` (units in um), renames
+   the cell from laygo2's ``{libname}_{cell}`` to ``{cell}`` and numbers the ports in the schematic's order
+   (laygo2 numbers them alphabetically). It refuses Tcl in which laygo2 dropped a coordinate (its emitter
+   writes only integers and strings).
+5. ``magic.write_cell`` runs that Tcl and writes the .mag and the GDS.
+
+``magic.run`` runs ``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc``
+in the work folder with ``random seed 20251`` and the body sourced inside ``catch``. A missing ``magic``
+(or ``$MAGIC``), a missing magicrc, a non-zero exit, a Tcl error or a missing or empty output raises
+``MagicError``; nothing is skipped.
+
+Technology (``tech.py``)
+------------------------
+
+One laygo2 unit is 1 nm; every edge is on the 5 nm manufacturing grid. Layers carry Magic's names
+(``metal1``, ``viali``, ``psd``, ``mvnsc``, ...), which the export paints as they are.
+
+========  =========  =====  =====  ===========================================
+metal     direction  pitch  width  via pads on it (w x h, nm)
+========  =========  =====  =====  ===========================================
+metal1    vertical   400    200    mcon 230 x 290, via1 260 x 320
+metal2    horizontal 460    200    via1 320 x 260, via2 370 x 280
+metal3    vertical   680    300    via2 330 x 330, via3 320 x 380
+========  =========  =====  =====  ===========================================
+
+Minimum rules are in ``tech.METALS`` and ``tech.VIAS``; a via's cut is Magic's drawn contact (via1 0.26,
+via2 0.28, via3 0.32 um), and its pads add the one-direction enclosure along the track. The pitch leaves
+metal spacing between pads on neighbouring tracks (tested in ``tests/test_layout_unit.py``).
+
+- ``grids()``: ``placement`` (5 nm), ``routing_12`` (metal1/metal2, via1) and ``routing_23``
+  (metal3/metal2, via2); both share the metal2 tracks.
+- ``routing_grid(name, vmetal, hmetal, ...)`` builds other grids: other pitches, one width per track,
+  track offsets within a pitch.
+- ``via_template(name)`` is a laygo2 ``UserDefinedTemplate``: the two pads and the cut as rects.
+- ``tap_strip`` and ``tap_ring`` draw taps of any kind (``ptap``, ``ntap``, ``mvptap``, ``mvntap``):
+  diffusion ``TAP_WIDTH`` (0.41 um) across with its contact, li, mcon and metal1.
+
+dpp_unit
+--------
+
+``unit.build(size, outdir)``: ``size.parallel`` ``sky130_fd_pr__res_high_po_{w}`` drawn by the kit's
+generator (``l = size.length``, ``guard 0``), side by side with 1.24 um of poly between them (their rpm stays
+0.84 um apart, rpm.2), inside a GND p-tap ring 0.70 um from the poly (poly.9 asks 0.48). Each end has a
+metal1 and a metal2 strap across all heads, as tall as the heads (2.05 um), joined by via1 at every
+``routing_12`` crossing on a head. Ports: P (metal2, top), N (metal2, bottom), GND (metal1, the ring's
+bottom side). With the default size the ring is 14.92 x 11.95 um; the GDS bbox, with the tap's implant, is
+15.17 x 12.20 um (185.07 um2, signoff's ``dpp_unit.area_um2``).
+
+dpp_switch
+----------
+
+``switch.build(size, outdir)`` draws the bulk-driven transmission gate for a ``SwitchSize``. Each device is
+drawn by the kit's generator into a cell of its own (``luatap_sw_{mn,mp,tn,tp,gn,gp}_...``, named after its
+sizes), and laygo2 places the six cells and draws the wells, the VCC tap, the straps and the pins.
+
+=====  ==================  ===============================  =============================================
+inst   device              where                            generator options
+=====  ==================  ===============================  =============================================
+XMN    nfet_g5v0d10v5      isolated p-well in deep n-well   ``nf`` fingers, guard ring (BN tap), gate
+                                                            contacts on top, metal1 on the ring's right side
+XTN    nfet_g5v0d10v5      isolated p-well, above XMN       no guard ring, gate contact at the bottom
+XGP    pfet_g5v0d10v5      VCC n-well over the deep n-well  no guard ring, gate contact on top
+XMP    pfet_g5v0d10v5      switched n-well (BP)             ``nf`` fingers, guard ring (BP tap), gate
+                                                            contacts on top, metal1 on the ring's left side
+XTP    pfet_g5v0d10v5      switched n-well, above XMP       no guard ring, gate contact at the bottom
+XGN    nfet_g5v0d10v5      substrate, between the wells     guard ring (GND tap), gate contact at the
+                                                            bottom, metal1 on the ring's right side
+=====  ==================  ===============================  =============================================
+
+The deep n-well reaches 1.30 um beyond XMN's ring. Its n-well ring overlaps it by 1.03 um inside and 0.40 um
+outside, and carries a VCC tap (``tech.tap_strip``, ``mvntap``) whose diffusion ends 0.05 um outside the deep
+n-well edge. The tap has metal1 on its left side only, so that the BN and OFFB wires cross the other sides
+on metal1. Above XTN the n-well fills the whole width of the deep n-well and holds XGP, whose source is
+tied to the top side of the tap by li. The switched n-well starts exactly 4.5 um from the deep n-well
+(nwell.7) and is extended over XTP. XGN is centred in the substrate left between the two wells, at least
+0.76 um from both n-taps (diff/tap.20).
+
+The source and drain contacts of XMN and XMP are joined by two metal2 straps as wide as the cell. A takes
+the upper half of the fingers and B the lower half, and each contact gets one via1 strip along its half.
+The ties' sources reach the A strap through a short metal2 strap, and their drains reach the pass device's
+ring by li. The BN and BP wires from XGN and XGP run on metal1 to the metal1 that the generator draws on the
+rings. Routing is drawn as rects from the device geometry rather than on the routing grids, because the
+contact pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple of the track pitch.
+
+=====  ======  ========================================================
+port   layer   place
+=====  ======  ========================================================
+A      metal2  upper strap, full width
+B      metal2  lower strap, full width
+ON     metal3  from XMN's gate bar to the top edge
+ONB    metal3  from XMP's gate bar to the top edge
+OFF    metal1  from XGN's gate to the bottom edge
+OFFB   metal1  from XGP's gate to the top edge
+VCC    metal1  left side of the VCC tap
+GND    metal1  right side of XGN's ring
+=====  ======  ========================================================
+
+The cell's own wells and tap overlap the wells that the generators draw in the device cells, which Magic's
+hierarchical checks refuse. The cell is therefore flattened before it is saved, and ``BUILD/mag`` and
+``BUILD/gds`` hold the flat switch. Because flattening drops the ports, they are made again in the
+schematic's order.
+
+With the default size (3 x 24 um n, 9 x 24 um p) the cell is 20.90 x 32.30 um (675.07 um2) and Magic
+extracts 16 devices, one per finger and tie.

@@ -1,0 +1,144 @@
+import os
+import shutil
+
+import numpy as np
+import pytest
+from laygo2.object.physical import Instance, Pin, Rect
+
+from luatap.cells import SWITCH_PORTS, SwitchSize
+from luatap.layout import switch
+
+HAVE_MAGIC = shutil.which("magic") is not None and os.path.isdir(os.environ.get("PDK_ROOT", "/opt/pdk"))
+pytestmark = pytest.mark.skipif(not HAVE_MAGIC, reason="needs Magic and the kit")
+
+OTHER = SwitchSize(n_fingers=2, p_fingers=5, tie_width=2.0)
+
+
+def box_of(shape):
+    (x0, y0), (x1, y1) = np.sort(np.asarray(shape.bbox), axis=0)
+    return int(x0), int(y0), int(x1), int(y1)
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def inside(a, b):
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
+
+
+def gap(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    return float(np.hypot(dx, dy))
+
+
+def build_design(size, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("switch")
+    devices = switch.draw_devices(size, folder / "mag", folder / "magic")
+    dsn, outline, _, _ = switch.design(size, devices)
+    return dsn, outline, devices
+
+
+@pytest.fixture(scope="module")
+def default(tmp_path_factory):
+    return build_design(SwitchSize(), tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def other(tmp_path_factory):
+    return build_design(OTHER, tmp_path_factory)
+
+
+def objects(dsn):
+    return [obj for _, obj in dsn.items()]
+
+
+def shapes(dsn, layer):
+    return [box_of(o) for o in objects(dsn) if isinstance(o, Rect) and o.layer[0] == layer]
+
+
+def instances(dsn):
+    return {o.name: o for o in objects(dsn) if isinstance(o, Instance)}
+
+
+def device_boxes(dsn, devices, layer):
+    """Boxes of one layer of every device cell, where the design placed it."""
+    found = {}
+    for name, inst in instances(dsn).items():
+        cell, _ = devices[name]
+        x, y = (int(v) for v in inst.xy)
+        found[name] = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in cell.rects.get(layer, [])]
+    return found
+
+
+def switched_nwell(dsn, devices):
+    """Every n-well shape joined to the p pass device's own well."""
+    own = device_boxes(dsn, devices, "nwell")["XMP"]
+    drawn = [b for b in shapes(dsn, "nwell") if any(overlaps(b, o) for o in own)]
+    return own + drawn
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_ground_tie_stays_out_of_the_deep_nwell(case, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    (dnwell,) = shapes(dsn, "dnwell")
+    tie = box_of(instances(dsn)["XGN"])
+    assert not overlaps(tie, dnwell)
+    ring = device_boxes(dsn, devices, "mvpsubdiff")["XGN"]
+    for well in shapes(dsn, "nwell") + switched_nwell(dsn, devices):
+        for part in ring:
+            assert gap(part, well) >= switch.PTAP_TO_NWELL
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_vcc_tie_stays_out_of_the_switched_nwell(case, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    (dnwell,) = shapes(dsn, "dnwell")
+    diffusion = device_boxes(dsn, devices, "mvpdiff")["XGP"]
+    for well in switched_nwell(dsn, devices):
+        assert gap(well, dnwell) >= switch.DNWELL_TO_NWELL
+        for part in diffusion:
+            assert not overlaps(part, well)
+    # its own well is the deep n-well's VCC ring
+    vcc_wells = [b for b in shapes(dsn, "nwell") if overlaps(b, dnwell)]
+    assert all(any(inside(part, well) for well in vcc_wells) for part in diffusion)
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_on_ties_share_their_pass_devices_wells(case, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    (dnwell,) = shapes(dsn, "dnwell")
+    nwells = shapes(dsn, "nwell")
+    for part in device_boxes(dsn, devices, "mvndiff")["XTN"]:
+        assert inside(part, dnwell)
+        assert all(gap(part, well) >= 340 for well in nwells)
+    switched = switched_nwell(dsn, devices)
+    for part in device_boxes(dsn, devices, "mvpdiff")["XTP"]:
+        assert any(inside(part, well) for well in switched)
+
+
+@pytest.mark.parametrize("case, size", [("default", SwitchSize()), ("other", OTHER)])
+def test_gate_count_follows_the_fingers(case, size, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    gates_n = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvnmos").values())
+    gates_p = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvpmos").values())
+    assert gates_n == size.n_fingers + 2
+    assert gates_p == size.p_fingers + 2
+
+
+def test_every_port_is_labelled_on_metal(default):
+    dsn, outline, _ = default
+    pins = {o.netname: o for o in objects(dsn) if isinstance(o, Pin)}
+    assert set(pins) == set(SWITCH_PORTS)
+    for name, pin in pins.items():
+        assert pin.layer[0].startswith("metal"), name
+        assert inside(box_of(pin), outline), name
+    assert pins["A"].layer[0] == pins["B"].layer[0] == "metal2"
+
+
+def test_cell_starts_at_the_origin(default):
+    dsn, outline, _ = default
+    assert outline[:2] == (0, 0)
+    for inst in instances(dsn).values():
+        assert inside(box_of(inst), outline)

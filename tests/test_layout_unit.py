@@ -1,0 +1,132 @@
+import os
+import shutil
+import stat
+
+import pytest
+
+from luatap.cells import UNIT_PORTS, UnitSize
+from luatap.layout import magic, tech, unit
+
+HAVE_MAGIC = shutil.which("magic") is not None and os.path.isdir(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def on_grid(value):
+    return value % tech.MFG_GRID == 0
+
+
+@pytest.mark.parametrize("metal", sorted(tech.PITCH))
+def test_tracks_meet_width_and_space(metal):
+    rule = tech.METALS[metal]
+    width, pitch = tech.WIDTH[metal], tech.PITCH[metal]
+    assert width >= rule.width
+    assert pitch >= width + rule.space
+    assert on_grid(pitch) and on_grid(width // 2)
+    for via, pad in tech.pads_for(metal):
+        cross = tech.across(metal, pad)
+        # pads on neighbouring tracks, and a pad beside a wire
+        assert pitch >= cross + rule.space, (via.name, pad)
+        assert pitch >= (cross + width) / 2 + rule.space, (via.name, pad)
+
+
+@pytest.mark.parametrize("name", sorted(tech.VIAS))
+def test_via_pads_cover_the_contact(name):
+    via = tech.VIAS[name]
+    for metal, pad in ((via.bottom, via.bottom_pad), (via.top, via.top_pad)):
+        assert min(pad) >= via.size
+        assert all(on_grid(side // 2) for side in pad)
+
+
+def test_routing_grid_draws_on_the_manufacturing_grid():
+    grids = tech.grids()
+    r12 = grids["routing_12"]
+    wire = r12.route(mn=[[1, 2], [7, 2]])
+    assert wire.layer[0] == "metal2"
+    assert 2 * wire.vextension == tech.WIDTH["metal2"]
+    assert wire.hextension == tech.EXTENSION["metal2"]
+    (x0, y0), (x1, y1) = wire.xy
+    assert all(on_grid(v) for v in (x0 - wire.hextension, y0 - wire.vextension, x1 + wire.hextension,
+                                    y1 + wire.vextension))
+    via = r12.via(mn=[3, 4])
+    assert set(via.native_elements) == {"bottom", "top", "cut"}
+    assert via.native_elements["cut"].layer[0] == "via1"
+
+
+def test_tap_strip_needs_its_width():
+    with pytest.raises(ValueError):
+        tech.tap_strip(0, 0, 1000, tech.TAP_WIDTH - 10)
+    layers = [shape.layer[0] for shape in tech.tap_strip(0, 0, 2000, tech.TAP_WIDTH)]
+    assert layers == ["psd", "locali", "psc", "metal1", "viali"]
+
+
+def fake_device(size):
+    # as the kit's generator draws a 5.73 um resistor: heads of metal1 at both ends
+    height = 9730
+    terminals = {
+        "P": magic.Terminal("P", "metal1", (20, 7625, 5710, 9670)),
+        "N": magic.Terminal("N", "metal1", (20, 60, 5710, 2105)),
+    }
+    return magic.DeviceCell(f"{unit.LIBNAME}_rhpo5p73_l5p57", None, (0, 0, 5730, height), terminals)
+
+
+def test_emitted_tcl_labels_every_port(tmp_path):
+    size = UnitSize()
+    dsn, bbox = unit.design(size, fake_device(size))
+    tcl = unit.emit_tcl(dsn, tmp_path)
+    cell = tcl[tcl.index("# exporting"):]  # after laygo2's own procedures and their example
+    pins = [line.split()[1:3] for line in cell.splitlines() if line.startswith("_laygo2_generate_pin")]
+    assert sorted(pins) == [["GND", "metal1"], ["N", "metal2"], ["P", "metal2"]]
+    for index, port in enumerate(UNIT_PORTS, start=1):
+        assert f"port {port} index {index}" in tcl
+    assert f"cellname rename {unit.LIBNAME}_{unit.CELL} {unit.CELL}" in tcl
+    assert cell.count("_laygo2_generate_instance R") == size.parallel
+    assert bbox[2] > 0 and bbox[3] > 0
+
+
+def test_tcl_with_dropped_coordinates_is_refused():
+    with pytest.raises(magic.MagicError):
+        magic.check_tcl_numbers("_laygo2_generate_rect metal1 { { } { 1.0 2.0 } } ; # x\n")
+
+
+def test_missing_magic_fails_the_builder(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAGIC", "magic-that-is-not-installed")
+    with pytest.raises(magic.MagicError, match="not on PATH"):
+        unit.build(UnitSize(), tmp_path)
+
+
+def fake_magic(tmp_path, monkeypatch, script):
+    path = tmp_path / "bin" / "magic"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    rc = tmp_path / "pdk" / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    rc.parent.mkdir(parents=True)
+    rc.write_text("")
+    monkeypatch.setenv("MAGIC", str(path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_magic_run_that_writes_no_gds_fails(tmp_path, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, "exit 0\n")
+    with pytest.raises(magic.MagicError, match="wrote no"):
+        magic.write_cell("dpp_unit", "# nothing\n", tmp_path / "build")
+
+
+def test_magic_exit_status_and_script_errors_fail(tmp_path, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, "exit 1\n")
+    with pytest.raises(magic.MagicError, match="exit 1"):
+        magic.run("# nothing\n", tmp_path / "work")
+
+
+def test_magic_script_error_is_reported(tmp_path, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, f"echo '{magic.ERROR_MARK}: boom'\nexit 0\n")
+    with pytest.raises(magic.MagicError, match="boom"):
+        magic.run("# nothing\n", tmp_path / "work")
+
+
+@pytest.mark.skipif(not HAVE_MAGIC, reason="needs magic on PATH and the sky130A kit")
+def test_real_magic_error_and_device(tmp_path):
+    with pytest.raises(magic.MagicError):
+        magic.run("error boom\n", tmp_path / "work")
+    device = unit.draw_resistor(UnitSize(), tmp_path / "mag", tmp_path / "work")
+    assert device.bbox[:2] == (0, 0) and device.width == 5730
+    assert device.terminals["P"].box[1] > device.terminals["N"].box[3]
