@@ -1,4 +1,3 @@
-"""Layouts of the luatap cells: laygo2 places and routes, Magic draws the kit's devices and writes GDS."""
 import importlib
 import importlib.util
 from pathlib import Path
@@ -8,7 +7,6 @@ from ..cells import SwitchSize, UnitSize
 
 
 def switch_builder():
-    """switch.build, if luatap.layout.switch exists and defines it."""
     if importlib.util.find_spec(__name__ + ".switch") is None:
         return None
     module = importlib.import_module(__name__ + ".switch")

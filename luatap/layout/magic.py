@@ -7,7 +7,6 @@ from pathlib import Path
 
 # fixed so that generated names and GDS writes repeat from run to run
 SEED = 20251
-TIMEOUT = 600
 # Magic's internal unit with the kit's "scalegrid 1 2", in nm
 INTERNAL_NM = 5
 ERROR_MARK = "LUATAP_MAGIC_ERROR"
@@ -41,7 +40,7 @@ def tcl_string(text):
     return "{" + str(text) + "}"
 
 
-def run(body, workdir, name="run", outputs=(), timeout=TIMEOUT):
+def run(body, workdir, name="run", outputs=()):
     """Run Tcl body in batch Magic inside workdir; raise MagicError on any failure.
 
     outputs are files (relative to workdir or absolute) that the run must leave behind, not empty.
@@ -67,13 +66,10 @@ def run(body, workdir, name="run", outputs=(), timeout=TIMEOUT):
         f"exit 0\n"
     )
     env = dict(os.environ, PDK_ROOT=str(pdk_root()))
-    try:
-        done = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-            cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise MagicError(f"Magic timed out after {timeout} s on {script}") from error
+    done = subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+        cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR_MARK in log:

@@ -1,8 +1,3 @@
-"""The project's SKY130 technology for laygo2.
-
-One laygo2 unit is 1 nm; every coordinate stays on the 5 nm manufacturing grid. Layers carry Magic's layer
-names, which laygo2.interface.magic paints as they are.
-"""
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,12 +7,14 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
+# One laygo2 unit is 1 nm and every edge stays on the 5 nm manufacturing grid. Layers carry
+# Magic's names, which laygo2.interface.magic paints as they are.
 UM = 1000
-SCALE = 1.0 / UM  # laygo2 units to um, for laygo2.interface.magic.export
+SCALE = 1.0 / UM
 MFG_GRID = 5
 TECH_NAME = "sky130A"
 
-# laygo2 layer name -> Magic layer name
+# laygo2 layer to Magic layer
 LAYERS = {
     "dnwell": "dnwell",
     "nwell": "nwell",

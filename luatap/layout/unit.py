@@ -1,4 +1,3 @@
-"""dpp_unit: size.parallel sky130_fd_pr__res_high_po resistors in parallel between P and N, in a GND tap ring."""
 from pathlib import Path
 
 from laygo2.object.database import Design

@@ -1,0 +1,138 @@
+Switch and unit resistor cells
+==============================
+
+The potentiometer is built from two central cells. ``dpp_switch`` is the bidirectional wiper and shunt switch, and ``dpp_unit`` is the unit resistor R0 of the string. Both are sized by ``luatap size`` from specs/dpp_50k.toml, netlisted from luatap/templates/ and laid out by luatap/layout/.
+
+Switch (dpp_switch)
+-------------------
+
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um with W_p = 3 W_n. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Port
+     - Direction
+     - Description
+   * - A, B
+     - analog
+     - switch terminals, anywhere from GND to VCC, with the on-state bulk ties on A
+   * - ON, ONB
+     - input
+     - gate phases, ON high and ONB low close the switch
+   * - OFF, OFFB
+     - input
+     - bulk-tie phases, OFF high and OFFB low tie BN to GND and BP to VCC
+   * - VCC
+     - supply
+     - 2.7 V to 5.5 V, deep n-well and the VCC tie's well
+   * - GND
+     - supply
+     - ground and substrate
+
+In steady state OFF equals ONB and OFFB equals ON. The decoder drives the two pairs from non-overlapping phases, so that the bulk ties release before the pass devices close and the pass devices open before the bulk ties return.
+
+Sizing
+~~~~~~
+
+The characterisation step runs benches/switch.sp on the schematic at every locked corner and at every temperature and supply of the ``switch_ron`` and ``switch_ioff`` rows (20 conditions). The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 4 mV steps, with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current. The tool first characterises a 40 um reference switch, scales R_on as 1/W to the wiper target of 70 Ohm, rounds up to whole 24 um fingers and characterises the result again.
+
+.. list-table:: Sizing figures (``luatap size``, schematic, run of the default specification)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - reference switch, W_n = 40 um, worst R_on
+     - 123.3 Ohm at ss_res_high, 85 C, 2.7 V
+   * - chosen size
+     - W_n = 3 x 24 um, W_p = 9 x 24 um, ties 1 um
+   * - predicted worst R_on
+     - 68.5 Ohm
+   * - worst R_on, schematic
+     - 68.5 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V
+   * - worst off-leakage, schematic
+     - 17.9 nA at sf, 85 C, 5.5 V
+
+The crossing runs of ``make crossings`` (schematic, outside CI) add the conditions that the locked corners do not combine. None of them exceeds the locked worst case.
+
+.. list-table:: Crossing runs (``make crossings``, schematic)
+   :header-rows: 1
+
+   * - Condition
+     - Process
+     - VCC (V)
+     - T (C)
+     - Worst R_on (Ohm)
+     - Off-leakage (A)
+   * - slow, cold, high supply
+     - ss, res high
+     - 5.5
+     - -40
+     - 21.2
+     - 5.2e-10
+   * - slow, hot, high supply
+     - ss, res high
+     - 5.5
+     - 85
+     - 30.3
+     - 1.6e-9
+   * - fast, hot, low supply
+     - ff, res low
+     - 2.7
+     - 85
+     - 54.6
+     - 2.9e-9
+   * - fast, cold, high supply
+     - ff, res low
+     - 5.5
+     - -40
+     - 20.1
+     - 6.2e-10
+   * - sf, cold, low supply
+     - sf
+     - 2.7
+     - -40
+     - 55.3
+     - 2.8e-11
+   * - fs, hot, high supply
+     - fs
+     - 5.5
+     - 85
+     - 29.9
+     - 1.5e-9
+   * - slow transistors, low resistors
+     - ss, res low
+     - 2.7
+     - 85
+     - 68.5
+     - 6.1e-10
+   * - fast transistors, high resistors
+     - ff, res high
+     - 2.7
+     - -40
+     - 47.5
+     - 2.7e-11
+
+Unit resistor (dpp_unit)
+------------------------
+
+The unit holds two sky130_fd_pr__res_high_po_5p73 devices in parallel between P and N, with their bodies on GND, inside a GND p-tap ring. The tool picks the fewest devices and then the smallest footprint whose mismatch sigma meets the specification's 0.6 %, from the kit's coefficients (2.06 %/sqrt(W L) for the body and 6.3 %/sqrt(W) for one head, in um). Device count comes first because every resistor is a kit subcircuit in the extracted block, and ngspice spends most of a run parsing those. A single device of any drawn width fails the sigma limit, and two 5.73 um devices meet it.
+
+R0 is centred so that R_HL has equal margins to both limits of the 40 kOhm to 60 kOhm row over the resistor corners (low, nominal and high sheet and head resistance) and -40 C to 85 C, with the four closed shunt switches counted at the 11 Ohm of the error budget.
+
+.. list-table:: Unit figures (``luatap size``, kit model equations, and the tests named)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - devices
+     - 2 x w 5.73 um, l 5.57 um
+   * - R0, tt, 27 C
+     - 194.13 Ohm (ngspice on the schematic and on the extracted netlist: 194.13 Ohm)
+   * - sigma_u, predicted
+     - 0.357 %
+   * - sigma_u, 30 seeded ngspice samples at tt
+     - 0.349 % (``tests/test_unit.py::test_sigma_u_matches_mismatch_run``)
+   * - R_HL over resistor corners and temperature
+     - 42.0 kOhm to 58.0 kOhm, 49.74 kOhm nominal
