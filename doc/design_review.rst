@@ -64,7 +64,7 @@ Findings on the plan
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan and the specification. Both concern the ADC ladder, which is not built, so neither was simulated. The rule of each is written into the description of its pending row.
+These cases were found by reading the plan and the specification. Both concern the ADC ladder, which is not built yet. Each was checked with the shortest study that shows it, on ideal elements, and both held. The rule of each is written into the description of its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +79,9 @@ These cases were found by reading the plan and the specification. Both concern t
      - The tap error is defined after one firing from a settled ladder. With 5 kOhm units and 1 pF taps the slowest time constant (about 130 ns) exceeds the 100 ns clock, so at a continuous 10 MS/s the residues add up. The middle tap is 3.9 mV off after one firing but 7.5 mV (0.15 LSB) off at every decision in steady state, against a 0.1 LSB row. A larger tap capacitor widens the gap.
      - serious
      - The kickback bench and the prediction run at 10 MS/s with both the firing and the reset charge until the tap error repeats from cycle to cycle, and the worst tap at a decision is reported from there.
-     - ``adc_ladder:spec:tap_error`` and ``luatap:ladder:kickback_prediction`` in signoff/pending, whose descriptions carry the rule.
+     - The study doc/studies/ladder_kickback_periodic.sp (ngspice, ideal 5 kOhm units and 1 pF taps, 15 fC out at each decision and back at reset) gives 3.9 mV at tap 8 after one firing and 7.5 mV in steady state. The rows ``adc_ladder:spec:tap_error`` and ``luatap:ladder:kickback_prediction`` in signoff/pending carry the rule.
    * - 11
-     - Threshold DNL has no mismatch row. With a 7 mV offset sigma the spacing of adjacent trip points has 9.9 mV sigma, so 25 mV is only 2.5 sigma, and about 15 % of converters exceed 0.5 LSB of DNL while every row passes.
+     - Threshold DNL has no mismatch row. With a 7 mV offset sigma the spacing of adjacent trip points has 9.9 mV sigma, so 25 mV is only 2.5 sigma, and about one converter in seven exceeds 0.5 LSB of DNL while every row passes.
      - serious
      - The input pair is sized for the spacing spread as well as for INL, and an own check holds the DNL of the same 30 mismatch samples to 0.5 LSB. The locked limits stay unchanged.
-     - ``adc_ladder:spec:threshold_dnl`` and ``luatap:ladder:offset_prediction`` in signoff/pending, whose descriptions carry the rule.
+     - The study doc/studies/threshold_dnl_mismatch.py (100,000 converters, 7 mV offset sigma, fixed seed) gives 9.9 mV spacing sigma, 13.8 % of converters over 0.5 LSB of DNL and an 85 % chance that the 30-sample INL row passes. The rows ``adc_ladder:spec:threshold_dnl`` and ``luatap:ladder:offset_prediction`` in signoff/pending carry the rule.
