@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -8,7 +7,6 @@ from luatap.cells import SwitchSize
 from luatap.characterise import SwitchPoint, worst
 
 CASES = Path(__file__).parent / "cases" / "switch"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def point(corner, ron, ioff=1e-9, temp=27.0):
@@ -96,7 +94,6 @@ def test_finger_count_rounds_up():
 
 # prediction against the bench
 
-@needs_ngspice
 def test_predicted_ron_matches_bench(tmp_path):
     corner = ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
     reference = characterise.characterise_switch(size.REFERENCE_SWITCH, [corner], tmp_path / "reference", jobs=1)[0]

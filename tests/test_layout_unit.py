@@ -7,8 +7,6 @@ import pytest
 from luatap.cells import UNIT_PORTS, UnitSize
 from luatap.layout import magic, tech, unit
 
-HAVE_MAGIC = shutil.which("magic") is not None and os.path.isdir(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
 
 def on_grid(value):
     return value % tech.MFG_GRID == 0
@@ -123,7 +121,6 @@ def test_magic_script_error_is_reported(tmp_path, monkeypatch):
         magic.run("# nothing\n", tmp_path / "work")
 
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="needs magic on PATH and the sky130A kit")
 def test_real_magic_error_and_device(tmp_path):
     with pytest.raises(magic.MagicError):
         magic.run("error boom\n", tmp_path / "work")

@@ -1,4 +1,3 @@
-import shutil
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,7 +7,6 @@ from luatap import ngspice, netlist, resistor, size
 from luatap.cells import UnitSize
 from luatap.ngspice import Corner
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 SAMPLES = 30
 
 PROBE = """
@@ -66,7 +64,6 @@ def test_unit_is_centred_for_rhl_row():
 
 # model against ngspice
 
-@needs_ngspice
 @pytest.mark.parametrize("corner", [Corner("tt"), Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")])
 def test_unit_resistance_matches_ngspice(tmp_path, corner):
     unit = UnitSize()
@@ -75,7 +72,6 @@ def test_unit_resistance_matches_ngspice(tmp_path, corner):
     assert unit_resistance(unit, corner, tmp_path) == pytest.approx(predicted, rel=0.005)
 
 
-@needs_ngspice
 def test_sigma_u_matches_mismatch_run(tmp_path):
     unit = UnitSize()
     with ThreadPoolExecutor(max_workers=4) as pool:
