@@ -94,18 +94,23 @@ tied to the top side of the tap by li. The switched n-well starts exactly 4.5 um
 (nwell.7) and is extended over XTP. XGN is centred in the substrate left between the two wells, at least
 0.76 um from both n-taps (diff/tap.20).
 
-The source and drain contacts of XMN and XMP are joined by two metal2 straps as wide as the cell. A takes
-the upper half of the fingers and B the lower half, and each contact gets one via1 strip along its half.
-The ties' sources reach the A strap through a short metal2 strap, and their drains reach the pass device's
-ring by li. The BN and BP wires from XGN and XGP run on metal1 to the metal1 that the generator draws on the
-rings. Routing is drawn as rects from the device geometry rather than on the routing grids, because the
-contact pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple of the track pitch.
+A and B are wired as a fishbone. The even source and drain contacts of XMN and XMP, counted from the left,
+are A and the odd ones are B. Every contact carries via1 and a 0.32 um metal2 strap over its whole length,
+with the generator's metal1 widened to 0.26 um under the via (via.5a). ``STRAPS_PER_NET`` (3) metal3 straps
+of each net cross both devices, B at the bottom and then A and B in turn, about 3.5 um tall and 0.5 um apart,
+and each takes every finger of its own net through a via2 column. The A straps join a metal3 spine along
+the left edge of the cell and the B straps a spine along the right edge. The top strap stays 0.5 um below
+the ON and ONB wires. The ties' sources reach the nearest A finger strap by metal2, which jogs above the
+finger straps where a source does not sit over an A finger. Their drains reach the pass device's ring by
+li. The BN and BP wires from XGN and XGP run on metal1 to the metal1 that the generator draws on the rings.
+Routing is drawn as rects from the device geometry rather than on the routing grids, because the contact
+pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple of the track pitch.
 
 =====  ======  ========================================================
 port   layer   place
 =====  ======  ========================================================
-A      metal2  upper strap, full width
-B      metal2  lower strap, full width
+A      metal3  middle of the left spine
+B      metal3  middle of the right spine
 ON     metal3  from XMN's gate bar to the top edge
 ONB    metal3  from XMP's gate bar to the top edge
 OFF    metal1  from XGN's gate to the bottom edge
@@ -121,3 +126,11 @@ schematic's order.
 
 With the default size (3 x 24 um n, 9 x 24 um p) the cell is 20.90 x 32.30 um (675.07 um2) and Magic
 extracts 16 devices, one per finger and tie.
+
+With ``parasitics = "rc"`` the worst R_on over the locked corners (ss_res_high, 85 C, 2.7 V) is 84.7 Ohm,
+against 68.5 Ohm on the schematic. The metal above the device cells accounts for less than 0.5 Ohm of the
+difference. The rest lies in the generator's contact region as Magic's resistance extraction models it. The
+licon cuts cost 185 Ohm (n) and 585 Ohm (p) each. The outermost source or drain contact of each pass device
+borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the cuts. The
+path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts alone
+add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further.

@@ -58,6 +58,10 @@ def shapes(dsn, layer):
     return [box_of(o) for o in objects(dsn) if isinstance(o, Rect) and o.layer[0] == layer]
 
 
+def net_shapes(dsn, layer, net):
+    return [box_of(o) for o in objects(dsn) if isinstance(o, Rect) and o.layer[0] == layer and o.netname == net]
+
+
 def instances(dsn):
     return {o.name: o for o in objects(dsn) if isinstance(o, Instance)}
 
@@ -134,7 +138,7 @@ def test_every_port_is_labelled_on_metal(default):
     for name, pin in pins.items():
         assert pin.layer[0].startswith("metal"), name
         assert inside(box_of(pin), outline), name
-    assert pins["A"].layer[0] == pins["B"].layer[0] == "metal2"
+    assert pins["A"].layer[0] == pins["B"].layer[0] == "metal3"
 
 
 def test_cell_starts_at_the_origin(default):
@@ -142,3 +146,43 @@ def test_cell_starts_at_the_origin(default):
     assert outline[:2] == (0, 0)
     for inst in instances(dsn).values():
         assert inside(box_of(inst), outline)
+
+
+def pass_contacts(dsn, devices):
+    """Source and drain contacts of both pass devices, each with its net (A on even contacts)."""
+    found = []
+    for inst, layer in (("XMN", "mvndiffc"), ("XMP", "mvpdiffc")):
+        for k, contact in enumerate(sorted(device_boxes(dsn, devices, layer)[inst])):
+            found.append((contact, "A" if k % 2 == 0 else "B"))
+    return found
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_every_finger_is_strapped_over_its_length(case, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    for contact, net in pass_contacts(dsn, devices):
+        for layer in ("via1", "metal2"):
+            assert any(inside(contact, box) for box in net_shapes(dsn, layer, net)), (layer, contact)
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_metal3_straps_take_every_finger_of_their_net(case, request):
+    dsn, _, devices = request.getfixturevalue(case)
+    contacts = pass_contacts(dsn, devices)
+    for net in ("A", "B"):
+        straps = [b for b in net_shapes(dsn, "metal3", net) if b[2] - b[0] > b[3] - b[1]]
+        assert len(straps) == switch.STRAPS_PER_NET
+        vias = net_shapes(dsn, "via2", net)
+        for strap in straps:
+            for contact, owner in contacts:
+                crossing = (contact[0], strap[1], contact[2], strap[3])
+                hit = [v for v in vias if overlaps(v, crossing)]
+                assert bool(hit) == (owner == net), (net, strap, contact)
+
+
+@pytest.mark.parametrize("case", ["default", "other"])
+def test_a_and_b_metal3_keep_apart(case, request):
+    dsn, _, _ = request.getfixturevalue(case)
+    for a in net_shapes(dsn, "metal3", "A"):
+        for b in net_shapes(dsn, "metal3", "B"):
+            assert gap(a, b) >= switch.STRAP_SPACE

@@ -26,12 +26,16 @@ NDIFF_TO_NWELL = 350
 NWELL_OVER_PDIFF = 335
 # poly contact of a tie to the bulk ring's diffusion (licon.14 asks 0.19 um)
 GATE_TO_RING = 240
-# half the gap between the A and B straps over the pass devices
-STRAP_GAP = 600
-STRAP_INSET = 300
 VIA_INSET = 100
 # via1's metal2 pad, half across
 STRAP_HALF = 160
+# source/drain fishbone: metal2 over every contact, metal3 straps across the fingers
+FINGER_STRAP = 320
+STRAPS_PER_NET = 3
+STRAP_SPACE = 500
+STRAP_END = 100
+# an on tie's metal2 jog to its A finger runs this far above the finger straps
+JOG_CLEAR = 200
 PIN_LENGTH = 600
 # li and m1 jumpers beside a tie
 JUMPER = 300
@@ -208,6 +212,44 @@ def strip_via(contact, y0, y1, netname=None):
     ]
 
 
+def centre(box):
+    return (box[0] + box[2]) // 2
+
+
+def finger_strap(contact, netname):
+    """metal1 widened for via1 (via.5a), via1 and metal2 along a source or drain contact's whole length."""
+    x = centre(contact)
+    s = tech.VIAS["via1"].size // 2
+    half = FINGER_STRAP // 2
+    y0, y1 = contact[1], contact[3]
+    return [
+        tech.rect("metal1", x - s, y0 - 30, x + s, y1 + 30, netname),
+        tech.rect("via1", x - s, y0, x + s, y1, netname),
+        tech.rect("metal2", x - half, y0 - 30, x + half, y1 + 30, netname),
+    ]
+
+
+def tie_strap(tie, device, top):
+    """metal2 from an on tie's source to the nearest A finger strap of its pass device.
+
+    The tie's source need not sit over an A finger, so the strap jogs above the finger straps' top.
+    Returns the shapes and the strap's left edge.
+    """
+    c = tie.strips[-1]
+    sx = centre(c)
+    ax = min((centre(s) for s in device.strips[::2]), key=lambda x: (abs(x - sx), -x))
+    half = FINGER_STRAP // 2
+    y0 = top + JOG_CLEAR
+    y1 = y0 + 2 * STRAP_HALF
+    shapes = strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
+    shapes += [
+        tech.rect("metal2", sx - STRAP_HALF, y0, sx + STRAP_HALF, c[3] - VIA_INSET, "A"),
+        tech.rect("metal2", min(sx, ax) - STRAP_HALF, y0, max(sx, ax) + STRAP_HALF, y1, "A"),
+        tech.rect("metal2", ax - half, top - VIA_INSET, ax + half, y1, "A"),
+    ]
+    return shapes, min(sx - STRAP_HALF, ax - half)
+
+
 def gate_bar(device):
     """metal1 over every poly contact pad of a device (pads are the contact plus 0.06 by 0.03 um)."""
     x0, y0, x1, y1 = device.gate
@@ -265,44 +307,68 @@ def design(size, devices):
                 shapes.append(shape)
     vcc_li_top = (tx0, ty1 - t + 120, tx1, ty1 - 120)
 
+    # on ties: source to an A finger, drain to the bulk ring
+    contacts = [c for device in (mn, mp) for c in device.strips]
+    finger_top = max(c[3] for c in contacts) + 30
+    tie_left = {}
+    for tie, device, net in ((tn, mn, "BN"), (tp, mp, "BP")):
+        strap, tie_left[tie.name] = tie_strap(tie, device, finger_top)
+        shapes += strap
+        shapes += tie_to_ring(tie, device.ring_top(), net)
+
     # gates, each pass device's bar joined to its on tie's gate
+    gate_floor = y1
     for device, tie, net in ((mn, tn, "ON"), (mp, tp, "ONB")):
         bar = gate_bar(device)
         shapes.append(box_rect("metal1", bar, net))
         gx = (tie.gate[0] + tie.gate[2]) // 2
         shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, tie.gate[3] + 30, net))
         # via stack at the bar's left end, clear of the tie's A strap on its right
-        strap = (tie.strips[-1][0] + tie.strips[-1][2]) // 2 - STRAP_HALF
-        vx = min(bar[0] + STRAP_HALF, strap - tech.METALS["metal2"].space - tech.VIAS["via2"].bottom_pad[0] // 2)
+        space = tech.METALS["metal2"].space + tech.VIAS["via2"].bottom_pad[0] // 2
+        vx = min(bar[0] + STRAP_HALF, tie_left[tie.name] - space)
         vy = bar[1] + tech.VIAS["via1"].bottom_pad[1] // 2
         shapes += via_stack(vx, vy, ("via1", "via2"), net)
         half = tech.WIDTH["metal3"] // 2
-        shapes.append(tech.rect("metal3", vx - half, vy - tech.VIAS["via2"].top_pad[1] // 2, vx + half, y1, net))
+        wire_bottom = vy - tech.VIAS["via2"].top_pad[1] // 2
+        gate_floor = min(gate_floor, wire_bottom)
+        shapes.append(tech.rect("metal3", vx - half, wire_bottom, vx + half, y1, net))
         pins.append((net, "metal3", (vx - half, y1 - PIN_LENGTH, vx + half, y1)))
 
-    # A and B straps over both pass devices
-    strips_n, strips_p = mn.strips, mp.strips
-    middle = (strips_n[0][1] + strips_n[0][3]) // 2
-    a_band = (x0, middle + STRAP_GAP, x1, min(strips_n[0][3], strips_p[0][3]) - STRAP_INSET)
-    b_band = (x0, max(strips_n[0][1], strips_p[0][1]) + STRAP_INSET, x1, middle - STRAP_GAP)
-    for strips in (strips_n, strips_p):
-        for k, contact in enumerate(strips):
-            net, band = ("A", a_band) if k % 2 == 0 else ("B", b_band)
-            shapes += strip_via(contact, band[1] + VIA_INSET, band[3] - VIA_INSET, net)
-    shapes.append(box_rect("metal2", a_band, "A"))
-    shapes.append(box_rect("metal2", b_band, "B"))
-    gap = (right + NWELL_OUTSIDE + 200, mp.box("nwell")[0] - 200)
-    pins.append(("A", "metal2", (gap[0], a_band[1], gap[1], a_band[3])))
-    pins.append(("B", "metal2", (gap[0], b_band[1], gap[1], b_band[3])))
+    # source/drain fishbone over both pass devices
+    net_of = {}
+    for device in (mn, mp):
+        for k, contact in enumerate(device.strips):
+            net_of[contact] = "A" if k % 2 == 0 else "B"
+            shapes += finger_strap(contact, net_of[contact])
+    half = FINGER_STRAP // 2
+    a_end = max(centre(c) for c in contacts if net_of[c] == "A") + half + STRAP_END
+    b_end = min(centre(c) for c in contacts if net_of[c] == "B") - half - STRAP_END
+    floor_y = min(c[1] for c in contacts)
+    roof_y = min(max(c[3] for c in contacts), gate_floor - STRAP_SPACE)
+    rows = 2 * STRAPS_PER_NET
+    pitch = (roof_y - floor_y + STRAP_SPACE) // rows // tech.MFG_GRID * tech.MFG_GRID
+    height = pitch - STRAP_SPACE
+    via = tech.VIAS["via2"].size // 2
+    for row in range(rows):
+        net = "B" if row % 2 == 0 else "A"
+        low = floor_y + row * pitch
+        high = low + height
+        span = (x0, a_end) if net == "A" else (b_end, x1)
+        shapes.append(tech.rect("metal3", span[0], low, span[1], high, net))
+        for contact in contacts:
+            if net_of[contact] == net:
+                x = centre(contact)
+                shapes.append(tech.rect("via2", x - via, low + VIA_INSET, x + via, high - VIA_INSET, net))
 
-    # on ties: source to A, drain to the bulk ring
-    for tie, device, net in ((tn, mn, "BN"), (tp, mp, "BP")):
-        c = tie.strips[-1]
-        shapes += strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
-        sx = (c[0] + c[2]) // 2
-        shapes.append(tech.rect("metal2", sx - STRAP_HALF, a_band[3] - VIA_INSET, sx + STRAP_HALF,
-                                c[3] - VIA_INSET, "A"))
-        shapes += tie_to_ring(tie, device.ring_top(), net)
+    # spines, A on the left edge and B on the right
+    top_y = floor_y + (rows - 1) * pitch + height
+    a_spine = (x0, floor_y, b_end - STRAP_SPACE, top_y)
+    b_spine = (a_end + STRAP_SPACE, floor_y, x1, top_y)
+    shapes.append(box_rect("metal3", a_spine, "A"))
+    shapes.append(box_rect("metal3", b_spine, "B"))
+    middle = tech.snap((floor_y + top_y) // 2)
+    pins.append(("A", "metal3", (a_spine[0], middle - PIN_LENGTH // 2, a_spine[2], middle + PIN_LENGTH // 2)))
+    pins.append(("B", "metal3", (b_spine[0], middle - PIN_LENGTH // 2, b_spine[2], middle + PIN_LENGTH // 2)))
 
     # VCC off tie: source to the VCC tap, drain to BP's ring, gate out at the top
     shapes += tie_to_ring(gp, vcc_li_top, "VCC", up=False)
