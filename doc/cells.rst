@@ -38,25 +38,34 @@ Sizing
 
 The characterisation step runs benches/switch.sp on the schematic at every locked corner and at every temperature and supply of the ``switch_ron`` and ``switch_ioff`` rows (20 conditions). The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 4 mV steps, with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current. The tool first characterises a 40 um reference switch, scales R_on as 1/W to the wiper target of 70 Ohm, rounds up to whole 24 um fingers and characterises the result again.
 
-.. list-table:: Sizing figures (``luatap size``, schematic, run of the default specification)
+The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again over the 15 conditions of the ``switch_ron`` row. Magic's extraction adds about 16 Ohm at the contacts of the outermost fingers (see the layout reference), so the 3-finger switch that meets 70 Ohm on the schematic reaches 84.7 Ohm extracted. The tool adds fingers in proportion to the excess, at least one a pass and at most four passes, until the extracted switch meets the target.
+
+.. list-table:: Sizing figures (``luatap size`` on the default specification)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - reference switch, W_n = 40 um, worst R_on
+   * - reference switch, W_n = 40 um, worst R_on, schematic
      - 123.3 Ohm at ss_res_high, 85 C, 2.7 V
+   * - first size, W_n = 3 x 24 um, worst R_on
+     - 68.5 Ohm schematic, 84.7 Ohm extracted
    * - chosen size
-     - W_n = 3 x 24 um, W_p = 9 x 24 um, ties 1 um
-   * - predicted worst R_on
-     - 68.5 Ohm
-   * - worst R_on, schematic
-     - 68.5 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V
-   * - worst off-leakage, schematic
-     - 17.9 nA at sf, 85 C, 5.5 V
+     - W_n = 4 x 24 um, W_p = 12 x 24 um, ties 1 um
+   * - predicted worst R_on of the chosen size (reference scaled as 1/W)
+     - 51.4 Ohm
+   * - worst R_on of the chosen size, schematic
+     - 51.4 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V
+   * - worst R_on of the chosen size, extracted
+     - 60.5 Ohm at ss_res_high, 85 C, 2.7 V (also ``signoff run``, ``switch_ron``)
+   * - worst off-leakage of the chosen size, extracted
+     - 23.5 nA at sf, 85 C, 5.5 V (``signoff run``, stretch row ``switch_ioff``)
+   * - cell area
+     - 777.14 um2 (``signoff run``)
+
+The wider switch misses the 22 nA off-leakage stretch row, which the 3-finger switch met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
 
 The crossing runs of ``make crossings`` (schematic, outside CI) add the conditions that the locked corners do not combine. None of them exceeds the locked worst case.
-
-.. list-table:: Crossing runs (``make crossings``, schematic)
+.. list-table:: Crossing runs (``make crossings``, schematic, chosen size)
    :header-rows: 1
 
    * - Condition
@@ -69,50 +78,50 @@ The crossing runs of ``make crossings`` (schematic, outside CI) add the conditio
      - ss, res high
      - 5.5
      - -40
-     - 21.2
-     - 5.2e-10
+     - 15.9
+     - 6.9e-10
    * - slow, hot, high supply
      - ss, res high
      - 5.5
      - 85
-     - 30.3
-     - 1.6e-9
+     - 22.7
+     - 2.2e-9
    * - fast, hot, low supply
      - ff, res low
      - 2.7
      - 85
-     - 54.6
-     - 2.9e-9
+     - 40.9
+     - 3.9e-9
    * - fast, cold, high supply
      - ff, res low
      - 5.5
      - -40
-     - 20.1
-     - 6.2e-10
+     - 15.1
+     - 8.3e-10
    * - sf, cold, low supply
      - sf
      - 2.7
      - -40
-     - 55.3
-     - 2.8e-11
+     - 41.5
+     - 3.7e-11
    * - fs, hot, high supply
      - fs
      - 5.5
      - 85
-     - 29.9
-     - 1.5e-9
+     - 22.4
+     - 2.0e-9
    * - slow transistors, low resistors
      - ss, res low
      - 2.7
      - 85
-     - 68.5
-     - 6.1e-10
+     - 51.4
+     - 8.0e-10
    * - fast transistors, high resistors
      - ff, res high
      - 2.7
      - -40
-     - 47.5
-     - 2.7e-11
+     - 35.6
+     - 3.6e-11
 
 Unit resistor (dpp_unit)
 ------------------------

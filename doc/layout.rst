@@ -124,13 +124,16 @@ hierarchical checks refuse. The cell is therefore flattened before it is saved, 
 ``BUILD/gds`` hold the flat switch. Because flattening drops the ports, they are made again in the
 schematic's order.
 
-With the default size (3 x 24 um n, 9 x 24 um p) the cell is 20.90 x 32.30 um (675.07 um2) and Magic
-extracts 16 devices, one per finger and tie.
+The generator takes any finger count. The 3 x 24 um n, 9 x 24 um p switch is 20.90 x 32.30 um (675.07 um2),
+and the sized 4 x 24 um n, 12 x 24 um p switch is 24.06 x 32.30 um (777.14 um2, signoff run of the default
+specification). Magic extracts one device per finger and tie, 20 for the sized switch.
 
-With ``parasitics = "rc"`` the worst R_on over the locked corners (ss_res_high, 85 C, 2.7 V) is 84.7 Ohm,
-against 68.5 Ohm on the schematic. The metal above the device cells accounts for less than 0.5 Ohm of the
-difference. The rest lies in the generator's contact region as Magic's resistance extraction models it. The
-licon cuts cost 185 Ohm (n) and 585 Ohm (p) each. The outermost source or drain contact of each pass device
-borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the cuts. The
-path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts alone
-add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further.
+With ``parasitics = "rc"`` the worst R_on of the 3-finger switch over the locked corners (ss_res_high, 85 C,
+2.7 V) is 84.7 Ohm, against 68.5 Ohm on the schematic. The metal above the device cells accounts for less than
+0.5 Ohm of the difference. The rest lies in the generator's contact region as Magic's resistance extraction
+models it. The licon cuts cost 185 Ohm (n) and 585 Ohm (p) each. The outermost source or drain contact of each
+pass device borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the
+cuts. The path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts
+alone add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further. A dummy gate
+outside each outermost finger should remove most of this loss. Until then the sizing step adds fingers
+against the extracted figure (see the cell reference).

@@ -106,9 +106,9 @@ def run_point(netlist, corner, workdir):
     return point
 
 
-def characterise_switch(size=SwitchSize(), corners=None, workdir="build/characterise/switch", jobs=4):
+def characterise_switch(size=SwitchSize(), corners=None, workdir="build/characterise/switch", jobs=4, netlist=None):
     corners = corners if corners is not None else locked_corners()
-    netlist = render("dpp_switch", size=size)
+    netlist = netlist if netlist is not None else render("dpp_switch", size=size)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda corner: run_point(netlist, corner, workdir), corners))
 

@@ -1,11 +1,13 @@
 import json
 import math
+import shutil
+import subprocess
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from . import resistor
 from .cells import SwitchSize, UnitSize
-from .characterise import characterise_switch, locked_corners, worst
+from .characterise import ROOT, characterise_switch, locked_corners, worst
 
 # the switch is characterised at this width and scaled, R_on going as 1/W
 REFERENCE_SWITCH = SwitchSize(n_width=20.0, n_fingers=2, p_width=20.0, p_fingers=6)
@@ -32,6 +34,9 @@ class SwitchSizing:
     ioff_corner: str
     passes: int
     table: list
+    extracted_worst_ohm: float = None
+    extracted_corner: str = None
+    extracted_passes: int = 0
 
 
 @dataclass
@@ -62,26 +67,78 @@ def conditions():
     return ron, ron + leakage
 
 
+def measure_switch(size, target_ohm, reference_ohm, predicted_ohm, passes, workdir="build/characterise/switch",
+                   jobs=4):
+    """Schematic figures of one switch size over both switch rows."""
+    ron_corners, all_corners = conditions()
+    ron_keys = {corner.key() for corner in ron_corners}
+    leakage_keys = {corner.key() for corner in locked_corners(row="switch_ioff")}
+    points = characterise_switch(size, all_corners, workdir, jobs)
+    measured = worst([point for point in points if point.corner_key() in ron_keys])
+    leaky = worst([point for point in points if point.corner_key() in leakage_keys], "ioff_max")
+    table = [[point.corner, point.temp, point.vdd, point.ron_max, point.v_at_max, point.ioff_max]
+             for point in points]
+    return SwitchSizing(size, target_ohm, reference_ohm, predicted_ohm, measured.ron_max, measured.corner,
+                        measured.temp, measured.v_at_max, leaky.ioff_max,
+                        f"{leaky.corner} {leaky.temp:g} C {leaky.vdd:g} V", passes, table)
+
+
 def size_switch(target_ohm, workdir="build/characterise/switch", jobs=4):
     """Smallest finger count whose worst R_on over the locked corners meets the target."""
-    ron_corners, all_corners = conditions()
-    leakage_corners = locked_corners(row="switch_ioff")
+    ron_corners, _ = conditions()
     reference = worst(characterise_switch(REFERENCE_SWITCH, ron_corners, workdir, jobs))
     size = switch_for_width(REFERENCE_SWITCH.wn * reference.ron_max / target_ohm)
     predicted = reference.ron_max * REFERENCE_SWITCH.wn / size.wn
     for passes in range(1, MAX_PASSES + 1):
-        points = characterise_switch(size, all_corners, workdir, jobs)
-        measured = worst([point for point in points if point.corner_key() in {c.key() for c in ron_corners}])
-        if measured.ron_max <= target_ohm:
-            leaky = worst([point for point in points if point.corner_key() in {c.key() for c in leakage_corners}],
-                          "ioff_max")
-            table = [[point.corner, point.temp, point.vdd, point.ron_max, point.v_at_max, point.ioff_max]
-                     for point in points]
-            return SwitchSizing(size, target_ohm, reference.ron_max, predicted, measured.ron_max, measured.corner,
-                                measured.temp, measured.v_at_max, leaky.ioff_max,
-                                f"{leaky.corner} {leaky.temp:g} C {leaky.vdd:g} V", passes, table)
+        sizing = measure_switch(size, target_ohm, reference.ron_max, predicted, passes, workdir, jobs)
+        if sizing.measured_worst_ohm <= target_ohm:
+            return sizing
         size = switch_for_width(size.wn + FINGER_WIDTH)
     raise RuntimeError(f"no switch within {MAX_PASSES} passes meets {target_ohm} Ohm")
+
+
+def extract_switch(size, build):
+    """Lay out the switch, extract it with signoff and return the extracted netlist's text."""
+    from . import netlist
+    from .layout import switch as switch_layout
+
+    build = Path(build)
+    if build.resolve() != (ROOT / "build").resolve():
+        raise RuntimeError(f"signoff/dpp.toml reads build/, so the extracted sizing cannot run in {build}")
+    netlist.write_cells(build / "netlist", switch=size)
+    switch_layout.build(size, build)
+    binary = shutil.which("signoff")
+    if binary is None:
+        raise RuntimeError("signoff is not on PATH")
+    done = subprocess.run([binary, "extract", "signoff/dpp.toml", "dpp_switch"], cwd=ROOT, capture_output=True,
+                          text=True)
+    extracted = ROOT / "build" / "extracted" / "dpp_switch.spice"
+    if done.returncode != 0 or not extracted.is_file():
+        raise RuntimeError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
+    return extracted.read_text()
+
+
+def close_on_layout(sizing, build="build", jobs=4):
+    """Add fingers until the extracted switch meets the target, with its wiring and contacts."""
+    ron_corners, _ = conditions()
+    size = sizing.size
+    for passes in range(1, MAX_PASSES + 1):
+        text = extract_switch(size, build)
+        points = characterise_switch(size, ron_corners, Path(build) / "characterise" / "extracted", jobs, text)
+        measured = worst(points)
+        if measured.ron_max <= sizing.target_ohm:
+            break
+        size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm))
+    else:
+        raise RuntimeError(f"no extracted switch within {MAX_PASSES} passes meets {sizing.target_ohm} Ohm")
+    if size != sizing.size:
+        predicted = sizing.reference_worst_ohm * REFERENCE_SWITCH.wn / size.wn
+        sizing = measure_switch(size, sizing.target_ohm, sizing.reference_worst_ohm, predicted, sizing.passes,
+                                Path(build) / "characterise" / "switch", jobs)
+    sizing.extracted_worst_ohm = measured.ron_max
+    sizing.extracted_corner = f"{measured.corner} {measured.temp:g} C {measured.vdd:g} V"
+    sizing.extracted_passes = passes
+    return sizing
 
 
 # drawn extent of one res_high_po beyond its body length, heads and contacts, and the device pitch

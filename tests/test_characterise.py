@@ -102,3 +102,60 @@ def test_predicted_ron_matches_bench(tmp_path):
     bench = characterise.characterise_switch(chosen, [corner], tmp_path / "chosen", jobs=1)[0]
     assert predicted == pytest.approx(bench.ron_at(1.8), rel=0.15)
     assert bench.ron_max == pytest.approx(max(bench.ron), rel=1e-3)
+
+
+# closing the size on the extracted layout
+
+def fake_extraction(monkeypatch, wiring_ohm, calls):
+    def extract(size, build):
+        calls.append(size.n_fingers)
+        return f"* fingers {size.n_fingers}\n"
+
+    def characterise(size, corners, workdir, jobs, netlist=None):
+        fingers = int(netlist.split()[-1])
+        schematic = 68.5 * 3 / fingers
+        return [point("tt", schematic * 0.8 + wiring_ohm), point("ss_res_high", schematic + wiring_ohm)]
+
+    def measure(size, target, reference, predicted, passes, workdir, jobs):
+        return size_for(size, target)
+
+    monkeypatch.setattr(size, "extract_switch", extract)
+    monkeypatch.setattr(size, "characterise_switch", characterise)
+    monkeypatch.setattr(size, "measure_switch", measure)
+
+
+def size_for(switch, target=70.0):
+    return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 3 / switch.n_fingers, "ss_res_high", 85, 1.84,
+                             1e-8, "sf 85 C 5.5 V", 1, [])
+
+
+def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
+    calls = []
+    fake_extraction(monkeypatch, 1.49, calls)
+    closed = size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    assert calls == [3]
+    assert closed.size.n_fingers == 3
+    assert closed.extracted_worst_ohm == pytest.approx(69.99)
+    assert closed.extracted_corner.startswith("ss_res_high")
+
+
+def test_extracted_pass_adds_fingers_just_past(monkeypatch):
+    calls = []
+    fake_extraction(monkeypatch, 1.51, calls)
+    closed = size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    assert calls == [3, 4]
+    assert closed.size.n_fingers == 4
+    assert closed.extracted_worst_ohm <= 70.0
+
+
+def test_extracted_pass_gives_up_after_its_count(monkeypatch):
+    calls = []
+    fake_extraction(monkeypatch, 75.0, calls)
+    with pytest.raises(RuntimeError, match="passes"):
+        size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    assert len(calls) == size.MAX_PASSES
+
+
+def test_extracted_pass_refuses_other_build_folders(tmp_path):
+    with pytest.raises(RuntimeError, match="build"):
+        size.extract_switch(SwitchSize(), tmp_path)
