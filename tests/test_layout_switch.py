@@ -1,15 +1,9 @@
-import os
-import shutil
-
 import numpy as np
 import pytest
 from laygo2.object.physical import Instance, Pin, Rect
 
 from luatap.cells import SWITCH_PORTS, SwitchSize
 from luatap.layout import switch
-
-HAVE_MAGIC = shutil.which("magic") is not None and os.path.isdir(os.environ.get("PDK_ROOT", "/opt/pdk"))
-pytestmark = pytest.mark.skipif(not HAVE_MAGIC, reason="needs Magic and the kit")
 
 OTHER = SwitchSize(n_fingers=2, p_fingers=5, tie_width=2.0)
 

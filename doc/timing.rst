@@ -1,0 +1,25 @@
+Run times
+=========
+
+The plan's run budget assumed 3 s for one switch or tempco run. The figures below correct it for the switch bench with the layouts of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Where it was measured
+   * - switch bench, one ngspice run on the extracted switch (three instances of 20 devices and 590 wiring resistors each), tt, 27 C, 2.7 V
+     - 3.2 s to 3.9 s (three repeats)
+     - the project's ngspice runner on build/extracted/dpp_switch.spice, 4-finger switch
+   * - the same bench on the schematic
+     - 0.9 s
+     - the project's ngspice runner
+   * - spec check of ``signoff run``, 25 switch runs on the extracted switch
+     - 43 s
+     - the CI run below
+   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, 141 tests, ``signoff run``)
+     - 2 min 47 s
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset
+
+The linearity bench of the block is not built yet, so its first extracted run is still to be timed (``luatap:extract:model_vs_extracted``).
