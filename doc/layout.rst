@@ -26,12 +26,12 @@ The flow
 ``magic.run`` runs ``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc``
 in the work folder with ``random seed 20251`` and the body sourced inside ``catch``. A missing ``magic``
 (or ``$MAGIC``), a missing magicrc, a non-zero exit, a Tcl error or a missing or empty output raises
-``MagicError``; nothing is skipped.
+``MagicError``, and nothing is skipped.
 
 Technology (``tech.py``)
 ------------------------
 
-One laygo2 unit is 1 nm; every edge is on the 5 nm manufacturing grid. Layers carry Magic's names
+One laygo2 unit is 1 nm, and every edge is on the 5 nm manufacturing grid. Layers carry Magic's names
 (``metal1``, ``viali``, ``psd``, ``mvnsc``, ...), which the export paints as they are.
 
 ========  =========  =====  =====  ===========================================
@@ -42,12 +42,12 @@ metal2    horizontal 460    200    via1 320 x 260, via2 370 x 280
 metal3    vertical   680    300    via2 330 x 330, via3 320 x 380
 ========  =========  =====  =====  ===========================================
 
-Minimum rules are in ``tech.METALS`` and ``tech.VIAS``; a via's cut is Magic's drawn contact (via1 0.26,
+Minimum rules are in ``tech.METALS`` and ``tech.VIAS``. A via's cut is Magic's drawn contact (via1 0.26,
 via2 0.28, via3 0.32 um), and its pads add the one-direction enclosure along the track. The pitch leaves
 metal spacing between pads on neighbouring tracks (tested in ``tests/test_layout_unit.py``).
 
 - ``grids()``: ``placement`` (5 nm), ``routing_12`` (metal1/metal2, via1) and ``routing_23``
-  (metal3/metal2, via2); both share the metal2 tracks.
+  (metal3/metal2, via2), which share the metal2 tracks.
 - ``routing_grid(name, vmetal, hmetal, ...)`` builds other grids: other pitches, one width per track,
   track offsets within a pitch.
 - ``via_template(name)`` is a laygo2 ``UserDefinedTemplate``: the two pads and the cut as rects.
@@ -57,12 +57,12 @@ metal spacing between pads on neighbouring tracks (tested in ``tests/test_layout
 dpp_unit
 --------
 
-``unit.build(size, outdir)``: ``size.parallel`` ``sky130_fd_pr__res_high_po_{w}`` drawn by the kit's
+``unit.build(size, outdir)`` places ``size.parallel`` devices ``sky130_fd_pr__res_high_po_{w}`` drawn by the kit's
 generator (``l = size.length``, ``guard 0``), side by side with 1.24 um of poly between them (their rpm stays
 0.84 um apart, rpm.2), inside a GND p-tap ring 0.70 um from the poly (poly.9 asks 0.48). Each end has a
 metal1 and a metal2 strap across all heads, as tall as the heads (2.05 um), joined by via1 at every
-``routing_12`` crossing on a head. Ports: P (metal2, top), N (metal2, bottom), GND (metal1, the ring's
-bottom side). With the default size the ring is 14.92 x 11.95 um; the GDS bbox, with the tap's implant, is
+``routing_12`` crossing on a head. P is labelled on the top metal2 strap, N on the bottom one and GND on
+the ring's bottom metal1. With the default size the ring is 14.92 x 11.95 um, and the GDS bbox with the tap's implant is
 15.17 x 12.20 um (185.07 um2, signoff's ``dpp_unit.area_um2``).
 
 dpp_switch

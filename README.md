@@ -6,7 +6,7 @@ This release builds the two central cells of the block, the bulk-driven wiper sw
 
 ## Set-up and use
 
-Two commands set everything up on a fresh machine. The first runs the main job on the default specification (switch characterisation over the locked corners, sizing, netlists and layouts into build/), and the second runs the tests.
+Two commands set everything up on a fresh machine. The first runs the main job on the default specification and writes everything into build/. It characterises the switch over the locked corners, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets the target, and writes the netlists and layouts of both cells. The second command runs the tests.
 
 ```
 make
@@ -17,9 +17,10 @@ make test
 
 | Target | Output |
 |---|---|
-| size | build/size/dpp_b44.json, with the switch characterisation cached under build/characterise/ |
+| size | build/size/dpp_b44.json, with the switch characterisation cached under build/characterise/ (`luatap size --schematic-only` skips the layout passes) |
 | netlist | build/netlist/dpp_switch.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
 | layout | build/mag/ and build/gds/, placed with laygo2 and written by Magic |
+| crossings | build/crossings/switch.md, the switch bench at the crossings that the locked corners do not combine |
 | test | pytest over tests/ |
 | signoff | `signoff run signoff/dpp.toml` |
 
@@ -52,4 +53,4 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 | benches/ | ngspice testbenches, each fed from {vdd} |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | pytest, with own inputs in tests/cases/ |
-| doc/ | the design review table and reference notes |
+| doc/ | the cell reference, the layout notes, run times, the design review table and its studies |
