@@ -48,11 +48,8 @@ def kit_root():
 
 
 def header(corner, mismatch=False, seed=None):
-    """Model section for one corner, built from the kit's continuous parameter files.
-
-    The kit's own .lib sections pair every process corner with nominal resistors and
-    capacitors, so the res and cap corners of a split corner are included by hand.
-    """
+    # The kit's .lib sections pair every process corner with nominal resistors and
+    # capacitors, so the parameter files of a split corner are included one by one.
     base = kit_root() / COMBINED
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
