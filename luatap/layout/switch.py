@@ -1,4 +1,3 @@
-"""dpp_switch: the bulk-driven transmission gate, with its pass devices in their own switched wells."""
 from pathlib import Path
 
 from laygo2.object.database import Design
