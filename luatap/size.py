@@ -105,14 +105,18 @@ def extract_switch(size, build):
     build = Path(build)
     if build.resolve() != (ROOT / "build").resolve():
         raise RuntimeError(f"signoff/dpp.toml reads build/, so the extracted sizing cannot run in {build}")
-    netlist.write_cells(build / "netlist", switch=size)
-    switch_layout.build(size, build)
     binary = shutil.which("signoff")
     if binary is None:
         raise RuntimeError("signoff is not on PATH")
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / "dpp_switch.spice").write_text(netlist.render("dpp_switch", size=size))
+    switch_layout.build(size, build)
+
+    # a netlist left by an earlier pass must never stand in for this one
+    extracted = ROOT / "build" / "extracted" / "dpp_switch.spice"
+    extracted.unlink(missing_ok=True)
     done = subprocess.run([binary, "extract", "signoff/dpp.toml", "dpp_switch"], cwd=ROOT, capture_output=True,
                           text=True)
-    extracted = ROOT / "build" / "extracted" / "dpp_switch.spice"
     if done.returncode != 0 or not extracted.is_file():
         raise RuntimeError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
     return extracted.read_text()
