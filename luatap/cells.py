@@ -10,6 +10,8 @@ class SwitchSize:
     length: float = 0.5
     tie_width: float = 1.0
     tie_length: float = 0.5
+    nfet: str = "sky130_fd_pr__nfet_g5v0d10v5"
+    pfet: str = "sky130_fd_pr__pfet_g5v0d10v5"
 
     @property
     def wn(self):
@@ -28,6 +30,7 @@ class UnitSize:
     width: float = 5.73
     length: float = 5.57
     parallel: int = 2
+    device: str = "sky130_fd_pr__res_high_po"
 
     def as_dict(self):
         return asdict(self)
