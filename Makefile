@@ -3,6 +3,13 @@ SPEC ?= specs/dpp_50k.toml
 BUILD ?= build
 JOBS ?= 4
 
+# a stamp for each specification, so that a rerun with unchanged inputs does nothing
+TAG := $(basename $(notdir $(SPEC)))
+STAMPS := $(BUILD)/stamps
+SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches/switch.sp \
+	signoff/dpp.toml signoff/dpp.limits.toml
+LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
+
 .PHONY: all venv size netlist layout extract signoff crossings test clean
 
 all: layout
@@ -14,25 +21,33 @@ venv: .venv/.done
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-size: venv
-	$(PYTHON) -m luatap.cli --build $(BUILD) size $(SPEC) --jobs $(JOBS)
+size: $(STAMPS)/$(TAG).size
+netlist: $(STAMPS)/$(TAG).netlist
+layout: $(STAMPS)/$(TAG).layout
 
-netlist: size
-	$(PYTHON) -m luatap.cli --build $(BUILD) netlist $(SPEC)
+$(STAMPS)/$(TAG).size: $(SPEC) $(SOURCES) .venv/.done
+	$(LUATAP) size $(SPEC) --jobs $(JOBS)
+	mkdir -p $(STAMPS) && touch $@
 
-layout: netlist
-	$(PYTHON) -m luatap.cli --build $(BUILD) layout $(SPEC)
+$(STAMPS)/$(TAG).netlist: $(STAMPS)/$(TAG).size
+	$(LUATAP) netlist $(SPEC)
+	touch $@
+
+$(STAMPS)/$(TAG).layout: $(STAMPS)/$(TAG).netlist
+	$(LUATAP) layout $(SPEC)
+	touch $@
 
 extract: layout
-	signoff extract signoff/dpp.toml dpp_switch dpp_unit
+	signoff extract signoff/dpp.toml dpp_switch dpp_unit -D build=$(abspath $(BUILD)) \
+		--to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 
 signoff: layout
-	signoff run signoff/dpp.toml
+	signoff run signoff/dpp.toml -D build=$(abspath $(BUILD)) --out $(BUILD)/signoff/dpp
 
 crossings: size
-	$(PYTHON) -m luatap.crossings --build $(BUILD) --jobs $(JOBS)
+	$(PYTHON) -m luatap.crossings $(SPEC) --build $(BUILD) --jobs $(JOBS)
 
-test: layout
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

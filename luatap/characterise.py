@@ -25,6 +25,7 @@ class SwitchPoint:
     ron_max: float
     v_at_max: float
     ioff_max: float
+    ivcc_max: float
     va: list = field(default_factory=list)
     ron: list = field(default_factory=list)
 
@@ -35,9 +36,32 @@ class SwitchPoint:
         return float(np.interp(va, self.va, self.ron))
 
 
+def _limits(path):
+    return tomllib.loads(Path(path).read_text())
+
+
+def _base_corners(data):
+    return [ngspice.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                           entry.get("res", "nom"), entry.get("cap", "nom"))
+            for entry in data["corner"]]
+
+
+def temperatures(spec):
+    """The minimum, 27 C where the range holds it, and the maximum."""
+    low, high = spec.temperature.min_c, spec.temperature.max_c
+    return sorted({low, high} | ({27.0} if low <= 27.0 <= high else set()))
+
+
+def spec_conditions(spec, path=LIMITS):
+    """Every locked process and resistor corner at both supply extremes and at each temperature."""
+    supplies = (spec.supply.vcc_min, spec.supply.vcc_max)
+    return [base.at(vdd=vdd, temp=temp) for base in _base_corners(_limits(path))
+            for vdd in supplies for temp in temperatures(spec)]
+
+
 def locked_corners(path=LIMITS, row="switch_ron"):
     """Corners of the locked limits, each at every temperature and supply of one row."""
-    data = tomllib.loads(Path(path).read_text())
+    data = _limits(path)
     specs = {spec["name"]: spec for spec in data.get("spec", [])}
     if row not in specs:
         raise KeyError(f"row {row} is not in {path}")
@@ -49,14 +73,8 @@ def locked_corners(path=LIMITS, row="switch_ron"):
             return [None]
         return value if isinstance(value, list) else [value]
 
-    corners = []
-    for entry in data["corner"]:
-        base = ngspice.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                              entry.get("res", "nom"), entry.get("cap", "nom"))
-        for vdd in values("vdd"):
-            for temp in values("temp"):
-                corners.append(base.at(vdd=vdd, temp=temp))
-    return corners
+    return [base.at(vdd=vdd, temp=temp) for base in _base_corners(data)
+            for vdd in values("vdd") for temp in values("temp")]
 
 
 def bench_deck(netlist, corner, bench=BENCH):
@@ -79,18 +97,18 @@ def read_curve(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ngspice.SimulationError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 12:
-        raise ngspice.SimulationError(f"{path} has shape {data.shape}, expected 12 columns")
+    if data.shape[0] < 2 or data.shape[1] != 16:
+        raise ngspice.SimulationError(f"{path} has shape {data.shape}, expected 16 columns")
     return data[:, 1], data[:, 3]
 
 
 def parse_run(text, curve_path, corner):
-    found = ngspice.figures(text, ["ron_max_ohm", "ioff_max_a"])
+    found = ngspice.figures(text, ["ron_max_ohm", "ioff_max_a", "ivcc_max_a"])
     va, ron = read_curve(curve_path)
     ron = np.abs(ron)
     index = int(np.argmax(ron))
     return SwitchPoint(corner.name, corner.temp, corner.vdd, found["ron_max_ohm"][-1], float(va[index]),
-                       found["ioff_max_a"][-1], va.tolist(), ron.tolist())
+                       found["ioff_max_a"][-1], found["ivcc_max_a"][-1], va.tolist(), ron.tolist())
 
 
 def run_point(netlist, corner, workdir):

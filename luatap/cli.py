@@ -1,7 +1,6 @@
 import argparse
 import os
 import sys
-from dataclasses import asdict
 from pathlib import Path
 
 from . import netlist, size, spec as specification
@@ -13,28 +12,36 @@ def report_path(build, spec):
     return Path(build) / "size" / f"{spec.block.name}.json"
 
 
-def command_size(args):
-    spec = specification.load(args.spec)
-    switch = size.size_switch(spec.targets.wiper_ron_ohm, workdir=Path(args.build) / "characterise" / "switch",
-                              jobs=args.jobs)
-    if not args.schematic_only:
-        switch = size.close_on_layout(switch, args.build, args.jobs)
-    if switch.measured_worst_ohm > spec.targets.switch_ron_ohm:
-        raise SystemExit(f"switch R_on {switch.measured_worst_ohm:.1f} Ohm is over {spec.targets.switch_ron_ohm} Ohm")
-    block = spec.block
-    unit = size.size_unit(block.rhl_nominal_ohm, spec.targets.rhl_ohm.min, spec.targets.rhl_ohm.max,
-                          block.bits, block.bits - block.fine_bits, spec.targets.sigma_u)
-    path = report_path(args.build, spec)
-    size.write_report(path, switch, unit)
-    print(f"switch: {switch.size.n_fingers} x {switch.size.n_width} um n, {switch.size.p_fingers} x "
-          f"{switch.size.p_width} um p, worst R_on {switch.measured_worst_ohm:.1f} Ohm at {switch.worst_corner} "
-          f"{switch.worst_temp:g} C, V_A {switch.worst_va:.2f} V (predicted {switch.predicted_worst_ohm:.1f})")
+def print_sizing(plan, switch, unit, current):
+    s = switch.size
+    print(f"budget: shunt R_on {plan.shunt_ron_ohm:.2f} Ohm ({plan.shunt_field}), wiper R_on "
+          f"{plan.wiper_ron_ohm:g} Ohm ({plan.wiper_field}), sigma_u {plan.sigma_limit:.3%} ({plan.sigma_field})")
+    print(f"switch: {s.n_fingers} x {s.n_width:g} um n, {s.p_fingers} x {s.p_width:g} um p, L {s.length:g} um, "
+          f"worst R_on {switch.measured_worst_ohm:.1f} Ohm at {switch.worst_corner} {switch.worst_temp:g} C "
+          f"{switch.worst_vdd:g} V, V_A {switch.worst_va:.2f} V (predicted {switch.predicted_worst_ohm:.1f})")
+    print(f"switch, off: leakage {switch.ioff_max_a:.3g} A at {switch.ioff_corner}, VCC current "
+          f"{switch.ivcc_max_a:.3g} A at {switch.ivcc_corner}, string switches {current:.3g} A")
     if switch.extracted_worst_ohm is not None:
         print(f"switch, extracted: worst R_on {switch.extracted_worst_ohm:.1f} Ohm at {switch.extracted_corner}, "
               f"{switch.extracted_passes} layout passes")
-    print(f"unit: {unit.size.parallel} x res_high_po w {unit.size.width} l {unit.size.length}, "
-          f"R0 {unit.unit_ohm:.2f} Ohm, sigma_u {unit.sigma_u:.3%}, R_HL {unit.rhl_min_ohm:.0f} to "
-          f"{unit.rhl_max_ohm:.0f} Ohm")
+    u = unit.size
+    print(f"unit: {u.parallel} x {u.device} w {u.width:g} l {u.length:g}, R0 {unit.unit_ohm:.2f} Ohm, "
+          f"sigma_u {unit.sigma_u:.3%}")
+    print(f"R_HL: {unit.rhl_nominal_ohm:.0f} Ohm typical ({unit.shunts_ohm:.1f} Ohm of closed shunts), "
+          f"{unit.rhl_min_ohm:.0f} Ohm at {unit.rhl_min_at} to {unit.rhl_max_ohm:.0f} Ohm at {unit.rhl_max_at}")
+
+
+def command_size(args):
+    spec = specification.load(args.spec)
+    plan = size.budget(spec)
+    unit = size.size_unit(spec, plan)
+    switch = size.size_switch(spec, plan, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
+    if not args.schematic_only:
+        switch = size.close_on_layout(spec, switch, args.build, args.jobs)
+    current = size.check_supply_current(spec, plan, switch)
+    path = report_path(args.build, spec)
+    size.write_report(path, plan, switch, unit, current)
+    print_sizing(plan, switch, unit, current)
     print(f"wrote {path}")
     return 0
 
@@ -43,7 +50,7 @@ def sizes(args):
     spec = specification.load(args.spec)
     path = report_path(args.build, spec)
     if not path.exists():
-        raise SystemExit(f"{path} is missing; run 'luatap size {args.spec}' first")
+        raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
     return size.read_report(path)
 
 

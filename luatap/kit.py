@@ -1,4 +1,7 @@
-# kit name and its variant directory under $PDK_ROOT
+import os
+from pathlib import Path
+
+# kit name and its variant folder under $PDK_ROOT
 KITS = {"sky130": "sky130A"}
 
 # resistors and their drawn widths in um
@@ -10,3 +13,23 @@ RESISTORS = {
 # switch devices and their shortest drawn length in um
 NFETS = {"sky130_fd_pr__nfet_g5v0d10v5": 0.5}
 PFETS = {"sky130_fd_pr__pfet_g5v0d10v5": 0.5}
+
+
+class KitError(ValueError):
+    pass
+
+
+def path(name="sky130"):
+    """The installed kit, from PDK_ROOT, with PDK naming its variant where set."""
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is not supported, expected one of {', '.join(KITS)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set, so kit {name!r} cannot be found")
+    variant = os.environ.get("PDK") or KITS[name]
+    if variant != KITS[name]:
+        raise KitError(f"PDK is {variant!r}, but kit {name!r} is the variant {KITS[name]!r}")
+    found = Path(root) / variant
+    if not found.is_dir():
+        raise KitError(f"kit {name!r} is not installed, {found} does not exist")
+    return found

@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit
+
 COMBINED = Path("libs.tech/combined")
 MODEL_FILES = (
     "continuous/models_global.spice",
@@ -38,10 +40,10 @@ class Corner:
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / os.environ.get("PDK", "sky130A")
+    try:
+        path = kit.path()
+    except kit.KitError as error:
+        raise SimulationError(str(error)) from None
     if not (path / COMBINED).is_dir():
         raise SimulationError(f"no combined ngspice models under {path / COMBINED}")
     return path

@@ -79,3 +79,39 @@ def unit(width, length, parallel, condition=Condition()):
 
 def unit_sigma(width, length, parallel, condition=Condition()):
     return device_sigma(width, length, condition) / math.sqrt(parallel)
+
+
+@dataclass(frozen=True)
+class Model:
+    device: str = "sky130_fd_pr__res_high_po"
+    drawn_widths: tuple = DRAWN_WIDTHS
+
+    def head(self, width, condition=Condition()):
+        return head(width, condition)
+
+    def body(self, width, length, condition=Condition()):
+        return body(width, length, condition)
+
+    def resistance(self, width, length, condition=Condition()):
+        return device(width, length, condition)
+
+    def length_for(self, width, resistance, condition=Condition()):
+        return length_for(width, resistance, condition)
+
+    def device_sigma(self, width, length, condition=Condition()):
+        return device_sigma(width, length, condition)
+
+    def unit(self, width, length, parallel, condition=Condition()):
+        return unit(width, length, parallel, condition)
+
+    def unit_sigma(self, width, length, parallel, condition=Condition()):
+        return unit_sigma(width, length, parallel, condition)
+
+
+MODELS = {"sky130_fd_pr__res_high_po": Model()}
+
+
+def model(name):
+    if name not in MODELS:
+        raise ValueError(f"no model of {name}")
+    return MODELS[name]

@@ -2,22 +2,49 @@ import json
 import math
 import shutil
 import subprocess
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
-from . import resistor
+from . import kit, resistor
 from .cells import SwitchSize, UnitSize
-from .characterise import ROOT, characterise_switch, locked_corners, worst
+from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
+from .spec import SpecError
 
-# the switch is characterised at this width and scaled, R_on going as 1/W
-REFERENCE_SWITCH = SwitchSize(n_width=20.0, n_fingers=2, p_width=20.0, p_fingers=6)
 FINGER_WIDTH = 24.0
+REFERENCE_FINGERS = 2
+REFERENCE_FINGER_WIDTH = 20.0
 MAX_PASSES = 4
-# shunt switch on-resistance from the b44 error budget, until the shunt switch is sized
-SHUNT_ON_OHM = 11.0
-RESISTOR_CORNERS = [resistor.Condition(res, process, temp)
-                    for res, process in (("low", "ff"), ("nom", "tt"), ("high", "ss"))
-                    for temp in (-40.0, 27.0, 85.0)]
+MAX_PARALLEL = 4
+SIZE_GRID = 0.01
+
+# error budget shares, each of the specification's limit
+END_SHARE = 0.5
+WIRE_SHARE = 0.1
+DNL_SYSTEMATIC_SHARE = 0.3
+INL_SHUNT_SHARE = 0.3
+CARRY_SIGMAS = 3.5
+IQ_SWITCH_SHARE = 0.5
+
+# The block keeps its kit MOSFET instances at or under 800, because ngspice's expansion time
+# grows faster than linearly with them. The wiper stage gets half.
+BLOCK_INSTANCES = 800
+WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
+TIES_PER_SWITCH = 4
+
+
+@dataclass
+class Budget:
+    r0_ohm: float
+    end_error_ohm: float
+    wire_ohm: float
+    shunt_ron_ohm: float
+    shunt_field: str
+    shunt_limits: dict
+    sigma_limit: float
+    sigma_field: str
+    carry_units: int
+    wiper_ron_ohm: float
+    wiper_field: str
 
 
 @dataclass
@@ -29,9 +56,12 @@ class SwitchSizing:
     measured_worst_ohm: float
     worst_corner: str
     worst_temp: float
+    worst_vdd: float
     worst_va: float
     ioff_max_a: float
     ioff_corner: str
+    ivcc_max_a: float
+    ivcc_corner: str
     passes: int
     table: list
     extracted_worst_ohm: float = None
@@ -42,110 +72,73 @@ class SwitchSizing:
 @dataclass
 class UnitSizing:
     size: UnitSize
-    r0_ohm: float
     unit_ohm: float
     sigma_u: float
     sigma_limit: float
+    rhl_target_ohm: float
     rhl_nominal_ohm: float
     rhl_min_ohm: float
     rhl_max_ohm: float
+    rhl_min_at: str
+    rhl_max_at: str
+    shunts_ohm: float
+    temperatures: list = field(default_factory=list)
 
 
-def predict_ron(reference_point, reference, size, va):
-    return reference_point.ron_at(va) * reference.wn / size.wn
+# coarse code arithmetic
+
+def closed_lower(code, coarse_bits):
+    """Closed lower shunts at a coarse code; bit k set opens the lower shunt of weight k."""
+    return coarse_bits - bin(code).count("1")
 
 
-def switch_for_width(wn):
-    fingers = max(1, math.ceil(wn / FINGER_WIDTH - 1e-9))
-    return SwitchSize(n_width=FINGER_WIDTH, n_fingers=fingers, p_width=FINGER_WIDTH, p_fingers=3 * fingers)
+def largest_carry_change(coarse_bits):
+    """Largest change in closed lower shunts between neighbouring coarse codes."""
+    return max((abs(closed_lower(k + 1, coarse_bits) - closed_lower(k, coarse_bits))
+                for k in range(2**coarse_bits - 1)), default=0)
 
 
-def conditions():
-    """Every corner of the R_on row and of the leakage row, once each."""
-    ron = locked_corners(row="switch_ron")
-    leakage = [corner for corner in locked_corners(row="switch_ioff") if corner not in ron]
-    return ron, ron + leakage
+def largest_shunt_inl(bits, coarse_bits):
+    """Largest distance, in shunt resistances, of the closed lower shunts from the endpoint line."""
+    fine_bits = bits - coarse_bits
+    last = 2**bits - 1
+    return max(abs(closed_lower(code >> fine_bits, coarse_bits) - coarse_bits * (1 - code / last))
+               for code in range(2**bits))
 
 
-def measure_switch(size, target_ohm, reference_ohm, predicted_ohm, passes, workdir="build/characterise/switch",
-                   jobs=4):
-    """Schematic figures of one switch size over both switch rows."""
-    ron_corners, all_corners = conditions()
-    ron_keys = {corner.key() for corner in ron_corners}
-    leakage_keys = {corner.key() for corner in locked_corners(row="switch_ioff")}
-    points = characterise_switch(size, all_corners, workdir, jobs)
-    measured = worst([point for point in points if point.corner_key() in ron_keys])
-    leaky = worst([point for point in points if point.corner_key() in leakage_keys], "ioff_max")
-    table = [[point.corner, point.temp, point.vdd, point.ron_max, point.v_at_max, point.ioff_max]
-             for point in points]
-    return SwitchSizing(size, target_ohm, reference_ohm, predicted_ohm, measured.ron_max, measured.corner,
-                        measured.temp, measured.v_at_max, leaky.ioff_max,
-                        f"{leaky.corner} {leaky.temp:g} C {leaky.vdd:g} V", passes, table)
+def budget(spec):
+    """Shunt and wiper on-resistance and unit sigma that the specification's limits leave."""
+    targets = spec.targets
+    c = spec.coarse_bits
+    r0 = spec.r0_ohm
+    end = END_SHARE * min(targets.zse_lsb, targets.fse_lsb) * r0
+    wire = WIRE_SHARE * end
+    limits = {
+        "targets.zse_lsb" if targets.zse_lsb <= targets.fse_lsb else "targets.fse_lsb": (end - wire) / c,
+        "targets.dnl_lsb": DNL_SYSTEMATIC_SHARE * targets.dnl_lsb * r0 / largest_carry_change(c)
+        if largest_carry_change(c) else math.inf,
+        "targets.inl_lsb": INL_SHUNT_SHARE * targets.inl_lsb * r0 / largest_shunt_inl(spec.bits, c),
+    }
+    shunt_field = min(limits, key=lambda key: (limits[key], key))
 
-
-def size_switch(target_ohm, workdir="build/characterise/switch", jobs=4):
-    """Smallest finger count whose worst R_on over the locked corners meets the target."""
-    ron_corners, _ = conditions()
-    reference = worst(characterise_switch(REFERENCE_SWITCH, ron_corners, workdir, jobs))
-    size = switch_for_width(REFERENCE_SWITCH.wn * reference.ron_max / target_ohm)
-    predicted = reference.ron_max * REFERENCE_SWITCH.wn / size.wn
-    for passes in range(1, MAX_PASSES + 1):
-        sizing = measure_switch(size, target_ohm, reference.ron_max, predicted, passes, workdir, jobs)
-        if sizing.measured_worst_ohm <= target_ohm:
-            return sizing
-        size = switch_for_width(size.wn + FINGER_WIDTH)
-    raise RuntimeError(f"no switch within {MAX_PASSES} passes meets {target_ohm} Ohm")
-
-
-def extract_switch(size, build):
-    """Lay out the switch, extract it with signoff and return the extracted netlist's text."""
-    from . import netlist
-    from .layout import switch as switch_layout
-
-    build = Path(build)
-    if build.resolve() != (ROOT / "build").resolve():
-        raise RuntimeError(f"signoff/dpp.toml reads build/, so the extracted sizing cannot run in {build}")
-    binary = shutil.which("signoff")
-    if binary is None:
-        raise RuntimeError("signoff is not on PATH")
-    (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / "dpp_switch.spice").write_text(netlist.render("dpp_switch", size=size))
-    switch_layout.build(size, build)
-
-    # a netlist left by an earlier pass must never stand in for this one
-    extracted = ROOT / "build" / "extracted" / "dpp_switch.spice"
-    extracted.unlink(missing_ok=True)
-    done = subprocess.run([binary, "extract", "signoff/dpp.toml", "dpp_switch"], cwd=ROOT, capture_output=True,
-                          text=True)
-    if done.returncode != 0 or not extracted.is_file():
-        raise RuntimeError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
-    return extracted.read_text()
-
-
-def close_on_layout(sizing, build="build", jobs=4):
-    """Add fingers until the extracted switch meets the target, with its wiring and contacts."""
-    ron_corners, _ = conditions()
-    size = sizing.size
-    for passes in range(1, MAX_PASSES + 1):
-        text = extract_switch(size, build)
-        points = characterise_switch(size, ron_corners, Path(build) / "characterise" / "extracted", jobs, text)
-        measured = worst(points)
-        if measured.ron_max <= sizing.target_ohm:
-            break
-        size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm))
+    carry = 2**spec.bits - 1
+    sigma_dnl = (1 - DNL_SYSTEMATIC_SHARE) * targets.dnl_lsb / CARRY_SIGMAS / math.sqrt(carry)
+    if targets.sigma_u <= sigma_dnl:
+        sigma, sigma_field = targets.sigma_u, "targets.sigma_u"
     else:
-        raise RuntimeError(f"no extracted switch within {MAX_PASSES} passes meets {sizing.target_ohm} Ohm")
-    if size != sizing.size:
-        predicted = sizing.reference_worst_ohm * REFERENCE_SWITCH.wn / size.wn
-        sizing = measure_switch(size, sizing.target_ohm, sizing.reference_worst_ohm, predicted, sizing.passes,
-                                Path(build) / "characterise" / "switch", jobs)
-    sizing.extracted_worst_ohm = measured.ron_max
-    sizing.extracted_corner = f"{measured.corner} {measured.temp:g} C {measured.vdd:g} V"
-    sizing.extracted_passes = passes
-    return sizing
+        sigma, sigma_field = sigma_dnl, "targets.dnl_lsb"
+
+    if targets.wiper_ron_ohm <= targets.switch_ron_ohm:
+        wiper, wiper_field = targets.wiper_ron_ohm, "targets.wiper_ron_ohm"
+    else:
+        wiper, wiper_field = targets.switch_ron_ohm, "targets.switch_ron_ohm"
+    return Budget(r0, end, wire, limits[shunt_field], shunt_field, limits, sigma, sigma_field, carry, wiper,
+                  wiper_field)
 
 
-# drawn extent of one res_high_po beyond its body length, heads and contacts, and the device pitch
+# unit resistor
+
+# drawn extent of one resistor beyond its body length, heads and contacts, and the device pitch
 HEAD_EXTENT_UM = 4.2
 DEVICE_SPACING_UM = 1.3
 
@@ -154,59 +147,242 @@ def unit_footprint(width, length, parallel):
     return parallel * (width + DEVICE_SPACING_UM) * (length + HEAD_EXTENT_UM)
 
 
-def choose_unit(r0_ohm, sigma_limit, max_parallel=4):
-    """Fewest devices, then smallest footprint, whose sigma meets the limit.
+def choose_unit(model, r0_ohm, sigma_limit, widths, max_parallel=MAX_PARALLEL):
+    """Fewest devices, then smallest footprint, whose sigma meets the limit; None if none does.
 
     Device count comes first because every resistor is its own kit subcircuit in the
     extracted block, and ngspice spends most of a run parsing those.
     """
     best = None
-    for width in resistor.DRAWN_WIDTHS:
+    for width in widths:
         for parallel in range(1, max_parallel + 1):
             try:
-                length = resistor.length_for(width, parallel * r0_ohm)
+                length = model.length_for(width, parallel * r0_ohm)
             except ValueError:
                 continue
-            if resistor.unit_sigma(width, length, parallel) > sigma_limit:
+            if model.unit_sigma(width, length, parallel) > sigma_limit:
                 continue
             cost = (parallel, unit_footprint(width, length, parallel))
             if best is None or cost < best[0]:
                 best = (cost, width, parallel)
-    if best is None:
-        raise RuntimeError(f"no res_high_po unit of up to {max_parallel} devices meets sigma {sigma_limit:.3%}")
-    return best[1], best[2]
+    return None if best is None else best[1:]
 
 
-def size_unit(rhl_ohm, rhl_min, rhl_max, bits, coarse_bits, sigma_limit):
-    """Unit resistor centred so that R_HL has equal margins to both row limits."""
-    units = 2 ** bits
-    width, parallel = choose_unit(rhl_ohm / units, sigma_limit)
-    shunts = coarse_bits * SHUNT_ON_OHM
-    length = resistor.length_for(width, parallel * rhl_ohm / units)
+def resistor_conditions(spec):
+    """Every locked process and resistor pairing at every temperature of the specification."""
+    pairs = []
+    for corner in spec_conditions(spec):
+        if (corner.res, corner.process) not in pairs:
+            pairs.append((corner.res, corner.process))
+    return [resistor.Condition(res, process, temp) for res, process in pairs for temp in temperatures(spec)]
+
+
+def _condition_text(condition):
+    return f"{condition.process}, res {condition.res}, {condition.temp:g} C"
+
+
+def size_unit(spec, plan):
+    """Unit resistor centred for equal R_HL margins, inside the nominal's band."""
+    model = resistor.model(spec.resistor.device)
+    units = spec.steps
+    widths = spec.resistor.widths_um
+    chosen = choose_unit(model, spec.r0_ohm, plan.sigma_limit, widths)
+    if chosen is None:
+        shown = ", ".join(f"{width:g}" for width in widths)
+        wider = choose_unit(model, spec.r0_ohm, plan.sigma_limit, model.drawn_widths)
+        field_name = "resistor.widths_um" if wider else plan.sigma_field
+        hint = f", a {wider[0]:g} um unit would" if wider else ""
+        raise SpecError(field_name, f"no {spec.resistor.device} unit of up to {MAX_PARALLEL} devices of "
+                        f"{shown} um meets sigma_u {plan.sigma_limit:.3%} (set by {plan.sigma_field}){hint}",
+                        spec.source)
+    width, parallel = chosen
+
+    shunts = spec.coarse_bits * plan.shunt_ron_ohm
+    conditions = resistor_conditions(spec)
+    low_row, high_row = spec.targets.rhl_ohm.min, spec.targets.rhl_ohm.max
+    nominal = spec.block.rhl_nominal_ohm
+    band = (nominal * (1 - spec.block.rhl_tolerance), nominal * (1 + spec.block.rhl_tolerance))
+
+    def spread(length):
+        values = [units * model.unit(width, length, parallel, condition) + shunts for condition in conditions]
+        return values, units * model.unit(width, length, parallel) + shunts
+
+    length = model.length_for(width, parallel * spec.r0_ohm)
     for _ in range(MAX_PASSES):
-        spread = [units * resistor.unit(width, length, parallel, condition) + shunts
-                  for condition in RESISTOR_CORNERS]
-        nominal = units * resistor.unit(width, length, parallel) + shunts
-        low, high = min(spread) / nominal, max(spread) / nominal
-        centre = (rhl_min + rhl_max) / (low + high)
-        r0 = (centre - shunts) / units
-        new_length = resistor.length_for(width, parallel * r0)
+        values, typical = spread(length)
+        low, high = min(values) / typical, max(values) / typical
+        target = min(max((low_row + high_row) / (low + high), band[0]), band[1])
+        try:
+            new_length = model.length_for(width, parallel * (target - shunts) / units)
+        except ValueError as error:
+            raise SpecError("block.rhl_nominal_ohm", f"the unit cannot reach {target:.0f} Ohm of R_HL, {error}",
+                            spec.source) from None
         if new_length == length:
             break
         length = new_length
-    size = UnitSize(width=width, length=length, parallel=parallel)
-    sigma = resistor.unit_sigma(width, length, parallel)
-    if sigma > sigma_limit:
-        raise RuntimeError(f"unit sigma {sigma:.4%} is over the limit {sigma_limit:.4%}")
-    spread = [units * resistor.unit(width, length, parallel, condition) + shunts for condition in RESISTOR_CORNERS]
-    unit_ohm = resistor.unit(width, length, parallel)
-    return UnitSizing(size, r0, unit_ohm, sigma, sigma_limit, units * unit_ohm + shunts, min(spread), max(spread))
+
+    values, typical = spread(length)
+    lowest, highest = values.index(min(values)), values.index(max(values))
+    span = f"{conditions[0].temp:g} to {conditions[-1].temp:g} C"
+    if max(values) / min(values) > high_row / low_row:
+        raise SpecError("resistor.device", f"{spec.resistor.device} moves R_HL from {min(values):.0f} to "
+                        f"{max(values):.0f} Ohm over the resistor corners and {span}, wider than targets.rhl_ohm "
+                        f"({low_row:g} to {high_row:g} Ohm) allows", spec.source)
+    if min(values) < low_row or max(values) > high_row:
+        raise SpecError("block.rhl_nominal_ohm", f"centred within +-{spec.block.rhl_tolerance:g}, R_HL spans "
+                        f"{min(values):.0f} to {max(values):.0f} Ohm over the resistor corners and {span}, "
+                        f"outside targets.rhl_ohm ({low_row:g} to {high_row:g} Ohm)", spec.source)
+    size = UnitSize(width=width, length=length, parallel=parallel, device=spec.resistor.device)
+    return UnitSizing(size, model.unit(width, length, parallel),
+                      model.unit_sigma(width, length, parallel), plan.sigma_limit, target, typical, min(values),
+                      max(values), _condition_text(conditions[lowest]), _condition_text(conditions[highest]), shunts,
+                      temperatures(spec))
 
 
-def write_report(path, switch, unit):
+# switch
+
+def snap(value):
+    return round(round(value / SIZE_GRID) * SIZE_GRID, 4)
+
+
+def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH):
+    """Whole n fingers for at least wn, and p fingers of at most the same width for the W_p/W_n ratio."""
+    fingers = max(1, math.ceil(wn / n_width - 1e-9))
+    wp = switch_spec.wp_wn_ratio * fingers * n_width
+    p_fingers = max(1, math.ceil(wp / n_width - 1e-9))
+    shortest = max(kit.NFETS[switch_spec.nfet], kit.PFETS[switch_spec.pfet])
+    return SwitchSize(n_width=n_width, n_fingers=fingers, p_width=snap(wp / p_fingers), p_fingers=p_fingers,
+                      length=switch_spec.length_um, tie_length=shortest, nfet=switch_spec.nfet,
+                      pfet=switch_spec.pfet)
+
+
+def reference_switch(switch_spec):
+    return switch_for_width(REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH, switch_spec, REFERENCE_FINGER_WIDTH)
+
+
+def predict_ron(reference_point, reference, size, va):
+    return reference_point.ron_at(va) * reference.wn / size.wn
+
+
+def instances(size):
+    return size.n_fingers + size.p_fingers + TIES_PER_SWITCH
+
+
+def _at(point):
+    return f"{point.corner} {point.temp:g} C {point.vdd:g} V"
+
+
+def ron_conditions(spec):
+    """The switch and R_W rows hold at the lowest supply, every temperature."""
+    return [corner for corner in spec_conditions(spec) if corner.vdd == spec.supply.vcc_min]
+
+
+def check_wiper_stage(spec, size, reference):
+    count = 2**spec.fine_bits * instances(size)
+    if count > WIPER_STAGE_INSTANCES:
+        raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V the wiper switch needs "
+                        f"{size.n_fingers} n fingers of {size.n_width:g} um (worst R_on of the "
+                        f"{REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH:g} um reference {reference.ron_max:.0f} Ohm at "
+                        f"{_at(reference)}), so the wiper stage holds {count} kit MOSFET instances, over the "
+                        f"{WIPER_STAGE_INSTANCES} that the block's budget leaves it", spec.source)
+
+
+def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes, workdir, jobs=4):
+    """Schematic figures of one switch size over every condition of the specification."""
+    conditions = spec_conditions(spec)
+    points = characterise_switch(size, conditions, workdir, jobs)
+    ron = worst([p for p in points if p.vdd == spec.supply.vcc_min])
+    hot = [p for p in points if p.temp == spec.temperature.max_c]
+    leaky = worst(hot, "ioff_max")
+    supply = worst(hot, "ivcc_max")
+    table = [[p.corner, p.temp, p.vdd, p.ron_max, p.v_at_max, p.ioff_max, p.ivcc_max] for p in points]
+    return SwitchSizing(size, target_ohm, reference_ohm, predicted_ohm, ron.ron_max, ron.corner, ron.temp, ron.vdd,
+                        ron.v_at_max, leaky.ioff_max, _at(leaky), supply.ivcc_max, _at(supply), passes, table)
+
+
+def size_switch(spec, plan, workdir="build/characterise/switch", jobs=4):
+    """Fewest n fingers whose worst R_on at the lowest supply meets the wiper budget."""
+    target = plan.wiper_ron_ohm
+    reference_size = reference_switch(spec.switch)
+    reference = worst(characterise_switch(reference_size, ron_conditions(spec), workdir, jobs))
+    size = switch_for_width(reference_size.wn * reference.ron_max / target, spec.switch)
+    check_wiper_stage(spec, size, reference)
+    predicted = reference.ron_max * reference_size.wn / size.wn
+    for passes in range(1, MAX_PASSES + 1):
+        sizing = measure_switch(spec, size, target, reference.ron_max, predicted, passes, workdir, jobs)
+        if sizing.measured_worst_ohm <= target:
+            return sizing
+        size = switch_for_width(size.wn + FINGER_WIDTH, spec.switch)
+        check_wiper_stage(spec, size, reference)
+    raise SpecError(plan.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
+                    f"{spec.supply.vcc_min:g} V", spec.source)
+
+
+def check_supply_current(spec, plan, sizing):
+    """The switches' share of I_Q, shunts counted by their width against the wiper switch."""
+    shunt_scale = plan.wiper_ron_ohm / plan.shunt_ron_ohm
+    switches = 2**spec.fine_bits + 2 * spec.coarse_bits * shunt_scale
+    current = switches * sizing.ivcc_max_a
+    if current > IQ_SWITCH_SHARE * spec.targets.iq_a:
+        raise SpecError("targets.iq_a", f"the string's switches draw {current:.3g} A from VCC at "
+                        f"{sizing.ivcc_corner}, over {IQ_SWITCH_SHARE:g} of {spec.targets.iq_a:g} A", spec.source)
+    return current
+
+
+def extract_switch(size, build, jobs=1):
+    """Lay out the switch, extract it with signoff and return the extracted netlist's text."""
+    from . import netlist
+    from .layout import switch as switch_layout
+
+    build = Path(build).resolve()
+    binary = shutil.which("signoff")
+    if binary is None:
+        raise RuntimeError("signoff is not on PATH")
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / "dpp_switch.spice").write_text(netlist.render("dpp_switch", size=size))
+    switch_layout.build(size, build)
+
+    # a netlist left by an earlier pass must never stand in for this one
+    extracted = build / "extracted" / "dpp_switch.spice"
+    extracted.unlink(missing_ok=True)
+    command = [binary, "extract", "signoff/dpp.toml", "dpp_switch", "-D", f"build={build}", "-j", str(jobs),
+               "--to", str(build / "extracted"), "--out", str(build / "signoff" / "extract")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not extracted.is_file():
+        raise RuntimeError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
+    return extracted.read_text()
+
+
+def close_on_layout(spec, sizing, build="build", jobs=4):
+    """Add fingers until the extracted switch meets the target, with its wiring and contacts."""
+    conditions = ron_conditions(spec)
+    size = sizing.size
+    for passes in range(1, MAX_PASSES + 1):
+        text = extract_switch(size, build, jobs)
+        points = characterise_switch(size, conditions, Path(build) / "characterise" / "extracted", jobs, text)
+        measured = worst(points)
+        if measured.ron_max <= sizing.target_ohm:
+            break
+        size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm),
+                                spec.switch)
+    else:
+        raise SpecError("targets.wiper_ron_ohm", f"no extracted switch within {MAX_PASSES} passes meets "
+                        f"{sizing.target_ohm:g} Ohm", spec.source)
+    if size != sizing.size:
+        predicted = sizing.predicted_worst_ohm * sizing.size.wn / size.wn
+        sizing = measure_switch(spec, size, sizing.target_ohm, sizing.reference_worst_ohm, predicted, sizing.passes,
+                                Path(build) / "characterise" / "switch", jobs)
+    sizing.extracted_worst_ohm = measured.ron_max
+    sizing.extracted_corner = _at(measured)
+    sizing.extracted_passes = passes
+    return sizing
+
+
+def write_report(path, plan, switch, unit, switch_current):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"switch": asdict(switch), "unit": asdict(unit)}
+    data = {"budget": asdict(plan), "switch": asdict(switch), "unit": asdict(unit),
+            "switch_supply_current_a": switch_current}
     path.write_text(json.dumps(data, indent=2) + "\n")
     return data
 

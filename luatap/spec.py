@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -248,13 +247,10 @@ def _kit(top):
     table = top.table("kit", ("name",))
     name = table.text("name", tuple(kit.KITS))
 
-    # the kit must be installed as well as supported
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise table.error("name", f"PDK_ROOT is not set, so kit {name!r} cannot be found")
-    path = Path(root) / kit.KITS[name]
-    if not path.is_dir():
-        raise table.error("name", f"kit {name!r} is not installed, {path} does not exist")
+    try:
+        path = kit.path(name)
+    except kit.KitError as error:
+        raise table.error("name", str(error)) from None
     return Kit(name, path)
 
 

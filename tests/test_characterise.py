@@ -1,16 +1,18 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from luatap import characterise, ngspice, size
+from luatap import characterise, netlist, ngspice, size, spec
 from luatap.cells import SwitchSize
 from luatap.characterise import SwitchPoint, worst
 
 CASES = Path(__file__).parent / "cases" / "switch"
+DEFAULT = Path(__file__).resolve().parents[1] / "specs" / "dpp_50k.toml"
 
 
-def point(corner, ron, ioff=1e-9, temp=27.0):
-    return SwitchPoint(corner, temp, 2.7, ron, 1.0, ioff, [0.0, 2.7], [ron, ron])
+def point(corner, ron, ioff=1e-9, temp=27.0, ivcc=1e-10):
+    return SwitchPoint(corner, temp, 2.7, ron, 1.0, ioff, ivcc, [0.0, 2.7], [ron, ron])
 
 
 # worst-case pick
@@ -25,6 +27,12 @@ def test_worst_picks_largest_leakage_in_both_orders():
     low, high = point("tt", 60, ioff=2e-9), point("sf", 55, ioff=1.8e-8)
     assert worst([low, high], "ioff_max").corner == "sf"
     assert worst([high, low], "ioff_max").corner == "sf"
+
+
+def test_worst_picks_largest_supply_current_in_both_orders():
+    low, high = point("tt", 60, ivcc=2e-10), point("ff", 55, ivcc=1.3e-9)
+    assert worst([low, high], "ivcc_max").corner == "ff"
+    assert worst([high, low], "ivcc_max").corner == "ff"
 
 
 def test_worst_separates_close_values():
@@ -47,6 +55,7 @@ def test_parse_run_reads_figures_and_curve():
                                     ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high"))
     assert result.ron_max == pytest.approx(68.4842)
     assert result.ioff_max == pytest.approx(7.11852e-9)
+    assert result.ivcc_max == pytest.approx(4.2e-12)
     assert result.v_at_max == pytest.approx(0.0216)
     assert result.ron_at(0.0108) == pytest.approx(43.6)
 
@@ -83,41 +92,58 @@ def test_missing_row_fails(tmp_path):
         characterise.locked_corners(row="nokit_row")
 
 
-# sizing arithmetic
-
-def test_finger_count_rounds_up():
-    assert size.switch_for_width(72.0).n_fingers == 3
-    assert size.switch_for_width(72.01).n_fingers == 4
-    assert size.switch_for_width(71.99).n_fingers == 3
-    assert size.switch_for_width(72.0).p_fingers == 9
-
-
 # prediction against the bench
 
 def test_predicted_ron_matches_bench(tmp_path):
     corner = ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
-    reference = characterise.characterise_switch(size.REFERENCE_SWITCH, [corner], tmp_path / "reference", jobs=1)[0]
+    reference_size = size.reference_switch(spec.load(DEFAULT).switch)
+    reference = characterise.characterise_switch(reference_size, [corner], tmp_path / "reference", jobs=1)[0]
     chosen = SwitchSize()
-    predicted = size.predict_ron(reference, size.REFERENCE_SWITCH, chosen, 1.8)
+    predicted = size.predict_ron(reference, reference_size, chosen, 1.8)
     bench = characterise.characterise_switch(chosen, [corner], tmp_path / "chosen", jobs=1)[0]
     assert predicted == pytest.approx(bench.ron_at(1.8), rel=0.15)
     assert bench.ron_max == pytest.approx(max(bench.ron), rel=1e-3)
 
 
+OFF_SWITCH = """
+xs a 0 0 vcc vcc 0 vcc 0 dpp_switch
+va a 0 dc 0
+vcc vcc 0 dc {vdd}
+.control
+op
+let ivcc = abs(i(vcc))
+echo "ivcc_a = $&ivcc"
+.endc
+.end
+"""
+
+
+def test_supply_current_matches_a_second_simulation(tmp_path):
+    # the bench's off switch with B at GND, at its first point (V_A = 0), against one operating point
+    corner = ngspice.Corner("ff_res_low", "ff", 5.5, 85.0, "low", "low")
+    text = netlist.render("dpp_switch", size=SwitchSize())
+    ngspice.run(characterise.bench_deck(text, corner), tmp_path / "bench")
+    curve = np.loadtxt(tmp_path / "bench" / characterise.CURVE)
+    deck = "one off switch\n" + f".param vdd={corner.vdd}\n" + ngspice.header(corner) + text + OFF_SWITCH
+    single = ngspice.figures(ngspice.run(deck, tmp_path / "single"), ["ivcc_a"])["ivcc_a"][0]
+    assert single > 0
+    assert curve[0, 15] == pytest.approx(single, rel=0.05)
+
+
 # closing the size on the extracted layout
 
 def fake_extraction(monkeypatch, wiring_ohm, calls):
-    def extract(size, build):
-        calls.append(size.n_fingers)
-        return f"* fingers {size.n_fingers}\n"
+    def extract(switch, build, jobs=1):
+        calls.append(switch.n_fingers)
+        return f"* fingers {switch.n_fingers}\n"
 
-    def characterise(size, corners, workdir, jobs, netlist=None):
+    def characterise(switch, corners, workdir, jobs, netlist=None):
         fingers = int(netlist.split()[-1])
         schematic = 68.5 * 3 / fingers
         return [point("tt", schematic * 0.8 + wiring_ohm), point("ss_res_high", schematic + wiring_ohm)]
 
-    def measure(size, target, reference, predicted, passes, workdir, jobs):
-        return size_for(size, target)
+    def measure(spec, switch, target, reference, predicted, passes, workdir, jobs):
+        return size_for(switch, target)
 
     monkeypatch.setattr(size, "extract_switch", extract)
     monkeypatch.setattr(size, "characterise_switch", characterise)
@@ -125,14 +151,14 @@ def fake_extraction(monkeypatch, wiring_ohm, calls):
 
 
 def size_for(switch, target=70.0):
-    return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 3 / switch.n_fingers, "ss_res_high", 85, 1.84,
-                             1e-8, "sf 85 C 5.5 V", 1, [])
+    return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 3 / switch.n_fingers, "ss_res_high", 85, 2.7,
+                             1.84, 1e-8, "sf 85 C 5.5 V", 1e-9, "ff 85 C 5.5 V", 1, [])
 
 
 def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.49, calls)
-    closed = size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    closed = size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
     assert calls == [3]
     assert closed.size.n_fingers == 3
     assert closed.extracted_worst_ohm == pytest.approx(69.99)
@@ -142,7 +168,7 @@ def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
 def test_extracted_pass_adds_fingers_just_past(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.51, calls)
-    closed = size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    closed = size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
     assert calls == [3, 4]
     assert closed.size.n_fingers == 4
     assert closed.extracted_worst_ohm <= 70.0
@@ -151,11 +177,14 @@ def test_extracted_pass_adds_fingers_just_past(monkeypatch):
 def test_extracted_pass_gives_up_after_its_count(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 75.0, calls)
-    with pytest.raises(RuntimeError, match="passes"):
-        size.close_on_layout(size_for(SwitchSize()), jobs=1)
+    with pytest.raises(spec.SpecError, match="passes") as caught:
+        size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
+    assert caught.value.field == "targets.wiper_ron_ohm"
     assert len(calls) == size.MAX_PASSES
 
 
-def test_extracted_pass_refuses_other_build_folders(tmp_path):
-    with pytest.raises(RuntimeError, match="build"):
-        size.extract_switch(SwitchSize(), tmp_path)
+def test_extraction_runs_in_any_build_folder(tmp_path):
+    text = size.extract_switch(SwitchSize(n_fingers=1, p_fingers=3), tmp_path / "other")
+    assert ".subckt dpp_switch" in text.lower()
+    assert (tmp_path / "other" / "extracted" / "dpp_switch.spice").is_file()
+    assert (tmp_path / "other" / "gds" / "dpp_switch.gds").is_file()

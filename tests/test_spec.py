@@ -115,6 +115,9 @@ def test_spec_error_is_value_error():
         ("unknown_nfet.toml", "switch.nfet", "expected one of sky130_fd_pr__nfet_g5v0d10v5"),
         ("unknown_resistor.toml", "resistor.device", "expected one of sky130_fd_pr__res_high_po"),
         ("string_vcc.toml", "supply.vcc_max", "got the string '5.5'"),
+        ("negative_rhl.toml", "block.rhl_nominal_ohm", "-50000 is out of range"),
+        ("zero_bits.toml", "block.bits", "0 is out of range"),
+        ("cold_above_hot.toml", "temperature.max_c", "must be greater than temperature.min_c (90 C)"),
     ],
 )
 def test_bad_file(name, field, fragment):

@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import kit
+
 # fixed so that generated names and GDS writes repeat from run to run
 SEED = 20251
 # Magic's internal unit with the kit's "scalegrid 1 2", in nm
@@ -17,14 +19,18 @@ class MagicError(RuntimeError):
     pass
 
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+def kit_path():
+    try:
+        return kit.path()
+    except kit.KitError as error:
+        raise MagicError(str(error)) from None
 
 
 def rcfile():
-    path = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    base = kit_path()
+    path = base / "libs.tech" / "magic" / f"{base.name}.magicrc"
     if not path.is_file():
-        raise MagicError(f"no Magic startup file at {path} (is PDK_ROOT set?)")
+        raise MagicError(f"no Magic startup file at {path}")
     return path
 
 
@@ -65,7 +71,7 @@ def run(body, workdir, name="run", outputs=()):
         f"}}\n"
         f"exit 0\n"
     )
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()))
+    env = dict(os.environ, PDK_ROOT=str(kit_path().parent))
     done = subprocess.run(
         [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
         cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,

@@ -1,4 +1,4 @@
-# kit that is not installed
+# a kit name that the tool does not support
 
 [block]
 name = "dpp_b44"

@@ -1,0 +1,309 @@
+import copy
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from luatap import characterise, cli, crossings, netlist, size, spec
+from luatap.cells import SwitchSize
+from luatap.characterise import SwitchPoint
+
+ROOT = Path(__file__).resolve().parents[1]
+DEFAULT = ROOT / "specs" / "dpp_50k.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def edited(**edits):
+    data = tomllib.loads(DEFAULT.read_text())
+    data = copy.deepcopy(data)
+    for dotted, value in edits.items():
+        section, key = dotted.split("__")
+        data[section][key] = value
+    return spec.from_dict(data, source="case")
+
+
+def point(corner, ron, vdd=2.7, temp=27.0, ioff=1e-9, ivcc=1e-10):
+    return SwitchPoint(corner, temp, vdd, ron, 1.0, ioff, ivcc, [0.0, vdd], [ron, ron])
+
+
+def no_simulation(*args, **kwargs):
+    raise AssertionError("simulated")
+
+
+# characterisation conditions
+
+def test_conditions_cover_every_locked_switch_and_linearity_condition():
+    conditions = {(c.name, c.process, c.res, c.vdd, c.temp) for c in characterise.spec_conditions(spec.load(DEFAULT))}
+    limits = tomllib.loads((ROOT / "signoff" / "dpp.limits.toml").read_text())
+    rows = [row["name"] for row in limits["spec"] if row["figure"].split(".")[0] in ("switch", "linearity")]
+    assert {"switch_ron", "switch_ioff", "inl", "dnl", "zse", "fse", "rhl", "iq", "rw"} <= set(rows)
+    for row in rows:
+        for corner in characterise.locked_corners(row=row):
+            assert (corner.name, corner.process, corner.res, corner.vdd, corner.temp) in conditions, (row, corner)
+
+
+def test_conditions_follow_supply_and_temperature():
+    conditions = characterise.spec_conditions(edited(supply__vcc_min=1.8, temperature__max_c=125))
+    assert {c.vdd for c in conditions} == {1.8, 5.5}
+    assert {c.temp for c in conditions} == {-40, 27, 125}
+    assert len(conditions) == 5 * 2 * 3
+
+
+def test_conditions_leave_out_27_c_outside_the_range():
+    conditions = characterise.spec_conditions(edited(temperature__min_c=40, temperature__max_c=125))
+    assert {c.temp for c in conditions} == {40, 125}
+
+
+# error budget
+
+def test_shunt_budget_of_the_default_block():
+    plan = size.budget(spec.load(DEFAULT))
+    # 0.5 of the 0.5 LSB end error of R0 = 50 kOhm / 256, less 10 % for wiring, over 4 closed shunts
+    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 195.3125 * 0.9 / 4)
+    assert plan.shunt_ron_ohm == pytest.approx(10.99, abs=0.01)
+    assert plan.shunt_field == "targets.zse_lsb"
+
+
+def test_shunt_budget_follows_the_resistance():
+    plan = size.budget(edited(block__rhl_nominal_ohm=10e3, targets__rhl_ohm={"min": 8e3, "max": 12e3}))
+    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 10e3 / 256 * 0.9 / 4)
+    assert plan.shunt_ron_ohm == pytest.approx(2.20, abs=0.01)
+
+
+@pytest.mark.parametrize("zse, fse, field", [(0.4, 0.5, "targets.zse_lsb"), (0.5, 0.4, "targets.fse_lsb")])
+def test_tighter_end_error_sets_the_shunt_in_both_orders(zse, fse, field):
+    plan = size.budget(edited(targets__zse_lsb=zse, targets__fse_lsb=fse))
+    assert plan.shunt_field == field
+    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.4 * 195.3125 * 0.9 / 4)
+
+
+def test_dnl_sets_the_shunt_just_past_the_end_error():
+    # the carry at 127 to 128 closes two more lower shunts, so 2 R_s / R0 may use 0.3 of the DNL limit
+    end = 0.5 * 0.5 * 0.9 / 4
+    crossing = end * 2 / 0.3
+    inside = size.budget(edited(targets__dnl_lsb=crossing * 1.01))
+    past = size.budget(edited(targets__dnl_lsb=crossing * 0.99))
+    assert inside.shunt_field == "targets.zse_lsb"
+    assert past.shunt_field == "targets.dnl_lsb"
+    assert past.shunt_ron_ohm == pytest.approx(0.3 * crossing * 0.99 * 195.3125 / 2)
+
+
+def test_inl_sets_the_shunt_when_tight():
+    plan = size.budget(edited(targets__inl_lsb=0.05))
+    assert plan.shunt_field == "targets.inl_lsb"
+    assert plan.shunt_ron_ohm == pytest.approx(0.3 * 0.05 * 195.3125 / size.largest_shunt_inl(8, 4))
+
+
+def test_coarse_code_arithmetic():
+    assert [size.largest_carry_change(c) for c in (1, 2, 3, 4, 5)] == [1, 1, 1, 2, 3]
+    # code 48 has two lower shunts closed, against 4 (1 - 48/255) = 3.247 on the endpoint line
+    assert size.largest_shunt_inl(8, 4) == pytest.approx(abs(2 - 4 * (1 - 48 / 255)))
+
+
+def test_sigma_limit_from_dnl_just_inside_and_past():
+    # 0.7 of the DNL limit over 3.5 sigma at the carry, where 255 units change sides
+    limit = 0.7 * 0.5 / 3.5 / 255**0.5
+    assert size.budget(edited(targets__sigma_u=limit * 0.999)).sigma_field == "targets.sigma_u"
+    past = size.budget(edited(targets__sigma_u=limit * 1.001))
+    assert past.sigma_field == "targets.dnl_lsb"
+    assert past.sigma_limit == pytest.approx(limit)
+
+
+@pytest.mark.parametrize("wiper, switch, field, value", [
+    (70, 80, "targets.wiper_ron_ohm", 70),
+    (80, 70, "targets.switch_ron_ohm", 70),
+])
+def test_wiper_budget_takes_the_tighter_row_in_both_orders(wiper, switch, field, value):
+    plan = size.budget(edited(targets__wiper_ron_ohm=wiper, targets__switch_ron_ohm=switch))
+    assert (plan.wiper_field, plan.wiper_ron_ohm) == (field, value)
+
+
+# unit resistor
+
+def test_default_unit_is_centred_inside_the_band():
+    loaded = spec.load(DEFAULT)
+    unit = size.size_unit(loaded, size.budget(loaded))
+    assert unit.size.width == 5.73 and unit.size.parallel == 2
+    assert unit.sigma_u <= 0.006
+    assert unit.rhl_max_ohm - 60e3 == pytest.approx(40e3 - unit.rhl_min_ohm, abs=300)
+    assert unit.rhl_nominal_ohm == pytest.approx(50e3, rel=0.01)
+
+
+def test_wide_row_keeps_the_nominal_band():
+    loaded = edited(targets__rhl_ohm={"min": 40e3, "max": 70e3})
+    unit = size.size_unit(loaded, size.budget(loaded))
+    assert unit.rhl_nominal_ohm == pytest.approx(50e3 * 1.01, rel=1e-3)
+    assert unit.rhl_min_ohm > 40e3 and unit.rhl_max_ohm < 70e3
+
+
+def test_unit_follows_the_widths():
+    loaded = edited(resistor__widths_um=[2.85])
+    unit = size.size_unit(loaded, size.budget(loaded))
+    assert unit.size.width == 2.85
+    assert unit.sigma_u <= 0.006
+
+
+def test_narrow_widths_are_refused_before_simulation(monkeypatch):
+    monkeypatch.setattr(size, "characterise_switch", no_simulation)
+    loaded = edited(resistor__widths_um=[0.35])
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "resistor.widths_um"
+
+
+def test_tight_sigma_is_refused_before_simulation(monkeypatch):
+    monkeypatch.setattr(size, "characterise_switch", no_simulation)
+    loaded = edited(targets__sigma_u=0.001)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "targets.sigma_u"
+
+
+def test_narrow_row_is_refused_by_the_device_spread():
+    loaded = edited(targets__rhl_ohm={"min": 45e3, "max": 55e3})
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "resistor.device"
+
+
+def test_band_pushed_out_of_the_row_is_refused():
+    loaded = edited(block__rhl_nominal_ohm=45e3)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "block.rhl_nominal_ohm"
+
+
+def test_hot_range_moves_the_rhl_maximum():
+    loaded = edited(temperature__max_c=125)
+    unit = size.size_unit(loaded, size.budget(loaded))
+    assert unit.rhl_max_at == "ss, res high, 125 C"
+    # res_high_po at ss, res high, 125 C: sheet 370 Ohm/sq with tc1 0.514e-3 and tc2 1.22e-6 about 30 C,
+    # body width 5.73 - 0.001 + 2 x 0.0055 um, body length l + 0.247 um, one head pair 345.8312 x 1.125 /
+    # (w_body + 0.1558) Ohm
+    w = 5.73 - 0.001 + 2 * 0.0055
+    dt = 125 - 30
+    sheet = 370 * (1 + 0.514e-3 * dt + 1.22e-6 * dt**2)
+    device = sheet * (unit.size.length + 0.247) / w + 345.8312 * 1.125 / (w + 0.1558)
+    assert unit.rhl_max_ohm == pytest.approx(256 * device / 2 + unit.shunts_ohm, rel=1e-6)
+    assert unit.temperatures == [-40, 27, 125]
+
+
+# switch
+
+def test_switch_follows_length_and_ratio():
+    loaded = edited(switch__length_um=1.0, switch__wp_wn_ratio=1)
+    chosen = size.switch_for_width(96, loaded.switch)
+    assert (chosen.n_fingers, chosen.p_fingers, chosen.p_width, chosen.length) == (4, 4, 24.0, 1.0)
+    assert chosen.tie_length == 0.5
+    text = netlist.render("dpp_switch", size=chosen)
+    assert text.count("l=1.0") == 8
+
+
+def test_switch_fingers_round_up():
+    default = spec.load(DEFAULT).switch
+    assert size.switch_for_width(72.0, default).n_fingers == 3
+    assert size.switch_for_width(72.01, default).n_fingers == 4
+    assert size.switch_for_width(71.99, default).n_fingers == 3
+    assert size.switch_for_width(72.0, default).p_fingers == 9
+
+
+def test_odd_ratio_keeps_the_p_width():
+    chosen = size.switch_for_width(72, edited(switch__wp_wn_ratio=2.5).switch)
+    assert chosen.p_fingers == 8
+    assert chosen.wp == pytest.approx(2.5 * 72)
+
+
+def fake_characterise(table):
+    """R_on by supply, so that the worst shows which supply was used."""
+    def run(switch, corners, workdir, jobs, netlist=None):
+        scale = 40.0 / switch.wn
+        return [point(c.name, table[c.vdd] * scale * (1.1 if c.temp > 50 else 1.0), c.vdd, c.temp,
+                      ioff=1e-9 * (2 if c.name == "sf" else 1), ivcc=1e-10) for c in corners]
+    return run
+
+
+@pytest.mark.parametrize("low, high", [(100.0, 50.0), (50.0, 100.0)])
+def test_switch_is_sized_at_the_lowest_supply_in_both_orders(monkeypatch, tmp_path, low, high):
+    monkeypatch.setattr(size, "characterise_switch", fake_characterise({2.7: low, 5.5: high}))
+    loaded = spec.load(DEFAULT)
+    sizing = size.size_switch(loaded, size.budget(loaded), tmp_path)
+    assert sizing.worst_vdd == 2.7
+    assert sizing.worst_temp == 85
+    assert sizing.reference_worst_ohm == pytest.approx(low * 1.1)
+    assert sizing.measured_worst_ohm <= 70
+    assert sizing.ioff_corner.startswith("sf 85 C")
+
+
+def test_low_supply_is_refused_by_the_instance_budget(monkeypatch, tmp_path):
+    # 400 instances over 16 wiper switches leave 25 each, so 5 n and 15 p fingers (ratio 3) at most
+    def run(switch, corners, workdir, jobs, netlist=None):
+        return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
+
+    loaded = spec.load(DEFAULT)
+    plan = size.budget(loaded)
+    ron = 70.0 * 120 / 40.0
+    monkeypatch.setattr(size, "characterise_switch", run)
+    assert size.size_switch(loaded, plan, tmp_path).size.n_fingers == 5
+    ron = 70.0 * 121 / 40.0
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_switch(loaded, plan, tmp_path)
+    assert caught.value.field == "supply.vcc_min"
+
+
+def test_low_supply_is_refused_on_the_kit_models(tmp_path):
+    loaded = edited(supply__vcc_min=1.8)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_switch(loaded, size.budget(loaded), tmp_path, jobs=2)
+    assert caught.value.field == "supply.vcc_min"
+    assert "1.8 V" in str(caught.value)
+
+
+def test_switch_supply_current_just_inside_and_past(monkeypatch):
+    loaded = spec.load(DEFAULT)
+    plan = size.budget(loaded)
+    switches = 16 + 8 * 70 / plan.shunt_ron_ohm
+    limit = 0.5e-6 / switches
+    sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", limit * 0.999,
+                               "ff", 1, [])
+    assert size.check_supply_current(loaded, plan, sizing) == pytest.approx(0.999 * 0.5e-6)
+    sizing.ivcc_max_a = limit * 1.001
+    with pytest.raises(spec.SpecError) as caught:
+        size.check_supply_current(loaded, plan, sizing)
+    assert caught.value.field == "targets.iq_a"
+
+
+def test_longer_switch_has_about_twice_the_on_resistance(tmp_path):
+    corner = [characterise.spec_conditions(spec.load(DEFAULT))[0]]
+    short = SwitchSize(n_fingers=1, p_fingers=3)
+    long = SwitchSize(n_fingers=1, p_fingers=3, length=1.0)
+    ratio = (characterise.characterise_switch(long, corner, tmp_path, 1)[0].ron_max
+             / characterise.characterise_switch(short, corner, tmp_path, 1)[0].ron_max)
+    assert 1.5 < ratio < 3.0
+
+
+# command line
+
+def test_cli_refuses_a_tight_sigma_with_its_field(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "luatap.cli", "--build", str(tmp_path), "size",
+                           str(CASES / "size" / "tight_sigma.toml")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "targets.sigma_u" in done.stderr
+    assert "Traceback" not in done.stderr + done.stdout
+    assert not (tmp_path / "characterise").exists()
+
+
+def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys):
+    other = CASES / "size" / "other_name.toml"
+    assert crossings.main([str(other), "--build", str(tmp_path)]) == 2
+    assert "dpp_other.json" in capsys.readouterr().err
+
+    loaded = spec.load(other)
+    plan = size.budget(loaded)
+    sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", 1e-10, "ff", 1, [])
+    size.write_report(tmp_path / "size" / "dpp_other.json", plan, sizing, size.size_unit(loaded, plan), 1e-8)
+    monkeypatch.setattr(crossings, "characterise_switch",
+                        lambda switch, corners, workdir, jobs: [point(c.name, 50.0, c.vdd, c.temp) for c in corners])
+    assert crossings.main([str(other), "--build", str(tmp_path)]) == 0
+    assert "ss_res_low_hot_low_vcc" in (tmp_path / "crossings" / "switch.md").read_text()
