@@ -38,3 +38,4 @@ class UnitSize:
 
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
 UNIT_PORTS = ("P", "N", "GND")
+PORTS = {"dpp_switch": SWITCH_PORTS, "dpp_unit": UNIT_PORTS}

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import SwitchSize, UnitSize
+from .cells import PORTS, SwitchSize, UnitSize
 
 _env = jinja2.Environment(
     loader=jinja2.PackageLoader("luatap", "templates"),
@@ -12,7 +12,7 @@ _env = jinja2.Environment(
 
 
 def render(cell, **context):
-    return _env.get_template(f"{cell}.spice.j2").render(**context)
+    return _env.get_template(f"{cell}.spice.j2").render(ports=" ".join(PORTS[cell]), **context)
 
 
 def write_cells(outdir, switch=None, unit=None):

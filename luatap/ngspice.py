@@ -50,8 +50,8 @@ def kit_root():
 
 
 def header(corner, mismatch=False, seed=None):
-    # The kit's .lib sections pair every process corner with nominal resistors and
-    # capacitors, so the parameter files of a split corner are included one by one.
+    # Split corners include the parameter files one by one, because the kit's .lib
+    # sections pair every process corner with nominal resistors and capacitors.
     base = kit_root() / COMBINED
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",

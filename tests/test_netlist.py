@@ -1,9 +1,13 @@
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from luatap import cli, netlist
-from luatap.cells import SWITCH_PORTS, UNIT_PORTS, SwitchSize, UnitSize
+from luatap.cells import PORTS, SWITCH_PORTS, UNIT_PORTS, SwitchSize, UnitSize
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def devices(text):
@@ -45,3 +49,30 @@ def test_cli_stops_on_bad_kit(capsys):
 def test_cli_needs_sizes_before_netlists(tmp_path):
     with pytest.raises(SystemExit, match="luatap size"):
         cli.main(["--build", str(tmp_path), "netlist"])
+
+
+def test_signoff_configuration_keeps_the_port_order():
+    config = tomllib.loads((ROOT / "signoff" / "dpp.toml").read_text())
+    cells = {cell["name"]: tuple(cell["ports"].split()) for cell in config["cell"]}
+    assert cells == PORTS
+
+
+def port_column(section):
+    """First-column entries of the port table that follows a heading of the cell reference, in order."""
+    text = (ROOT / "doc" / "cells.rst").read_text()
+    lines = text[text.index(section):].splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(".. list-table::"))
+    ports = []
+    for line in lines[start + 1:]:
+        if line and not line.startswith(" "):
+            break
+        if line.startswith("   * - "):
+            ports += [name.strip() for name in line[len("   * - "):].split(",")]
+    if ports[:1] != ["Port"]:
+        raise AssertionError(f"no port table after {section}")
+    return ports[1:]
+
+
+@pytest.mark.parametrize("cell, section", [("dpp_switch", "Switch (dpp_switch)"), ("dpp_unit", "Unit resistor (dpp_unit)")])
+def test_cell_reference_keeps_the_port_order(cell, section):
+    assert tuple(port_column(section)[:len(PORTS[cell])]) == PORTS[cell]

@@ -91,7 +91,6 @@ PLACEMENT_PITCH = MFG_GRID
 
 # tap strips: diffusion wide enough for 0.12 um licon enclosure on both sides (licon.5/7, difftap.1)
 TAP_WIDTH = 410
-TAP_METAL_WIDTH = TAP_WIDTH
 
 
 def snap(value, grid=MFG_GRID):
@@ -251,8 +250,7 @@ def layer_of(magic_layer, purpose="drawing"):
 def tap_strip(x0, y0, x1, y1, kind="ptap", netname=None):
     """Rects of a substrate or well tap strip filling the box, with licon and mcon along its length.
 
-    The box is the diffusion; it must be TAP_WIDTH across. The metal1 strip is TAP_METAL_WIDTH wide,
-    centred on it.
+    The box is the diffusion and must be TAP_WIDTH across. The metal1 strip covers it.
     """
     w, h = x1 - x0, y1 - y0
     if min(w, h) != TAP_WIDTH:
@@ -260,15 +258,14 @@ def tap_strip(x0, y0, x1, y1, kind="ptap", netname=None):
     horizontal = w > h
     cut = VIAS["mcon"].size
     inset = (TAP_WIDTH - cut) // 2  # 0.12 um of diffusion around the contact strip
-    m1 = (TAP_METAL_WIDTH - TAP_WIDTH) // 2
     if horizontal:
         core = (x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-        metal = (x0 - m1 + inset, y0 - m1, x1 + m1 - inset, y1 + m1)
+        metal = (x0 + inset, y0, x1 - inset, y1)
         li = (x0 + inset - 80, y0 + inset, x1 - inset + 80, y1 - inset)
         mcon = (x0 + inset + 60, y0 + inset, x1 - inset - 60, y1 - inset)
     else:
         core = (x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-        metal = (x0 - m1, y0 - m1 + inset, x1 + m1, y1 + m1 - inset)
+        metal = (x0, y0 + inset, x1, y1 - inset)
         li = (x0 + inset, y0 + inset - 80, x1 - inset, y1 - inset + 80)
         mcon = (x0 + inset, y0 + inset + 60, x1 - inset, y1 - inset - 60)
     return [

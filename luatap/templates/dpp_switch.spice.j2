@@ -1,5 +1,5 @@
 * dpp_switch, written by luatap.netlist from templates/dpp_switch.spice.j2
-.subckt dpp_switch A B ON ONB OFF OFFB VCC GND
+.subckt dpp_switch {{ ports }}
 * pass devices, bulks on BN (isolated p-well) and BP (switched n-well)
 {% for i in range(size.n_fingers) -%}
 XMN{{ i }} A ON B BN sky130_fd_pr__nfet_g5v0d10v5 w={{ size.n_width }} l={{ size.length }}

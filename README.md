@@ -1,32 +1,93 @@
 # Luatap-Sizer
 
-Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted 8-bit digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 256 steps. The default specification is specs/dpp_50k.toml, a 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
+Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
 This release builds the two central cells of the block, the bulk-driven wiper switch `dpp_switch` and the unit resistor `dpp_unit`. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
-Two commands set everything up on a fresh machine. The first runs the main job on the default specification and writes everything into build/. It characterises the switch over the locked corners, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets the target, and writes the netlists and layouts of both cells. The second command runs the tests.
+The repository must be cloned with the project's shared folder beside it (`../shared`), because `signoff run` compares the locked limits with it. Two commands set everything up on a fresh machine. The first runs the main job on the default specification and writes everything into build/. The second runs the tests.
 
 ```
 make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. Other specifications are given as `make SPEC=specs/NAME.toml`. `make signoff` runs the sign-off on the built cells, and `make extract` writes their extracted netlists.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of both cells. From a clean clone on this machine `make` took 2 min 0 s and `make test` 1 min 4 s (8 cores, `JOBS=4`). A second `make` with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| SPEC | specs/dpp_50k.toml | the specification, for example `make SPEC=specs/NAME.toml` |
+| BUILD | build | the output folder, which may lie anywhere |
+| JOBS | 4 | parallel ngspice runs, each on one thread |
 
 | Target | Output |
 |---|---|
-| size | build/size/dpp_b44.json, with the switch characterisation cached under build/characterise/ (`luatap size --schematic-only` skips the layout passes) |
-| netlist | build/netlist/dpp_switch.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
-| layout | build/mag/ and build/gds/, placed with laygo2 and written by Magic |
-| crossings | build/crossings/switch.md, the switch bench at the crossings that the locked corners do not combine |
+| size | BUILD/size/NAME.json (NAME is `block.name`), with the switch characterisation cached under BUILD/characterise/ |
+| netlist | BUILD/netlist/dpp_switch.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
+| layout | BUILD/mag/ and BUILD/gds/, placed with laygo2 and written by Magic |
+| extract | BUILD/extracted/dpp_switch.spice and dpp_unit.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
+| signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
+| crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners (outside CI) |
 | test | pytest over tests/ |
-| signoff | `signoff run signoff/dpp.toml` |
+| clean | removes BUILD |
+
+Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout [SPEC] [--jobs N]`. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
+
+signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build=FOLDER` is given. The make targets pass BUILD this way.
+
+## What `luatap size` prints
+
+```
+budget: shunt R_on 10.99 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
+switch: 4 x 24 um n, 12 x 24 um p, L 0.5 um, worst R_on 51.4 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 51.4)
+switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.66e-09 A at ff_res_low 85 C 5.5 V, string switches 1.11e-07 A
+switch, extracted: worst R_on 60.5 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.57, R0 194.13 Ohm, sigma_u 0.357%
+R_HL: 49740 Ohm typical (43.9 Ohm of closed shunts), 42005 Ohm at ff, res low, -40 C to 58020 Ohm at ss, res high, 85 C
+```
+
+| Line | Meaning |
+|---|---|
+| budget | what the limits leave for one closed shunt switch, for the wiper switch and for the unit's mismatch sigma, each with the field that binds it (see the cell reference) |
+| switch | n fingers x finger width, p fingers x finger width and gate length of the chosen wiper switch, and its worst schematic on-resistance over the characterisation conditions at the lowest supply, with the terminal voltage V_A where it occurs. The predicted figure is the reference switch's worst R_on scaled as 1/W. The switch is sized to the wiper budget, which is tighter than the switch R_on row (`targets.switch_ron_ohm`), because the wiper resistance row also carries the wiring |
+| switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the estimated VCC current of all switches of the string, which must stay under half of `targets.iq_a` |
+| switch, extracted | the worst R_on of the extracted switch (Magic, `parasitics = "rc"`) and how many layout and extraction passes were needed until it met the budget |
+| unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
+| R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
+
+## Specification fields
+
+| Field | Unit | Range | Drives |
+|---|---|---|---|
+| block.name | | a cell name | the report's file name and the block's name |
+| block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
+| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budget of the wiper stage |
+| block.rhl_nominal_ohm | Ohm | 1e3 to 1e6 | R0 = rhl_nominal_ohm / 2^bits, the shunt budget, the centring band |
+| block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in |
+| supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies; the switch is sized at vcc_min |
+| temperature.min_c, max_c | C | -40 to 125, min under max | the characterisation and R_HL temperatures (min, 27 C where inside, max); leakage is judged at max_c |
+| kit.name | | sky130 | the kit under PDK_ROOT (PDK, if set, must name its variant sky130A) |
+| resistor.device | | res_high_po, res_xhigh_po | the unit's device, model, netlist and layout |
+| resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
+| switch.nfet, pfet | | the 5 V devices | the switch's devices in netlist and layout |
+| switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties keep the shortest length) |
+| switch.wp_wn_ratio | | over 0 | the p width against the n width |
+| targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
+| targets.dnl_lsb | LSB | over 0 | the shunt budget (0.3 of it at the largest carry) and the sigma budget (the rest over 3.5 sigma) |
+| targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring) |
+| targets.rw_ohm | Ohm | over 0 | the ceiling of wiper_ron_ohm |
+| targets.rhl_ohm | Ohm | min under max | the centring of R0 and the check of the R_HL range |
+| targets.iq_a | A | over 0 | the check of the switches' VCC current |
+| targets.switch_ron_ohm | Ohm | over 0 | the wiper budget where it is tighter than wiper_ron_ohm |
+| targets.sigma_u | | under 1 | the unit's sigma budget where it is tighter than the DNL's |
+| targets.wiper_ron_ohm | Ohm | over 0, at most rw_ohm | the wiper switch's budget at the worst condition |
+
+An unknown key, a missing field, a wrong type or a value out of range stops the reader with an error that names the field. The locked limits (signoff/dpp.limits.toml) stay the sign-off of the default block, whatever specification was sized.
 
 ## Required tools
 
-The tools below must be on PATH. The SKY130A kit must be installed under $PDK_ROOT.
+The tools below must be on PATH. The SKY130A kit must be installed under $PDK_ROOT, and PDK_ROOT must be set.
 
 | Tool | Use |
 |---|---|
@@ -41,7 +102,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that 
 
 ## Python packages
 
-The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports the last two), and pytest for the tests. Every package named in the plan is served from PyPI at the pinned version.
+The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports the last two), and pytest and docutils for the tests. Every package is served from PyPI at its pinned version.
 
 ## Layout of the repository
 
@@ -51,6 +112,6 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 | luatap/templates/ | Jinja2 SPICE templates of the cells |
 | specs/ | input specifications |
 | benches/ | ngspice testbenches, each fed from {vdd} |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with own inputs in tests/cases/ |
 | doc/ | the cell reference, the layout notes, run times, the design review table and its studies |
