@@ -1,12 +1,39 @@
 Switch and unit resistor cells
 ==============================
 
-The potentiometer is built from two central cells. ``dpp_switch`` is the bidirectional wiper and shunt switch, and ``dpp_unit`` is the unit resistor R0 of the string. Both are sized by ``luatap size`` from specs/dpp_50k.toml, netlisted from luatap/templates/ and laid out by luatap/layout/.
+The potentiometer is built from two central cells. ``dpp_switch`` is the bidirectional wiper and shunt switch, and ``dpp_unit`` is the unit resistor R0 of the string. Both are sized by ``luatap size`` from a specification (specs/dpp_50k.toml by default), netlisted from luatap/templates/ and laid out by luatap/layout/. The port order of each cell is defined once in luatap/cells.py, and tests/test_netlist.py holds the templates, signoff/dpp.toml and the tables below to it.
+
+Budgets
+-------
+
+The sizing starts from what the specification's limits leave for each part. R0 is ``block.rhl_nominal_ohm`` over 2^bits, and c = bits - fine_bits shunt switches are closed at every code, because coarse bit k opens the lower shunt of weight k and closes the upper one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Budget
+     - Rule
+     - Default block
+   * - one closed shunt switch
+     - the least of three limits. Half of the smaller of ``zse_lsb`` and ``fse_lsb``, less a tenth of that for the wiring, shared by c shunts. 0.3 of ``dnl_lsb`` over the largest change in closed lower shunts between neighbouring coarse codes (2 at the 127 to 128 step of b44). 0.3 of ``inl_lsb`` over the largest distance of the closed lower shunt count from the endpoint line (1.25 shunts at code 48 of b44)
+     - 10.99 Ohm, set by ``zse_lsb`` (DNL allows 14.65 Ohm, INL 46.99 Ohm)
+   * - wiper switch
+     - the smaller of ``wiper_ron_ohm`` and ``switch_ron_ohm``
+     - 70 Ohm
+   * - unit sigma
+     - the smaller of ``sigma_u`` and 0.7 of ``dnl_lsb`` over 3.5 sigma of the largest carry, where 2^bits - 1 units change sides
+     - 0.6 %, set by ``sigma_u`` (DNL allows 0.626 %)
+   * - switch VCC current
+     - the wiper switches and 2c shunt switches, the shunts counted by their width against a wiper switch, at most half of ``iq_a``
+     - 0.11 uA
+
+The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W), so the unit budget errs on the safe side. The shunt budget enters the centring of R0. The shunt switch itself is not sized yet (``luatap:arch:bulk``).
 
 Switch (dpp_switch)
 -------------------
 
-The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um with W_p = 3 W_n. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well.
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +63,13 @@ In steady state OFF equals ONB and OFFB equals ON. The decoder drives the two pa
 Sizing
 ~~~~~~
 
-The characterisation step runs benches/switch.sp on the schematic at every locked corner and at every temperature and supply of the ``switch_ron`` and ``switch_ioff`` rows (20 conditions). The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 4 mV steps, with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current. The tool first characterises a 40 um reference switch, scales R_on as 1/W to the wiper target of 70 Ohm, rounds up to whole 24 um fingers and characterises the result again.
+The characterisation runs benches/switch.sp on the schematic at every process and resistor corner that the locked corners use (tt, ss with high resistors, ff with low resistors, sf and fs), each at ``supply.vcc_min`` and ``supply.vcc_max`` and at ``temperature.min_c``, 27 C and ``temperature.max_c`` (27 C only where the range holds it). That is 30 conditions for the default specification, and tests/test_size.py holds every condition of the locked switch and linearity rows to this set. The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 4 mV steps, with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current, and it prints the largest current that one switch draws from its own VCC source.
 
-The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again over the 15 conditions of the ``switch_ron`` row. Magic's extraction adds about 16 Ohm at the contacts of the outermost fingers (see the layout reference), so the 3-finger switch that meets 70 Ohm on the schematic reaches 84.7 Ohm extracted. The tool adds fingers in proportion to the excess, at least one a pass and at most four passes, until the extracted switch meets the target.
+The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch, scales R_on as 1/W to the wiper budget, rounds up to whole 24 um n fingers with p fingers of at most the same width, and characterises the result again. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``supply.vcc_min``. At 1.8 V the reference switch reaches 14.4 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 344 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
 
-.. list-table:: Sizing figures (``luatap size`` on the default specification)
+The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool adds fingers in proportion to the excess, at least one a pass and at most four passes, until the extracted switch meets the budget. The layout reference explains the extracted loss of the first size.
+
+.. list-table:: Sizing figures (``make`` on the default specification)
    :header-rows: 1
 
    * - Figure
@@ -50,78 +79,60 @@ The schematic size is then laid out, extracted with ``signoff extract`` (``paras
    * - first size, W_n = 3 x 24 um, worst R_on
      - 68.5 Ohm schematic, 84.7 Ohm extracted
    * - chosen size
-     - W_n = 4 x 24 um, W_p = 12 x 24 um, ties 1 um
-   * - predicted worst R_on of the chosen size (reference scaled as 1/W)
-     - 51.4 Ohm
+     - W_n = 4 x 24 um, W_p = 12 x 24 um, L = 0.5 um
    * - worst R_on of the chosen size, schematic
-     - 51.4 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V
+     - 51.4 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 51.4 Ohm)
    * - worst R_on of the chosen size, extracted
      - 60.5 Ohm at ss_res_high, 85 C, 2.7 V (also ``signoff run``, ``switch_ron``)
-   * - worst off-leakage of the chosen size, extracted
-     - 23.5 nA at sf, 85 C, 5.5 V (``signoff run``, stretch row ``switch_ioff``)
+   * - worst off-leakage of the chosen size, schematic
+     - 23.5 nA at sf, 85 C, 5.5 V (``signoff run`` on the extracted switch, stretch row ``switch_ioff``, also 23.5 nA)
+   * - worst VCC current of one switch, schematic
+     - 1.66 nA at ff_res_low, 85 C, 5.5 V
    * - cell area
      - 777.14 um2 (``signoff run``)
 
 The wider switch misses the 22 nA off-leakage stretch row, which the 3-finger switch met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
 
-The crossing runs of ``make crossings`` (schematic, outside CI) add the conditions that the locked corners do not combine. None of them exceeds the locked worst case.
+The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor and resistor corners that the locked corners do not combine. The schematic switch holds no resistor, so its figures equal those of the characterisation at the same process, supply and temperature, and none exceeds the worst case above.
+
 .. list-table:: Crossing runs (``make crossings``, schematic, chosen size)
    :header-rows: 1
 
    * - Condition
-     - Process
      - VCC (V)
      - T (C)
      - Worst R_on (Ohm)
      - Off-leakage (A)
-   * - slow, cold, high supply
-     - ss, res high
-     - 5.5
-     - -40
-     - 15.9
-     - 6.9e-10
-   * - slow, hot, high supply
-     - ss, res high
-     - 5.5
-     - 85
-     - 22.7
-     - 2.2e-9
-   * - fast, hot, low supply
-     - ff, res low
-     - 2.7
-     - 85
-     - 40.9
-     - 3.9e-9
-   * - fast, cold, high supply
-     - ff, res low
-     - 5.5
-     - -40
-     - 15.1
-     - 8.3e-10
-   * - sf, cold, low supply
-     - sf
-     - 2.7
-     - -40
-     - 41.5
-     - 3.7e-11
-   * - fs, hot, high supply
-     - fs
-     - 5.5
-     - 85
-     - 22.4
-     - 2.0e-9
-   * - slow transistors, low resistors
-     - ss, res low
+   * - ss, res low
      - 2.7
      - 85
      - 51.4
      - 8.0e-10
-   * - fast transistors, high resistors
-     - ff, res high
+   * - ss, res low
+     - 2.7
+     - -40
+     - 48.8
+     - 3.5e-11
+   * - ff, res high
      - 2.7
      - -40
      - 35.6
      - 3.6e-11
+   * - ff, res high
+     - 5.5
+     - 85
+     - 21.3
+     - 9.9e-9
+   * - sf, res high
+     - 2.7
+     - -40
+     - 41.5
+     - 3.7e-11
+   * - fs, res low
+     - 5.5
+     - 85
+     - 22.4
+     - 2.0e-9
 
 Unit resistor (dpp_unit)
 ------------------------

@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-The plan of the potentiometer and the ADC reference ladder was read by reviewers who had only the requirements and the plan. Each finding below gives the failing case, the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, its row stands in signoff/pending and the table names that row.
+The design of the potentiometer and the ADC reference ladder was read by reviewers who had only the requirements and the design description. Each finding below gives the failing case, the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, its row stands in signoff/pending and the table names that row.
 
-Findings on the plan
---------------------
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ Findings on the plan
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan and the specification. Both concern the ADC ladder, which is not built yet. Each was checked with the shortest study that shows it, on ideal elements, and both held. The rule of each is written into the description of its pending row.
+These cases were found by reading the design description and the specification. Both concern the ADC ladder, which is not built yet. Each was checked with the shortest study that shows it, on ideal elements, and both held. The rule of each is written into the description of its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +85,23 @@ These cases were found by reading the plan and the specification. Both concern t
      - serious
      - The input pair is sized for the spacing spread as well as for INL, and an own check holds the DNL of the same 30 mismatch samples to 0.5 LSB. The locked limits stay unchanged.
      - The study doc/studies/threshold_dnl_mismatch.py (100,000 converters, 7 mV offset sigma, fixed seed) gives 9.9 mV spacing sigma, 13.8 % of converters over 0.5 LSB of DNL and an 85 % chance that the 30-sample INL row passes. The rows ``adc_ladder:spec:threshold_dnl`` and ``luatap:ladder:offset_prediction`` in signoff/pending carry the rule.
+
+Third review
+------------
+
+One reviewer read the requirements, the design description and the work that follows the first cells, by reading and short calculations. The findings that concern parts not built yet are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Characterising only the extremes of supply and temperature gives 2.7 V and 5.5 V at -40 C and 85 C, while the locked switch rows hold 2.7 V at 27 C and the linearity rows hold both supplies at 27 C, so the model would borrow curves from other conditions.
+     - serious
+     - The switch is characterised at every locked process and resistor corner, at both supply extremes of the specification and at its minimum, 27 C and maximum temperature (30 conditions for the default block).
+     - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The third model comparison at ff, 5.5 V, -40 C comes with the model (``luatap:test:model_vs_ngspice``).

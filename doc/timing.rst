@@ -1,7 +1,7 @@
 Run times
 =========
 
-The plan's run budget assumed 3 s for one switch or tempco run. The figures below correct it for the switch bench with the layouts of this release.
+The table gives the measured wall time of each run of this release. The run budget of the block allows 3 s for one switch or tempco run and 15 s for one linearity run on the extracted block.
 
 .. list-table::
    :header-rows: 1

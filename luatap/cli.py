@@ -12,10 +12,10 @@ def report_path(build, spec):
     return Path(build) / "size" / f"{spec.block.name}.json"
 
 
-def print_sizing(plan, switch, unit, current):
+def print_sizing(allowance, switch, unit, current):
     s = switch.size
-    print(f"budget: shunt R_on {plan.shunt_ron_ohm:.2f} Ohm ({plan.shunt_field}), wiper R_on "
-          f"{plan.wiper_ron_ohm:g} Ohm ({plan.wiper_field}), sigma_u {plan.sigma_limit:.3%} ({plan.sigma_field})")
+    print(f"budget: shunt R_on {allowance.shunt_ron_ohm:.2f} Ohm ({allowance.shunt_field}), wiper R_on "
+          f"{allowance.wiper_ron_ohm:g} Ohm ({allowance.wiper_field}), sigma_u {allowance.sigma_limit:.3%} ({allowance.sigma_field})")
     print(f"switch: {s.n_fingers} x {s.n_width:g} um n, {s.p_fingers} x {s.p_width:g} um p, L {s.length:g} um, "
           f"worst R_on {switch.measured_worst_ohm:.1f} Ohm at {switch.worst_corner} {switch.worst_temp:g} C "
           f"{switch.worst_vdd:g} V, V_A {switch.worst_va:.2f} V (predicted {switch.predicted_worst_ohm:.1f})")
@@ -33,15 +33,15 @@ def print_sizing(plan, switch, unit, current):
 
 def command_size(args):
     spec = specification.load(args.spec)
-    plan = size.budget(spec)
-    unit = size.size_unit(spec, plan)
-    switch = size.size_switch(spec, plan, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
+    allowance = size.budget(spec)
+    unit = size.size_unit(spec, allowance)
+    switch = size.size_switch(spec, allowance, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
     if not args.schematic_only:
         switch = size.close_on_layout(spec, switch, args.build, args.jobs)
-    current = size.check_supply_current(spec, plan, switch)
+    current = size.check_supply_current(spec, allowance, switch)
     path = report_path(args.build, spec)
-    size.write_report(path, plan, switch, unit, current)
-    print_sizing(plan, switch, unit, current)
+    size.write_report(path, allowance, switch, unit, current)
+    print_sizing(allowance, switch, unit, current)
     print(f"wrote {path}")
     return 0
 

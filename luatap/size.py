@@ -181,23 +181,23 @@ def _condition_text(condition):
     return f"{condition.process}, res {condition.res}, {condition.temp:g} C"
 
 
-def size_unit(spec, plan):
+def size_unit(spec, allowance):
     """Unit resistor centred for equal R_HL margins, inside the nominal's band."""
     model = resistor.model(spec.resistor.device)
     units = spec.steps
     widths = spec.resistor.widths_um
-    chosen = choose_unit(model, spec.r0_ohm, plan.sigma_limit, widths)
+    chosen = choose_unit(model, spec.r0_ohm, allowance.sigma_limit, widths)
     if chosen is None:
         shown = ", ".join(f"{width:g}" for width in widths)
-        wider = choose_unit(model, spec.r0_ohm, plan.sigma_limit, model.drawn_widths)
-        field_name = "resistor.widths_um" if wider else plan.sigma_field
+        wider = choose_unit(model, spec.r0_ohm, allowance.sigma_limit, model.drawn_widths)
+        field_name = "resistor.widths_um" if wider else allowance.sigma_field
         hint = f", a {wider[0]:g} um unit would" if wider else ""
         raise SpecError(field_name, f"no {spec.resistor.device} unit of up to {MAX_PARALLEL} devices of "
-                        f"{shown} um meets sigma_u {plan.sigma_limit:.3%} (set by {plan.sigma_field}){hint}",
+                        f"{shown} um meets sigma_u {allowance.sigma_limit:.3%} (set by {allowance.sigma_field}){hint}",
                         spec.source)
     width, parallel = chosen
 
-    shunts = spec.coarse_bits * plan.shunt_ron_ohm
+    shunts = spec.coarse_bits * allowance.shunt_ron_ohm
     conditions = resistor_conditions(spec)
     low_row, high_row = spec.targets.rhl_ohm.min, spec.targets.rhl_ohm.max
     nominal = spec.block.rhl_nominal_ohm
@@ -234,7 +234,7 @@ def size_unit(spec, plan):
                         f"outside targets.rhl_ohm ({low_row:g} to {high_row:g} Ohm)", spec.source)
     size = UnitSize(width=width, length=length, parallel=parallel, device=spec.resistor.device)
     return UnitSizing(size, model.unit(width, length, parallel),
-                      model.unit_sigma(width, length, parallel), plan.sigma_limit, target, typical, min(values),
+                      model.unit_sigma(width, length, parallel), allowance.sigma_limit, target, typical, min(values),
                       max(values), _condition_text(conditions[lowest]), _condition_text(conditions[highest]), shunts,
                       temperatures(spec))
 
@@ -300,9 +300,9 @@ def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes,
                         ron.v_at_max, leaky.ioff_max, _at(leaky), supply.ivcc_max, _at(supply), passes, table)
 
 
-def size_switch(spec, plan, workdir="build/characterise/switch", jobs=4):
+def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
     """Fewest n fingers whose worst R_on at the lowest supply meets the wiper budget."""
-    target = plan.wiper_ron_ohm
+    target = allowance.wiper_ron_ohm
     reference_size = reference_switch(spec.switch)
     reference = worst(characterise_switch(reference_size, ron_conditions(spec), workdir, jobs))
     size = switch_for_width(reference_size.wn * reference.ron_max / target, spec.switch)
@@ -314,13 +314,13 @@ def size_switch(spec, plan, workdir="build/characterise/switch", jobs=4):
             return sizing
         size = switch_for_width(size.wn + FINGER_WIDTH, spec.switch)
         check_wiper_stage(spec, size, reference)
-    raise SpecError(plan.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
+    raise SpecError(allowance.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
                     f"{spec.supply.vcc_min:g} V", spec.source)
 
 
-def check_supply_current(spec, plan, sizing):
+def check_supply_current(spec, allowance, sizing):
     """The switches' share of I_Q, shunts counted by their width against the wiper switch."""
-    shunt_scale = plan.wiper_ron_ohm / plan.shunt_ron_ohm
+    shunt_scale = allowance.wiper_ron_ohm / allowance.shunt_ron_ohm
     switches = 2**spec.fine_bits + 2 * spec.coarse_bits * shunt_scale
     current = switches * sizing.ivcc_max_a
     if current > IQ_SWITCH_SHARE * spec.targets.iq_a:
@@ -378,10 +378,10 @@ def close_on_layout(spec, sizing, build="build", jobs=4):
     return sizing
 
 
-def write_report(path, plan, switch, unit, switch_current):
+def write_report(path, allowance, switch, unit, switch_current):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"budget": asdict(plan), "switch": asdict(switch), "unit": asdict(unit),
+    data = {"budget": asdict(allowance), "switch": asdict(switch), "unit": asdict(unit),
             "switch_supply_current_a": switch_current}
     path.write_text(json.dumps(data, indent=2) + "\n")
     return data

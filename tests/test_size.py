@@ -59,24 +59,24 @@ def test_conditions_leave_out_27_c_outside_the_range():
 # error budget
 
 def test_shunt_budget_of_the_default_block():
-    plan = size.budget(spec.load(DEFAULT))
+    allowance = size.budget(spec.load(DEFAULT))
     # 0.5 of the 0.5 LSB end error of R0 = 50 kOhm / 256, less 10 % for wiring, over 4 closed shunts
-    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 195.3125 * 0.9 / 4)
-    assert plan.shunt_ron_ohm == pytest.approx(10.99, abs=0.01)
-    assert plan.shunt_field == "targets.zse_lsb"
+    assert allowance.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 195.3125 * 0.9 / 4)
+    assert allowance.shunt_ron_ohm == pytest.approx(10.99, abs=0.01)
+    assert allowance.shunt_field == "targets.zse_lsb"
 
 
 def test_shunt_budget_follows_the_resistance():
-    plan = size.budget(edited(block__rhl_nominal_ohm=10e3, targets__rhl_ohm={"min": 8e3, "max": 12e3}))
-    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 10e3 / 256 * 0.9 / 4)
-    assert plan.shunt_ron_ohm == pytest.approx(2.20, abs=0.01)
+    allowance = size.budget(edited(block__rhl_nominal_ohm=10e3, targets__rhl_ohm={"min": 8e3, "max": 12e3}))
+    assert allowance.shunt_ron_ohm == pytest.approx(0.5 * 0.5 * 10e3 / 256 * 0.9 / 4)
+    assert allowance.shunt_ron_ohm == pytest.approx(2.20, abs=0.01)
 
 
 @pytest.mark.parametrize("zse, fse, field", [(0.4, 0.5, "targets.zse_lsb"), (0.5, 0.4, "targets.fse_lsb")])
 def test_tighter_end_error_sets_the_shunt_in_both_orders(zse, fse, field):
-    plan = size.budget(edited(targets__zse_lsb=zse, targets__fse_lsb=fse))
-    assert plan.shunt_field == field
-    assert plan.shunt_ron_ohm == pytest.approx(0.5 * 0.4 * 195.3125 * 0.9 / 4)
+    allowance = size.budget(edited(targets__zse_lsb=zse, targets__fse_lsb=fse))
+    assert allowance.shunt_field == field
+    assert allowance.shunt_ron_ohm == pytest.approx(0.5 * 0.4 * 195.3125 * 0.9 / 4)
 
 
 def test_dnl_sets_the_shunt_just_past_the_end_error():
@@ -91,9 +91,9 @@ def test_dnl_sets_the_shunt_just_past_the_end_error():
 
 
 def test_inl_sets_the_shunt_when_tight():
-    plan = size.budget(edited(targets__inl_lsb=0.05))
-    assert plan.shunt_field == "targets.inl_lsb"
-    assert plan.shunt_ron_ohm == pytest.approx(0.3 * 0.05 * 195.3125 / size.largest_shunt_inl(8, 4))
+    allowance = size.budget(edited(targets__inl_lsb=0.05))
+    assert allowance.shunt_field == "targets.inl_lsb"
+    assert allowance.shunt_ron_ohm == pytest.approx(0.3 * 0.05 * 195.3125 / size.largest_shunt_inl(8, 4))
 
 
 def test_coarse_code_arithmetic():
@@ -116,8 +116,8 @@ def test_sigma_limit_from_dnl_just_inside_and_past():
     (80, 70, "targets.switch_ron_ohm", 70),
 ])
 def test_wiper_budget_takes_the_tighter_row_in_both_orders(wiper, switch, field, value):
-    plan = size.budget(edited(targets__wiper_ron_ohm=wiper, targets__switch_ron_ohm=switch))
-    assert (plan.wiper_field, plan.wiper_ron_ohm) == (field, value)
+    allowance = size.budget(edited(targets__wiper_ron_ohm=wiper, targets__switch_ron_ohm=switch))
+    assert (allowance.wiper_field, allowance.wiper_ron_ohm) == (field, value)
 
 
 # unit resistor
@@ -242,13 +242,13 @@ def test_low_supply_is_refused_by_the_instance_budget(monkeypatch, tmp_path):
         return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
 
     loaded = spec.load(DEFAULT)
-    plan = size.budget(loaded)
+    allowance = size.budget(loaded)
     ron = 70.0 * 120 / 40.0
     monkeypatch.setattr(size, "characterise_switch", run)
-    assert size.size_switch(loaded, plan, tmp_path).size.n_fingers == 5
+    assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 5
     ron = 70.0 * 121 / 40.0
     with pytest.raises(spec.SpecError) as caught:
-        size.size_switch(loaded, plan, tmp_path)
+        size.size_switch(loaded, allowance, tmp_path)
     assert caught.value.field == "supply.vcc_min"
 
 
@@ -262,15 +262,15 @@ def test_low_supply_is_refused_on_the_kit_models(tmp_path):
 
 def test_switch_supply_current_just_inside_and_past(monkeypatch):
     loaded = spec.load(DEFAULT)
-    plan = size.budget(loaded)
-    switches = 16 + 8 * 70 / plan.shunt_ron_ohm
+    allowance = size.budget(loaded)
+    switches = 16 + 8 * 70 / allowance.shunt_ron_ohm
     limit = 0.5e-6 / switches
     sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", limit * 0.999,
                                "ff", 1, [])
-    assert size.check_supply_current(loaded, plan, sizing) == pytest.approx(0.999 * 0.5e-6)
+    assert size.check_supply_current(loaded, allowance, sizing) == pytest.approx(0.999 * 0.5e-6)
     sizing.ivcc_max_a = limit * 1.001
     with pytest.raises(spec.SpecError) as caught:
-        size.check_supply_current(loaded, plan, sizing)
+        size.check_supply_current(loaded, allowance, sizing)
     assert caught.value.field == "targets.iq_a"
 
 
@@ -300,9 +300,9 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
     assert "dpp_other.json" in capsys.readouterr().err
 
     loaded = spec.load(other)
-    plan = size.budget(loaded)
+    allowance = size.budget(loaded)
     sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", 1e-10, "ff", 1, [])
-    size.write_report(tmp_path / "size" / "dpp_other.json", plan, sizing, size.size_unit(loaded, plan), 1e-8)
+    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing, size.size_unit(loaded, allowance), 1e-8)
     monkeypatch.setattr(crossings, "characterise_switch",
                         lambda switch, corners, workdir, jobs: [point(c.name, 50.0, c.vdd, c.temp) for c in corners])
     assert crossings.main([str(other), "--build", str(tmp_path)]) == 0
