@@ -34,13 +34,13 @@ Technology (``tech.py``)
 One laygo2 unit is 1 nm, and every edge is on the 5 nm manufacturing grid. Layers carry Magic's names
 (``metal1``, ``viali``, ``psd``, ``mvnsc``, ...), which the export paints as they are.
 
-========  =========  =====  =====  ===========================================
-metal     direction  pitch  width  via pads on it (w x h, nm)
-========  =========  =====  =====  ===========================================
-metal1    vertical   400    200    mcon 230 x 290, via1 260 x 320
-metal2    horizontal 460    200    via1 320 x 260, via2 370 x 280
-metal3    vertical   680    300    via2 330 x 330, via3 320 x 380
-========  =========  =====  =====  ===========================================
+==========  ==========  =====  =====  ===========================================
+metal       direction   pitch  width  via pads on it (w x h, nm)
+==========  ==========  =====  =====  ===========================================
+metal1      vertical    400    200    mcon 230 x 290, via1 260 x 320
+metal2      horizontal  460    200    via1 320 x 260, via2 370 x 280
+metal3      vertical    680    300    via2 330 x 330, via3 320 x 380
+==========  ==========  =====  =====  ===========================================
 
 Minimum rules are in ``tech.METALS`` and ``tech.VIAS``. A via's cut is Magic's drawn contact (via1 0.26,
 via2 0.28, via3 0.32 um), and its pads add the one-direction enclosure along the track. The pitch leaves
