@@ -1,24 +1,22 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 from .kit import RESISTORS
 
-# sky130_fd_pr__res_high_po, from the kit's continuous models
-HEAD_SHEET = 345.8312
-HEAD_WIDTH_EXTRA = 0.1558
-BODY_LENGTH_EXTRA = 0.247
-BODY_DW = -0.001
-BODY_SHEET = {"low": 280.0, "nom": 325.0, "high": 370.0}
-HEAD_FACTOR = {"low": 0.875, "nom": 1.0, "high": 1.125}
-POLY_CD = {"tt": 0.0, "sf": 0.0, "fs": 0.0, "ss": 5.5e-3, "ff": -5.5e-3}
-TC1 = 0.514e-3
-TC2 = 0.122e-5
-TNOM = 30.0
-BODY_MISMATCH = 2.06e-2
-HEAD_MISMATCH = 6.3e-2
-DRAWN_WIDTHS = RESISTORS["sky130_fd_pr__res_high_po"]
 LENGTH_GRID = 0.01
-MIN_LENGTH = 0.5
+# sw_polycd of parameters_fet_*.spice, in um
+POLY_CD = {"tt": 0.0, "sf": 0.0, "fs": 0.0, "ss": 5.5e-3, "ff": -5.5e-3}
+# sw_poly_head_res of parameters_res_*.spice
+HEAD_FACTOR = {"low": 0.875, "nom": 1.0, "high": 1.125}
+# current crowding of the narrow widths, in both models
+CROWDING = 0.0672
+CROWDING_WIDTH = 0.69
+
+
+def lookup(table, key, what):
+    if key not in table:
+        raise ValueError(f"unknown {what} {key!r}, expected one of {', '.join(table)}")
+    return table[key]
 
 
 @dataclass(frozen=True)
@@ -28,54 +26,132 @@ class Condition:
     temp: float = 27.0
 
 
-def effective_width(width, process="tt"):
-    # the kit widens the body by twice the poly CD bias, given in um here
-    polycd = POLY_CD[process]
-    return width + BODY_DW + 2 * polycd - 0.0672 * max(0.69 - width, 0.0)
+@dataclass(frozen=True)
+class Tempco:
+    tc1: float = 0.0
+    tc2: float = 0.0
+    tnom: float = 27.0
+
+    def factor(self, temp):
+        dt = temp - self.tnom
+        return 1 + self.tc1 * dt + self.tc2 * dt * dt
 
 
-def head(width, condition=Condition()):
-    return HEAD_SHEET * HEAD_FACTOR[condition.res] / (effective_width(width, condition.process) + HEAD_WIDTH_EXTRA)
+@dataclass(frozen=True)
+class Model:
+    device: str
+    drawn_widths: tuple
+    # body sheet resistance of each res corner, Ohm/sq
+    sheet: dict = field(hash=False)
+    length_extra: float
+    width_extra: float
+    # width gained per um of poly CD bias
+    cd_gain: float
+    # one head is head_sheet / (effective width + head_width_extra)
+    head_sheet: float
+    head_width_extra: float
+    heads: int
+    head_tempco: Tempco
+    # body tc1 is body_tempco.tc1 + body_tc1_per_sheet * sheet
+    body_tempco: Tempco
+    body_tc1_per_sheet: float
+    body_mismatch: float
+    head_mismatch: float
+    min_length: float = 0.5
+
+    def effective_width(self, width, process="tt"):
+        if width not in self.drawn_widths:
+            raise ValueError(f"width {width} um is not a drawn width of {self.device} ({self.drawn_widths})")
+        return (width + self.width_extra + self.cd_gain * lookup(POLY_CD, process, "process corner")
+                - CROWDING * max(CROWDING_WIDTH - width, 0.0))
+
+    def body_sheet(self, condition=Condition()):
+        sheet = lookup(self.sheet, condition.res, "res corner")
+        tempco = replace(self.body_tempco, tc1=self.body_tempco.tc1 + self.body_tc1_per_sheet * sheet)
+        return sheet * tempco.factor(condition.temp)
+
+    def head(self, width, condition=Condition()):
+        """Both heads of one device in series."""
+        one = self.head_sheet / (self.effective_width(width, condition.process) + self.head_width_extra)
+        factor = lookup(HEAD_FACTOR, condition.res, "res corner")
+        return self.heads * one * factor * self.head_tempco.factor(condition.temp)
+
+    def body(self, width, length, condition=Condition()):
+        width_eff = self.effective_width(width, condition.process)
+        return self.body_sheet(condition) * (length + self.length_extra) / width_eff
+
+    def resistance(self, width, length, condition=Condition()):
+        return self.head(width, condition) + self.body(width, length, condition)
+
+    def length_for(self, width, resistance, condition=Condition()):
+        """Drawn length that gives the resistance, on the layout grid."""
+        rest = resistance - self.head(width, condition)
+        if rest <= 0:
+            raise ValueError(f"{resistance:.1f} Ohm is below the head resistance of a {width} um {self.device}")
+        length = rest * self.effective_width(width, condition.process) / self.body_sheet(condition) - self.length_extra
+        length = round(round(length / LENGTH_GRID) * LENGTH_GRID, 4)
+        if length < self.min_length:
+            raise ValueError(f"{resistance:.1f} Ohm needs l = {length} um of {self.device}, "
+                             f"under the {self.min_length} um minimum")
+        return length
+
+    def device_sigma(self, width, length, condition=Condition()):
+        """Relative sigma of one device from the kit's body and head mismatch coefficients."""
+        head = self.head(width, condition)
+        body = self.body(width, length, condition)
+        # each head element draws its own deviation, and xhigh_po has two
+        head_sigma = head * self.head_mismatch / math.sqrt(self.heads * width)
+        body_sigma = body * self.body_mismatch / math.sqrt(width * length)
+        return math.hypot(head_sigma, body_sigma) / (head + body)
+
+    def unit(self, width, length, parallel, condition=Condition()):
+        return self.resistance(width, length, condition) / parallel
+
+    def unit_sigma(self, width, length, parallel, condition=Condition()):
+        return self.device_sigma(width, length, condition) / math.sqrt(parallel)
 
 
-def body(width, length, condition=Condition()):
-    dt = condition.temp - TNOM
-    sheet = BODY_SHEET[condition.res] * (1 + TC1 * dt + TC2 * dt * dt)
-    return sheet * (length + BODY_LENGTH_EXTRA) / effective_width(width, condition.process)
+# kit parameters_res_*.spice, models_global.spice and models_resistors.spice
+HIGH_PO = Model(
+    device="sky130_fd_pr__res_high_po",
+    drawn_widths=RESISTORS["sky130_fd_pr__res_high_po"],
+    sheet={"low": 277.0, "nom": 325.0, "high": 370.0},
+    length_extra=0.247,
+    width_extra=-0.001,
+    cd_gain=2.0,
+    head_sheet=345.8312,
+    head_width_extra=0.1558,
+    heads=1,
+    # no tempco on the head
+    head_tempco=Tempco(),
+    body_tempco=Tempco(tc1=0.514e-3, tc2=0.122e-5, tnom=30.0),
+    body_tc1_per_sheet=0.0,
+    body_mismatch=2.06e-2,
+    head_mismatch=6.3e-2,
+)
+
+# The kit adds sw_polycd in metres to a width in um here, so the process corner leaves the width as it is.
+XHIGH_PO = Model(
+    device="sky130_fd_pr__res_xhigh_po",
+    drawn_widths=RESISTORS["sky130_fd_pr__res_xhigh_po"],
+    sheet={"low": 1700.0, "nom": 2000.0, "high": 2300.0},
+    length_extra=-0.0592,
+    width_extra=-0.056,
+    cd_gain=0.0,
+    head_sheet=188.2,
+    head_width_extra=1.41,
+    heads=2,
+    head_tempco=Tempco(tc1=-4.3e-4, tc2=-1.3e-5, tnom=25.0),
+    body_tempco=Tempco(tc1=-1.47e-3, tc2=2.7e-6, tnom=25.0),
+    body_tc1_per_sheet=-5e-7,
+    body_mismatch=4.64e-2,
+    head_mismatch=6.3e-2,
+)
+
+MODELS = {entry.device: entry for entry in (HIGH_PO, XHIGH_PO)}
 
 
-def device(width, length, condition=Condition()):
-    return head(width, condition) + body(width, length, condition)
-
-
-def length_for(width, resistance, condition=Condition()):
-    """Drawn length that gives the resistance, on the layout grid."""
-    if width not in DRAWN_WIDTHS:
-        raise ValueError(f"width {width} um is not a drawn width of res_high_po ({DRAWN_WIDTHS})")
-    rest = resistance - head(width, condition)
-    if rest <= 0:
-        raise ValueError(f"{resistance:.1f} Ohm is below the head resistance of a {width} um device")
-    dt = condition.temp - TNOM
-    sheet = BODY_SHEET[condition.res] * (1 + TC1 * dt + TC2 * dt * dt)
-    length = rest * effective_width(width, condition.process) / sheet - BODY_LENGTH_EXTRA
-    length = round(round(length / LENGTH_GRID) * LENGTH_GRID, 4)
-    if length < MIN_LENGTH:
-        raise ValueError(f"{resistance:.1f} Ohm needs l = {length} um, under the {MIN_LENGTH} um minimum")
-    return length
-
-
-def device_sigma(width, length, condition=Condition()):
-    """Relative sigma of one device from the kit's body and head mismatch coefficients."""
-    rh = head(width, condition)
-    rb = body(width, length, condition)
-    sh = rh * HEAD_MISMATCH / math.sqrt(width)
-    sb = rb * BODY_MISMATCH / math.sqrt(width * length)
-    return math.hypot(sh, sb) / (rh + rb)
-
-
-def unit(width, length, parallel, condition=Condition()):
-    return device(width, length, condition) / parallel
-
-
-def unit_sigma(width, length, parallel, condition=Condition()):
-    return device_sigma(width, length, condition) / math.sqrt(parallel)
+def model(device):
+    if device not in MODELS:
+        raise ValueError(f"no resistor model for {device!r}, expected one of {', '.join(MODELS)}")
+    return MODELS[device]
