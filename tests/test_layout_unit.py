@@ -1,4 +1,5 @@
 import stat
+from dataclasses import replace
 
 import pytest
 
@@ -61,7 +62,7 @@ def fake_device(size):
         "P": magic.Terminal("P", "metal1", (20, 7625, 5710, 9670)),
         "N": magic.Terminal("N", "metal1", (20, 60, 5710, 2105)),
     }
-    return magic.DeviceCell(f"{unit.LIBNAME}_rhpo5p73_l5p57", None, (0, 0, 5730, height), terminals)
+    return magic.DeviceCell(f"{unit.LIBNAME}_res_high_po_5p73_l5p57", None, (0, 0, 5730, height), terminals)
 
 
 def test_emitted_tcl_labels_every_port(tmp_path):
@@ -81,6 +82,18 @@ def test_emitted_tcl_labels_every_port(tmp_path):
 def test_tcl_with_dropped_coordinates_is_refused():
     with pytest.raises(magic.MagicError):
         magic.check_tcl_numbers("_laygo2_generate_rect metal1 { { } { 1.0 2.0 } } ; # x\n")
+
+
+@pytest.mark.parametrize("bad, match", [
+    ({"device": "sky130_fd_pr__res_generic_po"}, "no resistor model"),
+    ({"device": "sky130_fd_pr__res_xhigh_po", "width": 5.0}, "not a drawn width"),
+    ({"device": "sky130_fd_pr__res_xhigh_po", "length": 0.49}, "minimum"),
+])
+def test_builder_refuses_what_the_kit_does_not_draw(tmp_path, monkeypatch, bad, match):
+    # refused before Magic would start
+    monkeypatch.setenv("MAGIC", "magic-that-is-not-installed")
+    with pytest.raises(ValueError, match=match):
+        unit.build(replace(UnitSize(), **bad), tmp_path)
 
 
 def test_missing_magic_fails_the_builder(tmp_path, monkeypatch):
@@ -125,3 +138,17 @@ def test_real_magic_error_and_device(tmp_path):
     device = unit.draw_resistor(UnitSize(), tmp_path / "mag", tmp_path / "work")
     assert device.bbox[:2] == (0, 0) and device.width == 5730
     assert device.terminals["P"].box[1] > device.terminals["N"].box[3]
+
+
+def test_generator_draws_xhigh_po_as_high_po_but_for_its_resistor_layer(tmp_path):
+    cells = {}
+    for device in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"):
+        size = UnitSize(length=11.04, device=device)
+        cells[device] = unit.draw_resistor(size, tmp_path / "mag", tmp_path / "work" / device)
+    high, xhigh = cells.values()
+    assert xhigh.name == f"{unit.LIBNAME}_res_xhigh_po_5p73_l11p04"
+    assert xhigh.bbox == high.bbox
+    assert {name: term.box for name, term in xhigh.terminals.items()} == \
+        {name: term.box for name, term in high.terminals.items()}
+    assert "xpolyres" in xhigh.rects and "ppolyres" not in xhigh.rects
+    assert "ppolyres" in high.rects and "xpolyres" not in high.rects

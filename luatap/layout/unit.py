@@ -3,6 +3,7 @@ from pathlib import Path
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from .. import resistor
 from ..cells import UNIT_PORTS, UnitSize
 from . import magic, tech
 
@@ -19,15 +20,22 @@ def fmt(value):
 
 
 def device_name(size):
-    return f"sky130_fd_pr__res_high_po_{fmt(size.width)}"
+    """The kit's sized subcircuit of the unit's device, which also names its generator."""
+    model = resistor.model(size.device)
+    if size.width not in model.drawn_widths:
+        raise ValueError(f"width {size.width} um is not a drawn width of {size.device} ({model.drawn_widths})")
+    if size.length < model.min_length:
+        raise ValueError(f"l = {size.length} um of {size.device} is under the {model.min_length} um minimum")
+    return f"{size.device}_{fmt(size.width)}"
 
 
 def draw_resistor(size, libdir, workdir):
     """The kit's generator draws one resistor; its heads' metal1 are the terminals (P at the top)."""
-    name = f"{LIBNAME}_rhpo{fmt(size.width)}_l{fmt(size.length)}"
+    device = device_name(size)
+    name = f"{LIBNAME}_{size.device.removeprefix('sky130_fd_pr__')}_{fmt(size.width)}_l{fmt(size.length)}"
     params = {"w": size.width, "l": size.length, "m": 1, "nx": 1, "guard": 0}
     terminals = [("P", "metal1", (0, 0.5, 1, 1)), ("N", "metal1", (0, 0, 1, 0.5))]
-    return magic.draw_device(name, device_name(size), params, libdir, terminals, workdir=workdir)
+    return magic.draw_device(name, device, params, libdir, terminals, workdir=workdir)
 
 
 def via_points(grid, area):
