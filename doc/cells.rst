@@ -126,11 +126,13 @@ The crossing runs of ``make crossings`` (schematic, outside CI) add the conditio
 Unit resistor (dpp_unit)
 ------------------------
 
-The unit holds two sky130_fd_pr__res_high_po_5p73 devices in parallel between P and N, with their bodies on GND, inside a GND p-tap ring. The tool picks the fewest devices and then the smallest footprint whose mismatch sigma meets the specification's 0.6 %, from the kit's coefficients (2.06 %/sqrt(W L) for the body and 6.3 %/sqrt(W) for one head, in um). Device count comes first because every resistor is a kit subcircuit in the extracted block, and ngspice spends most of a run parsing those. A single device of any drawn width fails the sigma limit, and two 5.73 um devices meet it.
+The unit holds ``parallel`` devices of one kit resistor in parallel between P and N, with their bodies on GND, inside a GND p-tap ring. The resistor is the specification's ``resistor.device``, either sky130_fd_pr__res_high_po (325 Ohm/sq) or sky130_fd_pr__res_xhigh_po (2000 Ohm/sq), at one of the kit's drawn widths. Each device is the kit's sized subcircuit of that width (for example sky130_fd_pr__res_xhigh_po_5p73) with a drawn length of at least 0.5 um on the 0.01 um grid.
+
+The tool picks the fewest devices and then the smallest footprint whose mismatch sigma meets the specification's 0.6 %. Device count comes first because every resistor is a kit subcircuit in the extracted block, and ngspice spends most of a run parsing those. For the default specification (res_high_po) a single device of any drawn width fails the sigma limit, and two 5.73 um devices meet it.
 
 R0 is centred so that R_HL has equal margins to both limits of the 40 kOhm to 60 kOhm row over the resistor corners (low, nominal and high sheet and head resistance) and -40 C to 85 C, with the four closed shunt switches counted at the 11 Ohm of the error budget.
 
-.. list-table:: Unit figures (``luatap size``, kit model equations, and the tests named)
+.. list-table:: res_high_po unit of the default specification (``luatap size``, kit model equations, and the tests named)
    :header-rows: 1
 
    * - Figure
@@ -145,3 +147,76 @@ R0 is centred so that R_HL has equal margins to both limits of the 40 kOhm to 60
      - 0.349 % (``tests/test_unit.py::test_sigma_u_matches_mismatch_run``)
    * - R_HL over resistor corners and temperature
      - 42.0 kOhm to 58.0 kOhm, 49.74 kOhm nominal
+
+Resistor model
+~~~~~~~~~~~~~~
+
+``luatap.resistor`` holds one ``Model`` per device, with the equations and coefficients of the kit's continuous models (models_resistors.spice, parameters_res_{low,nom,high}.spice, models_global.spice, and the poly CD bias of parameters_fet_*.spice). W and L are the drawn width and length in um, and W_e is the effective width.
+
+.. list-table:: Kit model of the two resistors
+   :header-rows: 1
+
+   * - Term
+     - res_high_po
+     - res_xhigh_po
+   * - body sheet resistance, res low, nom, high
+     - 277, 325, 370 Ohm/sq
+     - 1700, 2000, 2300 Ohm/sq
+   * - W_e
+     - W - 0.001 um + 2 x poly CD bias (+5.5 nm at ss, -5.5 nm at ff)
+     - W - 0.056 um
+   * - body length
+     - L + 0.247 um
+     - L - 0.0592 um
+   * - heads
+     - one element of 345.83 / (W_e + 0.1558) Ohm
+     - two of 188.2 / (W_e + 1.41) Ohm each
+   * - head factor, res low, nom, high
+     - 0.875, 1, 1.125
+     - 0.875, 1, 1.125
+   * - body tempco
+     - tc1 = 0.514e-3, tc2 = 1.22e-6 from 30 C
+     - tc1 = -1.47e-3 - 5e-7 x sheet resistance, tc2 = 2.7e-6 from 25 C
+   * - head tempco
+     - none
+     - tc1 = -4.3e-4, tc2 = -1.3e-5 from 25 C
+   * - body mismatch
+     - 2.06 %/sqrt(W L)
+     - 4.64 %/sqrt(W L)
+   * - head mismatch
+     - 6.3 %/sqrt(W)
+     - 6.3 %/sqrt(W) on each head, drawn independently
+
+Under 0.69 um both models narrow W_e by a further 0.0672 (0.69 um - W) for current crowding. The kit adds the poly CD bias of res_xhigh_po in metres to a width in um, so the width of res_xhigh_po does not change with the process corner.
+
+ngspice does not apply the tempco of the res_xhigh_po body. The kit gives it on the model of a resistor whose value depends on node voltages, which ngspice turns into a behavioural source without the model's tempco. In ngspice the body keeps its 25 C value at every temperature, while the heads follow their own tempco. ``Model`` follows the kit's equations, so the tests compare it with ngspice with the body held at 25 C, and ``test_ngspice_holds_the_xhigh_body_at_its_25_c_value`` fails once ngspice applies the tempco. Note that every bench and every signoff row over temperature sees a res_xhigh_po string without its temperature drift.
+
+The kit also gives the res_xhigh_po body a voltage coefficient and a dependence on the voltage from the substrate to terminal N, which ``Model`` leaves out. The first is negligible at the tens of mV that one unit of the string sees. The second lowers the body by 0.30 % with N at 5.5 V above GND (kit formula), a gradient along the string.
+
+.. list-table:: res_xhigh_po unit, 2 x w 5.73 um, l 11.04 um (R0 near 500 kOhm / 256)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - R0, tt, 27 C
+     - 1952.29 Ohm (ngspice 1961.81 Ohm)
+     - kit equations, ``tests/test_unit.py::test_xhigh_unit_by_hand``, deck of ``test_unit_resistance_matches_ngspice``
+   * - R0 at ss, res high, 85 C
+     - 1925.07 Ohm (ngspice 2253.27 Ohm)
+     - kit equations, deck of ``test_unit_resistance_matches_ngspice``
+   * - R0 at ff, res low, -40 C
+     - 1934.44 Ohm (ngspice 1667.60 Ohm)
+     - kit equations, deck of ``test_unit_resistance_matches_ngspice``
+   * - R0 at tt, 125 C
+     - 1531.49 Ohm (ngspice 1957.24 Ohm)
+     - kit equations, deck of ``test_unit_resistance_matches_ngspice``
+   * - body tempco at 27 C, nominal sheet
+     - -2.47e-3 /K (ngspice 0)
+     - ``test_xhigh_body_tempco_at_27_c``, ``test_ngspice_holds_the_xhigh_body_at_its_25_c_value``
+   * - sigma_u, predicted
+     - 0.407 %
+     - ``test_xhigh_unit_by_hand``
+   * - sigma_u, 30 seeded ngspice samples at tt
+     - 0.366 %
+     - ``test_sigma_u_matches_mismatch_run``

@@ -57,13 +57,19 @@ metal spacing between pads on neighbouring tracks (tested in ``tests/test_layout
 dpp_unit
 --------
 
-``unit.build(size, outdir)`` places ``size.parallel`` devices ``sky130_fd_pr__res_high_po_{w}`` drawn by the kit's
-generator (``l = size.length``, ``guard 0``), side by side with 1.24 um of poly between them (their rpm stays
-0.84 um apart, rpm.2), inside a GND p-tap ring 0.70 um from the poly (poly.9 asks 0.48). Each end has a
-metal1 and a metal2 strap across all heads, as tall as the heads (2.05 um), joined by via1 at every
-``routing_12`` crossing on a head. P is labelled on the top metal2 strap, N on the bottom one and GND on
-the ring's bottom metal1. With the default size the ring is 14.92 x 11.95 um, and the GDS bbox with the tap's implant is
-15.17 x 12.20 um (185.07 um2, signoff's ``dpp_unit.area_um2``).
+``unit.build(size, outdir)`` places ``size.parallel`` devices ``{size.device}_{w}`` (for example
+``sky130_fd_pr__res_xhigh_po_5p73``), each drawn by the kit's generator (``l = size.length``, ``guard 0``) into a
+cell named ``luatap_{device}_{w}_l{l}``, where the device drops its ``sky130_fd_pr__`` prefix. A device, width or
+length that the kit does not draw raises ``ValueError`` before Magic runs. The generator draws res_xhigh_po with the
+same geometry as res_high_po. Only the resistor layer differs (``xpolyres`` instead of ``ppolyres``), and with it
+the marker that Magic writes around the poly (urpm instead of rpm, with the same rules), so everything below holds
+for both devices. The devices stand side by side with 1.24 um of poly between them (their markers stay 0.84 um
+apart, rpm.2 and urpm.2), inside a GND p-tap ring 0.70 um from the poly (poly.9 asks 0.48). Each end has a metal1
+and a metal2 strap across all heads, as tall as the heads (2.05 um), joined by via1 at every ``routing_12``
+crossing on a head. P is labelled on the top metal2 strap, N on the bottom one and GND on the ring's bottom metal1.
+With the default size the ring is 14.92 x 11.95 um, and the GDS bbox with the tap's implant is 15.17 x 12.20 um
+(185.07 um2, signoff's ``dpp_unit.area_um2``). A res_xhigh_po unit of 2 x w 5.73 um, l 11.04 um is
+15.17 x 17.67 um (268.05 um2) and is DRC and LVS clean (``signoff run signoff/dpp.toml --only drc,lvs``).
 
 dpp_switch
 ----------
