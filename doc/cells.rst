@@ -201,7 +201,7 @@ The kit also gives the res_xhigh_po body a voltage coefficient and a dependence 
      - Source
    * - R0, tt, 27 C
      - 1952.29 Ohm (ngspice 1961.81 Ohm)
-     - kit equations, ``tests/test_unit.py::test_xhigh_unit_by_hand``, deck of ``test_unit_resistance_matches_ngspice``
+     - kit equations, ``tests/test_unit.py::test_xhigh_unit_from_the_kit_numbers``, deck of ``test_unit_resistance_matches_ngspice``
    * - R0 at ss, res high, 85 C
      - 1925.07 Ohm (ngspice 2253.27 Ohm)
      - kit equations, deck of ``test_unit_resistance_matches_ngspice``
@@ -216,7 +216,7 @@ The kit also gives the res_xhigh_po body a voltage coefficient and a dependence 
      - ``test_xhigh_body_tempco_at_27_c``, ``test_ngspice_holds_the_xhigh_body_at_its_25_c_value``
    * - sigma_u, predicted
      - 0.407 %
-     - ``test_xhigh_unit_by_hand``
+     - ``test_xhigh_unit_from_the_kit_numbers``
    * - sigma_u, 30 seeded ngspice samples at tt
      - 0.366 %
      - ``test_sigma_u_matches_mismatch_run``

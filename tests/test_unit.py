@@ -67,7 +67,7 @@ def test_single_195_ohm_device_of_5p73_um_has_0p9_percent_sigma():
     assert model.device_sigma(5.73, length) == pytest.approx(0.009, rel=0.05)
 
 
-def test_xhigh_unit_by_hand():
+def test_xhigh_unit_from_the_kit_numbers():
     # 2 x w 5.73 um, l 11.04 um of xhigh_po at tt, res nom, 27 C
     w, l = 5.73, 11.04
     weff = w - 0.056
