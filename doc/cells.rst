@@ -189,7 +189,7 @@ Resistor model
 
 Under 0.69 um both models narrow W_e by a further 0.0672 (0.69 um - W) for current crowding. The kit adds the poly CD bias of res_xhigh_po in metres to a width in um, so the width of res_xhigh_po does not change with the process corner.
 
-ngspice does not apply the tempco of the res_xhigh_po body. The kit gives it on the model of a resistor whose value depends on node voltages, which ngspice turns into a behavioural source without the model's tempco. In ngspice the body keeps its 25 C value at every temperature, while the heads follow their own tempco. ``Model`` follows the kit's equations, so the tests compare it with ngspice with the body held at 25 C, and ``test_ngspice_holds_the_xhigh_body_at_its_25_c_value`` fails once ngspice applies the tempco. Note that every bench and every signoff row over temperature sees a res_xhigh_po string without its temperature drift.
+ngspice does not apply the tempco of the res_xhigh_po body. The kit gives it on the model of a resistor whose value depends on node voltages, which ngspice turns into a behavioural source without the model's tempco. In ngspice the body keeps its 25 C value at every temperature, while the heads follow their own tempco. ``Model`` follows the kit's equations. The tests compare it with ngspice with the body held at 25 C, and ``test_ngspice_holds_the_xhigh_body_at_its_25_c_value`` fails once ngspice applies the tempco. Note that every bench and every signoff row over temperature sees a res_xhigh_po string without its temperature drift.
 
 The kit also gives the res_xhigh_po body a voltage coefficient and a dependence on the voltage from the substrate to terminal N, which ``Model`` leaves out. The first is negligible at the tens of mV that one unit of the string sees. The second lowers the body by 0.30 % with N at 5.5 V above GND (kit formula), a gradient along the string.
 
