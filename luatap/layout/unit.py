@@ -3,12 +3,13 @@ from pathlib import Path
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from .. import resistor
 from ..cells import UNIT_PORTS, UnitSize
 from . import magic, tech
 
 CELL = "dpp_unit"
 LIBNAME = "luatap"
-# poly to poly between resistors: keeps 0.84 um between their rpm (rpm.2), which is 0.2 um around the poly
+# poly to poly between resistors: keeps 0.84 um between their rpm or urpm (rpm.2, urpm.2), 0.2 um around the poly
 RES_GAP = 1240
 # poly to the tap ring's diffusion (poly.9 asks 0.48; this also keeps psdm/npc clear)
 TAP_GAP = 700
@@ -19,15 +20,22 @@ def fmt(value):
 
 
 def device_name(size):
-    return f"sky130_fd_pr__res_high_po_{fmt(size.width)}"
+    """The kit's sized subcircuit of the unit's device, which also names its generator."""
+    model = resistor.model(size.device)
+    if size.width not in model.drawn_widths:
+        raise ValueError(f"width {size.width} um is not a drawn width of {size.device} ({model.drawn_widths})")
+    if size.length < model.min_length:
+        raise ValueError(f"l = {size.length} um of {size.device} is under the {model.min_length} um minimum")
+    return f"{size.device}_{fmt(size.width)}"
 
 
 def draw_resistor(size, libdir, workdir):
     """The kit's generator draws one resistor; its heads' metal1 are the terminals (P at the top)."""
-    name = f"{LIBNAME}_rhpo{fmt(size.width)}_l{fmt(size.length)}"
+    device = device_name(size)
+    name = f"{LIBNAME}_{size.device.removeprefix('sky130_fd_pr__')}_{fmt(size.width)}_l{fmt(size.length)}"
     params = {"w": size.width, "l": size.length, "m": 1, "nx": 1, "guard": 0}
     terminals = [("P", "metal1", (0, 0.5, 1, 1)), ("N", "metal1", (0, 0, 1, 0.5))]
-    return magic.draw_device(name, device_name(size), params, libdir, terminals, workdir=workdir)
+    return magic.draw_device(name, device, params, libdir, terminals, workdir=workdir)
 
 
 def via_points(grid, area):
