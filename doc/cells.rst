@@ -139,25 +139,39 @@ Unit resistor (dpp_unit)
 
 The unit holds ``parallel`` devices of one kit resistor in parallel between P and N, with their bodies on GND, inside a GND p-tap ring. The resistor is the specification's ``resistor.device``, either sky130_fd_pr__res_high_po (325 Ohm/sq) or sky130_fd_pr__res_xhigh_po (2000 Ohm/sq), at one of the kit's drawn widths. Each device is the kit's sized subcircuit of that width (for example sky130_fd_pr__res_xhigh_po_5p73) with a drawn length of at least 0.5 um on the 0.01 um grid.
 
-The tool picks the fewest devices and then the smallest footprint whose mismatch sigma meets the specification's 0.6 %. Device count comes first because every resistor is a kit subcircuit in the extracted block, and ngspice spends most of a run parsing those. For the default specification (res_high_po) a single device of any drawn width fails the sigma limit, and two 5.73 um devices meet it.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
 
-R0 is centred so that R_HL has equal margins to both limits of the 40 kOhm to 60 kOhm row over the resistor corners (low, nominal and high sheet and head resistance) and -40 C to 85 C, with the four closed shunt switches counted at the 11 Ohm of the error budget.
+   * - Port
+     - Direction
+     - Description
+   * - P, N
+     - analog
+     - the unit's terminals
+   * - GND
+     - supply
+     - the resistor bodies' substrate and the p-tap ring
 
-.. list-table:: res_high_po unit of the default specification (``luatap size``, kit model equations, and the tests named)
+The tool tries every width of ``resistor.widths_um`` with one to four devices in parallel, each at the drawn length that gives R0 at tt and 27 C. It keeps the units whose mismatch sigma meets the sigma budget and picks the fewest devices and then the smallest footprint. Device count comes first because every resistor is a kit subcircuit in the extracted block, and ngspice spends most of a run parsing those. For the default specification a single device of any drawn width fails the sigma budget, and two 5.73 um devices meet it. When no unit meets it, the tool stops before any simulation, naming ``resistor.widths_um`` if another drawn width would do and the field that set the budget otherwise.
+
+R_HL is 2^bits R0 plus the c closed shunt switches at their budget. Its extremes are taken over the resistor corners paired with their process corners as the locked corners pair them (ff with low resistors, tt, sf and fs with nominal ones, ss with high ones), at the minimum, 27 C and maximum temperature of the specification. R0 is centred so that both margins to ``targets.rhl_ohm`` are equal, with the typical R_HL kept within ``block.rhl_tolerance`` of ``block.rhl_nominal_ohm``. A device whose extremes are further apart than the row allows is refused with an error that names ``resistor.device``, and a band that pushes an extreme out of the row with one that names ``block.rhl_nominal_ohm``.
+
+.. list-table:: res_high_po unit of the default specification (``make``, kit model equations, and the tests named)
    :header-rows: 1
 
    * - Figure
      - Value
    * - devices
-     - 2 x w 5.73 um, l 5.57 um
+     - 2 x w 5.73 um, l 5.59 um
    * - R0, tt, 27 C
-     - 194.13 Ohm (ngspice on the schematic and on the extracted netlist: 194.13 Ohm)
+     - 194.69 Ohm
    * - sigma_u, predicted
-     - 0.357 %
-   * - sigma_u, 30 seeded ngspice samples at tt
-     - 0.349 % (``tests/test_unit.py::test_sigma_u_matches_mismatch_run``)
+     - 0.356 %
+   * - sigma_u, 30 seeded ngspice samples of the 5.57 um unit at tt
+     - 0.349 % against 0.357 % predicted (``tests/test_unit.py::test_sigma_u_matches_mismatch_run``)
    * - R_HL over resistor corners and temperature
-     - 42.0 kOhm to 58.0 kOhm, 49.74 kOhm nominal
+     - 41.75 kOhm (ff, res low, -40 C) to 58.19 kOhm (ss, res high, 85 C), 49.89 kOhm typical
 
 Resistor model
 ~~~~~~~~~~~~~~

@@ -190,6 +190,36 @@ def test_hot_range_moves_the_rhl_maximum():
     assert unit.temperatures == [-40, 27, 125]
 
 
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+
+
+def test_xhigh_unit_is_refused_for_the_default_block():
+    loaded = edited(resistor__device=XHIGH)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "targets.sigma_u"
+    assert XHIGH in str(caught.value)
+
+
+def test_xhigh_unit_follows_the_device():
+    loaded = edited(resistor__device=XHIGH, block__rhl_nominal_ohm=500e3,
+                    targets__rhl_ohm={"min": 300e3, "max": 800e3})
+    unit = size.size_unit(loaded, size.budget(loaded))
+    assert unit.size.device == XHIGH
+    assert f"{XHIGH}_5p73" in netlist.render("dpp_unit", size=unit.size)
+    # the negative body tempco puts the highest R_HL at the cold end
+    assert unit.rhl_max_at == "ss, res high, -40 C"
+    assert unit.rhl_min_at == "ff, res low, 85 C"
+
+
+def test_xhigh_spread_is_refused_by_a_narrow_row():
+    loaded = edited(resistor__device=XHIGH, block__rhl_nominal_ohm=500e3,
+                    targets__rhl_ohm={"min": 400e3, "max": 600e3})
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded, size.budget(loaded))
+    assert caught.value.field == "resistor.device"
+
+
 # switch
 
 def test_switch_follows_length_and_ratio():
