@@ -20,6 +20,14 @@ def test_switch_netlist_follows_size():
     assert all("m=" not in " ".join(part) for part in parts)
 
 
+def test_switch_devices_follow_the_size():
+    text = netlist.render("dpp_switch", size=SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet"))
+    models = {part[0]: part[5] for part in devices(text)}
+    assert len(models) == 3 + 9 + 4
+    for name, model in models.items():
+        assert model == {"N": "nokit_nfet", "P": "nokit_pfet"}[name[2]], name
+
+
 def test_switch_ties_sit_on_their_own_wells():
     terminals = {part[0]: part[1:5] for part in devices(netlist.render("dpp_switch", size=SwitchSize()))}
     assert terminals["XTN"] == ["BN", "ON", "A", "BN"]

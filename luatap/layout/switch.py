@@ -113,7 +113,6 @@ class Placed:
 
 def device_params(size):
     """(name, generator, kind, params) of every device cell of the switch."""
-    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
     pass_n = {"w": size.n_width, "l": size.length, "nf": size.n_fingers}
     pass_p = {"w": size.p_width, "l": size.length, "nf": size.p_fingers}
     tie = {"w": size.tie_width, "l": size.tie_length, "nf": 1}
@@ -122,12 +121,12 @@ def device_params(size):
     tag_t = f"w{fmt(size.tie_width)}_l{fmt(size.tie_length)}"
     # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap
     return {
-        "XMN": (f"{LIBNAME}_sw_mn_{tag_n}", nfet, "n", dict(pass_n, guard=1, topc=1, botc=0, viagr=100)),
-        "XMP": (f"{LIBNAME}_sw_mp_{tag_p}", pfet, "p", dict(pass_p, guard=1, topc=1, botc=0, viagl=100)),
-        "XTN": (f"{LIBNAME}_sw_tn_{tag_t}", nfet, "n", dict(tie, guard=0, topc=0, botc=1)),
-        "XTP": (f"{LIBNAME}_sw_tp_{tag_t}", pfet, "p", dict(tie, guard=0, topc=0, botc=1)),
-        "XGN": (f"{LIBNAME}_sw_gn_{tag_t}", nfet, "n", dict(tie, guard=1, topc=0, botc=1, viagr=100)),
-        "XGP": (f"{LIBNAME}_sw_gp_{tag_t}", pfet, "p", dict(tie, guard=0, topc=1, botc=0)),
+        "XMN": (f"{LIBNAME}_sw_mn_{tag_n}", size.nfet, "n", dict(pass_n, guard=1, topc=1, botc=0, viagr=100)),
+        "XMP": (f"{LIBNAME}_sw_mp_{tag_p}", size.pfet, "p", dict(pass_p, guard=1, topc=1, botc=0, viagl=100)),
+        "XTN": (f"{LIBNAME}_sw_tn_{tag_t}", size.nfet, "n", dict(tie, guard=0, topc=0, botc=1)),
+        "XTP": (f"{LIBNAME}_sw_tp_{tag_t}", size.pfet, "p", dict(tie, guard=0, topc=0, botc=1)),
+        "XGN": (f"{LIBNAME}_sw_gn_{tag_t}", size.nfet, "n", dict(tie, guard=1, topc=0, botc=1, viagr=100)),
+        "XGP": (f"{LIBNAME}_sw_gp_{tag_t}", size.pfet, "p", dict(tie, guard=0, topc=1, botc=0)),
     }
 
 

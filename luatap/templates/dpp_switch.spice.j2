@@ -2,16 +2,16 @@
 .subckt dpp_switch A B ON ONB OFF OFFB VCC GND
 * pass devices, bulks on BN (isolated p-well) and BP (switched n-well)
 {% for i in range(size.n_fingers) -%}
-XMN{{ i }} A ON B BN sky130_fd_pr__nfet_g5v0d10v5 w={{ size.n_width }} l={{ size.length }}
+XMN{{ i }} A ON B BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
 {% endfor -%}
 {% for i in range(size.p_fingers) -%}
-XMP{{ i }} A ONB B BP sky130_fd_pr__pfet_g5v0d10v5 w={{ size.p_width }} l={{ size.length }}
+XMP{{ i }} A ONB B BP {{ size.pfet }} w={{ size.p_width }} l={{ size.length }}
 {% endfor %}
 * on-state ties to terminal A
-XTN BN ON A BN sky130_fd_pr__nfet_g5v0d10v5 w={{ size.tie_width }} l={{ size.tie_length }}
-XTP BP ONB A BP sky130_fd_pr__pfet_g5v0d10v5 w={{ size.tie_width }} l={{ size.tie_length }}
+XTN BN ON A BN {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}
+XTP BP ONB A BP {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 
 * off-state ties, in the substrate and in the VCC n-well
-XGN BN OFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w={{ size.tie_width }} l={{ size.tie_length }}
-XGP BP OFFB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w={{ size.tie_width }} l={{ size.tie_length }}
+XGN BN OFF GND GND {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}
+XGP BP OFFB VCC VCC {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 .ends dpp_switch
