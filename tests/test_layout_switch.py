@@ -6,6 +6,16 @@ from luatap.cells import SWITCH_PORTS, SwitchSize
 from luatap.layout import switch
 
 OTHER = SwitchSize(n_fingers=2, p_fingers=5, tie_width=2.0)
+SIZES = {
+    "default": SwitchSize(),
+    "other": OTHER,
+    "quarter": SwitchSize(n_fingers=1, p_fingers=3),
+    "long": SwitchSize(length=1.0),
+    "ratio_one": SwitchSize(n_fingers=4, p_fingers=4),
+    "narrow_p": SwitchSize(n_fingers=3, p_width=22.5, p_fingers=8),
+    "single": SwitchSize(n_fingers=1, p_fingers=1),
+}
+CASES = list(SIZES)
 
 
 def box_of(shape):
@@ -35,13 +45,20 @@ def build_design(size, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def default(tmp_path_factory):
-    return build_design(SwitchSize(), tmp_path_factory)
+def designs(tmp_path_factory):
+    built = {}
+
+    def get(case):
+        if case not in built:
+            built[case] = build_design(SIZES[case], tmp_path_factory)
+        return built[case]
+
+    return get
 
 
 @pytest.fixture(scope="module")
-def other(tmp_path_factory):
-    return build_design(OTHER, tmp_path_factory)
+def default(designs):
+    return designs("default")
 
 
 def objects(dsn):
@@ -77,9 +94,9 @@ def switched_nwell(dsn, devices):
     return own + drawn
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_ground_tie_stays_out_of_the_deep_nwell(case, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_ground_tie_stays_out_of_the_deep_nwell(case, designs):
+    dsn, _, devices = designs(case)
     (dnwell,) = shapes(dsn, "dnwell")
     tie = box_of(instances(dsn)["XGN"])
     assert not overlaps(tie, dnwell)
@@ -89,9 +106,9 @@ def test_ground_tie_stays_out_of_the_deep_nwell(case, request):
             assert gap(part, well) >= switch.PTAP_TO_NWELL
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_vcc_tie_stays_out_of_the_switched_nwell(case, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_vcc_tie_stays_out_of_the_switched_nwell(case, designs):
+    dsn, _, devices = designs(case)
     (dnwell,) = shapes(dsn, "dnwell")
     diffusion = device_boxes(dsn, devices, "mvpdiff")["XGP"]
     for well in switched_nwell(dsn, devices):
@@ -103,9 +120,9 @@ def test_vcc_tie_stays_out_of_the_switched_nwell(case, request):
     assert all(any(inside(part, well) for well in vcc_wells) for part in diffusion)
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_on_ties_share_their_pass_devices_wells(case, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_on_ties_share_their_pass_devices_wells(case, designs):
+    dsn, _, devices = designs(case)
     (dnwell,) = shapes(dsn, "dnwell")
     nwells = shapes(dsn, "nwell")
     for part in device_boxes(dsn, devices, "mvndiff")["XTN"]:
@@ -116,13 +133,21 @@ def test_on_ties_share_their_pass_devices_wells(case, request):
         assert any(inside(part, well) for well in switched)
 
 
-@pytest.mark.parametrize("case, size", [("default", SwitchSize()), ("other", OTHER)])
-def test_gate_count_follows_the_fingers(case, size, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_gate_count_follows_the_fingers(case, designs):
+    dsn, _, devices = designs(case)
+    size = SIZES[case]
     gates_n = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvnmos").values())
     gates_p = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvpmos").values())
     assert gates_n == size.n_fingers + 2
     assert gates_p == size.p_fingers + 2
+
+
+def test_generators_follow_the_size():
+    size = SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet")
+    for inst, (_, generator, kind, _) in switch.device_params(size).items():
+        assert generator == {"n": "nokit_nfet", "p": "nokit_pfet"}[kind], inst
+        assert kind == inst[2].lower(), inst
 
 
 def test_every_port_is_labelled_on_metal(default):
@@ -151,17 +176,17 @@ def pass_contacts(dsn, devices):
     return found
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_every_finger_is_strapped_over_its_length(case, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_every_finger_is_strapped_over_its_length(case, designs):
+    dsn, _, devices = designs(case)
     for contact, net in pass_contacts(dsn, devices):
         for layer in ("via1", "metal2"):
             assert any(inside(contact, box) for box in net_shapes(dsn, layer, net)), (layer, contact)
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_metal3_straps_take_every_finger_of_their_net(case, request):
-    dsn, _, devices = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_metal3_straps_take_every_finger_of_their_net(case, designs):
+    dsn, _, devices = designs(case)
     contacts = pass_contacts(dsn, devices)
     for net in ("A", "B"):
         straps = [b for b in net_shapes(dsn, "metal3", net) if b[2] - b[0] > b[3] - b[1]]
@@ -174,9 +199,78 @@ def test_metal3_straps_take_every_finger_of_their_net(case, request):
                 assert bool(hit) == (owner == net), (net, strap, contact)
 
 
-@pytest.mark.parametrize("case", ["default", "other"])
-def test_a_and_b_metal3_keep_apart(case, request):
-    dsn, _, _ = request.getfixturevalue(case)
+@pytest.mark.parametrize("case", CASES)
+def test_a_and_b_metal3_keep_apart(case, designs):
+    dsn, _, _ = designs(case)
     for a in net_shapes(dsn, "metal3", "A"):
         for b in net_shapes(dsn, "metal3", "B"):
             assert gap(a, b) >= switch.STRAP_SPACE
+
+
+# layers above li and the layers each one joins, with mcon counted as metal1
+JOINS = {
+    "viali": {"viali", "metal1", "via1"},
+    "metal1": {"viali", "metal1", "via1"},
+    "via1": {"viali", "metal1", "via1", "metal2"},
+    "metal2": {"via1", "metal2", "via2"},
+    "via2": {"metal2", "via2", "metal3"},
+    "metal3": {"via2", "metal3"},
+}
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def reached(dsn, devices, net):
+    """(layer, box, owner) of every shape joined to the net's pin; the owner is a net or a device."""
+    nodes = [(o.layer[0], box_of(o), o.netname) for o in objects(dsn) if isinstance(o, Rect) and o.layer[0] in JOINS]
+    for layer in ("viali", "metal1"):
+        nodes += [(layer, b, inst) for inst, boxes in device_boxes(dsn, devices, layer).items() for b in boxes]
+    (pin,) = [o for o in objects(dsn) if isinstance(o, Pin) and o.netname == net]
+    queue = [k for k, (layer, b, _) in enumerate(nodes) if layer == pin.layer[0] and overlaps(b, box_of(pin))]
+    seen = set(queue)
+    while queue:
+        layer, b, _ = nodes[queue.pop()]
+        for k, (other, c, _) in enumerate(nodes):
+            if k not in seen and other in JOINS[layer] and touches(b, c):
+                seen.add(k)
+                queue.append(k)
+    return [nodes[k] for k in seen]
+
+
+def metal1_of(found):
+    return [b for layer, b, _ in found if layer in ("viali", "metal1")]
+
+
+@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("net, insts", [("ON", ("XMN", "XTN")), ("ONB", ("XMP", "XTP"))])
+def test_on_nets_reach_every_gate_and_nothing_else(case, net, insts, designs):
+    dsn, _, devices = designs(case)
+    found = reached(dsn, devices, net)
+    metal1 = metal1_of(found)
+    gates = device_boxes(dsn, devices, "polycont")
+    for inst in insts:
+        assert gates[inst]
+        for gate in gates[inst]:
+            assert any(overlaps(gate, b) for b in metal1), (inst, gate)
+    assert {owner for _, _, owner in found if owner not in devices} == {net}
+    # of the generators' contacts only the gates' own
+    for layer, b, owner in found:
+        if layer == "viali" and owner in devices:
+            assert any(inside(b, gate) for gate in gates[owner]), (owner, b)
+
+
+@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("net", ["A", "B"])
+def test_fishbone_reaches_every_finger_of_its_net(case, net, designs):
+    dsn, _, devices = designs(case)
+    found = reached(dsn, devices, net)
+    metal1 = metal1_of(found)
+    targets = [contact for contact, owner in pass_contacts(dsn, devices) if owner == net]
+    if net == "A":
+        for tie, layer in (("XTN", "mvndiffc"), ("XTP", "mvpdiffc")):
+            targets.append(max(device_boxes(dsn, devices, layer)[tie]))
+    for contact in targets:
+        assert any(overlaps(contact, b) for b in metal1), contact
+    assert {owner for _, _, owner in found if owner not in devices} == {net}

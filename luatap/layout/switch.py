@@ -231,21 +231,23 @@ def tie_strap(tie, device, top):
     """metal2 from an on tie's source to the nearest A finger strap of its pass device.
 
     The tie's source need not sit over an A finger, so the strap jogs above the finger straps' top.
-    Returns the shapes and the strap's left edge.
+    Returns the shapes and the strap's left and right edges.
     """
     c = tie.strips[-1]
     sx = centre(c)
-    ax = min((centre(s) for s in device.strips[::2]), key=lambda x: (abs(x - sx), -x))
+    finger = min(device.strips[::2], key=lambda s: (abs(centre(s) - sx), -centre(s)))
+    ax = centre(finger)
     half = FINGER_STRAP // 2
     y0 = top + JOG_CLEAR
     y1 = y0 + 2 * STRAP_HALF
     shapes = strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
+    # up from the finger's own top, which is below top where the other pass device is taller
     shapes += [
         tech.rect("metal2", sx - STRAP_HALF, y0, sx + STRAP_HALF, c[3] - VIA_INSET, "A"),
         tech.rect("metal2", min(sx, ax) - STRAP_HALF, y0, max(sx, ax) + STRAP_HALF, y1, "A"),
-        tech.rect("metal2", ax - half, top - VIA_INSET, ax + half, y1, "A"),
+        tech.rect("metal2", ax - half, finger[3] - VIA_INSET, ax + half, y1, "A"),
     ]
-    return shapes, min(sx - STRAP_HALF, ax - half)
+    return shapes, (min(sx - STRAP_HALF, ax - half), max(sx + STRAP_HALF, ax + half))
 
 
 def gate_bar(device):
@@ -308,9 +310,9 @@ def design(size, devices):
     # on ties: source to an A finger, drain to the bulk ring
     contacts = [c for device in (mn, mp) for c in device.strips]
     finger_top = max(c[3] for c in contacts) + 30
-    tie_left = {}
+    tie_span = {}
     for tie, device, net in ((tn, mn, "BN"), (tp, mp, "BP")):
-        strap, tie_left[tie.name] = tie_strap(tie, device, finger_top)
+        strap, tie_span[tie.name] = tie_strap(tie, device, finger_top)
         shapes += strap
         shapes += tie_to_ring(tie, device.ring_top(), net)
 
@@ -318,14 +320,21 @@ def design(size, devices):
     gate_floor = y1
     for device, tie, net in ((mn, tn, "ON"), (mp, tp, "ONB")):
         bar = gate_bar(device)
-        shapes.append(box_rect("metal1", bar, net))
         gx = (tie.gate[0] + tie.gate[2]) // 2
         shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, tie.gate[3] + 30, net))
-        # via stack at the bar's left end, clear of the tie's A strap on its right
+        # via stack at the bar's end away from the ring's metal1 side, clear of the tie's A strap
         space = tech.METALS["metal2"].space + tech.VIAS["via2"].bottom_pad[0] // 2
-        vx = min(bar[0] + STRAP_HALF, tie_left[tie.name] - space)
+        strap_left, strap_right = tie_span[tie.name]
+        if device.kind == "n":
+            vx = min(bar[0] + STRAP_HALF, strap_left - space)
+        else:
+            vx = max(bar[2] - STRAP_HALF, strap_right + space)
         vy = bar[1] + tech.VIAS["via1"].bottom_pad[1] // 2
         shapes += via_stack(vx, vy, ("via1", "via2"), net)
+        # a one-finger bar lies wholly under the tie's A strap and is drawn out to the stack
+        pad = tech.VIAS["via1"].bottom_pad[0] // 2
+        bar = (min(bar[0], vx - pad), bar[1], max(bar[2], vx + pad), bar[3])
+        shapes.append(box_rect("metal1", bar, net))
         half = tech.WIDTH["metal3"] // 2
         wire_bottom = vy - tech.VIAS["via2"].top_pad[1] // 2
         gate_floor = min(gate_floor, wire_bottom)
