@@ -224,7 +224,8 @@ def touches(a, b):
 
 def reached(dsn, devices, net):
     """(layer, box, owner) of every shape joined to the net's pin; the owner is a net or a device."""
-    nodes = [(o.layer[0], box_of(o), o.netname) for o in objects(dsn) if isinstance(o, Rect) and o.layer[0] in JOINS]
+    nodes = [(o.layer[0], box_of(o), o.netname) for o in objects(dsn)
+             if isinstance(o, Rect) and o.layer[0] in JOINS]
     for layer in ("viali", "metal1"):
         nodes += [(layer, b, inst) for inst, boxes in device_boxes(dsn, devices, layer).items() for b in boxes]
     (pin,) = [o for o in objects(dsn) if isinstance(o, Pin) and o.netname == net]
