@@ -101,10 +101,11 @@ of each net cross both devices, B at the bottom and then A and B in turn, about 
 and each takes every finger of its own net through a via2 column. The A straps join a metal3 spine along
 the left edge of the cell and the B straps a spine along the right edge. The top strap stays 0.5 um below
 the ON and ONB wires. The ties' sources reach the nearest A finger strap by metal2, which jogs above the
-finger straps where a source does not sit over an A finger. Their drains reach the pass device's ring by
-li. The BN and BP wires from XGN and XGP run on metal1 to the metal1 that the generator draws on the rings.
-Routing is drawn as rects from the device geometry rather than on the routing grids, because the contact
-pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple of the track pitch.
+finger straps where a source does not sit over an A finger and comes down to that finger's own top. Their
+drains reach the pass device's ring by li. The BN and BP wires from XGN and XGP run on metal1 to the metal1
+that the generator draws on the rings. Routing is drawn as rects from the device geometry rather than on the
+routing grids, because the contact pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple
+of the track pitch.
 
 =====  ======  ========================================================
 port   layer   place
@@ -124,9 +125,36 @@ hierarchical checks refuse. The cell is therefore flattened before it is saved, 
 ``BUILD/gds`` hold the flat switch. Because flattening drops the ports, they are made again in the
 schematic's order.
 
-The generator takes any finger count. The 3 x 24 um n, 9 x 24 um p switch is 20.90 x 32.30 um (675.07 um2),
-and the sized 4 x 24 um n, 12 x 24 um p switch is 24.06 x 32.30 um (777.14 um2, signoff run of the default
-specification). Magic extracts one device per finger and tie, 20 for the sized switch.
+The generator takes one or more fingers on each pass device, n and p fingers of different widths (any W_p/W_n)
+and gate lengths of 0.5 um and 1.0 um. The device names come from ``size.nfet`` and ``size.pfet``, which must
+name thick-oxide devices because the cell draws the mv layers. The ON via stack is placed at the left end of
+XMN's gate bar and the ONB stack at the right end of XMP's, away from the metal1 on the rings and clear of the
+on tie's A strap. A one-finger bar lies wholly under that strap and is drawn out in metal1 to its stack.
+
+Every size below was written with ``luatap.layout.build_all`` and checked with
+``signoff run signoff/dpp.toml --only drc,lvs``. The area is the ``dpp_switch.area_um2`` figure that this run
+prints, and the cell size is the one that ``switch.build`` returns. Fingers are given as count x width in um, and
+the ties' length is 0.5 um. Magic extracts one device per finger and tie, 20 for the sized switch of the default
+specification (4 x 24 um n, 12 x 24 um p).
+
+========  =========  =====  ======  ==============  ==========  ====  ====
+n pass    p pass     L      tie w   cell (um)       area (um2)  DRC   LVS
+========  =========  =====  ======  ==============  ==========  ====  ====
+3 x 24    9 x 24     0.5    1.0     20.90 x 32.30   675.07      pass  pass
+4 x 24    12 x 24    0.5    1.0     24.06 x 32.30   777.14      pass  pass
+1 x 24    3 x 24     0.5    1.0     14.58 x 32.30   470.93      pass  pass
+1 x 24    2 x 24     0.5    1.0     13.79 x 32.30   445.42      pass  pass
+1 x 24    1 x 24     0.5    1.0     13.00 x 32.30   419.90      pass  pass
+2 x 24    5 x 24     0.5    1.0     16.95 x 32.30   547.49      pass  pass
+2 x 24    5 x 24     0.5    2.0     16.95 x 34.30   581.38      pass  pass
+4 x 24    4 x 24     0.5    1.0     17.74 x 32.30   573.00      pass  pass
+3 x 24    8 x 22.5   0.5    1.0     20.11 x 32.30   649.55      pass  pass
+3 x 20    7 x 24     0.5    1.0     19.32 x 28.93   558.93      pass  pass
+2 x 20    6 x 20     0.5    1.0     17.74 x 28.30   502.04      pass  pass
+3 x 24    9 x 24     1.0    1.0     26.90 x 32.30   868.87      pass  pass
+1 x 24    3 x 24     1.0    1.0     16.58 x 32.30   535.53      pass  pass
+3 x 24    8 x 22.5   1.0    1.0     25.61 x 32.30   827.20      pass  pass
+========  =========  =====  ======  ==============  ==========  ====  ====
 
 With ``parasitics = "rc"`` the worst R_on of the 3-finger switch over the locked corners (ss_res_high, 85 C,
 2.7 V) is 84.7 Ohm, against 68.5 Ohm on the schematic. The metal above the device cells accounts for less than
