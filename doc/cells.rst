@@ -89,7 +89,7 @@ The schematic size is then laid out, extracted with ``signoff extract`` (``paras
    * - worst VCC current of one switch, schematic
      - 1.66 nA at ff_res_low, 85 C, 5.5 V
    * - cell area
-     - 777.14 um2 (``signoff run``)
+     - see the size table of the layout reference
 
 The wider switch misses the 22 nA off-leakage stretch row, which the 3-finger switch met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
 

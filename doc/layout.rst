@@ -162,9 +162,9 @@ n pass    p pass     L      tie w   cell (um)       area (um2)  DRC   LVS
 3 x 24    8 x 22.5   1.0    1.0     25.61 x 32.30   827.20      pass  pass
 ========  =========  =====  ======  ==============  ==========  ====  ====
 
-With ``parasitics = "rc"`` the worst R_on of the 3-finger switch over the locked corners (ss_res_high, 85 C,
-2.7 V) is 84.7 Ohm, against 68.5 Ohm on the schematic. The metal above the device cells accounts for less than
-0.5 Ohm of the difference. The rest lies in the generator's contact region as Magic's resistance extraction
+With ``parasitics = "rc"`` the extracted worst R_on of the 3-finger switch lies well above its schematic figure
+(the sizing table of the cell reference). The metal above the device cells accounts for less than 0.5 Ohm of the
+difference. The rest lies in the generator's contact region as Magic's resistance extraction
 models it. The licon cuts cost 185 Ohm (n) and 585 Ohm (p) each. The outermost source or drain contact of each
 pass device borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the
 cuts. The path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts

@@ -14,8 +14,7 @@ LIBNAME = "luatap"
 NWELL_INSIDE = 1030
 NWELL_OUTSIDE = 400
 DNWELL_TO_NWELL = 4500
-# bulk ring diffusion to the deep n-well edge: 0.76 um from the VCC tap (diff/tap.20) and the
-# generator's p-well kept clear of the n-well ring
+# bulk ring to the deep n-well edge, 0.76 um from the VCC tap (diff/tap.20)
 DNWELL_MARGIN = 1300
 # VCC tap diffusion outer edge beyond the deep n-well edge
 VCC_TAP_OUT = 50
@@ -41,7 +40,7 @@ JUMPER = 300
 JUMPER_OUT = 470
 LI_WIDTH = 170
 M1_HALF = 115
-# the VCC off tie sits right of the n pass device's centre, nearer the switched n-well it ties
+# VCC off tie right of centre, nearer the switched n-well
 OFF_TIE_SHIFT = 1000
 
 

@@ -9,7 +9,7 @@ from . import magic, tech
 
 CELL = "dpp_unit"
 LIBNAME = "luatap"
-# poly to poly between resistors: keeps 0.84 um between their rpm or urpm (rpm.2, urpm.2), 0.2 um around the poly
+# poly to poly, 0.84 um between rpm or urpm (rpm.2, urpm.2)
 RES_GAP = 1240
 # poly to the tap ring's diffusion (poly.9 asks 0.48; this also keeps psdm/npc clear)
 TAP_GAP = 700
