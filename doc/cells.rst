@@ -17,7 +17,7 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - Default block
    * - one closed shunt switch
      - the least of three limits. Half of the smaller of ``zse_lsb`` and ``fse_lsb``, less a tenth of that for the wiring, shared by c shunts. 0.3 of ``dnl_lsb`` over the largest change in closed lower shunts between neighbouring coarse codes (2 at the 127 to 128 step of b44). 0.3 of ``inl_lsb`` over the largest distance of the closed lower shunt count from the endpoint line (1.25 shunts at code 48 of b44)
-     - 10.99 Ohm, set by ``zse_lsb`` (DNL allows 14.65 Ohm, INL 46.99 Ohm)
+     - 10.95 Ohm, set by ``zse_lsb`` (DNL allows 14.60 Ohm, INL 46.84 Ohm)
    * - wiper switch
      - the smaller of ``wiper_ron_ohm`` and ``switch_ron_ohm``
      - 70 Ohm
@@ -28,7 +28,7 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - the wiper switches and 2c shunt switches, the shunts counted by their width against a wiper switch, at most half of ``iq_a``
      - 0.11 uA
 
-The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W), so the unit budget errs on the safe side. The shunt budget enters the centring of R0. The shunt switch itself is not sized yet (``luatap:arch:bulk``).
+R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on, which the wiper-voltage model will replace by each shunt's R_on at its own voltage. The shunt budget enters the centring of R0. The shunt switch itself is not sized yet (``luatap:arch:bulk``).
 
 Switch (dpp_switch)
 -------------------

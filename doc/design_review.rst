@@ -105,3 +105,60 @@ One reviewer read the requirements, the design description and the work that fol
      - serious
      - The switch is characterised at every locked process and resistor corner, at both supply extremes of the specification and at its minimum, 27 C and maximum temperature (30 conditions for the default block).
      - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The third model comparison at ff, 5.5 V, -40 C comes with the model (``luatap:test:model_vs_ngspice``).
+
+Review of the sizing rules
+--------------------------
+
+The sizing rules that drive every specification field (characterisation set, budgets, unit choice and centring, instance share) were read by one reviewer who had only the requirements, the rules, the default specification and the field table. The reviewer ran the tool on the schematic alone for 30 specifications written for the purpose, and made short ngspice probes and a NumPy Monte Carlo. Each finding is entered with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Centring moved R0 after the budgets and the sigma check had used the nominal R0. With a 20 % band, a 20 kOhm to 60 kOhm row and a 0.3 LSB DNL limit, R0 fell to 156 Ohm and the unit's sigma came out 13 % over the budget while the tool exited with status 0.
+     - serious
+     - The budgets are taken again at the centred R0, and the unit is chosen again, until R0 changes by less than 0.1 % and the unit meets the sigma budget.
+     - ``tests/test_size.py::test_budgets_follow_the_centred_r0``
+   * - 18
+     - The 400-instance share of the wiper stage does not hold the block to 800 kit MOSFET instances. With three p fingers to every n finger the eight shunts of b44 alone need 640 to 704 instances.
+     - serious
+     - The shunt switches are not sized yet. The string's switches move to p fingers three times as wide when the shunt is sized, and the block's count is checked then.
+     - Open, in the reason of ``luatap:arch:bulk`` in signoff/pending.
+   * - 19
+     - The instance refusal always named ``supply.vcc_min``, also where five fine bits or a 20 um gate length caused it.
+     - minor
+     - The refusal names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the length is above the kit's shortest, and ``supply.vcc_min`` otherwise.
+     - ``tests/test_size.py::test_wiper_stage_instance_budget_names_the_field_to_mend``
+   * - 20
+     - A W_p/W_n ratio of 0.001, inside the field's range, gave a 0.04 um p finger and a traceback from ngspice. The same review saw a traceback for res_xhigh_po on a copy taken before its model was added.
+     - minor
+     - A p finger under the kit's 0.42 um is refused naming ``switch.wp_wn_ratio`` before any simulation. res_xhigh_po has its model, and the default block with it is refused naming ``targets.sigma_u``.
+     - ``test_narrow_p_finger_is_refused``, ``test_xhigh_unit_is_refused_for_the_default_block``, ``test_xhigh_unit_follows_the_device``
+   * - 21
+     - The reader refused a centring band that reaches beyond the row (a 25 % tolerance), although a 10 % or 20 % band gives the same centred unit inside the row.
+     - minor
+     - The reader only asks that the nominal lie inside the row. The sizer refuses a centre that puts an extreme outside the row, and a length grid that cannot hit the band.
+     - ``tests/test_spec.py::test_rhl_nominal_inside_the_row``, ``tests/test_size.py::test_band_pushed_out_of_the_row_is_refused``, ``test_zero_band_that_the_length_grid_misses_is_refused``
+   * - 22
+     - An R0 of 3.9 Ohm, below what four devices in parallel can draw (about 18 Ohm at 5.73 um), was refused as a sigma failure.
+     - minor
+     - A unit that no width and count can draw is refused naming ``block.rhl_nominal_ohm``.
+     - ``test_unit_too_small_to_draw_is_refused``
+   * - 23
+     - The DNL and INL counts of closed shunts assume equal R_on in every shunt. With each shunt's R_on at its own voltage (0.64 to 1.0 of the worst at ss, 85 C) and the largest block next to L, the carry change is 2.13 shunts against 2, and the INL distance 1.65 against 1.25.
+     - minor
+     - The wiper-voltage model solves each shunt at its own voltage and fixes the block order. The shares stay as budgets until then.
+     - Open, ``luatap:model:wiper_voltage`` and ``luatap:arch:bulk`` in signoff/pending.
+   * - 24
+     - The carry sigma rule (sigma_u times the square root of 255) overstates the b44 carry sigma by about 1.38 (a NumPy Monte Carlo of 20,000 samples gives 11.58 sigma_u).
+     - note
+     - The rule is kept as a deliberate bound and the cell reference says so. The ranking takes the carry sigma from a Monte Carlo of the model (finding 16).
+     - ``luatap:arch:ranking`` in signoff/pending.
+
+The reviewer also noted that the schematic switch has no junction areas and no deep n-well diode, so its VCC current (about 1.7 nA at 85 C) leaves out the well junctions. A probe of the kit's deep n-well diode gave 0.16 nA per 1000 um2 at 85 C and 7.6 nA at 125 C. The block's quiescent current row (``dpp:spec:iq``) is judged on the extracted block, so the estimate of the sizer only screens.

@@ -33,8 +33,7 @@ def print_sizing(allowance, switch, unit, current):
 
 def command_size(args):
     spec = specification.load(args.spec)
-    allowance = size.budget(spec)
-    unit = size.size_unit(spec, allowance)
+    allowance, unit = size.size_unit(spec)
     switch = size.size_switch(spec, allowance, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
     if not args.schematic_only:
         switch = size.close_on_layout(spec, switch, args.build, args.jobs)

@@ -14,6 +14,9 @@ RESISTORS = {
 NFETS = {"sky130_fd_pr__nfet_g5v0d10v5": 0.5}
 PFETS = {"sky130_fd_pr__pfet_g5v0d10v5": 0.5}
 
+# narrowest drawn finger in um, as Magic's generators take it
+MIN_WIDTH = {"sky130_fd_pr__nfet_g5v0d10v5": 0.42, "sky130_fd_pr__pfet_g5v0d10v5": 0.42}
+
 
 class KitError(ValueError):
     pass

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kit, resistor
 from .cells import SwitchSize, UnitSize
 from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
-from .spec import SpecError
+from .spec import FINE_BITS, SpecError
 
 FINGER_WIDTH = 24.0
 REFERENCE_FINGERS = 2
@@ -16,6 +16,8 @@ REFERENCE_FINGER_WIDTH = 20.0
 MAX_PASSES = 4
 MAX_PARALLEL = 4
 SIZE_GRID = 0.01
+# relative change of R0 between passes that ends the budget and centring loop
+R0_SETTLED = 1e-3
 
 # error budget shares, each of the specification's limit
 END_SHARE = 0.5
@@ -106,11 +108,11 @@ def largest_shunt_inl(bits, coarse_bits):
                for code in range(2**bits))
 
 
-def budget(spec):
-    """Shunt and wiper on-resistance and unit sigma that the specification's limits leave."""
+def budget(spec, r0=None):
+    """Shunt and wiper on-resistance and unit sigma that the specification's limits leave at R0."""
     targets = spec.targets
     c = spec.coarse_bits
-    r0 = spec.r0_ohm
+    r0 = spec.r0_ohm if r0 is None else r0
     end = END_SHARE * min(targets.zse_lsb, targets.fse_lsb) * r0
     wire = WIRE_SHARE * end
     limits = {
@@ -181,47 +183,70 @@ def _condition_text(condition):
     return f"{condition.process}, res {condition.res}, {condition.temp:g} C"
 
 
-def size_unit(spec, allowance):
-    """Unit resistor centred for equal R_HL margins, inside the nominal's band."""
+def _refuse_unit(spec, model, r0, allowance):
+    widths = spec.resistor.widths_um
+    drawable = [width for width in model.drawn_widths for parallel in range(1, MAX_PARALLEL + 1)
+                if _length_or_none(model, width, parallel * r0) is not None]
+    if not drawable:
+        raise SpecError("block.rhl_nominal_ohm", f"R0 of {r0:.2f} Ohm is below what up to {MAX_PARALLEL} "
+                        f"{spec.resistor.device} devices in parallel can draw", spec.source)
+    shown = ", ".join(f"{width:g}" for width in widths)
+    wider = choose_unit(model, r0, allowance.sigma_limit, model.drawn_widths)
+    field_name = "resistor.widths_um" if wider else allowance.sigma_field
+    hint = f", a {wider[0]:g} um unit would" if wider else ""
+    raise SpecError(field_name, f"no {spec.resistor.device} unit of up to {MAX_PARALLEL} devices of {shown} um "
+                    f"meets sigma_u {allowance.sigma_limit:.3%} (set by {allowance.sigma_field}){hint}", spec.source)
+
+
+def _length_or_none(model, width, resistance):
+    try:
+        return model.length_for(width, resistance)
+    except ValueError:
+        return None
+
+
+def centre_unit(spec, allowance):
+    """Unit resistor centred for equal R_HL margins, inside the nominal's band, at the budget's R0."""
     model = resistor.model(spec.resistor.device)
     units = spec.steps
-    widths = spec.resistor.widths_um
-    chosen = choose_unit(model, spec.r0_ohm, allowance.sigma_limit, widths)
+    chosen = choose_unit(model, allowance.r0_ohm, allowance.sigma_limit, spec.resistor.widths_um)
     if chosen is None:
-        shown = ", ".join(f"{width:g}" for width in widths)
-        wider = choose_unit(model, spec.r0_ohm, allowance.sigma_limit, model.drawn_widths)
-        field_name = "resistor.widths_um" if wider else allowance.sigma_field
-        hint = f", a {wider[0]:g} um unit would" if wider else ""
-        raise SpecError(field_name, f"no {spec.resistor.device} unit of up to {MAX_PARALLEL} devices of "
-                        f"{shown} um meets sigma_u {allowance.sigma_limit:.3%} (set by {allowance.sigma_field}){hint}",
-                        spec.source)
+        _refuse_unit(spec, model, allowance.r0_ohm, allowance)
     width, parallel = chosen
 
     shunts = spec.coarse_bits * allowance.shunt_ron_ohm
     conditions = resistor_conditions(spec)
     low_row, high_row = spec.targets.rhl_ohm.min, spec.targets.rhl_ohm.max
     nominal = spec.block.rhl_nominal_ohm
-    band = (nominal * (1 - spec.block.rhl_tolerance), nominal * (1 + spec.block.rhl_tolerance))
+    tolerance = spec.block.rhl_tolerance
+    band = (nominal * (1 - tolerance), nominal * (1 + tolerance))
 
     def spread(length):
         values = [units * model.unit(width, length, parallel, condition) + shunts for condition in conditions]
         return values, units * model.unit(width, length, parallel) + shunts
 
-    length = model.length_for(width, parallel * spec.r0_ohm)
+    length = model.length_for(width, parallel * allowance.r0_ohm)
     for _ in range(MAX_PASSES):
         values, typical = spread(length)
         low, high = min(values) / typical, max(values) / typical
         target = min(max((low_row + high_row) / (low + high), band[0]), band[1])
-        try:
-            new_length = model.length_for(width, parallel * (target - shunts) / units)
-        except ValueError as error:
-            raise SpecError("block.rhl_nominal_ohm", f"the unit cannot reach {target:.0f} Ohm of R_HL, {error}",
-                            spec.source) from None
+        new_length = _length_or_none(model, width, parallel * (target - shunts) / units)
+        if new_length is None:
+            raise SpecError("block.rhl_nominal_ohm", f"a {width:g} um unit cannot reach {target:.0f} Ohm of R_HL",
+                            spec.source)
         if new_length == length:
             break
         length = new_length
 
+    # the length grid may step a centre at the band's edge just outside it
     values, typical = spread(length)
+    step = resistor.LENGTH_GRID if typical < band[0] else -resistor.LENGTH_GRID
+    if not band[0] <= typical <= band[1] and round(length + step, 4) >= model.min_length:
+        nudged = spread(round(length + step, 4))[1]
+        if band[0] <= nudged <= band[1]:
+            length = round(length + step, 4)
+            values, typical = spread(length)
+
     lowest, highest = values.index(min(values)), values.index(max(values))
     span = f"{conditions[0].temp:g} to {conditions[-1].temp:g} C"
     if max(values) / min(values) > high_row / low_row:
@@ -229,14 +254,30 @@ def size_unit(spec, allowance):
                         f"{max(values):.0f} Ohm over the resistor corners and {span}, wider than targets.rhl_ohm "
                         f"({low_row:g} to {high_row:g} Ohm) allows", spec.source)
     if min(values) < low_row or max(values) > high_row:
-        raise SpecError("block.rhl_nominal_ohm", f"centred within +-{spec.block.rhl_tolerance:g}, R_HL spans "
+        raise SpecError("block.rhl_nominal_ohm", f"centred within +-{tolerance:g}, R_HL spans "
                         f"{min(values):.0f} to {max(values):.0f} Ohm over the resistor corners and {span}, "
                         f"outside targets.rhl_ohm ({low_row:g} to {high_row:g} Ohm)", spec.source)
+    if abs(typical - nominal) > tolerance * nominal * (1 + 1e-9):
+        raise SpecError("block.rhl_tolerance", f"the {resistor.LENGTH_GRID:g} um length grid puts R_HL at "
+                        f"{typical:.0f} Ohm, outside {nominal:g} Ohm +-{tolerance:g}", spec.source)
     size = UnitSize(width=width, length=length, parallel=parallel, device=spec.resistor.device)
-    return UnitSizing(size, model.unit(width, length, parallel),
-                      model.unit_sigma(width, length, parallel), allowance.sigma_limit, target, typical, min(values),
-                      max(values), _condition_text(conditions[lowest]), _condition_text(conditions[highest]), shunts,
+    return UnitSizing(size, model.unit(width, length, parallel), model.unit_sigma(width, length, parallel),
+                      allowance.sigma_limit, target, typical, min(values), max(values),
+                      _condition_text(conditions[lowest]), _condition_text(conditions[highest]), shunts,
                       temperatures(spec))
+
+
+def size_unit(spec):
+    """Budgets and unit together, the budgets taken again at the centred R0 until it settles."""
+    r0 = spec.r0_ohm
+    for _ in range(MAX_PASSES):
+        allowance = budget(spec, r0)
+        unit = centre_unit(spec, allowance)
+        if unit.sigma_u <= allowance.sigma_limit and abs(unit.unit_ohm - r0) <= R0_SETTLED * r0:
+            return allowance, unit
+        r0 = unit.unit_ohm
+    raise SpecError("block.rhl_nominal_ohm", f"R0 does not settle within {MAX_PASSES} passes "
+                    f"({r0:.3f} Ohm last)", spec.source)
 
 
 # switch
@@ -245,19 +286,23 @@ def snap(value):
     return round(round(value / SIZE_GRID) * SIZE_GRID, 4)
 
 
-def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH):
+def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH, source="<dict>"):
     """Whole n fingers for at least wn, and p fingers of at most the same width for the W_p/W_n ratio."""
     fingers = max(1, math.ceil(wn / n_width - 1e-9))
     wp = switch_spec.wp_wn_ratio * fingers * n_width
     p_fingers = max(1, math.ceil(wp / n_width - 1e-9))
     shortest = max(kit.NFETS[switch_spec.nfet], kit.PFETS[switch_spec.pfet])
-    return SwitchSize(n_width=n_width, n_fingers=fingers, p_width=snap(wp / p_fingers), p_fingers=p_fingers,
+    p_width = snap(wp / p_fingers)
+    if p_width < kit.MIN_WIDTH[switch_spec.pfet]:
+        raise SpecError("switch.wp_wn_ratio", f"{switch_spec.wp_wn_ratio:g} gives a {p_width:g} um p finger, "
+                        f"under the {kit.MIN_WIDTH[switch_spec.pfet]:g} um that {switch_spec.pfet} takes", source)
+    return SwitchSize(n_width=n_width, n_fingers=fingers, p_width=p_width, p_fingers=p_fingers,
                       length=switch_spec.length_um, tie_length=shortest, nfet=switch_spec.nfet,
                       pfet=switch_spec.pfet)
 
 
-def reference_switch(switch_spec):
-    return switch_for_width(REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH, switch_spec, REFERENCE_FINGER_WIDTH)
+def reference_switch(switch_spec, source="<dict>"):
+    return switch_for_width(REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH, switch_spec, REFERENCE_FINGER_WIDTH, source)
 
 
 def predict_ron(reference_point, reference, size, va):
@@ -278,13 +323,20 @@ def ron_conditions(spec):
 
 
 def check_wiper_stage(spec, size, reference):
+    """Refuse a wiper stage over its instance share, naming the field that a change could mend."""
     count = 2**spec.fine_bits * instances(size)
-    if count > WIPER_STAGE_INSTANCES:
-        raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V the wiper switch needs "
-                        f"{size.n_fingers} n fingers of {size.n_width:g} um (worst R_on of the "
-                        f"{REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH:g} um reference {reference.ron_max:.0f} Ohm at "
-                        f"{_at(reference)}), so the wiper stage holds {count} kit MOSFET instances, over the "
-                        f"{WIPER_STAGE_INSTANCES} that the block's budget leaves it", spec.source)
+    if count <= WIPER_STAGE_INSTANCES:
+        return
+    found = (f"the wiper switch needs {size.n_fingers} n fingers of {size.n_width:g} um (worst R_on of the "
+             f"{REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH:g} um reference {reference.ron_max:.0f} Ohm at "
+             f"{_at(reference)}), so the wiper stage holds {count} kit MOSFET instances, over the "
+             f"{WIPER_STAGE_INSTANCES} that the block's budget leaves it")
+    shortest = max(kit.NFETS[spec.switch.nfet], kit.PFETS[spec.switch.pfet])
+    if 2**FINE_BITS[0] * instances(size) <= WIPER_STAGE_INSTANCES:
+        raise SpecError("block.fine_bits", f"with {spec.fine_bits} fine bits {found}", spec.source)
+    if spec.switch.length_um > shortest:
+        raise SpecError("switch.length_um", f"at {spec.switch.length_um:g} um {found}", spec.source)
+    raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
 
 
 def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes, workdir, jobs=4):
@@ -303,16 +355,16 @@ def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes,
 def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
     """Fewest n fingers whose worst R_on at the lowest supply meets the wiper budget."""
     target = allowance.wiper_ron_ohm
-    reference_size = reference_switch(spec.switch)
+    reference_size = reference_switch(spec.switch, spec.source)
     reference = worst(characterise_switch(reference_size, ron_conditions(spec), workdir, jobs))
-    size = switch_for_width(reference_size.wn * reference.ron_max / target, spec.switch)
+    size = switch_for_width(reference_size.wn * reference.ron_max / target, spec.switch, source=spec.source)
     check_wiper_stage(spec, size, reference)
     predicted = reference.ron_max * reference_size.wn / size.wn
     for passes in range(1, MAX_PASSES + 1):
         sizing = measure_switch(spec, size, target, reference.ron_max, predicted, passes, workdir, jobs)
         if sizing.measured_worst_ohm <= target:
             return sizing
-        size = switch_for_width(size.wn + FINGER_WIDTH, spec.switch)
+        size = switch_for_width(size.wn + FINGER_WIDTH, spec.switch, source=spec.source)
         check_wiper_stage(spec, size, reference)
     raise SpecError(allowance.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
                     f"{spec.supply.vcc_min:g} V", spec.source)
@@ -364,7 +416,7 @@ def close_on_layout(spec, sizing, build="build", jobs=4):
         if measured.ron_max <= sizing.target_ohm:
             break
         size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm),
-                                spec.switch)
+                                spec.switch, source=spec.source)
     else:
         raise SpecError("targets.wiper_ron_ohm", f"no extracted switch within {MAX_PASSES} passes meets "
                         f"{sizing.target_ohm:g} Ohm", spec.source)

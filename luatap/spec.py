@@ -303,16 +303,10 @@ def _targets(top, block):
     rhl = table.table("rhl_ohm", ("min", "max"))
     low, high = _ordered(rhl, "min", "max", unit="Ohm")
 
-    # the whole centring band of the nominal must lie inside the target range
     nominal = block.rhl_nominal_ohm
-    spread = nominal * block.rhl_tolerance
-    if nominal - spread < low or nominal + spread > high:
-        raise SpecError(
-            "block.rhl_nominal_ohm",
-            f"{nominal:g} Ohm +-{block.rhl_tolerance:g} leaves targets.rhl_ohm "
-            f"({low:g} to {high:g} Ohm)",
-            top.source,
-        )
+    if not low <= nominal <= high:
+        raise SpecError("block.rhl_nominal_ohm", f"{nominal:g} Ohm lies outside targets.rhl_ohm "
+                        f"({low:g} to {high:g} Ohm)", top.source)
 
     if values["wiper_ron_ohm"] > values["rw_ohm"]:
         raise table.error(

@@ -124,7 +124,7 @@ def test_wiper_budget_takes_the_tighter_row_in_both_orders(wiper, switch, field,
 
 def test_default_unit_is_centred_inside_the_band():
     loaded = spec.load(DEFAULT)
-    unit = size.size_unit(loaded, size.budget(loaded))
+    unit = size.size_unit(loaded)[1]
     assert unit.size.width == 5.73 and unit.size.parallel == 2
     assert unit.sigma_u <= 0.006
     assert unit.rhl_max_ohm - 60e3 == pytest.approx(40e3 - unit.rhl_min_ohm, abs=300)
@@ -133,14 +133,14 @@ def test_default_unit_is_centred_inside_the_band():
 
 def test_wide_row_keeps_the_nominal_band():
     loaded = edited(targets__rhl_ohm={"min": 40e3, "max": 70e3})
-    unit = size.size_unit(loaded, size.budget(loaded))
+    unit = size.size_unit(loaded)[1]
     assert unit.rhl_nominal_ohm == pytest.approx(50e3 * 1.01, rel=1e-3)
     assert unit.rhl_min_ohm > 40e3 and unit.rhl_max_ohm < 70e3
 
 
 def test_unit_follows_the_widths():
     loaded = edited(resistor__widths_um=[2.85])
-    unit = size.size_unit(loaded, size.budget(loaded))
+    unit = size.size_unit(loaded)[1]
     assert unit.size.width == 2.85
     assert unit.sigma_u <= 0.006
 
@@ -149,7 +149,7 @@ def test_narrow_widths_are_refused_before_simulation(monkeypatch):
     monkeypatch.setattr(size, "characterise_switch", no_simulation)
     loaded = edited(resistor__widths_um=[0.35])
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "resistor.widths_um"
 
 
@@ -157,27 +157,27 @@ def test_tight_sigma_is_refused_before_simulation(monkeypatch):
     monkeypatch.setattr(size, "characterise_switch", no_simulation)
     loaded = edited(targets__sigma_u=0.001)
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "targets.sigma_u"
 
 
 def test_narrow_row_is_refused_by_the_device_spread():
     loaded = edited(targets__rhl_ohm={"min": 45e3, "max": 55e3})
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "resistor.device"
 
 
 def test_band_pushed_out_of_the_row_is_refused():
     loaded = edited(block__rhl_nominal_ohm=45e3)
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "block.rhl_nominal_ohm"
 
 
 def test_hot_range_moves_the_rhl_maximum():
     loaded = edited(temperature__max_c=125)
-    unit = size.size_unit(loaded, size.budget(loaded))
+    unit = size.size_unit(loaded)[1]
     assert unit.rhl_max_at == "ss, res high, 125 C"
     # res_high_po at ss, res high, 125 C: sheet 370 Ohm/sq with tc1 0.514e-3 and tc2 1.22e-6 about 30 C,
     # body width 5.73 - 0.001 + 2 x 0.0055 um, body length l + 0.247 um, one head pair 345.8312 x 1.125 /
@@ -196,7 +196,7 @@ XHIGH = "sky130_fd_pr__res_xhigh_po"
 def test_xhigh_unit_is_refused_for_the_default_block():
     loaded = edited(resistor__device=XHIGH)
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "targets.sigma_u"
     assert XHIGH in str(caught.value)
 
@@ -204,7 +204,7 @@ def test_xhigh_unit_is_refused_for_the_default_block():
 def test_xhigh_unit_follows_the_device():
     loaded = edited(resistor__device=XHIGH, block__rhl_nominal_ohm=500e3,
                     targets__rhl_ohm={"min": 300e3, "max": 800e3})
-    unit = size.size_unit(loaded, size.budget(loaded))
+    unit = size.size_unit(loaded)[1]
     assert unit.size.device == XHIGH
     assert f"{XHIGH}_5p73" in netlist.render("dpp_unit", size=unit.size)
     # the negative body tempco puts the highest R_HL at the cold end
@@ -216,7 +216,7 @@ def test_xhigh_spread_is_refused_by_a_narrow_row():
     loaded = edited(resistor__device=XHIGH, block__rhl_nominal_ohm=500e3,
                     targets__rhl_ohm={"min": 400e3, "max": 600e3})
     with pytest.raises(spec.SpecError) as caught:
-        size.size_unit(loaded, size.budget(loaded))
+        size.size_unit(loaded)[1]
     assert caught.value.field == "resistor.device"
 
 
@@ -266,20 +266,62 @@ def test_switch_is_sized_at_the_lowest_supply_in_both_orders(monkeypatch, tmp_pa
     assert sizing.ioff_corner.startswith("sf 85 C")
 
 
-def test_low_supply_is_refused_by_the_instance_budget(monkeypatch, tmp_path):
-    # 400 instances over 16 wiper switches leave 25 each, so 5 n and 15 p fingers (ratio 3) at most
+def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_path):
+    # 400 instances over 16 wiper switches leave 25 each, so 5 n and 15 p fingers (ratio 3) at most.
+    # Over that, 2 fine bits would leave 100 each (24 n fingers), and over that the length or the supply.
     def run(switch, corners, workdir, jobs, netlist=None):
         return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
 
-    loaded = spec.load(DEFAULT)
-    allowance = size.budget(loaded)
-    ron = 70.0 * 120 / 40.0
     monkeypatch.setattr(size, "characterise_switch", run)
-    assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 5
-    ron = 70.0 * 121 / 40.0
+    cases = [(120, DEFAULT, None), (121, DEFAULT, "block.fine_bits"), (576, DEFAULT, "block.fine_bits"),
+             (577, DEFAULT, "supply.vcc_min")]
+    for width, source, field in cases:
+        ron = 70.0 * width / 40.0
+        loaded = spec.load(source)
+        allowance = size.budget(loaded)
+        if field is None:
+            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 5
+            continue
+        with pytest.raises(spec.SpecError) as caught:
+            size.size_switch(loaded, allowance, tmp_path)
+        assert caught.value.field == field, width
+    ron = 70.0 * 577 / 40.0
+    loaded = edited(switch__length_um=1.0)
     with pytest.raises(spec.SpecError) as caught:
-        size.size_switch(loaded, allowance, tmp_path)
-    assert caught.value.field == "supply.vcc_min"
+        size.size_switch(loaded, size.budget(loaded), tmp_path)
+    assert caught.value.field == "switch.length_um"
+
+
+def test_narrow_p_finger_is_refused():
+    assert size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0175).switch).p_width == 0.42
+    with pytest.raises(spec.SpecError) as caught:
+        size.switch_for_width(24, edited(switch__wp_wn_ratio=0.017).switch)
+    assert caught.value.field == "switch.wp_wn_ratio"
+
+
+def test_zero_band_that_the_length_grid_misses_is_refused():
+    loaded = edited(block__rhl_tolerance=0.0)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded)
+    assert caught.value.field == "block.rhl_tolerance"
+
+
+def test_unit_too_small_to_draw_is_refused():
+    loaded = edited(block__rhl_nominal_ohm=1e3, targets__rhl_ohm={"min": 0.8e3, "max": 1.2e3})
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_unit(loaded)
+    assert caught.value.field == "block.rhl_nominal_ohm"
+    assert "below what up to 4" in str(caught.value)
+
+
+def test_budgets_follow_the_centred_r0():
+    # a wide band lets the centre move R0 far from nominal / 256, and the budgets follow it
+    loaded = edited(block__rhl_tolerance=0.2, targets__rhl_ohm={"min": 20e3, "max": 60e3}, targets__dnl_lsb=0.3)
+    allowance, unit = size.size_unit(loaded)
+    assert unit.unit_ohm < 0.9 * loaded.r0_ohm
+    assert allowance.r0_ohm == pytest.approx(unit.unit_ohm, rel=1e-3)
+    assert unit.sigma_u <= allowance.sigma_limit
+    assert 2 * allowance.shunt_ron_ohm / unit.unit_ohm <= 0.3 * 0.3 * (1 + 1e-3)
 
 
 def test_low_supply_is_refused_on_the_kit_models(tmp_path):
@@ -332,7 +374,7 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
     loaded = spec.load(other)
     allowance = size.budget(loaded)
     sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", 1e-10, "ff", 1, [])
-    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing, size.size_unit(loaded, allowance), 1e-8)
+    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing, size.size_unit(loaded)[1], 1e-8)
     monkeypatch.setattr(crossings, "characterise_switch",
                         lambda switch, corners, workdir, jobs: [point(c.name, 50.0, c.vdd, c.temp) for c in corners])
     assert crossings.main([str(other), "--build", str(tmp_path)]) == 0

@@ -274,9 +274,12 @@ def test_rhl_outside(nominal):
 
 # other values
 
-def test_rhl_centring_band():
-    fails(edited({"block.rhl_tolerance": 0.25}), "block.rhl_nominal_ohm", "leaves targets.rhl_ohm")
-    spec.from_dict(edited({"block.rhl_tolerance": 0.2}))
+def test_rhl_nominal_inside_the_row():
+    # a wide band is the sizer's to judge; only the nominal itself must lie in the row
+    spec.from_dict(edited({"block.rhl_tolerance": 0.25}))
+    spec.from_dict(edited({"block.rhl_nominal_ohm": 60e3}))
+    fails(edited({"block.rhl_nominal_ohm": 60.001e3}), "block.rhl_nominal_ohm", "lies outside targets.rhl_ohm")
+    fails(edited({"block.rhl_nominal_ohm": 39.999e3}), "block.rhl_nominal_ohm", "lies outside targets.rhl_ohm")
 
 
 def test_rhl_target_order():
