@@ -89,7 +89,7 @@ These cases were found by reading the design description and the specification. 
 Third review
 ------------
 
-One reviewer read the requirements, the design description and the work that follows the first cells, by reading and short calculations. The findings that concern parts not built yet are entered with those parts.
+The third review read the requirements, the design description and the work that follows the first cells, by reading and short calculations. The findings that concern parts not built yet are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ One reviewer read the requirements, the design description and the work that fol
 Review of the sizing rules
 --------------------------
 
-The sizing rules that drive every specification field (characterisation set, budgets, unit choice and centring, instance share) were read by one reviewer who had only the requirements, the rules, the default specification and the field table. The reviewer ran the tool on the schematic alone for 30 specifications written for the purpose, and made short ngspice probes and a NumPy Monte Carlo. Each finding is entered with its fix and the test that covers it.
+A fault hunt on the sizing rules that drive every specification field (characterisation set, budgets, unit choice and centring, instance share) had only the requirements, the rules, the default specification and the field table. It ran the tool on the schematic alone for 30 specifications written for the purpose, with short ngspice probes and a NumPy Monte Carlo. Each finding is entered with its fix and the test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -161,4 +161,4 @@ The sizing rules that drive every specification field (characterisation set, bud
      - The rule is kept as a deliberate bound and the cell reference says so. The ranking takes the carry sigma from a Monte Carlo of the model (finding 16).
      - ``luatap:arch:ranking`` in signoff/pending.
 
-The reviewer also noted that the schematic switch has no junction areas and no deep n-well diode, so its VCC current (about 1.7 nA at 85 C) leaves out the well junctions. A probe of the kit's deep n-well diode gave 0.16 nA per 1000 um2 at 85 C and 7.6 nA at 125 C. The block's quiescent current row (``dpp:spec:iq``) is judged on the extracted block, so the estimate of the sizer only screens.
+The fault hunt also found that the schematic switch has no junction areas and no deep n-well diode, so its VCC current (about 1.7 nA at 85 C) leaves out the well junctions. A probe of the kit's deep n-well diode gave 0.16 nA per 1000 um2 at 85 C and 7.6 nA at 125 C. The block's quiescent current row (``dpp:spec:iq``) is judged on the extracted block, so the estimate of the sizer only screens.
