@@ -67,8 +67,8 @@ for both devices. The devices stand side by side with 1.24 um of poly between th
 apart, rpm.2 and urpm.2), inside a GND p-tap ring 0.70 um from the poly (poly.9 asks 0.48). Each end has a metal1
 and a metal2 strap across all heads, as tall as the heads (2.05 um), joined by via1 at every ``routing_12``
 crossing on a head. P is labelled on the top metal2 strap, N on the bottom one and GND on the ring's bottom metal1.
-With the default size the ring is 14.92 x 11.95 um, and the GDS bbox with the tap's implant is 15.17 x 12.20 um
-(185.07 um2, signoff's ``dpp_unit.area_um2``). A res_xhigh_po unit of 2 x w 5.73 um, l 11.04 um is
+With the unit of the default specification (l 5.59 um) the GDS bbox with the tap's implant is 15.17 x 12.22 um
+(185.38 um2, signoff's ``dpp_unit.area_um2`` in the CI run of this release). A res_xhigh_po unit of 2 x w 5.73 um, l 11.04 um is
 15.17 x 17.67 um (268.05 um2) and is DRC and LVS clean (``signoff run signoff/dpp.toml --only drc,lvs``).
 
 dpp_switch

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of both cells. From a clean clone on this machine `make` took 2 min 0 s and `make test` 1 min 4 s (8 cores, `JOBS=4`). A second `make` with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of both cells. From a clean clone on this machine (8 cores, `JOBS=4`) `make` took 1 min 49 s and `make test` 51 s (279 tests), and a second `make` returned at once. A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -39,12 +39,12 @@ signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build
 ## What `luatap size` prints
 
 ```
-budget: shunt R_on 10.99 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
+budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
 switch: 4 x 24 um n, 12 x 24 um p, L 0.5 um, worst R_on 51.4 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 51.4)
-switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.66e-09 A at ff_res_low 85 C 5.5 V, string switches 1.11e-07 A
+switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.66e-09 A at ff_res_low 85 C 5.5 V, string switches 1.12e-07 A
 switch, extracted: worst R_on 60.5 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
-unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.57, R0 194.13 Ohm, sigma_u 0.357%
-R_HL: 49740 Ohm typical (43.9 Ohm of closed shunts), 42005 Ohm at ff, res low, -40 C to 58020 Ohm at ss, res high, 85 C
+unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
+R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
 ```
 
 | Line | Meaning |
@@ -54,7 +54,7 @@ R_HL: 49740 Ohm typical (43.9 Ohm of closed shunts), 42005 Ohm at ff, res low, -
 | switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the estimated VCC current of all switches of the string, which must stay under half of `targets.iq_a` |
 | switch, extracted | the worst R_on of the extracted switch (Magic, `parasitics = "rc"`) and how many layout and extraction passes were needed until it met the budget |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
-| R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
+| R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches at their budget (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
 
 ## Specification fields
 
@@ -63,8 +63,8 @@ R_HL: 49740 Ohm typical (43.9 Ohm of closed shunts), 42005 Ohm at ff, res low, -
 | block.name | | a cell name | the report's file name and the block's name |
 | block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
 | block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budget of the wiper stage |
-| block.rhl_nominal_ohm | Ohm | 1e3 to 1e6 | R0 = rhl_nominal_ohm / 2^bits, the shunt budget, the centring band |
-| block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in |
+| block.rhl_nominal_ohm | Ohm | 1e3 to 1e6, inside targets.rhl_ohm | R0 = rhl_nominal_ohm / 2^bits before centring, the centring band |
+| block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in, on the 0.01 um length grid |
 | supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies; the switch is sized at vcc_min |
 | temperature.min_c, max_c | C | -40 to 125, min under max | the characterisation and R_HL temperatures (min, 27 C where inside, max); leakage is judged at max_c |
 | kit.name | | sky130 | the kit under PDK_ROOT (PDK, if set, must name its variant sky130A) |
@@ -72,7 +72,7 @@ R_HL: 49740 Ohm typical (43.9 Ohm of closed shunts), 42005 Ohm at ff, res low, -
 | resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
 | switch.nfet, pfet | | the 5 V devices | the switch's devices in netlist and layout |
 | switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties keep the shortest length) |
-| switch.wp_wn_ratio | | over 0 | the p width against the n width |
+| switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width |
 | targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
 | targets.dnl_lsb | LSB | over 0 | the shunt budget (0.3 of it at the largest carry) and the sigma budget (the rest over 3.5 sigma) |
 | targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring) |
