@@ -15,11 +15,17 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same bench on the schematic
      - 0.9 s
      - the project's ngspice runner
+   * - ``make`` from a clean clone (characterisation at 30 conditions, sizing with two layout passes, layouts)
+     - 1 min 49 s
+     - clean clone with shared/ beside it, 8 cores, ``JOBS=4``
+   * - ``make test`` after it (279 tests)
+     - 51 s
+     - the same clone
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
-     - 43 s
+     - 64 s (2 cores)
      - the CI run below
-   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, 141 tests, ``signoff run``)
-     - 2 min 47 s
+   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, 279 tests, ``signoff run``)
+     - 4 min 53 s
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset
 
 The linearity bench of the block is not built yet, so its first extracted run is still to be timed (``luatap:extract:model_vs_extracted``).
