@@ -9,11 +9,11 @@ The table gives the measured wall time of each run of this release. The run budg
    * - Run
      - Wall time
      - Where it was measured
-   * - switch bench, one ngspice run on the extracted switch (three instances of 20 devices and 590 wiring resistors each), tt, 27 C, 2.7 V
-     - 3.2 s to 3.9 s (three repeats)
-     - the project's ngspice runner on build/extracted/dpp_switch.spice, 4-finger switch
+   * - switch bench, one ngspice run on the extracted switch (three instances of 20 devices and 592 wiring resistors each), tt, 27 C, 2.7 V
+     - 5.8 s to 6.3 s (three repeats)
+     - the project's ngspice runner on the extracted switch of the CI run below, 4-finger switch
    * - the same bench on the schematic
-     - 0.9 s
+     - 0.8 s to 1.1 s (three repeats)
      - the project's ngspice runner
    * - ``make`` from a clean clone (characterisation at 30 conditions, sizing with two layout passes, layouts)
      - 1 min 49 s
