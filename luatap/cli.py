@@ -36,7 +36,7 @@ def command_size(args):
     allowance, unit = size.size_unit(spec)
     switch = size.size_switch(spec, allowance, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
     if not args.schematic_only:
-        switch = size.close_on_layout(spec, switch, args.build, args.jobs)
+        switch = size.close_on_layout(spec, allowance, switch, args.build, args.jobs)
     current = size.check_supply_current(spec, allowance, switch)
     path = report_path(args.build, spec)
     size.write_report(path, allowance, switch, unit, current)

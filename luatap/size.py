@@ -115,10 +115,10 @@ def budget(spec, r0=None):
     r0 = spec.r0_ohm if r0 is None else r0
     end = END_SHARE * min(targets.zse_lsb, targets.fse_lsb) * r0
     wire = WIRE_SHARE * end
+    carry_change = largest_carry_change(c)
     limits = {
         "targets.zse_lsb" if targets.zse_lsb <= targets.fse_lsb else "targets.fse_lsb": (end - wire) / c,
-        "targets.dnl_lsb": DNL_SYSTEMATIC_SHARE * targets.dnl_lsb * r0 / largest_carry_change(c)
-        if largest_carry_change(c) else math.inf,
+        "targets.dnl_lsb": DNL_SYSTEMATIC_SHARE * targets.dnl_lsb * r0 / carry_change if carry_change else math.inf,
         "targets.inl_lsb": INL_SHUNT_SHARE * targets.inl_lsb * r0 / largest_shunt_inl(spec.bits, c),
     }
     shunt_field = min(limits, key=lambda key: (limits[key], key))
@@ -158,9 +158,8 @@ def choose_unit(model, r0_ohm, sigma_limit, widths, max_parallel=MAX_PARALLEL):
     best = None
     for width in widths:
         for parallel in range(1, max_parallel + 1):
-            try:
-                length = model.length_for(width, parallel * r0_ohm)
-            except ValueError:
+            length = _length_or_none(model, width, parallel * r0_ohm)
+            if length is None:
                 continue
             if model.unit_sigma(width, length, parallel) > sigma_limit:
                 continue
@@ -185,9 +184,8 @@ def _condition_text(condition):
 
 def _refuse_unit(spec, model, r0, allowance):
     widths = spec.resistor.widths_um
-    drawable = [width for width in model.drawn_widths for parallel in range(1, MAX_PARALLEL + 1)
-                if _length_or_none(model, width, parallel * r0) is not None]
-    if not drawable:
+    if not any(_length_or_none(model, width, parallel * r0) is not None
+               for width in model.drawn_widths for parallel in range(1, MAX_PARALLEL + 1)):
         raise SpecError("block.rhl_nominal_ohm", f"R0 of {r0:.2f} Ohm is below what up to {MAX_PARALLEL} "
                         f"{spec.resistor.device} devices in parallel can draw", spec.source)
     shown = ", ".join(f"{width:g}" for width in widths)
@@ -405,7 +403,7 @@ def extract_switch(size, build, jobs=1):
     return extracted.read_text()
 
 
-def close_on_layout(spec, sizing, build="build", jobs=4):
+def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
     """Add fingers until the extracted switch meets the target, with its wiring and contacts."""
     conditions = ron_conditions(spec)
     size = sizing.size
@@ -418,7 +416,7 @@ def close_on_layout(spec, sizing, build="build", jobs=4):
         size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm),
                                 spec.switch, source=spec.source)
     else:
-        raise SpecError("targets.wiper_ron_ohm", f"no extracted switch within {MAX_PASSES} passes meets "
+        raise SpecError(allowance.wiper_field, f"no extracted switch within {MAX_PASSES} passes meets "
                         f"{sizing.target_ohm:g} Ohm", spec.source)
     if size != sizing.size:
         predicted = sizing.predicted_worst_ohm * sizing.size.wn / size.wn

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -158,7 +159,7 @@ def size_for(switch, target=70.0):
 def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.49, calls)
-    closed = size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
+    closed = size.close_on_layout(spec.load(DEFAULT), size.budget(spec.load(DEFAULT)), size_for(SwitchSize()), jobs=1)
     assert calls == [3]
     assert closed.size.n_fingers == 3
     assert closed.extracted_worst_ohm == pytest.approx(69.99)
@@ -168,7 +169,7 @@ def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
 def test_extracted_pass_adds_fingers_just_past(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.51, calls)
-    closed = size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
+    closed = size.close_on_layout(spec.load(DEFAULT), size.budget(spec.load(DEFAULT)), size_for(SwitchSize()), jobs=1)
     assert calls == [3, 4]
     assert closed.size.n_fingers == 4
     assert closed.extracted_worst_ohm <= 70.0
@@ -178,9 +179,18 @@ def test_extracted_pass_gives_up_after_its_count(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 75.0, calls)
     with pytest.raises(spec.SpecError, match="passes") as caught:
-        size.close_on_layout(spec.load(DEFAULT), size_for(SwitchSize()), jobs=1)
+        size.close_on_layout(spec.load(DEFAULT), size.budget(spec.load(DEFAULT)), size_for(SwitchSize()), jobs=1)
     assert caught.value.field == "targets.wiper_ron_ohm"
     assert len(calls) == size.MAX_PASSES
+
+
+def test_extracted_pass_names_the_binding_wiper_field(monkeypatch):
+    fake_extraction(monkeypatch, 75.0, [])
+    tight = spec.from_dict({**tomllib.loads(DEFAULT.read_text()), "targets": {
+        **tomllib.loads(DEFAULT.read_text())["targets"], "switch_ron_ohm": 65.0}})
+    with pytest.raises(spec.SpecError) as caught:
+        size.close_on_layout(tight, size.budget(tight), size_for(SwitchSize(), 65.0), jobs=1)
+    assert caught.value.field == "targets.switch_ron_ohm"
 
 
 def test_extraction_runs_in_any_build_folder(tmp_path):
