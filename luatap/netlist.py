@@ -15,6 +15,12 @@ def render(cell, **context):
     return _env.get_template(f"{cell}.spice.j2").render(ports=" ".join(PORTS[cell]), **context)
 
 
+def render_string(string):
+    from .bulk import UNIT_CELL
+
+    return _env.get_template("dpp_string.spice.j2").render(string=string, unit_cell=UNIT_CELL)
+
+
 def write_cells(outdir, switch=None, unit=None):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
