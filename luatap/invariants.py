@@ -1,0 +1,71 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .linearity import curves
+
+# tolerances of the model and of ngspice
+SUM_MODEL = 1e-9
+SUM_NGSPICE = 1e-4
+VW_LSB = 0.05
+RW_RELATIVE = 0.05
+
+
+@dataclass
+class Outcome:
+    name: str
+    worst: float
+    code: int
+    limit: float
+    passed: bool
+
+    def __str__(self):
+        verdict = "holds" if self.passed else "fails"
+        return f"{self.name} {verdict}: worst {self.worst:.4g} at code {self.code} (limit {self.limit:g})"
+
+
+def _row(values, name, count=None):
+    array = np.asarray(values, float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is not a finite row of numbers")
+    if count is not None and array.size != count:
+        raise ValueError(f"{name} has {array.size} codes, expected {count}")
+    return array
+
+
+def monotonic(vw, lsb):
+    """V(W) rises with every code; worst is the smallest step in LSB."""
+    vw = _row(vw, "V(W)")
+    if vw.size < 2:
+        raise ValueError("V(W) needs two codes or more")
+    steps = np.diff(vw) / lsb
+    code = int(np.argmin(steps)) + 1
+    return Outcome("V(W) rises with the code", float(steps[code - 1]), code, 0.0, bool(steps[code - 1] > 0))
+
+
+def resistance_sum(rwl, rhw, rhl, limit):
+    """R_WL + R_HW against R_HL at every code, relative to R_HL."""
+    rhl = _row(rhl, "R_HL")
+    rwl, rhw = _row(rwl, "R_WL", rhl.size), _row(rhw, "R_HW", rhl.size)
+    if np.any(rhl <= 0):
+        raise ValueError("R_HL is not positive")
+    residue = np.abs(rwl + rhw - rhl) / rhl
+    code = int(np.argmax(residue))
+    return Outcome("R_WL + R_HW = R_HL", float(residue[code]), code, limit, bool(residue[code] <= limit))
+
+
+def agreement(prediction, simulation, vw_limit=VW_LSB, rw_limit=RW_RELATIVE):
+    """The prediction against a simulation: V(W) in LSB of the simulation and R_W relative to it."""
+    lsb = curves(simulation).lsb
+    simulated = _row(simulation.vw, "simulated V(W)")
+    predicted = _row(prediction.vw, "predicted V(W)", simulated.size)
+    vw = np.abs(predicted - simulated) / lsb
+    vw_code = int(np.argmax(vw))
+    simulated_rw = _row(simulation.rw, "simulated R_W", simulated.size)
+    predicted_rw = _row(prediction.rw, "predicted R_W", simulated.size)
+    if np.any(simulated_rw <= 0):
+        raise ValueError("simulated R_W is not positive")
+    rw = np.abs(predicted_rw - simulated_rw) / simulated_rw
+    rw_code = int(np.argmax(rw))
+    return [Outcome("V(W) agrees", float(vw[vw_code]), vw_code, vw_limit, bool(vw[vw_code] <= vw_limit)),
+            Outcome("R_W agrees", float(rw[rw_code]), rw_code, rw_limit, bool(rw[rw_code] <= rw_limit))]
