@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -68,11 +69,34 @@ def command_layout(args):
     return 0
 
 
+def command_predict(args):
+    from . import predict
+
+    spec = specification.load(args.spec)
+    path = report_path(args.build, spec)
+    if not path.exists():
+        raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
+    try:
+        switch, shunt, unit = predict.sizes(json.loads(path.read_text()))
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}, run 'luatap size {args.spec}' again")
+    curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
+    results = predict.predict(spec, switch, shunt, unit, curves)
+    print(predict.table(results))
+    for name, entry in predict.worst(spec, results).items():
+        code = "" if entry["code"] is None else f", code {entry['code']}"
+        print(f"worst {name}: {entry['value']:.4g} at {entry['at']}{code}")
+    written = predict.write_csv(Path(args.build) / "predict" / f"{spec.block.name}.csv", results)
+    print(f"wrote {written}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luatap")
     parser.add_argument("--build", default="build", help="output folder")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("size", command_size), ("netlist", command_netlist), ("layout", command_layout)):
+    for name, function in (("size", command_size), ("netlist", command_netlist), ("layout", command_layout),
+                           ("predict", command_predict)):
         command = sub.add_parser(name)
         command.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
         command.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))

@@ -175,3 +175,34 @@ def test_wire_list_must_match_the_stage():
         bulk.b_string(4, 4, [0.0] * 15)
     with pytest.raises(ValueError, match="negative"):
         bulk.b_string(4, 4, [-1.0] + [0.0] * 15)
+
+
+def test_planted_w_probe_breaks_the_sum(tmp_path):
+    from planted import copy_with, run_copy
+
+    folder = copy_with("model_probe_w.patch", tmp_path)
+    script = """
+import json
+import luatap.model as model
+from luatap import bulk, invariants
+from luatap.cells import SwitchSize, UnitSize
+from luatap.ngspice import Corner
+assert model.__file__.startswith({folder!r})
+switch = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
+shunt = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+network = model.Network(bulk.b_string(4, 4), UnitSize(width=5.73, length=5.59, parallel=2),
+                        dict(dpp_switch=switch, dpp_shunt=shunt))
+result = model.solve(network, Corner("tt", "tt", 2.7, 27.0), model.Curve((0.0, 5.5), (40.0, 40.0), switch.wn))
+outcome = invariants.resistance_sum(result.rwl, result.rhw, result.rhl, invariants.SUM_MODEL)
+print(json.dumps(dict(passed=outcome.passed, worst=outcome.worst, rw=float(result.rw[0]), rhl=float(result.rhl[0]))))
+""".format(folder=str(tmp_path))
+    found = run_copy(folder, script)
+    assert not found["passed"]
+    assert found["worst"] == pytest.approx(2 * found["rw"] / found["rhl"], rel=0.05)
+
+
+def test_unpatched_model_holds_the_sum():
+    result = model.solve(network(), TT, flat(40.0))
+    from luatap import invariants
+
+    assert invariants.resistance_sum(result.rwl, result.rhw, result.rhl, invariants.SUM_MODEL).passed
