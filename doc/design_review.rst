@@ -100,11 +100,16 @@ The third review read the requirements, the design description and the work that
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - R_WL = (V(tap) - V(L))/I(H) and R_HW = (V(H) - V(tap))/I(H) sum to V(H,L)/I(H) for any V(tap), so a bench that probes W or any node off the string passes. The fix of finding 3 had made the invariant an identity.
+     - serious
+     - R_WL and R_HW are two-terminal measurements on either side of the selected tap (H open for R_WL, L open for R_HW), with the tap and the driven terminal held at their voltages of normal operation and the current read at the driven tap. The sum is held to 1e-9 in the model and 1e-4 in ngspice.
+     - ``tests/test_string.py::test_model_sum_holds_at_every_condition`` and ``test_ngspice_sum_holds_at_tt``. Two planted bugs that hold W in place of the tap must fail, one in the model (``tests/test_model.py::test_planted_w_probe_breaks_the_sum``) and one in the bench (``tests/test_stringbench.py``).
    * - 13
      - Characterising only the extremes of supply and temperature gives 2.7 V and 5.5 V at -40 C and 85 C, while the locked switch rows hold 2.7 V at 27 C and the linearity rows hold both supplies at 27 C, so the model would borrow curves from other conditions.
      - serious
      - The switch is characterised at every locked process and resistor corner, at both supply extremes of the specification and at its minimum, 27 C and maximum temperature (30 conditions for the default block).
-     - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The third model comparison at ff, 5.5 V, -40 C comes with the model (``luatap:test:model_vs_ngspice``).
+     - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The model is compared with ngspice at tt (2.7 V, 27 C), ss_res_high (2.7 V, 85 C) and ff_res_low (5.5 V, -40 C) in ``tests/test_string.py::test_model_agrees_with_ngspice``.
 
 Review of the sizing rules
 --------------------------

@@ -1,0 +1,114 @@
+Wiper-voltage model
+===================
+
+The model predicts the linearity figures of the string from the sized cells without a circuit simulation. It is the model of the reference thesis ("Digital Potentiometers with Improved Performances with Applications in Audio-Video Systems", section 6.2), where the wiper voltage of the bulk architecture is written through the on-resistance of the switches that short parts of the H to L path and the deviation of the unit resistor in each stage, extended by the wiring of the wiper stage (section 6.5 of the same thesis, where a 3.4 Ohm wire between two wiper-stage units gave a step in the measured DNL).
+
+The string
+----------
+
+The bulk string is described once in luatap/bulk.py. The description gives the model its network and gives luatap/templates/dpp_string.spice.j2 the SPICE subcircuit ``dpp_string``, so the two views cannot drift apart. From L to H the string holds the lower shunt zone, the wiper stage and the upper shunt zone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Content
+   * - lower shunt zone
+     - bulk blocks of 2^f x 2^k units for k = 0 to c - 1, the smallest next to L, each bridged by a ``dpp_shunt`` that is closed while code bit f + k is 0
+   * - wiper stage
+     - 2^f units from tap0 upwards, with a ``dpp_switch`` from every tap to W that is closed while the fine code equals its tap number
+   * - upper shunt zone
+     - the same blocks in mirror order, the smallest next to H, each shunt closed while code bit f + k is 1
+   * - wiring
+     - one resistance for each wiper-stage segment, between a unit and the tap above it (zero for the schematic block)
+
+The smallest blocks sit next to the terminals, so the shunts that stay closed at most codes sit near the rails, where the gate drive is strongest. Terminal A of a shunt is its side nearer L, and terminal A of a wiper switch is its tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Port
+     - Direction
+     - Description
+   * - H, L
+     - analog
+     - string terminals
+   * - W
+     - analog
+     - wiper
+   * - tap0 to tap15
+     - analog
+     - wiper-stage taps, probed by the benches (2^f taps in general)
+   * - lon\ *k*, lonb\ *k*, loff\ *k*, loffb\ *k*
+     - input
+     - gate and bulk-tie phases of lower shunt k
+   * - won\ *j*, wonb\ *j*, woff\ *j*, woffb\ *j*
+     - input
+     - gate and bulk-tie phases of wiper switch j
+   * - uon\ *k*, uonb\ *k*, uoff\ *k*, uoffb\ *k*
+     - input
+     - gate and bulk-tie phases of upper shunt k
+   * - VCC, GND
+     - supply
+     - wells and substrate of the switches and resistors
+
+The phases are ports because the decoder is a cell of its own. The benches drive them from the code.
+
+Network and solution
+--------------------
+
+Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A chain of units whose inner nets join nothing else is folded into one branch, the sum of its units, which leaves 26 nodes for b44.
+
+Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 uV. The pass count is limited to 30, and a solution that does not settle raises an error. Three passes settle every condition of the default block.
+
+Four solutions are made at each condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Solution
+     - Sources
+     - Figures
+   * - normal operation
+     - H at VCC, L at GND, W unloaded
+     - V(W), V(tap selected), I(H), R_HL = V(H,L)/I(H)
+   * - wiper loaded
+     - as above with 10 uA forced into W
+     - R_W = (V(W) - V(tap selected))/10 uA
+   * - lower part
+     - L at GND and the selected tap at its normal voltage, H open
+     - R_WL = V(tap, L) over the current into the tap
+   * - upper part
+     - H at VCC and the selected tap at its normal voltage, L open
+     - R_HW = V(H, tap) over the current out of H
+
+The definitions of INL, DNL, ZSE and FSE are those of the potentiometer specification, with one LSB of (V(H) - V(L))/2^bits and the endpoint line through codes 0 and 2^bits - 1. luatap/linearity.py computes them once for the model and for the ngspice bench alike.
+
+Invariants
+----------
+
+Three invariants tie the model to ngspice. The ngspice side is the string's schematic in luatap/stringbench.py, with all codes in one ``.dc`` sweep of a code source that drives the phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Invariant
+     - Limit
+     - Where it is held
+   * - V(W) rises with every code
+     - every step above zero
+     - the model at every locked condition, ngspice at tt (2.7 V, 27 C), ss_res_high (2.7 V, 85 C) and ff_res_low (5.5 V, -40 C)
+   * - R_WL + R_HW = R_HL
+     - 1e-9 relative in the model, 1e-4 in ngspice
+     - the model at every locked condition, ngspice at tt
+   * - model against ngspice
+     - V(W) within 0.05 LSB and R_W within 5 % at every code
+     - the three ngspice conditions above
+
+The sum is measured with two-terminal sources on either side of the selected tap, because the quotient form (V(tap) - V(L))/I(H) + (V(H) - V(tap))/I(H) is an identity. Holding W in place of the tap adds R_W to each part, and planted bugs that do so in the model and in the bench must fail the sum. Two further planted bugs in the model, R_on doubled and H and L swapped, must fail the comparison. Each planted bug is a patch in tests/faults/ that the tests apply to a copy of the package.
+
+The wire effect is checked against the hand calculation of section 6.5 of the thesis. One 3.4 Ohm wire between wiper-stage unit 5 and tap 6 adds 3.4 Ohm/R0 to the DNL of every code 16k + 6, in the model and in ngspice within 10 % (``tests/test_string.py::test_wire_step_against_the_hand_calculation``).
