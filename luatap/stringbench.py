@@ -1,0 +1,145 @@
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ngspice
+from .netlist import render, render_string
+
+RUN1 = "run1.txt"
+RUN2 = "run2.txt"
+RUN1_COLUMNS = ("code", "vh", "vl", "vw", "vtap", "ih", "vw_load", "vtap_load")
+RUN2_COLUMNS = ("code", "vdrive_wl", "vl_wl", "i_wl", "vh_hw", "vdrive_hw", "i_hw")
+
+WIPER_AMP = 10e-6
+CLOSED_OHM = 1e-3
+OPEN_OHM = 1e15
+HOLD_SIEMENS = 1e3
+
+# Below reltol 1e-4 Newton stalls on the floating wells of closed switches, and run 2 then settles
+# in states that break R_WL + R_HW = R_HL. The iteration limits are high because a limit of 200
+# let the same happen in run 1 at reltol 1e-5.
+OPTIONS = {"reltol": 1e-4, "itl1": 1000, "itl2": 1000}
+
+_env = jinja2.Environment(
+    loader=jinja2.PackageLoader("luatap", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+@dataclass
+class StringFigures:
+    vh: np.ndarray
+    vl: np.ndarray
+    vw: np.ndarray
+    vtap: np.ndarray
+    ih: np.ndarray
+    rhl: np.ndarray
+    rw: np.ndarray
+    rwl: np.ndarray
+    rhw: np.ndarray
+    seconds: float = 0.0
+    times: dict = field(default_factory=dict)
+
+
+def shunt_cell(size):
+    """dpp_shunt as the switch template at the shunt's size."""
+    text = render("dpp_switch", size=size)
+    return re.sub(r"^(\.subckt|\.ends) dpp_switch\b", r"\1 dpp_shunt", text, flags=re.MULTILINE)
+
+
+def cells(string, switch, shunt, unit):
+    return "".join([render("dpp_unit", size=unit), render("dpp_switch", size=switch), shunt_cell(shunt),
+                    render_string(string)])
+
+
+def deck(string, switch, shunt, unit, corner, options=None):
+    options = {**OPTIONS, **(options or {})}
+    return _env.get_template("stringbench.sp.j2").render(
+        string=string, corner=corner, header=ngspice.header(corner),
+        options=" ".join(f"{key}={value:g}" for key, value in options.items()),
+        cells=cells(string, switch, shunt, unit), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
+        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_AMP:g}", run1=RUN1, run2=RUN2)
+
+
+def read_table(path, columns, codes):
+    """Columns of one output file by name, one row per code in code order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != len(columns):
+            raise ngspice.SimulationError(f"{path}:{number} has {len(parts)} columns, expected {len(columns)}")
+        try:
+            values = [float(part) for part in parts]
+        except ValueError:
+            raise ngspice.SimulationError(f"{path}:{number} holds a value that is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise ngspice.SimulationError(f"{path}:{number} holds a value that is not a number")
+        rows.append(values)
+    if len(rows) != codes:
+        raise ngspice.SimulationError(f"{path} has {len(rows)} rows for {codes} codes")
+    data = np.array(rows)
+    if not np.array_equal(data[:, 0], np.arange(codes)):
+        raise ngspice.SimulationError(f"{path} does not list the codes 0 to {codes - 1} in order")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def read_run1(path, codes):
+    return read_table(path, RUN1_COLUMNS, codes)
+
+
+def read_run2(path, codes):
+    return read_table(path, RUN2_COLUMNS, codes)
+
+
+_TIMES = {
+    "loading": r"Netlist loading time = (\S+)",
+    "expansion": r"Subckt and Param expansion time = (\S+)",
+    "parsing": r"Netlist parsing time = (\S+)",
+}
+
+
+def read_times(text):
+    """ngspice's own times of loading, expansion and parsing, and the elapsed time of each run."""
+    times = {}
+    for name, pattern in _TIMES.items():
+        match = re.search(pattern, text)
+        if match is None:
+            raise ngspice.SimulationError(f"ngspice printed no {name} time")
+        times[name] = float(match.group(1))
+    marks = [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = (\S+)", text)]
+    if len(marks) < 3:
+        raise ngspice.SimulationError(f"ngspice printed {len(marks)} elapsed times, expected 3")
+    times["start"], times["run 1"], times["run 2"] = marks[0], marks[1] - marks[0], marks[2] - marks[1]
+    return times
+
+
+def figures(run1, run2, seconds=0.0, times=None):
+    return StringFigures(
+        vh=run1["vh"], vl=run1["vl"], vw=run1["vw"], vtap=run1["vtap"], ih=run1["ih"],
+        rhl=(run1["vh"] - run1["vl"]) / run1["ih"],
+        rw=(run1["vw_load"] - run1["vtap_load"]) / WIPER_AMP,
+        rwl=(run2["vdrive_wl"] - run2["vl_wl"]) / run2["i_wl"],
+        rhw=(run2["vh_hw"] - run2["vdrive_hw"]) / run2["i_hw"],
+        seconds=seconds, times=times or {})
+
+
+def run(string, switch, shunt, unit, corner, workdir, options=None):
+    """Both runs of the string schematic at one condition, in one ngspice process."""
+    workdir = Path(workdir)
+    for name in (RUN1, RUN2):
+        (workdir / name).unlink(missing_ok=True)
+    start = time.monotonic()
+    text = ngspice.run(deck(string, switch, shunt, unit, corner, options), workdir)
+    seconds = time.monotonic() - start
+    return figures(read_run1(workdir / RUN1, string.codes), read_run2(workdir / RUN2, string.codes),
+                   seconds, read_times(text))
