@@ -15,6 +15,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same bench on the schematic
      - 0.8 s to 1.1 s (three repeats)
      - the project's ngspice runner
+   * - string bench, b44 string schematic (560 kit MOSFET instances, 992 resistors), both runs in one ngspice process, tt, 27 C, 2.7 V
+     - 71.0 s (expansion 1.4 s, run 1 38.8 s, run 2 30.5 s)
+     - ``luatap.stringbench`` on one core, see the string bench reference
    * - ``make`` from a clean clone (characterisation at 30 conditions, sizing with two layout passes, layouts)
      - 1 min 49 s
      - clean clone with shared/ beside it, 8 cores, ``JOBS=4``

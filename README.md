@@ -108,10 +108,10 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 
 | Path | Content |
 |---|---|
-| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, netlists, layout) |
-| luatap/templates/ | Jinja2 SPICE templates of the cells |
+| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, netlists, layout, string bench) |
+| luatap/templates/ | Jinja2 SPICE templates of the cells and of the string bench deck |
 | specs/ | input specifications |
 | benches/ | ngspice testbenches, each fed from {vdd} |
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with own inputs in tests/cases/ |
-| doc/ | the cell reference, the layout notes, run times, the design review table and its studies |
+| doc/ | the cell reference, the string bench, the layout notes, run times, the design review table and its studies |
