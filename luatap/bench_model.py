@@ -31,7 +31,8 @@ def main(argv=None):
     # one ngspice run of the string's schematic at the first condition
     corner = spec_conditions(spec)[0]
     start = time.perf_counter()
-    stringbench.run(bulk.for_spec(spec), switch, shunt, unit, corner, Path(args.build) / "bench_model" / corner.name)
+    folder = Path(args.build) / "bench_model" / corner.name
+    stringbench.run(bulk.for_spec(spec), switch, shunt, unit, corner, folder)
     ngspice_seconds = time.perf_counter() - start
 
     print(f"model: {len(curves)} conditions x {2**spec.bits} codes in {model_seconds:.2f} s, "

@@ -1,53 +1,25 @@
 import json
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from luatap import bulk, invariants, linearity, model, resistor, spec as specification, stringbench
-from luatap.cells import SwitchSize, UnitSize
+from luatap import bulk, invariants, linearity, model, resistor, spec as specification
 from luatap.characterise import characterise_switch, locked_corners, spec_conditions
+from conftest import COMPARED, SHUNT, UNIT, WIPER, WIRE_OHM, WIRE_SEGMENT
 from planted import copy_with, run_copy
 
-SWITCH = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
-UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 SPEC = specification.load("specs/dpp_50k.toml")
-WIRE_OHM = 3.4
-WIRE_SEGMENT = 5
-
-
-def condition(name, vdd, temp):
-    base = next(corner for corner in locked_corners(row="inl") if corner.name == name)
-    return base.at(vdd=vdd, temp=temp)
-
-
-COMPARED = {"tt": condition("tt", 2.7, 27.0), "ss_res_high": condition("ss_res_high", 2.7, 85.0),
-            "ff_res_low": condition("ff_res_low", 5.5, -40.0)}
 
 
 def network(string=None):
-    return model.Network(string or bulk.b_string(4, 4), UNIT, {"dpp_switch": SWITCH, "dpp_shunt": SHUNT})
+    return model.Network(string or bulk.b_string(4, 4), UNIT, {"dpp_switch": WIPER, "dpp_shunt": SHUNT})
 
 
 @pytest.fixture(scope="module")
 def curves(tmp_path_factory):
     corners = spec_conditions(SPEC)
-    points = characterise_switch(SWITCH, corners, tmp_path_factory.mktemp("switch"), jobs=2)
-    return {corner.key(): (corner, model.Curve.from_point(point, SWITCH)) for corner, point in zip(corners, points)}
-
-
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
-    """The string's schematic in ngspice at the three compared conditions, and with one wire at tt."""
-    folder = tmp_path_factory.mktemp("string")
-    jobs = [(name, bulk.b_string(4, 4), corner) for name, corner in COMPARED.items()]
-    wires = [0.0] * 16
-    wires[WIRE_SEGMENT] = WIRE_OHM
-    jobs.append(("tt_wire", bulk.b_string(4, 4, wires), COMPARED["tt"]))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = pool.map(lambda job: stringbench.run(job[1], SWITCH, SHUNT, UNIT, job[2], folder / job[0]), jobs)
-        return dict(zip([job[0] for job in jobs], runs))
+    points = characterise_switch(WIPER, corners, tmp_path_factory.mktemp("switch"), jobs=2)
+    return {corner.key(): (corner, model.Curve.from_point(point, WIPER)) for corner, point in zip(corners, points)}
 
 
 def predicted(curves, corner, string=None):
@@ -76,21 +48,21 @@ def test_model_sum_holds_at_every_condition(curves):
 
 
 @pytest.mark.parametrize("name", list(COMPARED))
-def test_ngspice_rises(simulated, name):
-    run = simulated[name]
+def test_ngspice_rises(string_runs, name):
+    run = string_runs[name]
     outcome = invariants.monotonic(run.vw, linearity.curves(run).lsb)
     assert outcome.passed, str(outcome)
 
 
-def test_ngspice_sum_holds_at_tt(simulated):
-    run = simulated["tt"]
+def test_ngspice_sum_holds_at_tt(string_runs):
+    run = string_runs["tt"]
     outcome = invariants.resistance_sum(run.rwl, run.rhw, run.rhl, invariants.SUM_NGSPICE)
     assert outcome.passed, str(outcome)
 
 
 @pytest.mark.parametrize("name", list(COMPARED))
-def test_model_agrees_with_ngspice(curves, simulated, name):
-    for outcome in invariants.agreement(predicted(curves, COMPARED[name]), simulated[name]):
+def test_model_agrees_with_ngspice(curves, string_runs, name):
+    for outcome in invariants.agreement(predicted(curves, COMPARED[name]), string_runs[name]):
         assert outcome.passed, str(outcome)
 
 
@@ -107,7 +79,7 @@ assert model.__file__.startswith({str(tmp_path)!r})
 data = json.load(open("curve.json"))
 curve = model.Curve(tuple(data["va"]), tuple(data["ron"]), data["width"])
 network = model.Network(bulk.b_string(4, 4), UnitSize(**{UNIT.as_dict()!r}),
-                        dict(dpp_switch=SwitchSize(**{SWITCH.as_dict()!r}), dpp_shunt=SwitchSize(**{SHUNT.as_dict()!r})))
+                        dict(dpp_switch=SwitchSize(**{WIPER.as_dict()!r}), dpp_shunt=SwitchSize(**{SHUNT.as_dict()!r})))
 result = model.solve(network, Corner(*{tuple(corner.__dict__.values())!r}), curve)
 print(json.dumps(dict(vw=result.vw.tolist(), rw=result.rw.tolist())))
 """
@@ -116,14 +88,14 @@ print(json.dumps(dict(vw=result.vw.tolist(), rw=result.rw.tolist())))
 
 
 @pytest.mark.parametrize("patch", ["model_ron_doubled.patch", "model_swap_hl.patch"])
-def test_planted_model_bug_fails_the_comparison(tmp_path, curves, simulated, patch):
+def test_planted_model_bug_fails_the_comparison(tmp_path, curves, string_runs, patch):
     corner = COMPARED["tt"]
     outcomes = invariants.agreement(_planted_prediction(tmp_path, patch, corner, curves[corner.key()][1]),
-                                    simulated["tt"])
+                                    string_runs["tt"])
     assert not all(outcome.passed for outcome in outcomes), [str(outcome) for outcome in outcomes]
 
 
-def test_wire_step_against_the_hand_calculation(curves, simulated):
+def test_wire_step_against_the_hand_calculation(curves, string_runs):
     wires = [0.0] * 16
     wires[WIRE_SEGMENT] = WIRE_OHM
     corner = COMPARED["tt"]
@@ -131,7 +103,7 @@ def test_wire_step_against_the_hand_calculation(curves, simulated):
                                                         resistor.Condition(corner.res, corner.process, corner.temp))
     model_step = (linearity.curves(predicted(curves, corner, bulk.b_string(4, 4, wires))).dnl
                   - linearity.curves(predicted(curves, corner)).dnl)
-    ngspice_step = linearity.curves(simulated["tt_wire"]).dnl - linearity.curves(simulated["tt"]).dnl
+    ngspice_step = linearity.curves(string_runs["tt_wire"]).dnl - linearity.curves(string_runs["tt"]).dnl
     # the wire lies between unit 5 and tap 6, so the steps into codes 16 k + 6 carry it
     for code in (6, 22, 134, 246):
         assert model_step[code - 1] == pytest.approx(hand, rel=0.1)

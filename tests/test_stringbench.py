@@ -1,10 +1,3 @@
-import json
-import os
-import shutil
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +6,7 @@ import pytest
 from luatap import bulk, netlist, ngspice, stringbench
 from luatap.cells import SwitchSize, UnitSize
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "stringbench"
-PROBE_W = Path(__file__).parent / "faults" / "stringbench_probe_w.patch"
 
 WIPER = SwitchSize(n_width=24, n_fingers=4, p_width=72, p_fingers=4)
 SHUNT = SwitchSize(n_width=24, n_fingers=21, p_width=72, p_fingers=21)
@@ -157,71 +148,34 @@ def test_missing_kit_corner_fails(tmp_path):
         stringbench.run(bulk.b_string(2, 2), WIPER, SHUNT, UNIT, ngspice.Corner("nokit", "nokit"), tmp_path)
 
 
-# the b44 string on the kit at tt, once as it is and once with run 2 holding W
+# the b44 string on the kit at tt, once as it is and once with run 2 holding W (tests/conftest.py)
 
-PATCHED_RUN = """
-import json, sys
-import numpy as np
-from luatap import bulk, ngspice, stringbench
-from luatap.cells import SwitchSize, UnitSize
-if not stringbench.__file__.startswith(sys.argv[1]):
-    sys.exit("imported " + stringbench.__file__)
-sizes = json.loads(sys.argv[2])
-figures = stringbench.run(bulk.b_string(4, 4), SwitchSize(**sizes["wiper"]), SwitchSize(**sizes["shunt"]),
-                          UnitSize(**sizes["unit"]), ngspice.Corner("tt", "tt", 2.7, 27.0), sys.argv[3])
-np.savez(sys.argv[4], **{name: getattr(figures, name) for name in ("rhl", "rw", "rwl", "rhw")})
-"""
-
-
-def run_patched(folder, patch):
-    shutil.copytree(ROOT / "luatap", folder / "luatap", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
-    template = Path("luatap") / "templates" / "stringbench.sp.j2"
-    if (folder / template).read_text() == (ROOT / template).read_text():
-        raise AssertionError(f"{patch.name} left the bench unchanged")
-    sizes = json.dumps({"wiper": asdict(WIPER), "shunt": asdict(SHUNT), "unit": asdict(UNIT)})
-    result = folder / "figures.npz"
-    env = {**os.environ, "PYTHONPATH": str(folder)}
-    subprocess.run([sys.executable, "-c", PATCHED_RUN, str(folder), sizes, str(folder / "bench"), str(result)],
-                   cwd=folder, env=env, check=True)
-    return np.load(result)
-
-
-@pytest.fixture(scope="module")
-def kit_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stringbench")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        healthy = pool.submit(stringbench.run, bulk.b_string(4, 4), WIPER, SHUNT, UNIT, TT, folder / "healthy")
-        probe_w = pool.submit(run_patched, folder / "probe_w", PROBE_W)
-        return healthy.result(), probe_w.result()
-
-
-def test_wiper_rises_with_the_code(kit_runs):
-    figures = kit_runs[0]
+def test_wiper_rises_with_the_code(string_runs):
+    figures = string_runs["tt"]
     assert np.all(np.diff(figures.vw) > 0)
 
 
-def test_wiper_ends_within_half_an_lsb(kit_runs):
-    figures = kit_runs[0]
+def test_wiper_ends_within_half_an_lsb(string_runs):
+    figures = string_runs["tt"]
     lsb = (figures.vh - figures.vl) / 256
     assert abs(figures.vw[0] - figures.vl[0]) < 0.5 * lsb[0]
     assert abs(figures.vw[255] - (figures.vh[255] - lsb[255])) < 0.5 * lsb[255]
 
 
-def test_string_and_wiper_resistance_in_range(kit_runs):
-    figures = kit_runs[0]
+def test_string_and_wiper_resistance_in_range(string_runs):
+    figures = string_runs["tt"]
     assert np.all((figures.rhl > 40e3) & (figures.rhl < 60e3))
     assert np.all((figures.rw > 20.0) & (figures.rw < 100.0))
 
 
-def test_parts_add_up_to_the_string(kit_runs):
-    figures = kit_runs[0]
+def test_parts_add_up_to_the_string(string_runs):
+    figures = string_runs["tt"]
     assert np.all(np.abs(figures.rwl + figures.rhw - figures.rhl) / figures.rhl < 1e-4)
     assert figures.times["expansion"] > 0 and figures.times["run 2"] > 0
 
 
-def test_holding_w_adds_two_wiper_resistances(kit_runs):
-    probe_w = kit_runs[1]
+def test_holding_w_adds_two_wiper_resistances(string_runs):
+    probe_w = string_runs["tt_probe_w"]
     miss = (probe_w["rwl"] + probe_w["rhw"] - probe_w["rhl"]) / probe_w["rhl"]
     assert np.all(miss > 5e-4)
     assert miss == pytest.approx(2 * probe_w["rw"] / probe_w["rhl"], rel=0.2)

@@ -1,0 +1,46 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from luatap import bulk, stringbench
+from luatap.cells import SwitchSize, UnitSize
+from luatap.characterise import locked_corners
+
+# the b44 string at the default sizes, with p fingers three times as wide as the n fingers
+WIPER = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
+SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
+WIRE_OHM = 3.4
+WIRE_SEGMENT = 5
+
+
+def locked(name, vdd, temp):
+    base = next(corner for corner in locked_corners(row="inl") if corner.name == name)
+    return base.at(vdd=vdd, temp=temp)
+
+
+COMPARED = {"tt": locked("tt", 2.7, 27.0), "ss_res_high": locked("ss_res_high", 2.7, 85.0),
+            "ff_res_low": locked("ff_res_low", 5.5, -40.0)}
+
+
+@pytest.fixture(scope="session")
+def string_runs(tmp_path_factory):
+    """Every kit run of the b44 string schematic that the tests use, two at a time.
+
+    Each run takes about a minute, mostly Newton iterations of the 560 kit MOSFETs over 256 codes,
+    so the runs are made once for the whole session.
+    """
+    from planted import bench_with
+
+    folder = tmp_path_factory.mktemp("string")
+    wires = [0.0] * 16
+    wires[WIRE_SEGMENT] = WIRE_OHM
+    jobs = {name: (stringbench.run, bulk.b_string(4, 4), WIPER, SHUNT, UNIT, corner, folder / name)
+            for name, corner in COMPARED.items()}
+    jobs["tt_wire"] = (stringbench.run, bulk.b_string(4, 4, wires), WIPER, SHUNT, UNIT, COMPARED["tt"],
+                       folder / "tt_wire")
+    jobs["tt_probe_w"] = (bench_with, "stringbench_probe_w.patch", folder / "probe_w", WIPER, SHUNT, UNIT,
+                          COMPARED["tt"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
