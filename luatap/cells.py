@@ -5,8 +5,8 @@ from dataclasses import dataclass, asdict
 class SwitchSize:
     n_width: float = 24.0
     n_fingers: int = 3
-    p_width: float = 24.0
-    p_fingers: int = 9
+    p_width: float = 72.0
+    p_fingers: int = 3
     length: float = 0.5
     tie_width: float = 1.0
     tie_length: float = 0.5
@@ -38,4 +38,4 @@ class UnitSize:
 
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
 UNIT_PORTS = ("P", "N", "GND")
-PORTS = {"dpp_switch": SWITCH_PORTS, "dpp_unit": UNIT_PORTS}
+PORTS = {"dpp_switch": SWITCH_PORTS, "dpp_shunt": SWITCH_PORTS, "dpp_unit": UNIT_PORTS}

@@ -5,15 +5,16 @@ from laygo2.object.physical import Instance, Pin, Rect
 from luatap.cells import SWITCH_PORTS, SwitchSize
 from luatap.layout import switch
 
-OTHER = SwitchSize(n_fingers=2, p_fingers=5, tie_width=2.0)
+OTHER = SwitchSize(n_fingers=2, p_fingers=2, tie_width=2.0)
 SIZES = {
     "default": SwitchSize(),
     "other": OTHER,
-    "quarter": SwitchSize(n_fingers=1, p_fingers=3),
+    "quarter": SwitchSize(n_fingers=1, p_fingers=1),
     "long": SwitchSize(length=1.0),
-    "ratio_one": SwitchSize(n_fingers=4, p_fingers=4),
+    "ratio_one": SwitchSize(n_fingers=4, p_width=24.0, p_fingers=4),
     "narrow_p": SwitchSize(n_fingers=3, p_width=22.5, p_fingers=8),
-    "single": SwitchSize(n_fingers=1, p_fingers=1),
+    "single": SwitchSize(n_fingers=1, p_width=24.0, p_fingers=1),
+    "split_p": SwitchSize(n_fingers=1, p_width=60.0, p_fingers=2),
 }
 CASES = list(SIZES)
 
@@ -150,6 +151,16 @@ def test_generators_follow_the_size():
         assert kind == inst[2].lower(), inst
 
 
+def test_shunt_is_written_under_its_own_name(default, tmp_path):
+    _, _, devices = default
+    dsn = switch.design(SwitchSize(), devices, "dpp_shunt")[0]
+    tcl = switch.emit_tcl(dsn, tmp_path, "dpp_shunt")
+    assert "flatten dpp_shunt\nload dpp_shunt\n" in tcl
+    assert "dpp_switch" not in tcl
+    with pytest.raises(ValueError, match="dpp_unit"):
+        switch.build(SwitchSize(), tmp_path, "dpp_unit")
+
+
 def test_every_port_is_labelled_on_metal(default):
     dsn, outline, _ = default
     pins = {o.netname: o for o in objects(dsn) if isinstance(o, Pin)}
@@ -190,13 +201,35 @@ def test_metal3_straps_take_every_finger_of_their_net(case, designs):
     contacts = pass_contacts(dsn, devices)
     for net in ("A", "B"):
         straps = [b for b in net_shapes(dsn, "metal3", net) if b[2] - b[0] > b[3] - b[1]]
-        assert len(straps) == switch.STRAPS_PER_NET
         vias = net_shapes(dsn, "via2", net)
-        for strap in straps:
-            for contact, owner in contacts:
+        for contact, owner in contacts:
+            taken = 0
+            for strap in straps:
                 crossing = (contact[0], strap[1], contact[2], strap[3])
                 hit = [v for v in vias if overlaps(v, crossing)]
-                assert bool(hit) == (owner == net), (net, strap, contact)
+                within = contact[1] <= strap[1] and strap[3] <= contact[3]
+                assert bool(hit) == (owner == net and within), (net, strap, contact)
+                taken += bool(hit)
+            if owner == net:
+                assert taken >= switch.STRAPS_PER_NET, (net, contact)
+
+
+@pytest.mark.parametrize("spans", [((0, 24000), (-48000, 24000)), ((-48000, 24000), (0, 24000))])
+def test_straps_go_on_over_the_taller_device_in_both_orders(spans):
+    rows = switch.strap_rows(spans, 30000)
+    inside = [row for row in rows if row[1] >= 0]
+    assert [net for net, _, _ in inside] == ["B", "A"] * switch.STRAPS_PER_NET
+    assert rows[0][1] >= -48000 and rows[-1][2] <= 24000
+    assert all(a[0] != b[0] for a, b in zip(rows, rows[1:]))
+    pitch = rows[1][1] - rows[0][1]
+    assert all(b[1] - a[1] == pitch for a, b in zip(rows, rows[1:]))
+    assert len(rows) == (72000 + switch.STRAP_SPACE) // pitch
+
+
+def test_straps_stay_under_the_gate_wires():
+    rows = switch.strap_rows(((0, 24000), (0, 24000)), 20000)
+    assert len(rows) == 2 * switch.STRAPS_PER_NET
+    assert rows[0][1] == 0 and rows[-1][2] <= 20000
 
 
 @pytest.mark.parametrize("case", CASES)

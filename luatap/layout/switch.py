@@ -3,11 +3,10 @@ from pathlib import Path
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from ..cells import SWITCH_PORTS, SwitchSize
+from ..cells import PORTS, SWITCH_PORTS, SwitchSize
 from . import magic, tech
 
 CELL = "dpp_switch"
-HIER = CELL + "_placed"
 LIBNAME = "luatap"
 
 # n-well ring around the deep n-well (nwell.5a, nwell.7)
@@ -162,11 +161,10 @@ def floorplan(devices, origin=(0, 0)):
     ]
     wells["vcc_tap"] = (left - VCC_TAP_OUT, bottom - VCC_TAP_OUT, right + VCC_TAP_OUT, top + VCC_TAP_OUT)
 
-    # switched n-well, its pass device's strips level with the n side's
+    # switched n-well, its pass device's strips ending level with the n side's at the top, so that both gate
+    # bars and their wires stay above the metal3 straps whatever the finger widths
     nwell = mp.box("nwell")
-    centre_n = (mn.strips[0][1] + mn.strips[0][3]) // 2
-    centre_p = (mp.strips[0][1] + mp.strips[0][3]) // 2
-    mp.move_to(right + DNWELL_TO_NWELL - nwell[0], tech.snap(centre_n - centre_p))
+    mp.move_to(right + DNWELL_TO_NWELL - nwell[0], tech.snap(mn.strips[0][3] - mp.strips[0][3]))
     ring_p = mp.ring
     tp.move_to(tech.snap(mp.centre_x() - tp.centre_x() + tp.x), ring_p[3] + GATE_TO_RING - tp.gate[1])
     nwell = mp.box("nwell")
@@ -249,6 +247,22 @@ def tie_strap(tie, device, top):
     return shapes, (min(sx - STRAP_HALF, ax - half), max(sx + STRAP_HALF, ax + half))
 
 
+def strap_rows(spans, ceiling):
+    """(net, bottom, top) of every metal3 strap, from the bottom, over the contact spans of both pass devices.
+
+    The shorter device gets STRAPS_PER_NET straps of each net, and straps at the same pitch go on over the
+    taller one as far as they fit, so that every finger of either device is taken along its length.
+    """
+    (short0, short1), (long0, long1) = sorted(((low, min(high, ceiling)) for low, high in spans),
+                                              key=lambda span: span[1] - span[0])
+    pitch = (short1 - short0 + STRAP_SPACE) // (2 * STRAPS_PER_NET) // tech.MFG_GRID * tech.MFG_GRID
+    height = pitch - STRAP_SPACE
+    first = -(max(short0 - long0, 0) // pitch)
+    last = max((long1 - short0 - height) // pitch, 2 * STRAPS_PER_NET - 1)
+    return [("B" if k % 2 == 0 else "A", short0 + k * pitch, short0 + k * pitch + height)
+            for k in range(first, last + 1)]
+
+
 def gate_bar(device):
     """metal1 over every poly contact pad of a device (pads are the contact plus 0.06 by 0.03 um)."""
     x0, y0, x1, y1 = device.gate
@@ -276,7 +290,7 @@ def outline(placed, wells):
             max(nwell[2], wells["bp_nwell"][2]), max(top + NWELL_OUTSIDE, nwell[3], wells["bp_nwell"][3]))
 
 
-def design(size, devices):
+def design(size, devices, cell=CELL):
     placed, wells = floorplan(devices)
     x0, y0, _, _ = outline(placed, wells)
     placed, wells = floorplan(devices, (-x0, -y0))
@@ -349,25 +363,19 @@ def design(size, devices):
     half = FINGER_STRAP // 2
     a_end = max(centre(c) for c in contacts if net_of[c] == "A") + half + STRAP_END
     b_end = min(centre(c) for c in contacts if net_of[c] == "B") - half - STRAP_END
-    floor_y = min(c[1] for c in contacts)
-    roof_y = min(max(c[3] for c in contacts), gate_floor - STRAP_SPACE)
-    rows = 2 * STRAPS_PER_NET
-    pitch = (roof_y - floor_y + STRAP_SPACE) // rows // tech.MFG_GRID * tech.MFG_GRID
-    height = pitch - STRAP_SPACE
+    spans = [(min(c[1] for c in device.strips), max(c[3] for c in device.strips)) for device in (mn, mp)]
+    rows = strap_rows(spans, gate_floor - STRAP_SPACE)
     via = tech.VIAS["via2"].size // 2
-    for row in range(rows):
-        net = "B" if row % 2 == 0 else "A"
-        low = floor_y + row * pitch
-        high = low + height
+    for net, low, high in rows:
         span = (x0, a_end) if net == "A" else (b_end, x1)
         shapes.append(tech.rect("metal3", span[0], low, span[1], high, net))
         for contact in contacts:
-            if net_of[contact] == net:
+            if net_of[contact] == net and contact[1] <= low and high <= contact[3]:
                 x = centre(contact)
                 shapes.append(tech.rect("via2", x - via, low + VIA_INSET, x + via, high - VIA_INSET, net))
 
     # spines, A on the left edge and B on the right
-    top_y = floor_y + (rows - 1) * pitch + height
+    floor_y, top_y = rows[0][1], rows[-1][2]
     a_spine = (x0, floor_y, b_end - STRAP_SPACE, top_y)
     b_spine = (a_end + STRAP_SPACE, floor_y, x1, top_y)
     shapes.append(box_rect("metal3", a_spine, "A"))
@@ -404,7 +412,7 @@ def design(size, devices):
     middle_v = (bottom + top) // 2
     pins.append(("VCC", "metal1", (tx0, middle_v - 300, tx0 + inset, middle_v + 300)))
 
-    dsn = Design(name=HIER, libname=LIBNAME)
+    dsn = Design(name=f"{cell}_placed", libname=LIBNAME)
     grid = tech.grids()["placement"]
     for inst, device in placed.items():
         template = tech.native_template(device.device, LIBNAME)
@@ -418,30 +426,34 @@ def design(size, devices):
     return dsn, (x0, y0, x1, y1), placed, wells
 
 
-def emit_tcl(dsn, workdir):
+def emit_tcl(dsn, workdir, cell=CELL):
     """laygo2's cell, flattened into the switch.
 
     The switch's own wells and rings overlap the wells that the generators drew in the device cells,
     which Magic's hierarchical checks refuse, so the cell is written flat. Flattening drops the ports,
     which are made again in the schematic's order.
     """
-    lines = [magic.laygo2_tcl(dsn, LIBNAME, SWITCH_PORTS, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),
-             f"flatten {CELL}", f"load {CELL}", "select top cell", "edit"]
-    for index, port in enumerate(SWITCH_PORTS, start=1):
+    ports = PORTS[cell]
+    lines = [magic.laygo2_tcl(dsn, LIBNAME, ports, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),
+             f"flatten {cell}", f"load {cell}", "select top cell", "edit"]
+    for index, port in enumerate(ports, start=1):
         lines += [f"findlabel {port}", f"port make {index}"]
     return "\n".join(lines) + "\n"
 
 
-def build(size=None, outdir="build"):
+def build(size=None, outdir="build", cell=CELL):
+    """Draw the switch of the given size under the cell name, dpp_switch or dpp_shunt."""
+    if PORTS.get(cell) != SWITCH_PORTS:
+        raise ValueError(f"{cell} is not a switch cell")
     size = size or SwitchSize()
     outdir = Path(outdir)
     libdir = outdir / "mag"
-    workdir = (outdir / "magic" / CELL).resolve()
+    workdir = (outdir / "magic" / cell).resolve()
     devices = draw_devices(size, libdir, workdir)
-    dsn, bbox, _, _ = design(size, devices)
-    tcl = emit_tcl(dsn, workdir)
+    dsn, bbox, _, _ = design(size, devices, cell)
+    tcl = emit_tcl(dsn, workdir, cell)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{CELL}_laygo2.tcl").write_text(tcl)
-    mag, gds = magic.write_cell(CELL, tcl, outdir, libpaths=[libdir], workdir=workdir)
+    (workdir / f"{cell}_laygo2.tcl").write_text(tcl)
+    mag, gds = magic.write_cell(cell, tcl, outdir, libpaths=[libdir], workdir=workdir)
     width, height = (bbox[2] - bbox[0]) / tech.UM, (bbox[3] - bbox[1]) / tech.UM
     return {"mag": mag, "gds": gds, "size_um": (width, height), "area_um2": width * height}
