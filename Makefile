@@ -38,7 +38,7 @@ $(STAMPS)/$(TAG).layout: $(STAMPS)/$(TAG).netlist
 	touch $@
 
 extract: layout
-	signoff extract signoff/dpp.toml dpp_switch dpp_unit -D build=$(abspath $(BUILD)) \
+	signoff extract signoff/dpp.toml dpp_switch dpp_shunt dpp_unit -D build=$(abspath $(BUILD)) \
 		--to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 
 signoff: layout

@@ -11,15 +11,21 @@ _env = jinja2.Environment(
 )
 
 
+# the shunt is the wiper switch's circuit under its own name
+TEMPLATES = {"dpp_shunt": "dpp_switch"}
+
+
 def render(cell, **context):
-    return _env.get_template(f"{cell}.spice.j2").render(ports=" ".join(PORTS[cell]), **context)
+    template = TEMPLATES.get(cell, cell)
+    return _env.get_template(f"{template}.spice.j2").render(cell=cell, ports=" ".join(PORTS[cell]), **context)
 
 
-def write_cells(outdir, switch=None, unit=None):
+def write_cells(outdir, switch=None, shunt=None, unit=None):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell, size in (("dpp_switch", switch or SwitchSize()), ("dpp_unit", unit or UnitSize())):
+    sizes = {"dpp_switch": switch or SwitchSize(), "dpp_shunt": shunt or SwitchSize(), "dpp_unit": unit or UnitSize()}
+    for cell, size in sizes.items():
         path = outdir / f"{cell}.spice"
         path.write_text(render(cell, size=size))
         written.append(path)

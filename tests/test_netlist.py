@@ -27,9 +27,25 @@ def test_switch_netlist_follows_size():
 def test_switch_devices_follow_the_size():
     text = netlist.render("dpp_switch", size=SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet"))
     models = {part[0]: part[5] for part in devices(text)}
-    assert len(models) == 3 + 9 + 4
+    assert len(models) == 3 + 3 + 4
     for name, model in models.items():
         assert model == {"N": "nokit_nfet", "P": "nokit_pfet"}[name[2]], name
+
+
+def test_shunt_is_the_switch_under_its_own_name():
+    size = SwitchSize(n_fingers=21, p_fingers=21)
+    text = netlist.render("dpp_shunt", size=size)
+    assert PORTS["dpp_shunt"] == SWITCH_PORTS
+    assert re.search(r"^\.subckt dpp_shunt " + " ".join(SWITCH_PORTS) + "$", text, re.MULTILINE)
+    assert re.search(r"^\.ends dpp_shunt$", text, re.MULTILINE)
+    assert "dpp_switch" not in text.replace("templates/dpp_switch.spice.j2", "")
+    assert devices(text) == devices(netlist.render("dpp_switch", size=size))
+
+
+def test_netlists_of_every_cell_are_written(tmp_path):
+    written = netlist.write_cells(tmp_path, shunt=SwitchSize(n_fingers=21, p_fingers=21))
+    assert [path.name for path in written] == [f"{cell}.spice" for cell in PORTS]
+    assert (tmp_path / "dpp_shunt.spice").read_text().count("XMN") == 21
 
 
 def test_switch_ties_sit_on_their_own_wells():
@@ -81,6 +97,10 @@ def port_column(section):
     return ports[1:]
 
 
-@pytest.mark.parametrize("cell, section", [("dpp_switch", "Switch (dpp_switch)"), ("dpp_unit", "Unit resistor (dpp_unit)")])
+SWITCHES = "Switch (dpp_switch) and shunt switch (dpp_shunt)"
+
+
+@pytest.mark.parametrize("cell, section", [("dpp_switch", SWITCHES), ("dpp_shunt", SWITCHES),
+                                           ("dpp_unit", "Unit resistor (dpp_unit)")])
 def test_cell_reference_keeps_the_port_order(cell, section):
     assert tuple(port_column(section)[:len(PORTS[cell])]) == PORTS[cell]

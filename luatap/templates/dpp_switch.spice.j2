@@ -1,5 +1,5 @@
-* dpp_switch, written by luatap.netlist from templates/dpp_switch.spice.j2
-.subckt dpp_switch {{ ports }}
+* {{ cell }}, written by luatap.netlist from templates/dpp_switch.spice.j2
+.subckt {{ cell }} {{ ports }}
 * pass devices, bulks on BN (isolated p-well) and BP (switched n-well)
 {% for i in range(size.n_fingers) -%}
 XMN{{ i }} A ON B BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
@@ -14,4 +14,4 @@ XTP BP ONB A BP {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 * off-state ties, in the substrate and in the VCC n-well
 XGN BN OFF GND GND {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 XGP BP OFFB VCC VCC {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
-.ends dpp_switch
+.ends {{ cell }}
