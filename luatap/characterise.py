@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .cells import SwitchSize
+from .cells import PORTS, SwitchSize
 from .netlist import render
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "switch.sp"
+# the subcircuit that the bench instantiates
+BENCH_CELL = "dpp_switch"
 LIMITS = ROOT / "signoff" / "dpp.limits.toml"
 CURVE = "switch_curve.txt"
 
@@ -77,16 +79,21 @@ def locked_corners(path=LIMITS, row="switch_ron"):
             for vdd in values("vdd") for temp in values("temp")]
 
 
-def bench_deck(netlist, corner, bench=BENCH):
+def bench_alias(cell):
+    """A subcircuit under the bench's name that holds one instance of another switch cell."""
+    if PORTS.get(cell) != PORTS[BENCH_CELL]:
+        raise ValueError(f"{cell} does not have the ports of {BENCH_CELL}")
+    ports = " ".join(PORTS[cell])
+    return f".subckt {BENCH_CELL} {ports}\nxcell {ports} {cell}\n.ends {BENCH_CELL}\n"
+
+
+def bench_deck(netlist, corner, bench=BENCH, cell=BENCH_CELL):
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
-    return "\n".join([
-        title,
-        f".param vdd={corner.vdd}",
-        ngspice.header(corner),
-        netlist,
-        body,
-    ]) + "\n"
+    parts = [title, f".param vdd={corner.vdd}", ngspice.header(corner), netlist]
+    if cell != BENCH_CELL:
+        parts.append(bench_alias(cell))
+    return "\n".join(parts + [body]) + "\n"
 
 
 def read_curve(path):
@@ -111,8 +118,8 @@ def parse_run(text, curve_path, corner):
                        found["ioff_max_a"][-1], found["ivcc_max_a"][-1], va.tolist(), ron.tolist())
 
 
-def run_point(netlist, corner, workdir):
-    deck = bench_deck(netlist, corner)
+def run_point(netlist, corner, workdir, cell=BENCH_CELL):
+    deck = bench_deck(netlist, corner, cell=cell)
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     folder = Path(workdir) / f"{corner.name}_t{corner.temp:g}_v{corner.vdd:g}_{key}"
     cached = folder / "point.json"
@@ -124,11 +131,13 @@ def run_point(netlist, corner, workdir):
     return point
 
 
-def characterise_switch(size=SwitchSize(), corners=None, workdir="build/characterise/switch", jobs=4, netlist=None):
+def characterise_switch(size=SwitchSize(), corners=None, workdir="build/characterise/switch", jobs=4, netlist=None,
+                        cell=BENCH_CELL):
+    """The switch bench on one switch cell, its schematic at size unless an extracted netlist is given."""
     corners = corners if corners is not None else locked_corners()
-    netlist = netlist if netlist is not None else render("dpp_switch", size=size)
+    netlist = netlist if netlist is not None else render(cell, size=size)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda corner: run_point(netlist, corner, workdir), corners))
+        return list(pool.map(lambda corner: run_point(netlist, corner, workdir, cell), corners))
 
 
 def worst(points, key="ron_max"):

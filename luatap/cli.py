@@ -12,7 +12,7 @@ def report_path(build, spec):
     return Path(build) / "size" / f"{spec.block.name}.json"
 
 
-def print_sizing(allowance, switch, unit, current):
+def print_sizing(allowance, switch, shunt, unit, current, count):
     s = switch.size
     print(f"budget: shunt R_on {allowance.shunt_ron_ohm:.2f} Ohm ({allowance.shunt_field}), wiper R_on "
           f"{allowance.wiper_ron_ohm:g} Ohm ({allowance.wiper_field}), sigma_u {allowance.sigma_limit:.3%} ({allowance.sigma_field})")
@@ -24,6 +24,14 @@ def print_sizing(allowance, switch, unit, current):
     if switch.extracted_worst_ohm is not None:
         print(f"switch, extracted: worst R_on {switch.extracted_worst_ohm:.1f} Ohm at {switch.extracted_corner}, "
               f"{switch.extracted_passes} layout passes")
+    h = shunt.size
+    print(f"shunt: {h.n_fingers} x {h.n_width:g} um n, {h.p_fingers} x {h.p_width:g} um p, L {h.length:g} um, "
+          f"worst R_on {shunt.measured_worst_ohm:.2f} Ohm at {shunt.worst_corner} {shunt.worst_temp:g} C "
+          f"{shunt.worst_vdd:g} V against {shunt.target_ohm:.2f} Ohm (predicted {shunt.predicted_worst_ohm:.2f})")
+    if shunt.extracted_worst_ohm is not None:
+        print(f"shunt, extracted: worst R_on {shunt.extracted_worst_ohm:.2f} Ohm at {shunt.extracted_corner} "
+              f"against {shunt.target_ohm:.2f} Ohm, {shunt.extracted_passes} layout passes")
+    print(f"instances: {count} kit MOSFET instances in the string's switches, at most {size.STRING_SWITCH_INSTANCES}")
     u = unit.size
     print(f"unit: {u.parallel} x {u.device} w {u.width:g} l {u.length:g}, R0 {unit.unit_ohm:.2f} Ohm, "
           f"sigma_u {unit.sigma_u:.3%}")
@@ -34,13 +42,18 @@ def print_sizing(allowance, switch, unit, current):
 def command_size(args):
     spec = specification.load(args.spec)
     allowance, unit = size.size_unit(spec)
-    switch = size.size_switch(spec, allowance, workdir=Path(args.build) / "characterise" / "switch", jobs=args.jobs)
+    characterised = Path(args.build) / "characterise"
+    switch = size.size_switch(spec, allowance, workdir=characterised / "switch", jobs=args.jobs)
     if not args.schematic_only:
         switch = size.close_on_layout(spec, allowance, switch, args.build, args.jobs)
-    current = size.check_supply_current(spec, allowance, switch)
+    shunt = size.size_shunt(spec, allowance, switch, workdir=characterised / "shunt", jobs=args.jobs)
+    if not args.schematic_only:
+        shunt = size.close_on_layout(spec, allowance, shunt, args.build, args.jobs)
+    count = size.check_string_instances(spec, allowance, switch.size, shunt.size)
+    current = size.check_supply_current(spec, switch, shunt)
     path = report_path(args.build, spec)
-    size.write_report(path, allowance, switch, unit, current)
-    print_sizing(allowance, switch, unit, current)
+    size.write_report(path, allowance, switch, shunt, unit, current, count)
+    print_sizing(allowance, switch, shunt, unit, current, count)
     print(f"wrote {path}")
     return 0
 
@@ -50,12 +63,15 @@ def sizes(args):
     path = report_path(args.build, spec)
     if not path.exists():
         raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
-    return size.read_report(path)
+    try:
+        return size.read_report(path)
+    except ValueError as error:
+        raise SystemExit(f"{error}, run 'luatap size {args.spec}' again") from None
 
 
 def command_netlist(args):
-    switch, unit = sizes(args)
-    for path in netlist.write_cells(Path(args.build) / "netlist", switch=switch, unit=unit):
+    switch, shunt, unit = sizes(args)
+    for path in netlist.write_cells(Path(args.build) / "netlist", switch=switch, shunt=shunt, unit=unit):
         print(f"wrote {path}")
     return 0
 
@@ -63,8 +79,8 @@ def command_netlist(args):
 def command_layout(args):
     from . import layout
 
-    switch, unit = sizes(args)
-    layout.build_all(args.build, switch=switch, unit=unit)
+    switch, shunt, unit = sizes(args)
+    layout.build_all(args.build, switch=switch, shunt=shunt, unit=unit)
     return 0
 
 

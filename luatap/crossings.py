@@ -36,7 +36,11 @@ def main(argv=None):
         print(f"luatap.crossings: {report} is missing, run 'luatap size {args.spec}' first", file=sys.stderr)
         return 2
 
-    switch, _ = size.read_report(report)
+    try:
+        switch, _, _ = size.read_report(report)
+    except ValueError as error:
+        print(f"luatap.crossings: {error}", file=sys.stderr)
+        return 2
     crossings = switch_crossings(spec)
     points = characterise_switch(switch, crossings, Path(args.build) / "crossings" / "switch", args.jobs)
     lines = ["| Condition | Process | Resistors | VCC (V) | T (C) | Worst R_on (Ohm) | at V_A (V) | Off-leakage (A) |",

@@ -11,6 +11,8 @@ from .characterise import ROOT, characterise_switch, spec_conditions, temperatur
 from .spec import FINE_BITS, SpecError
 
 FINGER_WIDTH = 24.0
+# widest p finger that the switch generator has drawn DRC and LVS clean
+MAX_P_FINGER_WIDTH = 96.0
 REFERENCE_FINGERS = 2
 REFERENCE_FINGER_WIDTH = 20.0
 MAX_PASSES = 4
@@ -28,10 +30,16 @@ CARRY_SIGMAS = 3.5
 IQ_SWITCH_SHARE = 0.5
 
 # The block keeps its kit MOSFET instances at or under 800, because ngspice's expansion time
-# grows faster than linearly with them. The wiper stage gets half.
+# grows faster than linearly with them. The wiper stage gets half, and the string's switches
+# together leave 200 to the decoder.
 BLOCK_INSTANCES = 800
+DECODER_INSTANCES = 200
 WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
+STRING_SWITCH_INSTANCES = BLOCK_INSTANCES - DECODER_INSTANCES
 TIES_PER_SWITCH = 4
+
+WIPER = "dpp_switch"
+SHUNT = "dpp_shunt"
 
 
 @dataclass
@@ -69,6 +77,7 @@ class SwitchSizing:
     extracted_worst_ohm: float = None
     extracted_corner: str = None
     extracted_passes: int = 0
+    cell: str = WIPER
 
 
 @dataclass
@@ -285,10 +294,13 @@ def snap(value):
 
 
 def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH, source="<dict>"):
-    """Whole n fingers for at least wn, and p fingers of at most the same width for the W_p/W_n ratio."""
+    """Whole n fingers for at least wn, and as many p fingers, each wp_wn_ratio times as wide.
+
+    A p finger wider than MAX_P_FINGER_WIDTH is split into more fingers of equal width.
+    """
     fingers = max(1, math.ceil(wn / n_width - 1e-9))
     wp = switch_spec.wp_wn_ratio * fingers * n_width
-    p_fingers = max(1, math.ceil(wp / n_width - 1e-9))
+    p_fingers = max(fingers, math.ceil(wp / MAX_P_FINGER_WIDTH - 1e-9))
     shortest = max(kit.NFETS[switch_spec.nfet], kit.PFETS[switch_spec.pfet])
     p_width = snap(wp / p_fingers)
     if p_width < kit.MIN_WIDTH[switch_spec.pfet]:
@@ -315,9 +327,17 @@ def _at(point):
     return f"{point.corner} {point.temp:g} C {point.vdd:g} V"
 
 
-def ron_conditions(spec):
-    """The switch and R_W rows hold at the lowest supply, every temperature."""
+def ron_conditions(spec, cell=WIPER):
+    """The switch and R_W rows hold at the lowest supply, the shunts' ZSE and FSE rows at both."""
+    if cell == SHUNT:
+        return spec_conditions(spec)
     return [corner for corner in spec_conditions(spec) if corner.vdd == spec.supply.vcc_min]
+
+
+def grown(size, measured_ohm, target_ohm, spec):
+    """More n fingers in proportion to the excess, at least one."""
+    wn = max(size.wn + FINGER_WIDTH, size.wn * measured_ohm / target_ohm)
+    return switch_for_width(wn, spec.switch, source=spec.source)
 
 
 def check_wiper_stage(spec, size, reference):
@@ -337,17 +357,19 @@ def check_wiper_stage(spec, size, reference):
     raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
 
 
-def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes, workdir, jobs=4):
+def measure_switch(spec, size, target_ohm, reference_ohm, predicted_ohm, passes, workdir, jobs=4, cell=WIPER):
     """Schematic figures of one switch size over every condition of the specification."""
     conditions = spec_conditions(spec)
-    points = characterise_switch(size, conditions, workdir, jobs)
-    ron = worst([p for p in points if p.vdd == spec.supply.vcc_min])
+    points = characterise_switch(size, conditions, workdir, jobs, cell=cell)
+    judged = {corner.key() for corner in ron_conditions(spec, cell)}
+    ron = worst([p for p in points if p.corner_key() in judged])
     hot = [p for p in points if p.temp == spec.temperature.max_c]
     leaky = worst(hot, "ioff_max")
     supply = worst(hot, "ivcc_max")
     table = [[p.corner, p.temp, p.vdd, p.ron_max, p.v_at_max, p.ioff_max, p.ivcc_max] for p in points]
     return SwitchSizing(size, target_ohm, reference_ohm, predicted_ohm, ron.ron_max, ron.corner, ron.temp, ron.vdd,
-                        ron.v_at_max, leaky.ioff_max, _at(leaky), supply.ivcc_max, _at(supply), passes, table)
+                        ron.v_at_max, leaky.ioff_max, _at(leaky), supply.ivcc_max, _at(supply), passes, table,
+                        cell=cell)
 
 
 def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
@@ -362,25 +384,66 @@ def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
         sizing = measure_switch(spec, size, target, reference.ron_max, predicted, passes, workdir, jobs)
         if sizing.measured_worst_ohm <= target:
             return sizing
-        size = switch_for_width(size.wn + FINGER_WIDTH, spec.switch, source=spec.source)
+        size = grown(size, sizing.measured_worst_ohm, target, spec)
         check_wiper_stage(spec, size, reference)
     raise SpecError(allowance.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
                     f"{spec.supply.vcc_min:g} V", spec.source)
 
 
-def check_supply_current(spec, allowance, sizing):
-    """The switches' share of I_Q, shunts counted by their width against the wiper switch."""
-    shunt_scale = allowance.wiper_ron_ohm / allowance.shunt_ron_ohm
-    switches = 2**spec.fine_bits + 2 * spec.coarse_bits * shunt_scale
-    current = switches * sizing.ivcc_max_a
+def check_string_instances(spec, allowance, wiper, shunt):
+    """Refuse string switches over their share of the block's instances, naming the field that could mend it."""
+    wipers, shunts = 2**spec.fine_bits, 2 * spec.coarse_bits
+    count = wipers * instances(wiper) + shunts * instances(shunt)
+    if count <= STRING_SWITCH_INSTANCES:
+        return count
+    found = (f"{wipers} wiper switches of {instances(wiper)} and {shunts} shunt switches of {instances(shunt)} kit "
+             f"MOSFET instances make {count}, over the {STRING_SWITCH_INSTANCES} that the block's budget leaves the "
+             f"string's switches")
+    smallest = 2 + TIES_PER_SWITCH
+    parts = [(shunts * instances(shunt), shunts, "shunt", shunt, allowance.shunt_ron_ohm, allowance.shunt_field),
+             (wipers * instances(wiper), wipers, "wiper", wiper, allowance.wiper_ron_ohm, allowance.wiper_field)]
+    # the larger part first, named where it would fit beside the other at one finger a switch
+    for part, number, name, size, target, field_name in sorted(parts, key=lambda item: -item[0]):
+        if count - part + number * smallest <= STRING_SWITCH_INSTANCES:
+            raise SpecError(field_name, f"the {name} switch needs {size.n_fingers} n fingers for {target:.3g} Ohm, "
+                            f"so {found}", spec.source)
+    shortest = max(kit.NFETS[spec.switch.nfet], kit.PFETS[spec.switch.pfet])
+    if spec.switch.length_um > shortest:
+        raise SpecError("switch.length_um", f"at {spec.switch.length_um:g} um {found}", spec.source)
+    raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
+
+
+def size_shunt(spec, allowance, wiper, workdir="build/characterise/shunt", jobs=4):
+    """Fewest n fingers whose worst R_on over every condition meets the shunt budget.
+
+    The first size scales the measured wiper switch as 1/W.
+    """
+    target = allowance.shunt_ron_ohm
+    size = switch_for_width(wiper.size.wn * wiper.measured_worst_ohm / target, spec.switch, source=spec.source)
+    check_string_instances(spec, allowance, wiper.size, size)
+    predicted = wiper.measured_worst_ohm * wiper.size.wn / size.wn
+    for passes in range(1, MAX_PASSES + 1):
+        sizing = measure_switch(spec, size, target, wiper.measured_worst_ohm, predicted, passes, workdir, jobs, SHUNT)
+        if sizing.measured_worst_ohm <= target:
+            return sizing
+        size = grown(size, sizing.measured_worst_ohm, target, spec)
+        check_string_instances(spec, allowance, wiper.size, size)
+    raise SpecError(allowance.shunt_field, f"no shunt switch within {MAX_PASSES} passes meets {target:.3g} Ohm",
+                    spec.source)
+
+
+def check_supply_current(spec, wiper, shunt):
+    """The switches' share of I_Q, each switch at its own worst VCC current."""
+    current = 2**spec.fine_bits * wiper.ivcc_max_a + 2 * spec.coarse_bits * shunt.ivcc_max_a
     if current > IQ_SWITCH_SHARE * spec.targets.iq_a:
-        raise SpecError("targets.iq_a", f"the string's switches draw {current:.3g} A from VCC at "
-                        f"{sizing.ivcc_corner}, over {IQ_SWITCH_SHARE:g} of {spec.targets.iq_a:g} A", spec.source)
+        raise SpecError("targets.iq_a", f"the string's switches draw {current:.3g} A from VCC (wiper switch at "
+                        f"{wiper.ivcc_corner}, shunt at {shunt.ivcc_corner}), over {IQ_SWITCH_SHARE:g} of "
+                        f"{spec.targets.iq_a:g} A", spec.source)
     return current
 
 
-def extract_switch(size, build, jobs=1):
-    """Lay out the switch, extract it with signoff and return the extracted netlist's text."""
+def extract_switch(size, build, jobs=1, cell=WIPER):
+    """Lay out a switch cell, extract it with signoff and return the extracted netlist's text."""
     from . import netlist
     from .layout import switch as switch_layout
 
@@ -389,13 +452,13 @@ def extract_switch(size, build, jobs=1):
     if binary is None:
         raise RuntimeError("signoff is not on PATH")
     (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / "dpp_switch.spice").write_text(netlist.render("dpp_switch", size=size))
-    switch_layout.build(size, build)
+    (build / "netlist" / f"{cell}.spice").write_text(netlist.render(cell, size=size))
+    switch_layout.build(size, build, cell)
 
     # a netlist left by an earlier pass must never stand in for this one
-    extracted = build / "extracted" / "dpp_switch.spice"
+    extracted = build / "extracted" / f"{cell}.spice"
     extracted.unlink(missing_ok=True)
-    command = [binary, "extract", "signoff/dpp.toml", "dpp_switch", "-D", f"build={build}", "-j", str(jobs),
+    command = [binary, "extract", "signoff/dpp.toml", cell, "-D", f"build={build}", "-j", str(jobs),
                "--to", str(build / "extracted"), "--out", str(build / "signoff" / "extract")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not extracted.is_file():
@@ -404,39 +467,47 @@ def extract_switch(size, build, jobs=1):
 
 
 def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
-    """Add fingers until the extracted switch meets the target, with its wiring and contacts."""
-    conditions = ron_conditions(spec)
+    """Add fingers until the extracted switch cell meets its target, with its wiring and contacts."""
+    cell = sizing.cell
+    conditions = ron_conditions(spec, cell)
     size = sizing.size
     for passes in range(1, MAX_PASSES + 1):
-        text = extract_switch(size, build, jobs)
-        points = characterise_switch(size, conditions, Path(build) / "characterise" / "extracted", jobs, text)
+        text = extract_switch(size, build, jobs, cell)
+        points = characterise_switch(size, conditions, Path(build) / "characterise" / "extracted", jobs, text, cell)
         measured = worst(points)
         if measured.ron_max <= sizing.target_ohm:
             break
-        size = switch_for_width(max(size.wn + FINGER_WIDTH, size.wn * measured.ron_max / sizing.target_ohm),
-                                spec.switch, source=spec.source)
+        size = grown(size, measured.ron_max, sizing.target_ohm, spec)
     else:
-        raise SpecError(allowance.wiper_field, f"no extracted switch within {MAX_PASSES} passes meets "
-                        f"{sizing.target_ohm:g} Ohm", spec.source)
+        field_name = allowance.shunt_field if cell == SHUNT else allowance.wiper_field
+        name = "shunt switch" if cell == SHUNT else "switch"
+        raise SpecError(field_name, f"no extracted {name} within {MAX_PASSES} passes meets "
+                        f"{sizing.target_ohm:.3g} Ohm", spec.source)
     if size != sizing.size:
         predicted = sizing.predicted_worst_ohm * sizing.size.wn / size.wn
+        folder = "shunt" if cell == SHUNT else "switch"
         sizing = measure_switch(spec, size, sizing.target_ohm, sizing.reference_worst_ohm, predicted, sizing.passes,
-                                Path(build) / "characterise" / "switch", jobs)
+                                Path(build) / "characterise" / folder, jobs, cell)
     sizing.extracted_worst_ohm = measured.ron_max
     sizing.extracted_corner = _at(measured)
     sizing.extracted_passes = passes
     return sizing
 
 
-def write_report(path, allowance, switch, unit, switch_current):
+def write_report(path, allowance, switch, shunt, unit, switch_current, switch_instances):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"budget": asdict(allowance), "switch": asdict(switch), "unit": asdict(unit),
-            "switch_supply_current_a": switch_current}
+    data = {"budget": asdict(allowance), "switch": asdict(switch), "shunt": asdict(shunt), "unit": asdict(unit),
+            "switch_supply_current_a": switch_current, "string_switch_instances": switch_instances}
     path.write_text(json.dumps(data, indent=2) + "\n")
     return data
 
 
 def read_report(path):
-    data = json.loads(Path(path).read_text())
-    return SwitchSize(**data["switch"]["size"]), UnitSize(**data["unit"]["size"])
+    """Sizes of the wiper switch, the shunt switch and the unit from a size report."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return (SwitchSize(**data["switch"]["size"]), SwitchSize(**data["shunt"]["size"]),
+                UnitSize(**data["unit"]["size"]))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path} is not a size report of this release ({type(error).__name__}: {error})") from None

@@ -133,27 +133,31 @@ def test_supply_current_matches_a_second_simulation(tmp_path):
 
 # closing the size on the extracted layout
 
-def fake_extraction(monkeypatch, wiring_ohm, calls):
-    def extract(switch, build, jobs=1):
+def fake_extraction(monkeypatch, wiring_ohm, calls, cells=None, corners_seen=None):
+    def extract(switch, build, jobs=1, cell="dpp_switch"):
         calls.append(switch.n_fingers)
+        if cells is not None:
+            cells.append(cell)
         return f"* fingers {switch.n_fingers}\n"
 
-    def characterise(switch, corners, workdir, jobs, netlist=None):
+    def characterise(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
+        if corners_seen is not None:
+            corners_seen.append((cell, sorted({corner.vdd for corner in corners})))
         fingers = int(netlist.split()[-1])
         schematic = 68.5 * 3 / fingers
         return [point("tt", schematic * 0.8 + wiring_ohm), point("ss_res_high", schematic + wiring_ohm)]
 
-    def measure(spec, switch, target, reference, predicted, passes, workdir, jobs):
-        return size_for(switch, target)
+    def measure(spec, switch, target, reference, predicted, passes, workdir, jobs, cell="dpp_switch"):
+        return size_for(switch, target, cell)
 
     monkeypatch.setattr(size, "extract_switch", extract)
     monkeypatch.setattr(size, "characterise_switch", characterise)
     monkeypatch.setattr(size, "measure_switch", measure)
 
 
-def size_for(switch, target=70.0):
+def size_for(switch, target=70.0, cell="dpp_switch"):
     return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 3 / switch.n_fingers, "ss_res_high", 85, 2.7,
-                             1.84, 1e-8, "sf 85 C 5.5 V", 1e-9, "ff 85 C 5.5 V", 1, [])
+                             1.84, 1e-8, "sf 85 C 5.5 V", 1e-9, "ff 85 C 5.5 V", 1, [], cell=cell)
 
 
 def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
@@ -193,8 +197,37 @@ def test_extracted_pass_names_the_binding_wiper_field(monkeypatch):
     assert caught.value.field == "targets.switch_ron_ohm"
 
 
+def test_extracted_shunt_names_the_shunt_field_at_both_supplies(monkeypatch):
+    calls, cells, corners = [], [], []
+    fake_extraction(monkeypatch, 75.0, calls, cells, corners)
+    loaded = spec.load(DEFAULT)
+    allowance = size.budget(loaded)
+    with pytest.raises(spec.SpecError) as caught:
+        size.close_on_layout(loaded, allowance, size_for(SwitchSize(), allowance.shunt_ron_ohm, "dpp_shunt"), jobs=1)
+    assert caught.value.field == allowance.shunt_field == "targets.zse_lsb"
+    assert "shunt" in str(caught.value)
+    assert set(cells) == {"dpp_shunt"}
+    assert set(map(tuple, (vdds for _, vdds in corners))) == {(2.7, 5.5)}
+
+
 def test_extraction_runs_in_any_build_folder(tmp_path):
-    text = size.extract_switch(SwitchSize(n_fingers=1, p_fingers=3), tmp_path / "other")
-    assert ".subckt dpp_switch" in text.lower()
-    assert (tmp_path / "other" / "extracted" / "dpp_switch.spice").is_file()
-    assert (tmp_path / "other" / "gds" / "dpp_switch.gds").is_file()
+    text = size.extract_switch(SwitchSize(n_fingers=1, p_fingers=1), tmp_path / "other", cell="dpp_shunt")
+    assert ".subckt dpp_shunt" in text.lower()
+    assert (tmp_path / "other" / "extracted" / "dpp_shunt.spice").is_file()
+    assert (tmp_path / "other" / "gds" / "dpp_shunt.gds").is_file()
+    assert not (tmp_path / "other" / "gds" / "dpp_switch.gds").exists()
+
+
+def test_bench_runs_on_the_shunt_under_its_own_name(tmp_path):
+    corner = ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
+    one = SwitchSize(n_fingers=1, p_fingers=1)
+    deck = characterise.bench_deck(netlist.render("dpp_shunt", size=one), corner, cell="dpp_shunt")
+    assert ".subckt dpp_shunt " in deck and "xcell A B ON ONB OFF OFFB VCC GND dpp_shunt" in deck
+    shunt = characterise.characterise_switch(one, [corner], tmp_path / "shunt", 1, cell="dpp_shunt")[0]
+    switch = characterise.characterise_switch(one, [corner], tmp_path / "switch", 1)[0]
+    assert shunt.ron_max == pytest.approx(switch.ron_max, rel=1e-6)
+
+
+def test_bench_refuses_a_cell_without_the_switch_ports():
+    with pytest.raises(ValueError, match="dpp_unit"):
+        characterise.bench_deck("", ngspice.Corner("tt"), cell="dpp_unit")

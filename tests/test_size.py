@@ -1,4 +1,5 @@
 import copy
+import json
 import subprocess
 import sys
 import tomllib
@@ -236,18 +237,31 @@ def test_switch_fingers_round_up():
     assert size.switch_for_width(72.0, default).n_fingers == 3
     assert size.switch_for_width(72.01, default).n_fingers == 4
     assert size.switch_for_width(71.99, default).n_fingers == 3
-    assert size.switch_for_width(72.0, default).p_fingers == 9
+    chosen = size.switch_for_width(72.0, default)
+    assert (chosen.p_fingers, chosen.p_width) == (3, 72.0)
+    assert size.instances(chosen) == 3 + 3 + 4
 
 
 def test_odd_ratio_keeps_the_p_width():
     chosen = size.switch_for_width(72, edited(switch__wp_wn_ratio=2.5).switch)
-    assert chosen.p_fingers == 8
+    assert (chosen.p_fingers, chosen.p_width) == (3, 60.0)
     assert chosen.wp == pytest.approx(2.5 * 72)
+
+
+def test_p_finger_splits_just_past_the_widest():
+    widest = size.MAX_P_FINGER_WIDTH / size.FINGER_WIDTH
+    inside = size.switch_for_width(24, edited(switch__wp_wn_ratio=widest).switch)
+    assert (inside.p_fingers, inside.p_width) == (1, size.MAX_P_FINGER_WIDTH)
+    past = size.switch_for_width(24, edited(switch__wp_wn_ratio=widest * 1.01).switch)
+    assert past.p_fingers == 2
+    assert past.p_width == pytest.approx(size.MAX_P_FINGER_WIDTH * 1.01 / 2, abs=0.01)
+    split = size.switch_for_width(72, edited(switch__wp_wn_ratio=5).switch)
+    assert (split.n_fingers, split.p_fingers, split.p_width) == (3, 4, 90.0)
 
 
 def fake_characterise(table):
     """R_on by supply, so that the worst shows which supply was used."""
-    def run(switch, corners, workdir, jobs, netlist=None):
+    def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
         scale = 40.0 / switch.wn
         return [point(c.name, table[c.vdd] * scale * (1.1 if c.temp > 50 else 1.0), c.vdd, c.temp,
                       ioff=1e-9 * (2 if c.name == "sf" else 1), ivcc=1e-10) for c in corners]
@@ -267,25 +281,25 @@ def test_switch_is_sized_at_the_lowest_supply_in_both_orders(monkeypatch, tmp_pa
 
 
 def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_path):
-    # 400 instances over 16 wiper switches leave 25 each, so 5 n and 15 p fingers (ratio 3) at most.
-    # Over that, 2 fine bits would leave 100 each (24 n fingers), and over that the length or the supply.
-    def run(switch, corners, workdir, jobs, netlist=None):
+    # 400 instances over 16 wiper switches leave 25 each, so 10 n and 10 p fingers at most.
+    # Over that, 2 fine bits would leave 100 each (48 n fingers), and over that the length or the supply.
+    def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
         return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
 
     monkeypatch.setattr(size, "characterise_switch", run)
-    cases = [(120, DEFAULT, None), (121, DEFAULT, "block.fine_bits"), (576, DEFAULT, "block.fine_bits"),
-             (577, DEFAULT, "supply.vcc_min")]
+    cases = [(240, DEFAULT, None), (241, DEFAULT, "block.fine_bits"), (1152, DEFAULT, "block.fine_bits"),
+             (1153, DEFAULT, "supply.vcc_min")]
     for width, source, field in cases:
         ron = 70.0 * width / 40.0
         loaded = spec.load(source)
         allowance = size.budget(loaded)
         if field is None:
-            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 5
+            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 10
             continue
         with pytest.raises(spec.SpecError) as caught:
             size.size_switch(loaded, allowance, tmp_path)
         assert caught.value.field == field, width
-    ron = 70.0 * 577 / 40.0
+    ron = 70.0 * 1153 / 40.0
     loaded = edited(switch__length_um=1.0)
     with pytest.raises(spec.SpecError) as caught:
         size.size_switch(loaded, size.budget(loaded), tmp_path)
@@ -332,24 +346,138 @@ def test_low_supply_is_refused_on_the_kit_models(tmp_path):
     assert "1.8 V" in str(caught.value)
 
 
-def test_switch_supply_current_just_inside_and_past(monkeypatch):
+def sizing_of(switch, ivcc=1e-9, cell="dpp_switch", target=70.0, ron=68.0):
+    return size.SwitchSizing(switch, target, 100, target, ron, "ss", 85, 2.7, 1.0, 1e-9, "sf", ivcc, "ff", 1, [],
+                             cell=cell)
+
+
+@pytest.mark.parametrize("wiper_share", [0.25, 0.75])
+def test_switch_supply_current_just_inside_and_past(wiper_share):
+    # 16 wiper switches and 8 shunts, each at its own current, in both orders of the larger part
+    loaded = spec.load(DEFAULT)
+    wiper = sizing_of(SwitchSize(), wiper_share * 0.5e-6 / 16 * 0.999)
+    shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), (1 - wiper_share) * 0.5e-6 / 8 * 0.999, "dpp_shunt")
+    assert size.check_supply_current(loaded, wiper, shunt) == pytest.approx(0.999 * 0.5e-6)
+    wiper.ivcc_max_a *= 1.002 / 0.999
+    shunt.ivcc_max_a *= 1.002 / 0.999
+    with pytest.raises(spec.SpecError) as caught:
+        size.check_supply_current(loaded, wiper, shunt)
+    assert caught.value.field == "targets.iq_a"
+
+
+# shunt switch
+
+def shunt_characterise(ohm_metre, table=None, cells=None):
+    """R_on as ohm_metre / W_n at 85 C, times table[vdd] where given."""
+    def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
+        if cells is not None:
+            cells.append(cell)
+        return [point(c.name, ohm_metre / switch.wn * (table or {}).get(c.vdd, 1.0) * (1.0 if c.temp > 50 else 0.8),
+                      c.vdd, c.temp) for c in corners]
+    return run
+
+
+def test_shunt_fingers_follow_the_budget(monkeypatch, tmp_path):
+    cells = []
+    monkeypatch.setattr(size, "characterise_switch", shunt_characterise(205.5 * 24, cells=cells))
+    wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4)
+    default = spec.load(DEFAULT)
+    shunt = size.size_shunt(default, size.budget(default), wiper, tmp_path)
+    assert (shunt.size.n_fingers, shunt.size.p_fingers, shunt.size.p_width) == (19, 19, 72.0)
+    assert shunt.measured_worst_ohm <= shunt.target_ohm == size.budget(default).shunt_ron_ohm
+    assert shunt.cell == "dpp_shunt" and set(cells) == {"dpp_shunt"}
+    assert shunt.predicted_worst_ohm == pytest.approx(51.4 * 96 / (19 * 24))
+    tight = edited(targets__zse_lsb=0.45)
+    assert size.size_shunt(tight, size.budget(tight), wiper, tmp_path).size.n_fingers == 21
+
+
+def test_shunt_adds_fingers_where_the_prediction_misses(monkeypatch, tmp_path):
+    monkeypatch.setattr(size, "characterise_switch", shunt_characterise(230 * 24))
+    default = spec.load(DEFAULT)
+    shunt = size.size_shunt(default, size.budget(default), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
+                            tmp_path)
+    assert shunt.passes == 2
+    assert shunt.size.n_fingers == 21
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 1.2), (1.2, 1.0)])
+def test_shunt_is_judged_at_both_supplies_in_both_orders(monkeypatch, tmp_path, low, high):
+    monkeypatch.setattr(size, "characterise_switch", shunt_characterise(180 * 24, {2.7: low, 5.5: high}))
+    default = spec.load(DEFAULT)
+    shunt = size.size_shunt(default, size.budget(default), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
+                            tmp_path)
+    assert shunt.worst_vdd == (2.7 if low > high else 5.5)
+    assert shunt.worst_temp == 85
+    assert shunt.measured_worst_ohm == pytest.approx(180 / shunt.size.n_fingers * 1.2)
+
+
+def test_shunt_refusal_names_the_binding_field(monkeypatch, tmp_path):
+    # a shunt that stays just over its budget at every size runs out of passes
+    allowance = size.budget(edited(targets__dnl_lsb=0.2))
+    assert allowance.shunt_field == "targets.dnl_lsb"
+
+    def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
+        return [point(c.name, allowance.shunt_ron_ohm * 1.001, c.vdd, c.temp) for c in corners]
+
+    monkeypatch.setattr(size, "characterise_switch", run)
+    loaded = edited(targets__dnl_lsb=0.2)
+    with pytest.raises(spec.SpecError, match="passes") as caught:
+        size.size_shunt(loaded, allowance, sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=10.0), tmp_path)
+    assert caught.value.field == "targets.dnl_lsb"
+
+
+def test_shunt_over_the_string_share_is_refused_before_simulation(monkeypatch, tmp_path):
+    monkeypatch.setattr(size, "characterise_switch", no_simulation)
+    loaded = edited(targets__zse_lsb=0.1, targets__fse_lsb=0.1)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_shunt(loaded, size.budget(loaded), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
+                        tmp_path)
+    assert caught.value.field == "targets.zse_lsb"
+    assert "600" in str(caught.value)
+
+
+# instances of the string's switches
+
+def switch_of(n, p):
+    return SwitchSize(n_fingers=n, p_fingers=p)
+
+
+def test_string_instances_just_inside_and_past():
+    # 16 x (4 + 5 + 4) + 8 x (22 + 23 + 4) = 208 + 392 = 600, and one p finger more on each shunt is 608
     loaded = spec.load(DEFAULT)
     allowance = size.budget(loaded)
-    switches = 16 + 8 * 70 / allowance.shunt_ron_ohm
-    limit = 0.5e-6 / switches
-    sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", limit * 0.999,
-                               "ff", 1, [])
-    assert size.check_supply_current(loaded, allowance, sizing) == pytest.approx(0.999 * 0.5e-6)
-    sizing.ivcc_max_a = limit * 1.001
+    assert size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(22, 23)) == 600
     with pytest.raises(spec.SpecError) as caught:
-        size.check_supply_current(loaded, allowance, sizing)
-    assert caught.value.field == "targets.iq_a"
+        size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(22, 24))
+    assert caught.value.field == "targets.zse_lsb"
+    assert "608" in str(caught.value)
+
+
+@pytest.mark.parametrize("wiper, shunt, field", [
+    ((10, 10), (25, 25), "targets.zse_lsb"),
+    ((14, 14), (20, 20), "targets.wiper_ron_ohm"),
+])
+def test_string_instances_name_the_larger_part_in_both_orders(wiper, shunt, field):
+    # 16 x 24 + 8 x 54 = 816 with the shunts larger, 16 x 32 + 8 x 44 = 864 with the wiper stage larger
+    loaded = spec.load(DEFAULT)
+    with pytest.raises(spec.SpecError) as caught:
+        size.check_string_instances(loaded, size.budget(loaded), switch_of(*wiper), switch_of(*shunt))
+    assert caught.value.field == field
+
+
+def test_string_instances_fall_back_to_length_and_supply():
+    # 16 x 44 + 8 x 84 = 1376, too many with either part at one finger
+    wiper, shunt = switch_of(20, 20), switch_of(40, 40)
+    for loaded, field in ((spec.load(DEFAULT), "supply.vcc_min"), (edited(switch__length_um=1.0), "switch.length_um")):
+        with pytest.raises(spec.SpecError) as caught:
+            size.check_string_instances(loaded, size.budget(loaded), wiper, shunt)
+        assert caught.value.field == field
 
 
 def test_longer_switch_has_about_twice_the_on_resistance(tmp_path):
     corner = [characterise.spec_conditions(spec.load(DEFAULT))[0]]
-    short = SwitchSize(n_fingers=1, p_fingers=3)
-    long = SwitchSize(n_fingers=1, p_fingers=3, length=1.0)
+    short = SwitchSize(n_fingers=1, p_fingers=1)
+    long = SwitchSize(n_fingers=1, p_fingers=1, length=1.0)
     ratio = (characterise.characterise_switch(long, corner, tmp_path, 1)[0].ron_max
              / characterise.characterise_switch(short, corner, tmp_path, 1)[0].ron_max)
     assert 1.5 < ratio < 3.0
@@ -373,9 +501,77 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
 
     loaded = spec.load(other)
     allowance = size.budget(loaded)
-    sizing = size.SwitchSizing(SwitchSize(), 70, 100, 70, 68, "ss", 85, 2.7, 1.0, 1e-9, "sf", 1e-10, "ff", 1, [])
-    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing, size.size_unit(loaded)[1], 1e-8)
-    monkeypatch.setattr(crossings, "characterise_switch",
-                        lambda switch, corners, workdir, jobs: [point(c.name, 50.0, c.vdd, c.temp) for c in corners])
+    shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), cell="dpp_shunt")
+    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing_of(SwitchSize()), shunt,
+                      size.size_unit(loaded)[1], 1e-8, 560)
+    seen = []
+
+    def run(switch, corners, workdir, jobs):
+        seen.append(switch)
+        return [point(c.name, 50.0, c.vdd, c.temp) for c in corners]
+
+    monkeypatch.setattr(crossings, "characterise_switch", run)
     assert crossings.main([str(other), "--build", str(tmp_path)]) == 0
     assert "ss_res_low_hot_low_vcc" in (tmp_path / "crossings" / "switch.md").read_text()
+    assert seen == [SwitchSize()]
+
+
+# size report
+
+def write_default_report(path):
+    loaded = spec.load(DEFAULT)
+    allowance, unit = size.size_unit(loaded)
+    wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4))
+    shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), 2e-9, "dpp_shunt", allowance.shunt_ron_ohm, 10.3)
+    shunt.extracted_worst_ohm, shunt.extracted_corner, shunt.extracted_passes = 10.7, "ss_res_high 85 C 2.7 V", 2
+    return size.write_report(path, allowance, wiper, shunt, unit, 3e-8, 560)
+
+
+def test_report_round_trips_the_shunt(tmp_path):
+    data = write_default_report(tmp_path / "size" / "dpp_b44.json")
+    assert set(data["shunt"]) == set(data["switch"])
+    assert data["shunt"]["cell"] == "dpp_shunt" and data["shunt"]["extracted_worst_ohm"] == 10.7
+    switch, shunt, unit = size.read_report(tmp_path / "size" / "dpp_b44.json")
+    assert switch == SwitchSize(n_fingers=4, p_fingers=4)
+    assert shunt == SwitchSize(n_fingers=21, p_fingers=21)
+    assert unit.parallel == 2
+
+
+@pytest.mark.parametrize("damage", ["no_shunt", "garbled"])
+def test_a_damaged_report_fails(tmp_path, capsys, damage):
+    path = tmp_path / "size" / "dpp_b44.json"
+    data = write_default_report(path)
+    if damage == "no_shunt":
+        del data["shunt"]
+        path.write_text(json.dumps(data))
+    else:
+        path.write_text(path.read_text()[:200])
+    with pytest.raises(ValueError, match="not a size report"):
+        size.read_report(path)
+    with pytest.raises(SystemExit, match="luatap size"):
+        cli.main(["--build", str(tmp_path), "netlist"])
+    assert crossings.main(["--build", str(tmp_path)]) == 2
+    assert "not a size report" in capsys.readouterr().err
+
+
+def test_netlists_follow_the_report(tmp_path, capsys):
+    write_default_report(tmp_path / "size" / "dpp_b44.json")
+    assert cli.main(["--build", str(tmp_path), "netlist"]) == 0
+    text = (tmp_path / "netlist" / "dpp_shunt.spice").read_text()
+    assert text.count("XMN") == 21 and text.count("XMP") == 21 and "w=72.0" in text
+    assert (tmp_path / "netlist" / "dpp_switch.spice").read_text().count("XMN") == 4
+
+
+def test_size_prints_the_shunt_against_its_budget(tmp_path, capsys):
+    loaded = spec.load(DEFAULT)
+    allowance, unit = size.size_unit(loaded)
+    wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4))
+    shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), 2e-9, "dpp_shunt", allowance.shunt_ron_ohm, 10.3)
+    shunt.extracted_worst_ohm, shunt.extracted_corner, shunt.extracted_passes = 10.7, "ss_res_high 85 C 2.7 V", 2
+    cli.print_sizing(allowance, wiper, shunt, unit, 3e-8, 560)
+    lines = {line.split(":")[0]: line for line in capsys.readouterr().out.splitlines()}
+    assert lines["shunt"].startswith("shunt: 21 x 24 um n, 21 x 72 um p")
+    assert "worst R_on 10.30 Ohm at ss 85 C 2.7 V against 10.95 Ohm" in lines["shunt"]
+    assert lines["shunt, extracted"].startswith("shunt, extracted: worst R_on 10.70 Ohm at ss_res_high 85 C 2.7 V "
+                                                "against 10.95 Ohm, 2 layout passes")
+    assert lines["instances"].startswith("instances: 560 ")
