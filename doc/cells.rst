@@ -1,7 +1,7 @@
 Switch and unit resistor cells
 ==============================
 
-The potentiometer is built from two central cells. ``dpp_switch`` is the bidirectional wiper and shunt switch, and ``dpp_unit`` is the unit resistor R0 of the string. Both are sized by ``luatap size`` from a specification (specs/dpp_50k.toml by default), netlisted from luatap/templates/ and laid out by luatap/layout/. The port order of each cell is defined once in luatap/cells.py, and tests/test_netlist.py holds the templates, signoff/dpp.toml and the tables below to it.
+The potentiometer is built from three central cells. ``dpp_switch`` is the bidirectional wiper switch, ``dpp_shunt`` is the same switch sized to bridge a bulk block of the shunt zones, and ``dpp_unit`` is the unit resistor R0 of the string. All three are sized by ``luatap size`` from a specification (specs/dpp_50k.toml by default), netlisted from luatap/templates/ and laid out by luatap/layout/. The port order of each cell is defined once in luatap/cells.py, and tests/test_netlist.py holds the templates, signoff/dpp.toml and the tables below to it.
 
 Budgets
 -------
@@ -25,15 +25,22 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - the smaller of ``sigma_u`` and 0.7 of ``dnl_lsb`` over 3.5 sigma of the largest carry, where 2^bits - 1 units change sides
      - 0.6 %, set by ``sigma_u`` (DNL allows 0.626 %)
    * - switch VCC current
-     - the wiper switches and 2c shunt switches, the shunts counted by their width against a wiper switch, at most half of ``iq_a``
-     - 0.11 uA
+     - the 2^fine_bits wiper switches and 2c shunt switches, each at its own worst VCC current, at most half of ``iq_a``
+     - 0.090 uA
+   * - kit MOSFET instances of the string's switches
+     - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers and 4 ties, at most 600, which leaves 200 of the block's 800 for the decoder
+     - 560
 
-R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on, which the wiper-voltage model will replace by each shunt's R_on at its own voltage. The shunt budget enters the centring of R0. The shunt switch itself is not sized yet (``luatap:arch:bulk``).
+R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on, which the wiper-voltage model will replace by each shunt's R_on at its own voltage. The shunt budget enters the centring of R0 and sizes the shunt switch.
 
-Switch (dpp_switch)
--------------------
+String switches of more than 600 instances are refused with an error that names the field that would mend the count. Where the larger part (the wiper stage or the shunts) at one finger a switch would bring the count within 600, the error names the field that sets that part's R_on budget. The smaller part is tried next in the same way. Otherwise the error names ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` where it is not.
 
-The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+Switch (dpp_switch) and shunt switch (dpp_shunt)
+------------------------------------------------
+
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (72 um p fingers beside 24 um n fingers at the default ratio of 3). The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a 24 um one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+
+The shunt switch ``dpp_shunt`` is the same circuit under its own subcircuit name, rendered from the switch's template and drawn by the switch's layout generator. The two cells have the ports below.
 
 .. list-table::
    :header-rows: 1
@@ -60,14 +67,14 @@ The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch
 
 In steady state OFF equals ONB and OFFB equals ON. The decoder drives the two pairs from non-overlapping phases, so that the bulk ties release before the pass devices close and the pass devices open before the bulk ties return.
 
-Sizing
-~~~~~~
+Wiper switch sizing
+~~~~~~~~~~~~~~~~~~~
 
-The characterisation runs benches/switch.sp on the schematic at every process and resistor corner that the locked corners use (tt, ss with high resistors, ff with low resistors, sf and fs), each at ``supply.vcc_min`` and ``supply.vcc_max`` and at ``temperature.min_c``, 27 C and ``temperature.max_c`` (27 C only where the range holds it). That is 30 conditions for the default specification, and tests/test_size.py holds every condition of the locked switch and linearity rows to this set. The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 4 mV steps, with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current, and it prints the largest current that one switch draws from its own VCC source.
+The characterisation runs benches/switch.sp on the schematic at every process and resistor corner that the locked corners use (tt, ss with high resistors, ff with low resistors, sf and fs), each at ``supply.vcc_min`` and ``supply.vcc_max`` and at ``temperature.min_c``, 27 C and ``temperature.max_c`` (27 C only where the range holds it). That is 30 conditions for the default specification, and tests/test_size.py holds every condition of the locked switch and linearity rows to this set. The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 250 steps of 0.4 % of VCC (10.8 mV at 2.7 V), with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current, and it prints the largest current that one switch draws from its own VCC source.
 
-The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch, scales R_on as 1/W to the wiper budget, rounds up to whole 24 um n fingers with p fingers of at most the same width, and characterises the result again. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``supply.vcc_min``. At 1.8 V the reference switch reaches 14.4 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 344 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
+The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch (2 x 20 um n, 2 x 60 um p), scales R_on as 1/W to the wiper budget, rounds up to whole 24 um n fingers with as many p fingers, and characterises the result again. Where it misses the budget, the tool adds fingers in proportion to the excess, at least one a pass and at most four passes. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` otherwise. At 1.8 V the reference switch reaches 14.5 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 345 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
 
-The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool adds fingers in proportion to the excess, at least one a pass and at most four passes, until the extracted switch meets the budget. The layout reference explains the extracted loss of the first size.
+The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool adds fingers in the same way, at most four passes, until the extracted switch meets the budget. The layout reference explains the extracted loss of the first size.
 
 .. list-table:: Sizing figures (``make`` on the default specification)
    :header-rows: 1
@@ -75,23 +82,23 @@ The schematic size is then laid out, extracted with ``signoff extract`` (``paras
    * - Figure
      - Value
    * - reference switch, W_n = 40 um, worst R_on, schematic
-     - 123.3 Ohm at ss_res_high, 85 C, 2.7 V
-   * - first size, W_n = 3 x 24 um, worst R_on
-     - 68.5 Ohm schematic, 84.7 Ohm extracted
+     - 123.1 Ohm at ss_res_high, 85 C, 2.7 V
+   * - first size, W_n = 3 x 24 um, W_p = 3 x 72 um, worst R_on
+     - 68.4 Ohm schematic, 85.1 Ohm extracted
    * - chosen size
-     - W_n = 4 x 24 um, W_p = 12 x 24 um, L = 0.5 um
+     - W_n = 4 x 24 um, W_p = 4 x 72 um, L = 0.5 um, 12 kit MOSFET instances
    * - worst R_on of the chosen size, schematic
-     - 51.4 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 51.4 Ohm)
+     - 51.3 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 51.3 Ohm)
    * - worst R_on of the chosen size, extracted
-     - 60.5 Ohm at ss_res_high, 85 C, 2.7 V (also ``signoff run``, ``switch_ron``)
+     - 61.2 Ohm at ss_res_high, 85 C, 2.7 V (also ``signoff run``, ``switch_ron``)
    * - worst off-leakage of the chosen size, schematic
      - 23.5 nA at sf, 85 C, 5.5 V (``signoff run`` on the extracted switch, stretch row ``switch_ioff``, also 23.5 nA)
    * - worst VCC current of one switch, schematic
-     - 1.66 nA at ff_res_low, 85 C, 5.5 V
+     - 1.57 nA at ff_res_low, 85 C, 5.5 V
    * - cell area
      - see the size table of the layout reference
 
-The wider switch misses the 22 nA off-leakage stretch row, which the 3-finger switch met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
+The wider switch misses the 22 nA off-leakage stretch row, which an earlier 3-finger switch of nine 24 um p fingers met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
 
 The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor and resistor corners that the locked corners do not combine. The schematic switch holds no resistor, so its figures equal those of the characterisation at the same process, supply and temperature, and none exceeds the worst case above.
 
@@ -106,18 +113,18 @@ The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor 
    * - ss, res low
      - 2.7
      - 85
-     - 51.4
+     - 51.3
      - 8.0e-10
    * - ss, res low
      - 2.7
      - -40
-     - 48.8
-     - 3.5e-11
+     - 48.7
+     - 1.4e-11
    * - ff, res high
      - 2.7
      - -40
-     - 35.6
-     - 3.6e-11
+     - 35.7
+     - 1.4e-11
    * - ff, res high
      - 5.5
      - 85
@@ -127,12 +134,43 @@ The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor 
      - 2.7
      - -40
      - 41.5
-     - 3.7e-11
+     - 1.5e-11
    * - fs, res low
      - 5.5
      - 85
      - 22.4
      - 2.0e-9
+
+Shunt switch sizing
+~~~~~~~~~~~~~~~~~~~
+
+The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again at every condition, and fingers are added in the same way until the extracted shunt meets the budget. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
+
+The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extracted netlists the tool adds a ``dpp_switch`` subcircuit that holds one ``dpp_shunt`` (``characterise.bench_alias``), so the same bench runs on the shunt unchanged.
+
+.. list-table:: Shunt switch figures (``make`` on the default specification)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - budget
+     - 10.95 Ohm, set by ``zse_lsb``
+   * - first size, W_n = 19 x 24 um, W_p = 19 x 72 um, worst R_on
+     - 10.80 Ohm schematic, 11.83 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
+   * - chosen size
+     - W_n = 21 x 24 um, W_p = 21 x 72 um, L = 0.5 um, 46 kit MOSFET instances
+   * - worst R_on of the chosen size, schematic
+     - 9.77 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the wiper switch, 9.77 Ohm), 4.32 Ohm at 5.5 V
+   * - worst R_on of the chosen size, extracted
+     - 10.72 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 0.94 V, 5.63 Ohm at 5.5 V, after two layout passes
+   * - worst off-leakage and VCC current, schematic
+     - 118 nA at sf, 85 C, 5.5 V and 8.17 nA at ff_res_low, 85 C, 5.5 V
+   * - kit MOSFET instances of the string's switches
+     - 560 of 600 (16 wiper switches of 12 and 8 shunt switches of 46)
+   * - ``signoff run``
+     - DRC clean, LVS 46 devices and 8 ports match, extraction of 1105 fF and 2574 wiring resistors
+   * - cell area
+     - 3520.3 um2, see the size table of the layout reference
 
 Unit resistor (dpp_unit)
 ------------------------

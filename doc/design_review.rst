@@ -128,8 +128,8 @@ A fault hunt on the sizing rules that drive every specification field (character
    * - 18
      - The 400-instance share of the wiper stage does not hold the block to 800 kit MOSFET instances. With three p fingers to every n finger the eight shunts of b44 alone need 640 to 704 instances.
      - serious
-     - The shunt switches are not sized yet. The string's switches move to p fingers three times as wide when the shunt is sized, and the block's count is checked then.
-     - Open, in the reason of ``luatap:arch:bulk`` in signoff/pending.
+     - The p device has as many fingers as the n device, each three times as wide (72 um at the default ratio), so a switch takes n fingers, p fingers and 4 ties. The shunt switch is sized to its budget (21 n fingers for b44, 46 instances), and the string's switches are held to 600 instances, which leaves 200 of the 800 for the decoder. b44 needs 560 (16 x 12 and 8 x 46).
+     - ``tests/test_size.py::test_string_instances_just_inside_and_past``, ``test_string_instances_name_the_larger_part_in_both_orders``, ``test_string_instances_fall_back_to_length_and_supply``, ``test_shunt_over_the_string_share_is_refused_before_simulation``, and the ``instances`` line of ``luatap size``. The decoder's share is checked with the decoder (``luatap:cell:decoder``).
    * - 19
      - The instance refusal always named ``supply.vcc_min``, also where five fine bits or a 20 um gate length caused it.
      - minor

@@ -71,10 +71,12 @@ With the unit of the default specification (l 5.59 um) the GDS bbox with the tap
 (185.38 um2, signoff's ``dpp_unit.area_um2`` in the CI run of this release). A res_xhigh_po unit of 2 x w 5.73 um, l 11.04 um is
 15.17 x 17.67 um (268.05 um2) and is DRC and LVS clean (``signoff run signoff/dpp.toml --only drc,lvs``).
 
-dpp_switch
-----------
+dpp_switch and dpp_shunt
+------------------------
 
-``switch.build(size, outdir)`` draws the bulk-driven transmission gate for a ``SwitchSize``. Each device is
+``switch.build(size, outdir, cell)`` draws the bulk-driven transmission gate for a ``SwitchSize`` under the cell
+name ``dpp_switch`` (the default) or ``dpp_shunt``. The two cells are the same circuit, so everything below holds
+for both, and any other cell name raises ``ValueError``. Each device is
 drawn by the kit's generator into a cell of its own (``luatap_sw_{mn,mp,tn,tp,gn,gp}_...``, named after its
 sizes), and laygo2 places the six cells and draws the wells, the VCC tap, the straps and the pins.
 
@@ -97,15 +99,20 @@ outside, and carries a VCC tap (``tech.tap_strip``, ``mvntap``) whose diffusion 
 n-well edge. The tap has metal1 on its left side only, so that the BN and OFFB wires cross the other sides
 on metal1. Above XTN the n-well fills the whole width of the deep n-well and holds XGP, whose source is
 tied to the top side of the tap by li. The switched n-well starts exactly 4.5 um from the deep n-well
-(nwell.7) and is extended over XTP. XGN is centred in the substrate left between the two wells, at least
-0.76 um from both n-taps (diff/tap.20).
+(nwell.7) and is extended over XTP. XMP stands so that its source and drain contacts end level with XMN's at the
+top, which keeps both gate bars above the metal3 straps, so a p device taller than the n device reaches further
+down. XGN is centred in the substrate left between the two wells, at least 0.76 um from both n-taps
+(diff/tap.20).
 
 A and B are wired as a fishbone. The even source and drain contacts of XMN and XMP, counted from the left,
 are A and the odd ones are B. Every contact carries via1 and a 0.32 um metal2 strap over its whole length,
-with the generator's metal1 widened to 0.26 um under the via (via.5a). ``STRAPS_PER_NET`` (3) metal3 straps
-of each net cross both devices, B at the bottom and then A and B in turn, about 3.5 um tall and 0.5 um apart,
-and each takes every finger of its own net through a via2 column. The A straps join a metal3 spine along
-the left edge of the cell and the B straps a spine along the right edge. The top strap stays 0.5 um below
+with the generator's metal1 widened to 0.26 um under the via (via.5a). Over the contacts of the shorter pass
+device lie ``STRAPS_PER_NET`` (3) metal3 straps of each net, B at the bottom and then A and B in turn, about
+3.5 um tall at 24 um fingers and 0.5 um apart. Straps at the same pitch go on in turn down the taller device as
+far as its contacts reach (17 straps beside 72 um p fingers and 24 um n fingers). Every strap crosses both
+devices and takes, through a via2 column, each finger of its own net whose contact runs under the whole strap
+(``switch.strap_rows``). The A straps join a metal3 spine along the left edge of the cell and the B straps a
+spine along the right edge. The top strap stays 0.5 um below
 the ON and ONB wires. The ties' sources reach the nearest A finger strap by metal2, which jogs above the
 finger straps where a source does not sit over an A finger and comes down to that finger's own top. Their
 drains reach the pass device's ring by li. The BN and BP wires from XGN and XGP run on metal1 to the metal1
@@ -137,35 +144,55 @@ name thick-oxide devices because the cell draws the mv layers. The ON via stack 
 XMN's gate bar and the ONB stack at the right end of XMP's, away from the metal1 on the rings and clear of the
 on tie's A strap. A one-finger bar lies wholly under that strap and is drawn out in metal1 to its stack.
 
-Every size below was written with ``luatap.layout.build_all`` and checked with
-``signoff run signoff/dpp.toml --only drc,lvs``. The area is the ``dpp_switch.area_um2`` figure that this run
-prints, and the cell size is the one that ``switch.build`` returns. Fingers are given as count x width in um, and
-the ties' length is 0.5 um. Magic extracts one device per finger and tie, 20 for the sized switch of the default
-specification (4 x 24 um n, 12 x 24 um p).
+Every size below was written with ``luatap.layout.build_all``, one size as ``dpp_switch`` and one as
+``dpp_shunt`` in each run, and checked with ``signoff run signoff/dpp.toml --only drc,lvs``. The area is the
+``CELL.area_um2`` figure that this run prints, and the cell size is the one that ``switch.build`` returns. Fingers
+are given as count x width in um, and the ties' length is 0.5 um. Magic extracts one device per finger and tie, 12
+for the sized switch of the default specification (4 x 24 um n, 4 x 72 um p) and 46 for its shunt (21 x 24 um n,
+21 x 72 um p). The sizing splits a p finger wider than 96 um (``size.MAX_P_FINGER_WIDTH``), the widest in the
+table, into more fingers of equal width.
 
-========  =========  =====  ======  ==============  ==========  ====  ====
-n pass    p pass     L      tie w   cell (um)       area (um2)  DRC   LVS
-========  =========  =====  ======  ==============  ==========  ====  ====
-3 x 24    9 x 24     0.5    1.0     20.90 x 32.30   675.07      pass  pass
-4 x 24    12 x 24    0.5    1.0     24.06 x 32.30   777.14      pass  pass
-1 x 24    3 x 24     0.5    1.0     14.58 x 32.30   470.93      pass  pass
-1 x 24    2 x 24     0.5    1.0     13.79 x 32.30   445.42      pass  pass
-1 x 24    1 x 24     0.5    1.0     13.00 x 32.30   419.90      pass  pass
-2 x 24    5 x 24     0.5    1.0     16.95 x 32.30   547.49      pass  pass
-2 x 24    5 x 24     0.5    2.0     16.95 x 34.30   581.38      pass  pass
-4 x 24    4 x 24     0.5    1.0     17.74 x 32.30   573.00      pass  pass
-3 x 24    8 x 22.5   0.5    1.0     20.11 x 32.30   649.55      pass  pass
-3 x 20    7 x 24     0.5    1.0     19.32 x 28.93   558.93      pass  pass
-2 x 20    6 x 20     0.5    1.0     17.74 x 28.30   502.04      pass  pass
-3 x 24    9 x 24     1.0    1.0     26.90 x 32.30   868.87      pass  pass
-1 x 24    3 x 24     1.0    1.0     16.58 x 32.30   535.53      pass  pass
-3 x 24    8 x 22.5   1.0    1.0     25.61 x 32.30   827.20      pass  pass
-========  =========  =====  ======  ==============  ==========  ====  ====
+========  =========  =====  ======  ==============  ==========  ==========  ====  ====
+n pass    p pass     L      tie w   cell (um)       area (um2)  drawn as    DRC   LVS
+========  =========  =====  ======  ==============  ==========  ==========  ====  ====
+4 x 24    4 x 72     0.5    1.0     17.74 x 78.93   1400.2      dpp_switch  pass  pass
+21 x 24   21 x 72    0.5    1.0     44.60 x 78.93   3520.3      dpp_shunt   pass  pass
+23 x 24   23 x 72    0.5    1.0     47.76 x 78.93   3769.7      dpp_switch  pass  pass
+3 x 24    3 x 72     0.5    1.0     16.16 x 78.93   1275.5      dpp_shunt   pass  pass
+1 x 24    1 x 72     0.5    1.0     13.00 x 78.93   1026.1      dpp_switch  pass  pass
+2 x 24    2 x 72     0.5    2.0     14.58 x 80.93   1180.0      dpp_switch  pass  pass
+3 x 24    3 x 72     1.0    1.0     19.16 x 78.93   1512.3      dpp_shunt   pass  pass
+1 x 24    1 x 72     1.0    1.0     14.00 x 78.93   1105.0      dpp_switch  pass  pass
+4 x 24    4 x 72     1.0    1.0     21.74 x 78.93   1715.9      dpp_shunt   pass  pass
+2 x 20    2 x 60     0.5    1.0     14.58 x 66.93   975.84      dpp_shunt   pass  pass
+1 x 24    1 x 96     0.5    1.0     13.00 x 102.93  1338.1      dpp_shunt   pass  pass
+1 x 24    2 x 60     0.5    1.0     13.79 x 66.93   922.96      dpp_switch  pass  pass
+4 x 24    5 x 96     0.5    1.0     18.53 x 102.93  1907.3      dpp_shunt   pass  pass
+4 x 24    4 x 24     0.5    1.0     17.74 x 32.30   573.00      dpp_switch  pass  pass
+1 x 24    1 x 24     0.5    1.0     13.00 x 32.30   419.90      dpp_shunt   pass  pass
+3 x 24    9 x 24     0.5    1.0     20.90 x 32.30   675.07      dpp_switch  pass  pass
+4 x 24    12 x 24    0.5    1.0     24.06 x 32.30   777.14      dpp_shunt   pass  pass
+1 x 24    3 x 24     0.5    1.0     14.58 x 32.30   470.93      dpp_switch  pass  pass
+1 x 24    2 x 24     0.5    1.0     13.79 x 32.30   445.42      dpp_shunt   pass  pass
+2 x 24    5 x 24     0.5    1.0     16.95 x 32.30   547.49      dpp_switch  pass  pass
+2 x 24    5 x 24     0.5    2.0     16.95 x 34.30   581.38      dpp_shunt   pass  pass
+3 x 24    8 x 22.5   0.5    1.0     20.11 x 32.30   649.55      dpp_shunt   pass  pass
+3 x 20    7 x 24     0.5    1.0     19.32 x 30.93   597.57      dpp_switch  pass  pass
+2 x 20    6 x 20     0.5    1.0     17.74 x 28.30   502.04      dpp_switch  pass  pass
+3 x 24    9 x 24     1.0    1.0     26.90 x 32.30   868.87      dpp_shunt   pass  pass
+1 x 24    3 x 24     1.0    1.0     16.58 x 32.30   535.53      dpp_switch  pass  pass
+3 x 24    8 x 22.5   1.0    1.0     25.61 x 32.30   827.20      dpp_switch  pass  pass
+========  =========  =====  ======  ==============  ==========  ==========  ====  ====
+
+The p device sets the height of the cell, so at W_p = 3 W_n the cell is 78.93 um tall, and below the deep n-well
+the cell holds little but the metal3 straps. The 4-finger switch therefore takes 1400.2 um2, where twelve 24 um p
+fingers took 777.14 um2.
 
 With ``parasitics = "rc"`` the extracted worst R_on of the 3-finger switch lies well above its schematic figure
 (the sizing table of the cell reference). The metal above the device cells accounts for less than 0.5 Ohm of the
 difference. The rest lies in the generator's contact region as Magic's resistance extraction
-models it. The licon cuts cost 185 Ohm (n) and 585 Ohm (p) each. The outermost source or drain contact of each
+models it. On the switch of 3 x 24 um n and 9 x 24 um p fingers the licon cuts cost 185 Ohm (n) and 585 Ohm (p)
+each. The outermost source or drain contact of each
 pass device borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the
 cuts. The path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts
 alone add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further. A dummy gate
