@@ -2,7 +2,7 @@
 
 Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
-This release builds the two central cells of the block, the bulk-driven wiper switch `dpp_switch` and the unit resistor `dpp_unit`. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
+This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the switch and the unit resistor, lays out and extracts the switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of both cells. From a clean clone on this machine (8 cores, `JOBS=4`) `make` took 1 min 49 s and `make test` 51 s (279 tests), and a second `make` returned at once. A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of the three cells. With no .venv and no build on this machine (8 cores, `JOBS=3`) `make` took 12 min 56 s and `make test` 1 min 7 s (318 tests), and a second `make` returned at once. Most of that time is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -24,9 +24,9 @@ make test
 | Target | Output |
 |---|---|
 | size | BUILD/size/NAME.json (NAME is `block.name`), with the switch characterisation cached under BUILD/characterise/ |
-| netlist | BUILD/netlist/dpp_switch.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
+| netlist | BUILD/netlist/dpp_switch.spice, dpp_shunt.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
 | layout | BUILD/mag/ and BUILD/gds/, placed with laygo2 and written by Magic |
-| extract | BUILD/extracted/dpp_switch.spice and dpp_unit.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
+| extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice and dpp_unit.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
 | crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners (outside CI) |
 | test | pytest over tests/ |
@@ -40,9 +40,12 @@ signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
-switch: 4 x 24 um n, 12 x 24 um p, L 0.5 um, worst R_on 51.4 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 51.4)
-switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.66e-09 A at ff_res_low 85 C 5.5 V, string switches 1.12e-07 A
-switch, extracted: worst R_on 60.5 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+switch: 4 x 24 um n, 4 x 72 um p, L 0.5 um, worst R_on 51.3 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 51.3)
+switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.57e-09 A at ff_res_low 85 C 5.5 V, string switches 9.05e-08 A
+switch, extracted: worst R_on 61.2 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+shunt: 21 x 24 um n, 21 x 72 um p, L 0.5 um, worst R_on 9.77 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 9.77)
+shunt, extracted: worst R_on 10.72 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
+instances: 560 kit MOSFET instances in the string's switches, at most 600
 unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
 R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
 ```
@@ -51,8 +54,11 @@ R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -
 |---|---|
 | budget | what the limits leave for one closed shunt switch, for the wiper switch and for the unit's mismatch sigma, each with the field that binds it (see the cell reference) |
 | switch | n fingers x finger width, p fingers x finger width and gate length of the chosen wiper switch, and its worst schematic on-resistance over the characterisation conditions at the lowest supply, with the terminal voltage V_A where it occurs. The predicted figure is the reference switch's worst R_on scaled as 1/W. The switch is sized to the wiper budget, which is tighter than the switch R_on row (`targets.switch_ron_ohm`), because the wiper resistance row also carries the wiring |
-| switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the estimated VCC current of all switches of the string, which must stay under half of `targets.iq_a` |
+| switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the VCC current of all switches of the string (the wiper switches and the shunts, each at its own worst), which must stay under half of `targets.iq_a` |
 | switch, extracted | the worst R_on of the extracted switch (Magic, `parasitics = "rc"`) and how many layout and extraction passes were needed until it met the budget |
+| shunt | the same for the shunt switch, sized to the shunt budget over every characterisation condition at both supplies, because the ZSE and FSE rows hold at both. The predicted figure is the chosen wiper switch's worst R_on scaled as 1/W |
+| shunt, extracted | the worst R_on of the extracted shunt over every condition against the shunt budget, and its layout passes |
+| instances | the kit MOSFET instances of the string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts, which must leave 200 of the block's 800 for the decoder |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
 | R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches at their budget (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
 
@@ -62,20 +68,20 @@ R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -
 |---|---|---|---|
 | block.name | | a cell name | the report's file name and the block's name |
 | block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
-| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budget of the wiper stage |
+| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage and of the string's switches |
 | block.rhl_nominal_ohm | Ohm | 1e3 to 1e6, inside targets.rhl_ohm | R0 = rhl_nominal_ohm / 2^bits before centring, the centring band |
 | block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in, on the 0.01 um length grid |
-| supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies; the switch is sized at vcc_min |
+| supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies, with the wiper switch sized at vcc_min and the shunt at both |
 | temperature.min_c, max_c | C | -40 to 125, min under max | the characterisation and R_HL temperatures (min, 27 C where inside, max); leakage is judged at max_c |
 | kit.name | | sky130 | the kit under PDK_ROOT (PDK, if set, must name its variant sky130A) |
 | resistor.device | | res_high_po, res_xhigh_po | the unit's device, model, netlist and layout |
 | resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
-| switch.nfet, pfet | | the 5 V devices | the switch's devices in netlist and layout |
+| switch.nfet, pfet | | the 5 V devices | the devices of both switches in netlist and layout |
 | switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties keep the shortest length) |
-| switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width |
+| switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width, as many p fingers as n fingers up to 96 um each |
 | targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
 | targets.dnl_lsb | LSB | over 0 | the shunt budget (0.3 of it at the largest carry) and the sigma budget (the rest over 3.5 sigma) |
-| targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring) |
+| targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring), and with it the shunt switch |
 | targets.rw_ohm | Ohm | over 0 | the ceiling of wiper_ron_ohm |
 | targets.rhl_ohm | Ohm | min under max | the centring of R0 and the check of the R_HL range |
 | targets.iq_a | A | over 0 | the check of the switches' VCC current |
