@@ -30,17 +30,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same bench on the schematic switch
      - 0.5 s to 0.6 s (three repeats)
      - the project's ngspice runner
-<<<<<<< HEAD
    * - string bench, b44 string schematic (560 kit MOSFET instances, 992 resistors), both runs in one ngspice process, tt, 27 C, 2.7 V
      - 71.0 s (expansion 1.4 s, run 1 38.8 s, run 2 30.5 s)
      - ``luatap.stringbench`` on one core, see the string bench reference
-   * - ``make`` from a clean clone (characterisation at 30 conditions, sizing with two layout passes, layouts)
-     - 1 min 49 s
-     - clean clone with shared/ beside it, 8 cores, ``JOBS=4``
-   * - ``make test`` after it (279 tests)
-     - 51 s
-     - the same clone
-=======
    * - the same bench on the extracted shunt (three instances of 46 devices and 2574 wiring resistors each), tt, 27 C, 2.7 V
      - 27.7 s to 35.2 s (three repeats)
      - the project's ngspice runner on the extracted 21-finger shunt of ``make``
