@@ -10,7 +10,7 @@ SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract signoff crossings test clean
+.PHONY: all venv size netlist layout extract signoff crossings predict compare bench-model test clean
 
 all: layout
 
@@ -46,6 +46,17 @@ signoff: layout
 
 crossings: size
 	$(PYTHON) -m luatap.crossings $(SPEC) --build $(BUILD) --jobs $(JOBS)
+
+predict: size
+	$(LUATAP) predict $(SPEC) --jobs $(JOBS)
+
+# the model against the string's schematic in ngspice at three conditions, about a minute a run
+compare: size
+	$(PYTHON) -m luatap.compare $(SPEC) --build $(BUILD) --jobs 2
+
+# a benchmark of the model against one ngspice run of the string, not a test
+bench-model: size
+	$(PYTHON) -m luatap.bench_model $(SPEC) --build $(BUILD) --jobs $(JOBS)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

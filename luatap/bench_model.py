@@ -1,10 +1,9 @@
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
-from . import bulk, predict, spec as specification, stringbench
+from . import bulk, predict, size, spec as specification, stringbench
 from .characterise import spec_conditions
 
 
@@ -19,7 +18,7 @@ def main(argv=None):
     report = Path(args.build) / "size" / f"{spec.block.name}.json"
     if not report.exists():
         raise SystemExit(f"{report} is missing, run 'luatap size {args.spec}' first")
-    switch, shunt, unit = predict.sizes(json.loads(report.read_text()))
+    switch, shunt, unit = size.read_report(report)
     curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
 
     # the model, every code at every condition

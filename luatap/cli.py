@@ -1,10 +1,9 @@
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
 
-from . import netlist, size, spec as specification
+from . import netlist, predict, size, spec as specification
 
 DEFAULT_SPEC = "specs/dpp_50k.toml"
 
@@ -40,6 +39,12 @@ def print_sizing(allowance, switch, shunt, unit, current, count):
           f"{unit.rhl_min_ohm:.0f} Ohm at {unit.rhl_min_at} to {unit.rhl_max_ohm:.0f} Ohm at {unit.rhl_max_at}")
 
 
+def print_prediction(summary):
+    for name, entry in summary.items():
+        code = "" if entry["code"] is None else f", code {entry['code']}"
+        print(f"predicted {name}: {entry['value']:.4g} at {entry['at']}{code}")
+
+
 def command_size(args):
     spec = specification.load(args.spec)
     allowance, unit = size.size_unit(spec)
@@ -52,9 +57,17 @@ def command_size(args):
         shunt = size.close_on_layout(spec, allowance, shunt, args.build, args.jobs)
     count = size.check_string_instances(spec, allowance, switch.size, shunt.size)
     current = size.check_supply_current(spec, switch, shunt)
-    path = report_path(args.build, spec)
-    size.write_report(path, allowance, switch, shunt, unit, current, count)
+
+    # the string's figures from the wiper-voltage model, on the schematic switch curves
+    curves = predict.switch_curves(spec, switch.size, characterised / "switch", args.jobs)
+    results = predict.predict(spec, switch.size, shunt.size, unit.size, curves)
+    summary = predict.worst(spec, results)
+    prediction = {"worst": summary, "conditions": predict.figures_dict(results)}
     print_sizing(allowance, switch, shunt, unit, current, count)
+    print_prediction(summary)
+    predict.check(spec, summary)
+    path = report_path(args.build, spec)
+    size.write_report(path, allowance, switch, shunt, unit, current, count, prediction)
     print(f"wrote {path}")
     return 0
 
@@ -86,22 +99,18 @@ def command_layout(args):
 
 
 def command_predict(args):
-    from . import predict
-
     spec = specification.load(args.spec)
     path = report_path(args.build, spec)
     if not path.exists():
         raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
     try:
-        switch, shunt, unit = predict.sizes(json.loads(path.read_text()))
+        switch, shunt, unit = size.read_report(path)
     except ValueError as error:
-        raise SystemExit(f"{path}: {error}, run 'luatap size {args.spec}' again")
+        raise SystemExit(f"{error}, run 'luatap size {args.spec}' again")
     curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
     results = predict.predict(spec, switch, shunt, unit, curves)
     print(predict.table(results))
-    for name, entry in predict.worst(spec, results).items():
-        code = "" if entry["code"] is None else f", code {entry['code']}"
-        print(f"worst {name}: {entry['value']:.4g} at {entry['at']}{code}")
+    print_prediction(predict.worst(spec, results))
     written = predict.write_csv(Path(args.build) / "predict" / f"{spec.block.name}.csv", results)
     print(f"wrote {written}")
     return 0

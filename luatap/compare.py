@@ -1,10 +1,9 @@
 import argparse
-import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bulk, invariants, linearity, model, predict, spec as specification, stringbench
+from . import bulk, invariants, linearity, model, predict, size, spec as specification, stringbench
 from .characterise import locked_corners
 
 # one condition of each kind: nominal, slow and hot with high resistors, fast and cold at the high supply
@@ -57,7 +56,7 @@ def main(argv=None):
     report = Path(args.build) / "size" / f"{spec.block.name}.json"
     if not report.exists():
         raise SystemExit(f"{report} is missing, run 'luatap size {args.spec}' first")
-    switch, shunt, unit = predict.sizes(json.loads(report.read_text()))
+    switch, shunt, unit = size.read_report(report)
     failed = False
     for corner, run, outcomes in compare(spec, switch, shunt, unit, args.build, args.jobs):
         print(f"{predict.condition_text(corner)}: ngspice {run.seconds:.0f} s")

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from . import bulk, linearity, model
 from .bulk import SHUNT_CELL, SWITCH_CELL
-from .cells import SwitchSize, UnitSize
 from .characterise import characterise_switch, spec_conditions
 from .spec import SpecError
 
@@ -16,15 +15,6 @@ LIMITED = (
     ("fse_lsb", "targets.fse_lsb", False),
     ("rw_ohm", "targets.rw_ohm", True),
 )
-
-
-def sizes(data):
-    """Wiper switch, shunt and unit sizes of a size report."""
-    try:
-        return (SwitchSize(**data["switch"]["size"]), SwitchSize(**data["shunt"]["size"]),
-                UnitSize(**data["unit"]["size"]))
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"the size report has no usable {error} entry") from None
 
 
 def switch_curves(spec, switch, workdir, jobs=4):

@@ -470,6 +470,10 @@ def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
     """Add fingers until the extracted switch cell meets its target, with its wiring and contacts."""
     cell = sizing.cell
     conditions = ron_conditions(spec, cell)
+    if cell == SHUNT:
+        # The extracted shunt takes about 30 s a run. Its schematic R_on at the other supply is about
+        # half, which the wiring cannot close, so the extracted passes run at the supply of the worst.
+        conditions = [corner for corner in conditions if corner.vdd == sizing.worst_vdd]
     size = sizing.size
     for passes in range(1, MAX_PASSES + 1):
         text = extract_switch(size, build, jobs, cell)
@@ -494,11 +498,13 @@ def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
     return sizing
 
 
-def write_report(path, allowance, switch, shunt, unit, switch_current, switch_instances):
+def write_report(path, allowance, switch, shunt, unit, switch_current, switch_instances, prediction=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {"budget": asdict(allowance), "switch": asdict(switch), "shunt": asdict(shunt), "unit": asdict(unit),
             "switch_supply_current_a": switch_current, "string_switch_instances": switch_instances}
+    if prediction is not None:
+        data["prediction"] = prediction
     path.write_text(json.dumps(data, indent=2) + "\n")
     return data
 

@@ -46,14 +46,8 @@ class StringFigures:
     times: dict = field(default_factory=dict)
 
 
-def shunt_cell(size):
-    """dpp_shunt as the switch template at the shunt's size."""
-    text = render("dpp_switch", size=size)
-    return re.sub(r"^(\.subckt|\.ends) dpp_switch\b", r"\1 dpp_shunt", text, flags=re.MULTILINE)
-
-
 def cells(string, switch, shunt, unit):
-    return "".join([render("dpp_unit", size=unit), render("dpp_switch", size=switch), shunt_cell(shunt),
+    return "".join([render("dpp_unit", size=unit), render("dpp_switch", size=switch), render("dpp_shunt", size=shunt),
                     render_string(string)])
 
 

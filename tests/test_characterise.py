@@ -197,7 +197,7 @@ def test_extracted_pass_names_the_binding_wiper_field(monkeypatch):
     assert caught.value.field == "targets.switch_ron_ohm"
 
 
-def test_extracted_shunt_names_the_shunt_field_at_both_supplies(monkeypatch):
+def test_extracted_shunt_names_the_shunt_field(monkeypatch):
     calls, cells, corners = [], [], []
     fake_extraction(monkeypatch, 75.0, calls, cells, corners)
     loaded = spec.load(DEFAULT)
@@ -207,7 +207,19 @@ def test_extracted_shunt_names_the_shunt_field_at_both_supplies(monkeypatch):
     assert caught.value.field == allowance.shunt_field == "targets.zse_lsb"
     assert "shunt" in str(caught.value)
     assert set(cells) == {"dpp_shunt"}
-    assert set(map(tuple, (vdds for _, vdds in corners))) == {(2.7, 5.5)}
+
+
+@pytest.mark.parametrize("worst_vdd", [2.7, 5.5])
+def test_extracted_shunt_runs_at_the_supply_of_its_schematic_worst(monkeypatch, worst_vdd):
+    calls, cells, corners = [], [], []
+    fake_extraction(monkeypatch, 75.0, calls, cells, corners)
+    loaded = spec.load(DEFAULT)
+    allowance = size.budget(loaded)
+    sizing = size_for(SwitchSize(), allowance.shunt_ron_ohm, "dpp_shunt")
+    sizing.worst_vdd = worst_vdd
+    with pytest.raises(spec.SpecError):
+        size.close_on_layout(loaded, allowance, sizing, jobs=1)
+    assert set(map(tuple, (vdds for _, vdds in corners))) == {(worst_vdd,)}
 
 
 def test_extraction_runs_in_any_build_folder(tmp_path):

@@ -59,17 +59,6 @@ def test_check_refuses_rhl_outside_the_row(values):
         predict.check(SPEC, predict.worst(SPEC, [(LOW, None, figures(**values))]))
 
 
-def test_sizes_need_every_cell():
-    entry = {"size": {"n_width": 24.0, "n_fingers": 4, "p_width": 72.0, "p_fingers": 4}}
-    unit = {"size": {"width": 5.73, "length": 5.59, "parallel": 2}}
-    switch, shunt, _ = predict.sizes({"switch": entry, "shunt": entry, "unit": unit})
-    assert switch == shunt and switch.wn == 96.0
-    with pytest.raises(ValueError, match="shunt"):
-        predict.sizes({"switch": entry, "unit": unit})
-    with pytest.raises(ValueError):
-        predict.sizes({"switch": entry, "shunt": {"size": {"fingers": 3}}, "unit": unit})
-
-
 def test_csv_holds_every_code_of_every_condition(tmp_path):
     count = 256
     codes = np.arange(count)

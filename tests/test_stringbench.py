@@ -69,7 +69,7 @@ def test_times_need_every_figure():
 # deck
 
 def test_shunt_is_the_switch_at_the_shunt_size():
-    text = stringbench.shunt_cell(SHUNT)
+    text = netlist.render("dpp_shunt", size=SHUNT)
     assert ".subckt dpp_shunt A B ON ONB OFF OFFB VCC GND" in text
     assert ".ends dpp_shunt" in text
     assert "dpp_switch" not in "\n".join(line for line in text.splitlines() if line.startswith("."))
