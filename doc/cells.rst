@@ -31,7 +31,7 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers and 4 ties, at most 600, which leaves 200 of the block's 800 for the decoder
      - 560
 
-R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on, which the wiper-voltage model will replace by each shunt's R_on at its own voltage. The shunt budget enters the centring of R0 and sizes the shunt switch.
+R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on. They stay as budgets, and the wiper-voltage model (doc/model.rst) then predicts the figures with each shunt at its own voltage, so ``luatap size`` refuses a block whose predicted INL, DNL, ZSE, FSE, R_W or R_HL misses its limit. The shunt budget enters the centring of R0 and sizes the shunt switch.
 
 String switches of more than 600 instances are refused with an error that names the field that would mend the count. Where the larger part (the wiper stage or the shunts) at one finger a switch would bring the count within 600, the error names the field that sets that part's R_on budget. The smaller part is tried next in the same way. Otherwise the error names ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` where it is not.
 

@@ -158,8 +158,8 @@ A fault hunt on the sizing rules that drive every specification field (character
    * - 23
      - The DNL and INL counts of closed shunts assume equal R_on in every shunt. With each shunt's R_on at its own voltage (0.64 to 1.0 of the worst at ss, 85 C) and the largest block next to L, the carry change is 2.13 shunts against 2, and the INL distance 1.65 against 1.25.
      - minor
-     - The wiper-voltage model solves each shunt at its own voltage and fixes the block order. The shares stay as budgets until then.
-     - Open, ``luatap:model:wiper_voltage`` and ``luatap:arch:bulk`` in signoff/pending.
+     - The shares stay as budgets. The wiper-voltage model solves each shunt at its own voltage with the smallest blocks next to L and H, and ``luatap size`` refuses a block whose predicted figures miss the limits. For the default block the model predicts 0.059 LSB of DNL at the 127 to 128 carry (ff_res_low, 85 C, 2.7 V) against the 0.15 LSB that the DNL share allows.
+     - ``tests/test_model.py::test_each_switch_takes_its_own_voltage``, ``tests/test_predict.py::test_check_just_inside_and_past_each_limit``, and the model against ngspice in ``tests/test_string.py``. Figures from the ``luatap size`` run of the default block in doc/model.rst.
    * - 24
      - The carry sigma rule (sigma_u times the square root of 255) overstates the b44 carry sigma by about 1.38 (a NumPy Monte Carlo of 20,000 samples gives 11.58 sigma_u).
      - note

@@ -3,7 +3,7 @@ String bench
 
 ``luatap.stringbench`` simulates the schematic of the string (``dpp_string``, described in luatap/bulk.py) in ngspice at one condition, for given wiper switch, shunt switch and unit sizes. H is driven to VCC potential from its own source, L is held at GND and W is unloaded, so one LSB is (V(H) - V(L))/2^bits. The deck is rendered from luatap/templates/stringbench.sp.j2 and stringbench_code.sp.j2. Both runs below share one ngspice process, so the kit models are expanded once.
 
-Until the switch template gains its own ``dpp_shunt`` cell, the shunt is the ``dpp_switch`` template at the shunt's size under the name ``dpp_shunt`` (``stringbench.shunt_cell``).
+The deck holds the schematic cells ``dpp_unit``, ``dpp_switch`` and ``dpp_shunt`` as luatap.netlist renders them.
 
 Testbench
 ---------
@@ -101,6 +101,8 @@ The bench sets ``reltol=1e-4``, ``itl1=1000`` and ``itl2=1000`` and keeps the ot
      - 1.3e-4
 
 Run 1 does not move under the tighter options, but run 2 broke the sum at 96 codes (reltol 1e-5) and 162 codes (reltol 3e-5) of 256. The likely cause is the wells of closed switches. The on-state tie of a closed switch has no gate drive where terminal A lies near the rail that drives its gate (the n tie near H, the p tie near L), so that well floats and is held only by junction leakage and gmin. Newton converges slowly on those nodes, and at tight tolerances a sweep can settle in a state that is not a solution. In a sweep of run 1 at reltol 1e-6 such a state drew up to 6.7 nA more from H than reached L (0.4 nA otherwise). An operating point given that state as its node set returned to the normal one.
+
+The sum leaves a larger residue at the high supply. At ff_res_low, 5.5 V and -40 C it misses 1e-4 at code 0 (1.48e-4, ``make compare``), and tighter or looser reltol and a gmin of 1e-15 leave it within 5 % of that. An operating point at code 0 shows the cause. About 20 nA flows from the VCC source into the lower shunt zone at -40 C and at 27 C alike, which in normal operation leaves through L. With L open it leaves through the held tap instead, so the current read at the drive is that much larger and R_HW comes out about 6 Ohm low. The sum is therefore held at tt only, and the ff_res_low case stands as a listed miss in tests/test_string.py.
 
 Run time
 --------

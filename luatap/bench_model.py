@@ -31,12 +31,14 @@ def main(argv=None):
     corner = spec_conditions(spec)[0]
     start = time.perf_counter()
     folder = Path(args.build) / "bench_model" / corner.name
-    stringbench.run(bulk.for_spec(spec), switch, shunt, unit, corner, folder)
+    run = stringbench.run(bulk.for_spec(spec), switch, shunt, unit, corner, folder)
     ngspice_seconds = time.perf_counter() - start
 
     print(f"model: {len(curves)} conditions x {2**spec.bits} codes in {model_seconds:.2f} s, "
           f"{per_condition * 1e3:.1f} ms a condition")
-    print(f"ngspice: string schematic at {predict.condition_text(corner)}, both sweeps, in {ngspice_seconds:.1f} s")
+    print(f"ngspice: string schematic at {predict.condition_text(corner)} in {ngspice_seconds:.1f} s, of which "
+          f"{run.times['run 1']:.1f} s for the normal and loaded sweeps and {run.times['run 2']:.1f} s for the "
+          f"two part sweeps")
     print(f"ratio: {ngspice_seconds / per_condition:.0f} times faster per condition")
     return 0
 

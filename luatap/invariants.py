@@ -18,6 +18,7 @@ class Outcome:
     code: int
     limit: float
     passed: bool
+    judged: bool = True
 
     def __str__(self):
         verdict = "holds" if self.passed else "fails"

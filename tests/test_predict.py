@@ -1,4 +1,5 @@
 import csv
+import tomllib
 import json
 
 import numpy as np
@@ -80,3 +81,29 @@ def test_cli_predict_needs_the_size_report(tmp_path):
     report.write_text(json.dumps({"switch": {}, "unit": {}}))
     with pytest.raises(SystemExit, match="again"):
         cli.main(["--build", str(tmp_path), "predict"])
+
+
+def test_compared_conditions_follow_the_specification():
+    from luatap import compare
+
+    chosen = [(corner.name, corner.vdd, corner.temp) for corner in compare.conditions(SPEC)]
+    assert chosen == [("tt", 2.7, 27.0), ("ss_res_high", 2.7, 85.0), ("ff_res_low", 5.5, -40.0)]
+    cold = specification.from_dict({**tomllib.loads(open("specs/dpp_50k.toml").read()),
+                                     "temperature": {"min_c": -40, "max_c": 0}})
+    assert [corner.temp for corner in compare.conditions(cold)] == [-40.0, 0.0, -40.0]
+
+
+@pytest.mark.parametrize("judged, status", [(True, 1), (False, 0)])
+def test_compare_fails_only_on_a_judged_miss(monkeypatch, tmp_path, capsys, judged, status):
+    from luatap import compare, invariants
+
+    report = tmp_path / "size" / "dpp_b44.json"
+    report.parent.mkdir(parents=True)
+    report.write_text("{}")
+    monkeypatch.setattr(compare.size, "read_report", lambda path: (None, None, None))
+    miss = invariants.Outcome("R_WL + R_HW = R_HL", 2e-4, 0, 1e-4, False, judged)
+    held = invariants.Outcome("V(W) agrees", 0.01, 3, 0.05, True)
+    run = type("Run", (), {"seconds": 1.0})
+    monkeypatch.setattr(compare, "compare", lambda *args: [(LOW, run, [held, miss])])
+    assert compare.main(["--build", str(tmp_path)]) == status
+    assert ("reported only" in capsys.readouterr().out) is not judged

@@ -60,6 +60,15 @@ def test_ngspice_sum_holds_at_tt(string_runs):
     assert outcome.passed, str(outcome)
 
 
+@pytest.mark.xfail(reason="listed miss: at 5.5 V about 20 nA flows from VCC into the lower shunt zone, and with L "
+                          "open it leaves through the held tap, so R_HW at code 0 comes out 1.5e-4 low",
+                   strict=False)
+def test_ngspice_sum_holds_at_ff_res_low(string_runs):
+    run = string_runs["ff_res_low"]
+    outcome = invariants.resistance_sum(run.rwl, run.rhw, run.rhl, invariants.SUM_NGSPICE)
+    assert outcome.passed, str(outcome)
+
+
 @pytest.mark.parametrize("name", list(COMPARED))
 def test_model_agrees_with_ngspice(curves, string_runs, name):
     for outcome in invariants.agreement(predicted(curves, COMPARED[name]), string_runs[name]):

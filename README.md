@@ -2,7 +2,7 @@
 
 Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
-This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
+This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
@@ -29,10 +29,13 @@ make test
 | extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice and dpp_unit.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
 | crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners (outside CI) |
+| predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv |
+| compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
+| bench-model | the time of the model over every code and condition against one ngspice run of the string, with the ratio (a benchmark, outside CI) |
 | test | pytest over tests/ |
 | clean | removes BUILD |
 
-Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout [SPEC] [--jobs N]`. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
+Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout|predict [SPEC] [--jobs N]`. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
 
 signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build=FOLDER` is given. The make targets pass BUILD this way.
 
@@ -48,6 +51,13 @@ shunt, extracted: worst R_on 10.72 Ohm at ss_res_high 85 C 2.7 V against 10.95 O
 instances: 560 kit MOSFET instances in the string's switches, at most 600
 unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
 R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
+predicted inl_lsb: 0.03772 at sf 85 C 2.7 V, code 143
+predicted dnl_lsb: 0.05851 at ff_res_low 85 C 2.7 V, code 128
+predicted zse_lsb: 0.1316 at ff_res_low 85 C 2.7 V
+predicted fse_lsb: 0.1333 at ff_res_low 85 C 2.7 V
+predicted rw_ohm: 51.29 at ss_res_high 85 C 2.7 V, code 161
+predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 125
+predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 ```
 
 | Line | Meaning |
@@ -60,6 +70,7 @@ R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -
 | shunt, extracted | the worst R_on of the extracted shunt over every condition against the shunt budget, and its layout passes |
 | instances | the kit MOSFET instances of the string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts, which must leave 200 of the block's 800 for the decoder |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
+| predicted | the worst of each figure of the string from the wiper-voltage model (doc/model.rst) over every condition, with the condition and the code. R_W is taken at the lowest supply, where its row holds. The model runs on the schematic switch curves, and a block whose prediction misses a limit is refused naming the target field |
 | R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches at their budget (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
 
 ## Specification fields
@@ -114,10 +125,10 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 
 | Path | Content |
 |---|---|
-| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, netlists, layout, string bench) |
+| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, the string description and its wiper-voltage model, netlists, layout, string bench) |
 | luatap/templates/ | Jinja2 SPICE templates of the cells and of the string bench deck |
 | specs/ | input specifications |
 | benches/ | ngspice testbenches, each fed from {vdd} |
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
-| tests/ | pytest, with own inputs in tests/cases/ |
-| doc/ | the cell reference, the string bench, the layout notes, run times, the design review table and its studies |
+| tests/ | pytest, with own inputs in tests/cases/ and planted bugs in tests/faults/ |
+| doc/ | the cell reference, the wiper-voltage model, the string bench, the layout notes, run times, the design review table and its studies |
