@@ -112,3 +112,72 @@ Three invariants tie the model to ngspice. The ngspice side is the string's sche
 The sum is measured with two-terminal sources on either side of the selected tap, because the quotient form (V(tap) - V(L))/I(H) + (V(H) - V(tap))/I(H) is an identity. Holding W in place of the tap adds R_W to each part, and planted bugs that do so in the model and in the bench must fail the sum. Two further planted bugs in the model, R_on doubled and H and L swapped, must fail the comparison. Each planted bug is a patch in tests/faults/ that the tests apply to a copy of the package.
 
 The wire effect is checked against the hand calculation of section 6.5 of the thesis. One 3.4 Ohm wire between wiper-stage unit 5 and tap 6 adds 3.4 Ohm/R0 to the DNL of every code 16k + 6, in the model and in ngspice within 10 % (``tests/test_string.py::test_wire_step_against_the_hand_calculation``).
+
+Listed miss
+-----------
+
+The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.48e-4 in the ``make compare`` run below). At 5.5 V about 20 nA flows from VCC into the lower shunt zone (an operating point at code 0 gives 20.3 nA at -40 C and 20.3 nA at 27 C), which in normal operation leaves through L. With L open it leaves through the held tap, so R_HW comes out about 6 Ohm low at code 0, where the model and the normal-operation R_HL agree with ngspice to 2e-6. The case stays in tests/test_string.py as an expected failure (``test_ngspice_sum_holds_at_ff_res_low``) and does not fail CI. The model leaves this leakage out.
+
+Predicted figures of the default block
+--------------------------------------
+
+The figures below are from the ``luatap size`` run of specs/dpp_50k.toml in ``make JOBS=6`` on this release (wiper switch of 4 x 24 um n and 4 x 72 um p fingers, shunt of 21 x 24 um n and 21 x 72 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Figure
+     - Predicted worst
+     - Condition and code
+   * - INL
+     - 0.038 LSB
+     - sf, 85 C, 2.7 V, code 143
+   * - DNL
+     - 0.059 LSB
+     - ff_res_low, 85 C, 2.7 V, code 128 (the 127 to 128 carry)
+   * - ZSE
+     - 0.132 LSB
+     - ff_res_low, 85 C, 2.7 V
+   * - FSE
+     - 0.133 LSB
+     - ff_res_low, 85 C, 2.7 V
+   * - R_W
+     - 51.3 Ohm
+     - ss_res_high, 85 C, 2.7 V, code 161
+   * - R_HL
+     - 41.71 kOhm to 58.18 kOhm
+     - ff_res_low, -40 C, 5.5 V, code 125, and ss_res_high, 85 C, 2.7 V, code 160
+
+ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The extracted switches are about 10 % above their schematic R_on (61.2 Ohm and 10.72 Ohm against 51.3 Ohm and 9.77 Ohm), which the model will take up with the extracted block.
+
+The model against ngspice
+-------------------------
+
+``make compare`` on the same build ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The string holds 560 kit MOSFET instances (16 wiper switches of 12 and 8 shunts of 46) and 992 resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - V(W), largest difference
+     - R_W, largest difference
+     - smallest V(W) step
+     - worst (R_WL + R_HW - R_HL)/R_HL
+   * - tt, 27 C, 2.7 V
+     - 0.0003 LSB at code 195
+     - 0.008 % at code 167
+     - 0.973 LSB
+     - 5.2e-6 at code 128
+   * - ss_res_high, 85 C, 2.7 V
+     - 0.0036 LSB at code 128
+     - 0.020 % at code 0
+     - 0.973 LSB
+     - 1.1e-5 at code 128
+   * - ff_res_low, -40 C, 5.5 V
+     - 0.0009 LSB at code 21
+     - 0.116 % at code 0
+     - 0.982 LSB
+     - 1.48e-4 at code 0 (listed miss above)
+
+``make bench-model`` on the same build timed the model over 256 codes at all 30 conditions in 2.58 s (86 ms a condition) against 132.8 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs, so the model is about 1500 times faster for each condition.
