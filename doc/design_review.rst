@@ -167,3 +167,55 @@ A fault hunt on the sizing rules that drive every specification field (character
      - ``luatap:arch:ranking`` in signoff/pending.
 
 The fault hunt also found that the schematic switch has no junction areas and no deep n-well diode, so its VCC current (about 1.7 nA at 85 C) leaves out the well junctions. A probe of the kit's deep n-well diode gave 0.16 nA per 1000 um2 at 85 C and 7.6 nA at 125 C. The block's quiescent current row (``dpp:spec:iq``) is judged on the extracted block, so the estimate of the sizer only screens.
+
+Review of the wiper-voltage model
+---------------------------------
+
+A fault hunt on the wiper-voltage model, the string description, the predicted figures and their checks had only the requirements and the design description. It worked by reading, by short probes against the package and by the saved ngspice runs of ``make compare``, and wrote each finding as a failing case in tests/test_review_model.py, which passes since the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The comparison with ngspice looked only at V(W) and R_W. V(W) is a ratio, so a model with every unit at the nominal resistor corner instead of res high (12 % low) passed at ss_res_high with 0.015 LSB and 0.9 %, although R_HL is a binding row.
+     - minor
+     - R_HL is compared as well, within 1 % at every code, and V(H) and V(L) of the prediction must equal the simulation's.
+     - ``tests/test_review_model.py::test_agreement_fails_a_prediction_at_the_wrong_resistor_corner``, ``tests/test_invariants.py::test_agreement_just_inside_and_past_each_limit``, ``test_agreement_picks_the_worst_rhl_in_both_orders``, ``test_agreement_refuses_other_terminal_voltages``
+   * - 26
+     - A figure that is not a number at one condition was kept as the worst, and the check then passed a DNL of 0.9 LSB at another condition.
+     - minor
+     - The worst and the check raise on any figure that is not finite.
+     - ``test_nan_at_one_condition_does_not_hide_a_miss_at_another``, ``test_nan_string_resistance_does_not_hide_a_miss``, ``test_check_refuses_a_summary_that_is_not_a_number``
+   * - 27
+     - The monotonic check held with an LSB of zero or below, also for a falling V(W).
+     - minor
+     - The LSB must be finite and positive.
+     - ``test_monotonic_refuses_a_step_that_is_not_positive``
+   * - 28
+     - A switch curve that stops short of the supply was accepted, so R_on beyond it was held at its last value, and a negative R_on gave a positive R_W figure.
+     - minor
+     - A curve must reach both rails within one step and hold a positive R_on, and the figures refuse an R_W that is not positive.
+     - ``test_curve_that_stops_short_of_the_supply_is_refused``, ``test_curve_without_a_positive_resistance_is_refused``, ``test_figures_refuse_a_negative_wiper_resistance``
+   * - 29
+     - A wire resistance that is not a number was dropped as zero, and an infinite one opened the string.
+     - minor
+     - The string refuses a wire that is not a finite, non-negative resistance.
+     - ``test_wire_that_is_not_a_finite_resistance_is_refused``
+   * - 30
+     - Each solution settled to 1 uV on its own, so with a steep R_on(V) the two parts of the string took R_on values up to the slope times 1 uV apart, and a correct model missed its own 1e-9 sum (1.6e-8 with a 3 kOhm peak).
+     - note
+     - The passes settle to 1 nV and the part solutions start from normal operation. The default block settles in four passes at every condition.
+     - ``test_sum_holds_with_a_steep_switch_curve``
+   * - 31
+     - A refused block left the previous size report in place, so ``luatap netlist`` and ``layout`` run directly went on with sizes that no longer matched the specification.
+     - note
+     - ``luatap size`` removes the report before it sizes.
+     - ``test_refused_block_leaves_no_sizes_for_the_later_steps``
+
+The hunt also noted that the 0.05 LSB V(W) tolerance cannot tell the shunt R_on within about 45 % (every shunt at 1.5 or 0.5 times its R_on still passed at ff_res_low), and that the predicted figures use the schematic switch curves and no wiring. Both stand until the model is compared with the extracted block (``luatap:extract:model_vs_extracted``). Checks that held: terminal A and the current direction of the curve, the chain folding and the wire position for every split from two to six fine bits (the rendered netlist solved with ideal elements equals the model to 4e-11 V), the figure definitions and their worst picks, the mismatch draws per device, and the planted patches, where a crash errors the test instead of counting as a catch.

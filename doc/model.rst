@@ -61,7 +61,7 @@ Network and solution
 
 Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A chain of units whose inner nets join nothing else is folded into one branch, the sum of its units, which leaves 26 nodes for b44.
 
-Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 uV. The pass count is limited to 30, and a solution that does not settle raises an error. Three passes settle every condition of the default block.
+Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 nV. A 1 uV limit would leave the two parts of the string up to the slope of R_on(V) times 1 uV apart, which a steep curve turns into 1e-8 of R_HL against the 1e-9 of the sum. The pass count is limited to 30, and a solution that does not settle raises an error. The three other solutions below start from the normal operating point. Four passes settle every condition of the default block. A curve is refused unless its V_A sweep reaches both rails and R_on is positive throughout.
 
 Four solutions are made at each condition.
 
@@ -106,10 +106,10 @@ Three invariants tie the model to ngspice. The ngspice side is the string's sche
      - 1e-9 relative in the model, 1e-4 in ngspice
      - the model at every locked condition, ngspice at tt
    * - model against ngspice
-     - V(W) within 0.05 LSB and R_W within 5 % at every code
+     - V(W) within 0.05 LSB, R_W within 5 % and R_HL within 1 % at every code, with V(H) and V(L) equal
      - the three ngspice conditions above
 
-The sum is measured with two-terminal sources on either side of the selected tap, because the quotient form (V(tap) - V(L))/I(H) + (V(H) - V(tap))/I(H) is an identity. Holding W in place of the tap adds R_W to each part, and planted bugs that do so in the model and in the bench must fail the sum. Two further planted bugs in the model, R_on doubled and H and L swapped, must fail the comparison. Each planted bug is a patch in tests/faults/ that the tests apply to a copy of the package.
+V(W) is a ratio and hardly moves when every unit is off by the same fraction, so a model at the wrong resistor corner would pass on V(W) and R_W alone. R_HL is therefore compared as well. The sum is measured with two-terminal sources on either side of the selected tap, because the quotient form (V(tap) - V(L))/I(H) + (V(H) - V(tap))/I(H) is an identity. Holding W in place of the tap adds R_W to each part, and planted bugs that do so in the model and in the bench must fail the sum. Two further planted bugs in the model, R_on doubled and H and L swapped, must fail the comparison. Each planted bug is a patch in tests/faults/ that the tests apply to a copy of the package.
 
 The wire effect is checked against the hand calculation of section 6.5 of the thesis. One 3.4 Ohm wire between wiper-stage unit 5 and tap 6 adds 3.4 Ohm/R0 to the DNL of every code 16k + 6, in the model and in ngspice within 10 % (``tests/test_string.py::test_wire_step_against_the_hand_calculation``).
 
@@ -154,7 +154,7 @@ ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The 
 The model against ngspice
 -------------------------
 
-``make compare`` on the same build ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The string holds 560 kit MOSFET instances (16 wiper switches of 12 and 8 shunts of 46) and 992 resistors.
+``make compare`` on the same build ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The R_HL column was computed afterwards from the same ngspice output files with the model of this release, which settles to 1 nV. The model's own sum stays under 1.1e-11 at the three conditions. The string holds 560 kit MOSFET instances (16 wiper switches of 12 and 8 shunts of 46) and 992 resistors.
 
 .. list-table::
    :header-rows: 1
@@ -162,21 +162,25 @@ The model against ngspice
    * - Condition
      - V(W), largest difference
      - R_W, largest difference
+     - R_HL, largest difference
      - smallest V(W) step
-     - worst (R_WL + R_HW - R_HL)/R_HL
+     - worst (R_WL + R_HW - R_HL)/R_HL in ngspice
    * - tt, 27 C, 2.7 V
      - 0.0003 LSB at code 195
      - 0.008 % at code 167
+     - 9e-6 at code 239
      - 0.973 LSB
      - 5.2e-6 at code 128
    * - ss_res_high, 85 C, 2.7 V
      - 0.0036 LSB at code 128
      - 0.020 % at code 0
+     - 3.4e-5 at code 143
      - 0.973 LSB
      - 1.1e-5 at code 128
    * - ff_res_low, -40 C, 5.5 V
      - 0.0009 LSB at code 21
      - 0.116 % at code 0
+     - 7e-6 at code 239
      - 0.982 LSB
      - 1.48e-4 at code 0 (listed miss above)
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 SWITCH_CELL = "dpp_switch"
@@ -102,8 +103,8 @@ def b_string(fine_bits, coarse_bits, wires=None):
     wires = [0.0] * steps if wires is None else [float(value) for value in wires]
     if len(wires) != steps:
         raise ValueError(f"{len(wires)} wire resistances for {steps} wiper-stage segments")
-    if any(value < 0 for value in wires):
-        raise ValueError("a wire resistance is negative")
+    if not all(math.isfinite(value) and value >= 0 for value in wires):
+        raise ValueError("a wire resistance is negative or not a finite number")
     units, wire_elements, switches = [], [], []
     taps = tuple(f"tap{j}" for j in range(steps))
 

@@ -47,6 +47,8 @@ def print_prediction(summary):
 
 def command_size(args):
     spec = specification.load(args.spec)
+    # a refused block must leave no sizes behind for the later steps
+    report_path(args.build, spec).unlink(missing_ok=True)
     allowance, unit = size.size_unit(spec)
     characterised = Path(args.build) / "characterise"
     switch = size.size_switch(spec, allowance, workdir=characterised / "switch", jobs=args.jobs)

@@ -9,6 +9,9 @@ SUM_MODEL = 1e-9
 SUM_NGSPICE = 1e-4
 VW_LSB = 0.05
 RW_RELATIVE = 0.05
+# V(W) is a ratio and hides a wrong resistor corner, so R_HL is compared as well
+RHL_RELATIVE = 0.01
+TERMINAL_V = 1e-6
 
 
 @dataclass
@@ -36,6 +39,8 @@ def _row(values, name, count=None):
 
 def monotonic(vw, lsb):
     """V(W) rises with every code; worst is the smallest step in LSB."""
+    if not np.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"an LSB of {lsb} V is not a positive step")
     vw = _row(vw, "V(W)")
     if vw.size < 2:
         raise ValueError("V(W) needs two codes or more")
@@ -55,18 +60,25 @@ def resistance_sum(rwl, rhw, rhl, limit):
     return Outcome("R_WL + R_HW = R_HL", float(residue[code]), code, limit, bool(residue[code] <= limit))
 
 
-def agreement(prediction, simulation, vw_limit=VW_LSB, rw_limit=RW_RELATIVE):
-    """The prediction against a simulation: V(W) in LSB of the simulation and R_W relative to it."""
+def agreement(prediction, simulation, vw_limit=VW_LSB, rw_limit=RW_RELATIVE, rhl_limit=RHL_RELATIVE):
+    """The prediction against a simulation: V(W) in LSB of the simulation, R_W and R_HL relative to it."""
     lsb = curves(simulation).lsb
     simulated = _row(simulation.vw, "simulated V(W)")
     predicted = _row(prediction.vw, "predicted V(W)", simulated.size)
+    for name in ("vh", "vl"):
+        moved = np.abs(_row(getattr(prediction, name), f"predicted {name}", simulated.size)
+                       - _row(getattr(simulation, name), f"simulated {name}", simulated.size))
+        if np.max(moved) > TERMINAL_V:
+            raise ValueError(f"the prediction's {name} differs from the simulation's by {np.max(moved):.3g} V")
     vw = np.abs(predicted - simulated) / lsb
     vw_code = int(np.argmax(vw))
-    simulated_rw = _row(simulation.rw, "simulated R_W", simulated.size)
-    predicted_rw = _row(prediction.rw, "predicted R_W", simulated.size)
-    if np.any(simulated_rw <= 0):
-        raise ValueError("simulated R_W is not positive")
-    rw = np.abs(predicted_rw - simulated_rw) / simulated_rw
-    rw_code = int(np.argmax(rw))
-    return [Outcome("V(W) agrees", float(vw[vw_code]), vw_code, vw_limit, bool(vw[vw_code] <= vw_limit)),
-            Outcome("R_W agrees", float(rw[rw_code]), rw_code, rw_limit, bool(rw[rw_code] <= rw_limit))]
+    outcomes = [Outcome("V(W) agrees", float(vw[vw_code]), vw_code, vw_limit, bool(vw[vw_code] <= vw_limit))]
+    for name, label, limit in (("rw", "R_W", rw_limit), ("rhl", "R_HL", rhl_limit)):
+        simulated_value = _row(getattr(simulation, name), f"simulated {label}", simulated.size)
+        predicted_value = _row(getattr(prediction, name), f"predicted {label}", simulated.size)
+        if np.any(simulated_value <= 0):
+            raise ValueError(f"simulated {label} is not positive")
+        relative = np.abs(predicted_value - simulated_value) / simulated_value
+        code = int(np.argmax(relative))
+        outcomes.append(Outcome(f"{label} agrees", float(relative[code]), code, limit, bool(relative[code] <= limit)))
+    return outcomes

@@ -81,6 +81,8 @@ def figures(result):
     a = _arrays(result)
     inl, inl_code = worst_magnitude(shape.inl)
     dnl, dnl_code = worst_magnitude(shape.dnl, first=1)
+    if np.any(a["rw"] <= 0):
+        raise ValueError("R_W is not positive at every code")
     rw, rw_code = worst_magnitude(a["rw"])
     rhl = a["rhl"]
     low, high = int(np.argmin(rhl)), int(np.argmax(rhl))

@@ -4,8 +4,9 @@ import numpy as np
 
 from . import resistor
 
-# fixed-point passes on R_on(V) end when no node moves by more than this
-SETTLED_V = 1e-6
+# Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
+# parts of the string up to slope x 1 uV apart in R_on, which a steep R_on(V) turns into 1e-8 of R_HL.
+SETTLED_V = 1e-9
 MAX_PASSES = 30
 WIPER_CURRENT = 10e-6
 
@@ -24,8 +25,15 @@ class Curve:
     @classmethod
     def from_point(cls, point, size):
         va, ron = np.asarray(point.va, float), np.asarray(point.ron, float)
+        where = f"{point.corner} {point.temp:g} C {point.vdd:g} V"
         if va.size < 2 or va.shape != ron.shape or not np.all(np.isfinite(ron)) or np.any(np.diff(va) <= 0):
-            raise ModelError(f"unusable R_on curve at {point.corner} {point.temp:g} C {point.vdd:g} V")
+            raise ModelError(f"unusable R_on curve at {where}")
+        # the sweep must reach both rails, because np.interp holds the end values beyond it
+        step = np.max(np.diff(va))
+        if va[0] > step or va[-1] < point.vdd - step:
+            raise ModelError(f"unusable R_on curve at {where}: V_A spans {va[0]:g} to {va[-1]:g} V, not the supply")
+        if np.any(ron <= 0):
+            raise ModelError(f"unusable R_on curve at {where}: R_on is not positive")
         return cls(tuple(va), tuple(ron), size.wn)
 
     def at(self, va, width):
@@ -153,15 +161,16 @@ class Network:
         return matrix
 
 
-def _solve(network, fixed, curve, driven, values, injected):
+def _solve(network, fixed, curve, driven, values, injected, start=None):
     """Node voltages of every code, R_on of each closed switch taken at its own terminal A.
 
     driven and values (codes x nodes) hold the nodes forced to a voltage, injected the currents
-    forced into the others. Returns voltages, the currents that the forcing sources deliver, and
-    the pass count.
+    forced into the others. The passes start from start, or from mid-supply. Returns voltages,
+    the currents that the forcing sources deliver, and the pass count.
     """
     codes, size = driven.shape
-    voltages = np.where(driven, values, 0.5 * (values.max() + values.min()))
+    guess = 0.5 * (values.max() + values.min()) if start is None else start
+    voltages = np.where(driven, values, guess)
     for passes in range(1, MAX_PASSES + 1):
         ron = curve.at(voltages[:, network.switch_a], network.switch_width)
         g = np.where(network.closed, 1.0 / ron, 0.0)
@@ -234,22 +243,23 @@ def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     # 10 uA into W
     into_w = nothing.copy()
     into_w[:, w] = WIPER_CURRENT
-    loaded, _, more = _solve(network, fixed, curve, driven, values, into_w)
+    loaded, _, more = _solve(network, fixed, curve, driven, values, into_w, normal)
     passes = max(passes, more)
     rw = (loaded[:, w] - loaded[rows, network.tap_index]) / WIPER_CURRENT
 
-    # the string on either side of the selected tap, held at its normal voltages
+    # The string on either side of the selected tap, held at its normal voltages. These passes start
+    # from normal operation, so that each part settles on the same R_on as the whole string.
     driven, values = forcing([(l, vl)])
     driven[rows, network.tap_index] = True
     values[rows, network.tap_index] = vtap
-    lower, current, more = _solve(network, fixed, curve, driven, values, nothing)
+    lower, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
     rwl = (vtap - vl) / current[rows, network.tap_index]
 
     driven, values = forcing([(h, vh)])
     driven[rows, network.tap_index] = True
     values[rows, network.tap_index] = vtap
-    upper, current, more = _solve(network, fixed, curve, driven, values, nothing)
+    upper, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
     rhw = (vh - vtap) / current[:, h]
 

@@ -1,4 +1,5 @@
 import csv
+import math
 from dataclasses import asdict
 from pathlib import Path
 
@@ -47,12 +48,17 @@ def worst(spec, results):
             if lowest and corner.vdd != spec.supply.vcc_min:
                 continue
             value = getattr(figures, name)
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not a number at {condition_text(corner)}")
             if best is None or value > best[0]:
                 code = getattr(figures, name.replace("_lsb", "_code").replace("_ohm", "_code"), None)
                 best = (value, condition_text(corner), code)
         if best is None:
             raise ValueError(f"no condition to judge {name} at")
         summary[name] = {"value": best[0], "at": best[1], "code": best[2]}
+    for corner, _, figures in results:
+        if not (math.isfinite(figures.rhl_min_ohm) and math.isfinite(figures.rhl_max_ohm)):
+            raise ValueError(f"R_HL is not a number at {condition_text(corner)}")
     low = min(results, key=lambda item: item[2].rhl_min_ohm)
     high = max(results, key=lambda item: item[2].rhl_max_ohm)
     summary["rhl_min_ohm"] = {"value": low[2].rhl_min_ohm, "at": condition_text(low[0]),
@@ -65,6 +71,9 @@ def worst(spec, results):
 def check(spec, summary):
     """Refuse a block whose predicted figures miss the specification."""
     targets = spec.targets
+    for name, entry in summary.items():
+        if not math.isfinite(entry["value"]):
+            raise ValueError(f"the predicted {name} is not a number")
     for name, field_name, _ in LIMITED:
         limit = getattr(targets, field_name.split(".")[1])
         entry = summary[name]

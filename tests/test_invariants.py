@@ -104,23 +104,39 @@ def test_sum_refuses_garbled_input():
         invariants.resistance_sum([2e4, 2e4], [3e4, 3e4], [5e4, 0.0], 1e-4)
 
 
-def agreement(shift_lsb, rw_scale, code=2):
+def agreement(shift_lsb, rw_scale, rhl_scale=1.0, code=2):
     simulation = result([0.0, 0.25, 0.5, 0.75])
     vw = simulation.vw.copy()
     vw[code] += shift_lsb * 0.25
     rw = simulation.rw.copy()
     rw[code] *= rw_scale
-    return invariants.agreement(result(vw, rw=rw), simulation)
+    rhl = simulation.rhl.copy()
+    rhl[code] *= rhl_scale
+    return invariants.agreement(result(vw, rw=rw, rhl=rhl), simulation)
 
 
 def test_agreement_just_inside_and_past_each_limit():
-    vw, rw = agreement(0.049, 1.049)
-    assert vw.passed and rw.passed
-    vw, rw = agreement(0.051, 1.051)
-    assert not vw.passed and not rw.passed
-    assert vw.worst == pytest.approx(0.051) and rw.worst == pytest.approx(0.051)
-    vw, rw = agreement(-0.051, 0.949)
-    assert not vw.passed and not rw.passed
+    vw, rw, rhl = agreement(0.049, 1.049, 1.0099)
+    assert vw.passed and rw.passed and rhl.passed
+    vw, rw, rhl = agreement(0.051, 1.051, 1.0101)
+    assert not vw.passed and not rw.passed and not rhl.passed
+    assert vw.worst == pytest.approx(0.051) and rw.worst == pytest.approx(0.051) and rhl.worst == pytest.approx(0.0101)
+    vw, rw, rhl = agreement(-0.051, 0.949, 0.9899)
+    assert not vw.passed and not rw.passed and not rhl.passed
+
+
+@pytest.mark.parametrize("scales, code", [((1.002, 1.006), 2), ((1.006, 1.002), 1)])
+def test_agreement_picks_the_worst_rhl_in_both_orders(scales, code):
+    simulation = result([0.0, 0.25, 0.5, 0.75])
+    rhl = simulation.rhl * np.array([1.0, scales[0], scales[1], 1.0])
+    outcome = invariants.agreement(result(simulation.vw, rhl=rhl), simulation)[2]
+    assert outcome.code == code and outcome.worst == pytest.approx(0.006)
+
+
+def test_agreement_refuses_other_terminal_voltages():
+    simulation = result([0.0, 0.25, 0.5, 0.75])
+    with pytest.raises(ValueError, match="vh"):
+        invariants.agreement(result([0.0, 0.25, 0.5, 0.75], vh=1.001), simulation)
 
 
 def test_agreement_picks_the_worst_code_in_both_orders():

@@ -173,7 +173,7 @@ def test_every_split_steps_one_lsb(fine, coarse):
 def test_wire_list_must_match_the_stage():
     with pytest.raises(ValueError, match="15 wire resistances for 16"):
         bulk.b_string(4, 4, [0.0] * 15)
-    with pytest.raises(ValueError, match="negative"):
+    with pytest.raises(ValueError, match="negative or not a finite"):
         bulk.b_string(4, 4, [-1.0] + [0.0] * 15)
 
 
