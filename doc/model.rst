@@ -121,7 +121,7 @@ The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.48e-4 in
 Predicted figures of the default block
 --------------------------------------
 
-The figures below are from the ``luatap size`` run of specs/dpp_50k.toml in ``make JOBS=6`` on this release (wiper switch of 4 x 24 um n and 4 x 72 um p fingers, shunt of 21 x 24 um n and 21 x 72 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
+The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on this release (the size step of ``make bench-model``) (wiper switch of 4 x 24 um n and 4 x 72 um p fingers, shunt of 21 x 24 um n and 21 x 72 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The figures below are from the ``luatap size`` run of specs/dpp_50k.toml in ``ma
      - ss_res_high, 85 C, 2.7 V, code 161
    * - R_HL
      - 41.71 kOhm to 58.18 kOhm
-     - ff_res_low, -40 C, 5.5 V, code 125, and ss_res_high, 85 C, 2.7 V, code 160
+     - ff_res_low, -40 C, 5.5 V, code 112, and ss_res_high, 85 C, 2.7 V, code 160
 
 ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The extracted switches are about 10 % above their schematic R_on (61.2 Ohm and 10.72 Ohm against 51.3 Ohm and 9.77 Ohm), which the model will take up with the extracted block.
 
@@ -184,4 +184,4 @@ The model against ngspice
      - 0.982 LSB
      - 1.48e-4 at code 0 (listed miss above)
 
-``make bench-model`` on the same build timed the model over 256 codes at all 30 conditions in 2.58 s (86 ms a condition) against 132.8 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs, so the model is about 1500 times faster for each condition.
+``make bench-model`` on the same build, with the run limited by taskset to two cores apart from those of a CI run, timed the model over 256 codes at all 30 conditions in 3.12 s (104 ms a condition) against 91.4 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (48.1 s for the normal and loaded sweeps, 40.6 s for the two part sweeps). The model is therefore about 880 times faster for each condition.

@@ -15,43 +15,39 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same bench on the schematic switch
      - 0.5 s to 0.6 s (three repeats)
      - the project's ngspice runner
-
-The table gives the measured wall time of each run of this release. The run budget of the block allows 3 s for one switch or tempco run and 15 s for one linearity run on the extracted block.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Wall time
-     - Where it was measured
-   * - switch bench, one ngspice run on the extracted switch (three instances of 12 devices and 543 wiring resistors each), tt, 27 C, 2.7 V
-     - 2.9 s to 3.1 s (three repeats)
-     - the project's ngspice runner on the extracted 4-finger switch of ``make``
-   * - the same bench on the schematic switch
-     - 0.5 s to 0.6 s (three repeats)
-     - the project's ngspice runner
-   * - string bench, b44 string schematic (560 kit MOSFET instances, 992 resistors), both runs in one ngspice process, tt, 27 C, 2.7 V
-     - 71.0 s (expansion 1.4 s, run 1 38.8 s, run 2 30.5 s)
-     - ``luatap.stringbench`` on one core, see the string bench reference
    * - the same bench on the extracted shunt (three instances of 46 devices and 2574 wiring resistors each), tt, 27 C, 2.7 V
      - 27.7 s to 35.2 s (three repeats)
      - the project's ngspice runner on the extracted 21-finger shunt of ``make``
    * - the same bench on the schematic shunt
      - 1.8 s to 2.3 s (three repeats)
      - the project's ngspice runner
-   * - ``make`` with no .venv and no build (install, characterisation at 30 conditions, sizing of both switches with two layout passes each, layouts)
-     - 12 min 56 s
-     - worktree with shared/ beside it, 8 cores, ``JOBS=3``
-   * - ``make test`` after it (318 tests)
-     - 1 min 7 s
-     - the same worktree
+   * - string bench, b44 string schematic (560 kit MOSFET instances, 992 resistors), both runs in one ngspice process, tt, 27 C, 2.7 V
+     - 71.0 s (expansion 1.4 s, run 1 38.8 s, run 2 30.5 s)
+     - ``luatap.stringbench`` on one core, see the string bench reference
+   * - the same string bench at tt, -40 C, 2.7 V
+     - 91.4 s (run 1 48.1 s, run 2 40.6 s)
+     - ``make bench-model``, limited by taskset to two cores apart from a CI run
+   * - the same string bench at the three compared conditions, two at a time
+     - 89 s (tt, 27 C, 2.7 V), 83 s (ss_res_high, 85 C, 2.7 V), 115 s (ff_res_low, -40 C, 5.5 V)
+     - ``make compare``, 8 cores
+   * - wiper-voltage model, 256 codes at all 30 conditions, all four solutions
+     - 3.1 s (104 ms a condition)
+     - ``make bench-model``
+   * - ``make`` with no .venv and no build (install, characterisation at 30 conditions, sizing of both switches with two layout passes each, the model's prediction, layouts)
+     - 6 min 0 s
+     - the development checkout, 8 cores, ``JOBS=6``
+   * - ``make test`` after it (428 tests and one expected failure, five string bench runs among them)
+     - 5 min 52 s
+     - the same checkout, 8 cores
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
-     - 55 s (2 cores)
+     - 66 s (2 cores)
      - the CI run below
-   * - the whole of .ci/run with no .venv and no build (install, sizing with layout passes, layouts, 318 tests, ``signoff run``)
-     - 23 min 5 s
-     - worktree with shared/ beside it, empty HOME, limited to 2 cores with taskset
+   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, the tests, ``signoff run``)
+     - 20 min 19 s, of which 6 min 1 s for the tests
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the release before the model review fixes
 
-Most of ``make`` is the shunt's two extracted passes, each 30 runs of the bench on the extracted shunt, which is judged at both supplies. The 5.5 V half of them never set the worst R_on of the default block (5.63 Ohm at 5.5 V against 10.72 Ohm at 2.7 V).
+Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench on the extracted shunt at the supply where its schematic R_on is worst (2.7 V for the default block, where the schematic gives 9.77 Ohm against 4.32 Ohm at 5.5 V). The string bench runs the five kit runs of the tests two at a time in one session fixture.
+
+One linearity run of the block must fit 15 s on the extracted netlist. The normal and loaded sweeps of the string schematic alone take 39 s to 48 s, about 21 Newton iterations a code, so the block's bench and instance count will be revisited with the decoder and the block.
 
 The linearity bench of the block is not built yet, so its first extracted run is still to be timed (``luatap:extract:model_vs_extracted``).

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, and writes the netlists and layouts of the three cells. With no .venv and no build on this machine (8 cores, `JOBS=3`) `make` took 12 min 56 s and `make test` 1 min 7 s (318 tests), and a second `make` returned at once. Most of that time is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the three cells. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s, most of it five ngspice runs of the string schematic, and a second `make` returned at once. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -56,7 +56,7 @@ predicted dnl_lsb: 0.05851 at ff_res_low 85 C 2.7 V, code 128
 predicted zse_lsb: 0.1316 at ff_res_low 85 C 2.7 V
 predicted fse_lsb: 0.1333 at ff_res_low 85 C 2.7 V
 predicted rw_ohm: 51.29 at ss_res_high 85 C 2.7 V, code 161
-predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 125
+predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 112
 predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 ```
 
