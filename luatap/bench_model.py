@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import bulk, predict, size, spec as specification, stringbench
+from . import bulk, predict, stringbench
+from .cli import sized
 from .characterise import spec_conditions
 
 
@@ -14,11 +15,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    spec = specification.load(args.spec)
-    report = Path(args.build) / "size" / f"{spec.block.name}.json"
-    if not report.exists():
-        raise SystemExit(f"{report} is missing, run 'luatap size {args.spec}' first")
-    switch, shunt, unit = size.read_report(report)
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
     curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
 
     # the model, every code at every condition

@@ -74,15 +74,20 @@ def command_size(args):
     return 0
 
 
-def sizes(args):
-    spec = specification.load(args.spec)
-    path = report_path(args.build, spec)
+def sized(spec_path, build):
+    """The specification and the wiper switch, shunt and unit sizes of its size report."""
+    spec = specification.load(spec_path)
+    path = report_path(build, spec)
     if not path.exists():
-        raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
+        raise SystemExit(f"{path} is missing, run 'luatap size {spec_path}' first")
     try:
-        return size.read_report(path)
+        return spec, size.read_report(path)
     except ValueError as error:
-        raise SystemExit(f"{error}, run 'luatap size {args.spec}' again") from None
+        raise SystemExit(f"{error}, run 'luatap size {spec_path}' again") from None
+
+
+def sizes(args):
+    return sized(args.spec, args.build)[1]
 
 
 def command_netlist(args):
@@ -101,14 +106,7 @@ def command_layout(args):
 
 
 def command_predict(args):
-    spec = specification.load(args.spec)
-    path = report_path(args.build, spec)
-    if not path.exists():
-        raise SystemExit(f"{path} is missing, run 'luatap size {args.spec}' first")
-    try:
-        switch, shunt, unit = size.read_report(path)
-    except ValueError as error:
-        raise SystemExit(f"{error}, run 'luatap size {args.spec}' again")
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
     curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
     results = predict.predict(spec, switch, shunt, unit, curves)
     print(predict.table(results))

@@ -3,7 +3,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bulk, invariants, linearity, model, predict, size, spec as specification, stringbench
+from . import bulk, invariants, linearity, model, predict, stringbench
+from .cli import sized
 from .characterise import locked_corners
 
 # one condition of each kind: nominal, slow and hot with high resistors, fast and cold at the high supply
@@ -54,11 +55,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
-    spec = specification.load(args.spec)
-    report = Path(args.build) / "size" / f"{spec.block.name}.json"
-    if not report.exists():
-        raise SystemExit(f"{report} is missing, run 'luatap size {args.spec}' first")
-    switch, shunt, unit = size.read_report(report)
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
     failed = False
     for corner, run, outcomes in compare(spec, switch, shunt, unit, args.build, args.jobs):
         print(f"{predict.condition_text(corner)}: ngspice {run.seconds:.0f} s")

@@ -5,6 +5,24 @@ import numpy as np
 FIELDS = ("vh", "vl", "vw", "vtap", "rhl", "rw")
 
 
+@dataclass
+class StringResult:
+    """Per-code arrays of a string, under the same names from the model and from ngspice."""
+    vh: np.ndarray
+    vl: np.ndarray
+    vw: np.ndarray
+    vtap: np.ndarray
+    ih: np.ndarray
+    rhl: np.ndarray
+    rw: np.ndarray
+    rwl: np.ndarray
+    rhw: np.ndarray
+
+    @property
+    def codes(self):
+        return np.arange(len(self.vw))
+
+
 def _arrays(result):
     arrays = {}
     lengths = set()

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import resistor
+from .linearity import StringResult
 
 # Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
 # parts of the string up to slope x 1 uV apart in R_on, which a steep R_on(V) turns into 1e-8 of R_HL.
@@ -48,18 +49,8 @@ class Variation:
 
 
 @dataclass
-class Prediction:
-    codes: np.ndarray
-    vh: np.ndarray
-    vl: np.ndarray
-    vw: np.ndarray
-    vtap: np.ndarray
-    ih: np.ndarray
-    rhl: np.ndarray
-    rw: np.ndarray
-    rwl: np.ndarray
-    rhw: np.ndarray
-    passes: int
+class Prediction(StringResult):
+    passes: int = 0
 
 
 class Network:
@@ -263,5 +254,5 @@ def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     passes = max(passes, more)
     rhw = (vh - vtap) / current[:, h]
 
-    return Prediction(np.arange(codes), np.full(codes, vh), np.full(codes, vl), normal[:, w], vtap, ih,
-                      (vh - vl) / ih, rw, rwl, rhw, passes)
+    return Prediction(np.full(codes, vh), np.full(codes, vl), normal[:, w], vtap, ih, (vh - vl) / ih, rw, rwl, rhw,
+                      passes)

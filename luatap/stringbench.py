@@ -7,6 +7,7 @@ import jinja2
 import numpy as np
 
 from . import ngspice
+from .linearity import StringResult
 from .netlist import render, render_string
 
 RUN1 = "run1.txt"
@@ -32,16 +33,7 @@ _env = jinja2.Environment(
 
 
 @dataclass
-class StringFigures:
-    vh: np.ndarray
-    vl: np.ndarray
-    vw: np.ndarray
-    vtap: np.ndarray
-    ih: np.ndarray
-    rhl: np.ndarray
-    rw: np.ndarray
-    rwl: np.ndarray
-    rhw: np.ndarray
+class StringFigures(StringResult):
     seconds: float = 0.0
     times: dict = field(default_factory=dict)
 

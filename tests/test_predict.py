@@ -63,7 +63,7 @@ def test_check_refuses_rhl_outside_the_row(values):
 def test_csv_holds_every_code_of_every_condition(tmp_path):
     count = 256
     codes = np.arange(count)
-    prediction = model.Prediction(codes, np.full(count, 2.7), np.zeros(count), codes * 2.7 / 256, codes * 2.7 / 256,
+    prediction = model.Prediction(np.full(count, 2.7), np.zeros(count), codes * 2.7 / 256, codes * 2.7 / 256,
                                   np.full(count, 5e-5), np.full(count, 5.4e4), np.full(count, 40.0),
                                   np.full(count, 2e4), np.full(count, 3.4e4), 2)
     path = predict.write_csv(tmp_path / "p.csv", [(LOW, prediction, None), (HIGH, prediction, None)])
@@ -97,10 +97,7 @@ def test_compared_conditions_follow_the_specification():
 def test_compare_fails_only_on_a_judged_miss(monkeypatch, tmp_path, capsys, judged, status):
     from luatap import compare, invariants
 
-    report = tmp_path / "size" / "dpp_b44.json"
-    report.parent.mkdir(parents=True)
-    report.write_text("{}")
-    monkeypatch.setattr(compare.size, "read_report", lambda path: (None, None, None))
+    monkeypatch.setattr(compare, "sized", lambda spec, build: (SPEC, (None, None, None)))
     miss = invariants.Outcome("R_WL + R_HW = R_HL", 2e-4, 0, 1e-4, False, judged)
     held = invariants.Outcome("V(W) agrees", 0.01, 3, 0.05, True)
     run = type("Run", (), {"seconds": 1.0})
