@@ -144,7 +144,7 @@ The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor 
 Shunt switch sizing
 ~~~~~~~~~~~~~~~~~~~
 
-The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again at every condition, and fingers are added in the same way until the extracted shunt meets the budget. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
+The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again, and fingers are added in the same way until the extracted shunt meets the budget. The extracted shunt takes about 30 s a run, so its passes run at every condition of the supply where the schematic worst lies (2.7 V for the default block, where the schematic R_on is 9.77 Ohm against 4.32 Ohm at 5.5 V). The other supply leaves a margin of about two that the wiring cannot close. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
 
 The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extracted netlists the tool adds a ``dpp_switch`` subcircuit that holds one ``dpp_shunt`` (``characterise.bench_alias``), so the same bench runs on the shunt unchanged.
 

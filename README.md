@@ -67,7 +67,7 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 | switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the VCC current of all switches of the string (the wiper switches and the shunts, each at its own worst), which must stay under half of `targets.iq_a` |
 | switch, extracted | the worst R_on of the extracted switch (Magic, `parasitics = "rc"`) and how many layout and extraction passes were needed until it met the budget |
 | shunt | the same for the shunt switch, sized to the shunt budget over every characterisation condition at both supplies, because the ZSE and FSE rows hold at both. The predicted figure is the chosen wiper switch's worst R_on scaled as 1/W |
-| shunt, extracted | the worst R_on of the extracted shunt over every condition against the shunt budget, and its layout passes |
+| shunt, extracted | the worst R_on of the extracted shunt against the shunt budget, over every condition at the supply where the schematic shunt is worst, and its layout passes |
 | instances | the kit MOSFET instances of the string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts, which must leave 200 of the block's 800 for the decoder |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
 | predicted | the worst of each figure of the string from the wiper-voltage model (doc/model.rst) over every condition, with the condition and the code. R_W is taken at the lowest supply, where its row holds. The model runs on the schematic switch curves, and a block whose prediction misses a limit is refused naming the target field |
