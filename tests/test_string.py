@@ -1,4 +1,5 @@
 import json
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -90,10 +91,10 @@ curve = model.Curve(tuple(data["va"]), tuple(data["ron"]), data["width"])
 network = model.Network(bulk.b_string(4, 4), UnitSize(**{UNIT.as_dict()!r}),
                         dict(dpp_switch=SwitchSize(**{WIPER.as_dict()!r}), dpp_shunt=SwitchSize(**{SHUNT.as_dict()!r})))
 result = model.solve(network, Corner(*{tuple(corner.__dict__.values())!r}), curve)
-print(json.dumps(dict(vw=result.vw.tolist(), rw=result.rw.tolist())))
+print(json.dumps({{name: getattr(result, name).tolist() for name in ("vh", "vl", "vw", "rw", "rhl")}}))
 """
     found = run_copy(folder, script)
-    return type("Planted", (), {"vw": np.array(found["vw"]), "rw": np.array(found["rw"])})
+    return SimpleNamespace(**{name: np.array(values) for name, values in found.items()})
 
 
 @pytest.mark.parametrize("patch", ["model_ron_doubled.patch", "model_swap_hl.patch"])
