@@ -1,9 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
-SWITCH_CELL = "dpp_switch"
-SHUNT_CELL = "dpp_shunt"
-UNIT_CELL = "dpp_unit"
+from .cells import SHUNT_CELL, SWITCH_CELL
+
 STRING_CELL = "dpp_string"
 
 

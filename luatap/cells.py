@@ -36,6 +36,10 @@ class UnitSize:
         return asdict(self)
 
 
+SWITCH_CELL = "dpp_switch"
+SHUNT_CELL = "dpp_shunt"
+UNIT_CELL = "dpp_unit"
+
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
 UNIT_PORTS = ("P", "N", "GND")
-PORTS = {"dpp_switch": SWITCH_PORTS, "dpp_shunt": SWITCH_PORTS, "dpp_unit": UNIT_PORTS}
+PORTS = {SWITCH_CELL: SWITCH_PORTS, SHUNT_CELL: SWITCH_PORTS, UNIT_CELL: UNIT_PORTS}

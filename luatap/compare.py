@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import bulk, invariants, linearity, model, predict, stringbench
+from .cells import SHUNT_CELL, SWITCH_CELL
 from .cli import sized
 from .characterise import locked_corners
 
@@ -31,7 +32,7 @@ def compare(spec, switch, shunt, unit, build, jobs=2):
     corners = conditions(spec)
     curves = {corner.key(): curve
               for corner, curve in predict.switch_curves(spec, switch, Path(build) / "characterise" / "switch", jobs)}
-    network = model.Network(string, unit, {bulk.SWITCH_CELL: switch, bulk.SHUNT_CELL: shunt})
+    network = model.Network(string, unit, {SWITCH_CELL: switch, SHUNT_CELL: shunt})
     folder = Path(build) / "compare"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda corner: stringbench.run(

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .linearity import curves
+from .linearity import curves, row as _row
 
 # tolerances of the model and of ngspice
 SUM_MODEL = 1e-9
@@ -26,15 +26,6 @@ class Outcome:
     def __str__(self):
         verdict = "holds" if self.passed else "fails"
         return f"{self.name} {verdict}: worst {self.worst:.4g} at code {self.code} (limit {self.limit:g})"
-
-
-def _row(values, name, count=None):
-    array = np.asarray(values, float)
-    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} is not a finite row of numbers")
-    if count is not None and array.size != count:
-        raise ValueError(f"{name} has {array.size} codes, expected {count}")
-    return array
 
 
 def monotonic(vw, lsb):

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 FIELDS = ("vh", "vl", "vw", "vtap", "rhl", "rw")
+# current forced into W for R_W
+WIPER_CURRENT = 10e-6
 
 
 @dataclass
@@ -23,6 +25,16 @@ class StringResult:
         return np.arange(len(self.vw))
 
 
+def row(values, name, count=None):
+    """A finite row of numbers, of count codes where count is given."""
+    array = np.asarray(values, float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is not a finite row of numbers")
+    if count is not None and array.size != count:
+        raise ValueError(f"{name} has {array.size} codes, expected {count}")
+    return array
+
+
 def _arrays(result):
     arrays = {}
     lengths = set()
@@ -30,11 +42,8 @@ def _arrays(result):
         value = getattr(result, name, None)
         if value is None:
             raise ValueError(f"no {name} in the result")
-        array = np.asarray(value, float)
-        if array.ndim != 1 or not np.all(np.isfinite(array)):
-            raise ValueError(f"{name} is not a finite row of numbers")
-        arrays[name] = array
-        lengths.add(array.size)
+        arrays[name] = row(value, name)
+        lengths.add(arrays[name].size)
     if len(lengths) != 1:
         raise ValueError(f"the result's rows differ in length ({sorted(lengths)})")
     count = lengths.pop()

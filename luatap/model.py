@@ -3,13 +3,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import resistor
-from .linearity import StringResult
+from .linearity import WIPER_CURRENT, StringResult
 
 # Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
 # parts of the string up to slope x 1 uV apart in R_on, which a steep R_on(V) turns into 1e-8 of R_HL.
 SETTLED_V = 1e-9
 MAX_PASSES = 30
-WIPER_CURRENT = 10e-6
 
 
 class ModelError(RuntimeError):
@@ -188,45 +187,50 @@ def _solve(network, fixed, curve, driven, values, injected, start=None):
     raise ModelError(f"R_on(V) passes do not settle within {MAX_PASSES} passes ({moved:.3g} V last move)")
 
 
-def _setup(network, corner, variation, vh, vl):
+def _fixed(network, corner, variation):
     condition = resistor.Condition(corner.res, corner.process, corner.temp)
-    fixed = network.conductance(network.unit_values(condition, variation))
-    vh = corner.vdd if vh is None else vh
+    return network.conductance(network.unit_values(condition, variation))
+
+
+def _forcing(network, pairs, tap=None):
+    """Nodes held at a voltage for every code, and the selected tap at its own voltage of each code."""
     codes, size = network.string.codes, len(network.nodes)
-    h, l, _ = (network.index[name] for name in network.string.terminals)
+    rows = np.arange(codes)
     driven = np.zeros((codes, size), bool)
     values = np.zeros((codes, size))
-    driven[:, [h, l]] = True
-    values[:, h], values[:, l] = vh, vl
-    return fixed, vh, driven, values
+    for node, value in pairs:
+        driven[:, node] = True
+        values[:, node] = value
+    if tap is not None:
+        driven[rows, network.tap_index] = True
+        values[rows, network.tap_index] = tap
+    return driven, values
+
+
+def _terminals(network):
+    return (network.index[name] for name in network.string.terminals)
 
 
 def wiper_voltage(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     """V(W) of every code in normal operation alone, for mismatch samples."""
-    fixed, vh, driven, values = _setup(network, corner, variation, vh, vl)
-    w = network.index[network.string.terminals[2]]
-    voltages, _, _ = _solve(network, fixed, curve, driven, values, np.zeros_like(values))
+    h, l, w = _terminals(network)
+    vh = corner.vdd if vh is None else vh
+    driven, values = _forcing(network, [(h, vh), (l, vl)])
+    voltages, _, _ = _solve(network, _fixed(network, corner, variation), curve, driven, values, np.zeros_like(values))
     return voltages[:, w]
 
 
 def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     """V(W), the selected tap, R_HL, R_W, R_WL and R_HW of every code at one condition."""
-    string = network.string
-    fixed, vh, driven, values = _setup(network, corner, variation, vh, vl)
-    codes, size = driven.shape
-    h, l, w = (network.index[name] for name in string.terminals)
+    h, l, w = _terminals(network)
+    vh = corner.vdd if vh is None else vh
+    fixed = _fixed(network, corner, variation)
+    codes = network.string.codes
     rows = np.arange(codes)
 
-    def forcing(pairs):
-        driven = np.zeros((codes, size), bool)
-        values = np.zeros((codes, size))
-        for node, value in pairs:
-            driven[rows, node] = True
-            values[rows, node] = value
-        return driven, values
-
     # normal operation, wiper unloaded
-    nothing = np.zeros((codes, size))
+    driven, values = _forcing(network, [(h, vh), (l, vl)])
+    nothing = np.zeros(driven.shape)
     normal, current, passes = _solve(network, fixed, curve, driven, values, nothing)
     vtap = normal[rows, network.tap_index]
     ih = current[:, h]
@@ -240,17 +244,13 @@ def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
 
     # The string on either side of the selected tap, held at its normal voltages. These passes start
     # from normal operation, so that each part settles on the same R_on as the whole string.
-    driven, values = forcing([(l, vl)])
-    driven[rows, network.tap_index] = True
-    values[rows, network.tap_index] = vtap
-    lower, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
+    driven, values = _forcing(network, [(l, vl)], vtap)
+    _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
     rwl = (vtap - vl) / current[rows, network.tap_index]
 
-    driven, values = forcing([(h, vh)])
-    driven[rows, network.tap_index] = True
-    values[rows, network.tap_index] = vtap
-    upper, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
+    driven, values = _forcing(network, [(h, vh)], vtap)
+    _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
     rhw = (vh - vtap) / current[:, h]
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import PORTS, SwitchSize, UnitSize
+from .cells import PORTS, UNIT_CELL, SwitchSize, UnitSize
 
 _env = jinja2.Environment(
     loader=jinja2.PackageLoader("luatap", "templates"),
@@ -21,8 +21,6 @@ def render(cell, **context):
 
 
 def render_string(string):
-    from .bulk import UNIT_CELL
-
     return _env.get_template("dpp_string.spice.j2").render(string=string, unit_cell=UNIT_CELL)
 
 

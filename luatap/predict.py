@@ -4,17 +4,17 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import bulk, linearity, model
-from .bulk import SHUNT_CELL, SWITCH_CELL
+from .cells import SHUNT_CELL, SWITCH_CELL
 from .characterise import characterise_switch, spec_conditions
 from .spec import SpecError
 
-# (figure, specification field, at the lowest supply only)
+# (figure, its code, specification field, at the lowest supply only)
 LIMITED = (
-    ("inl_lsb", "targets.inl_lsb", False),
-    ("dnl_lsb", "targets.dnl_lsb", False),
-    ("zse_lsb", "targets.zse_lsb", False),
-    ("fse_lsb", "targets.fse_lsb", False),
-    ("rw_ohm", "targets.rw_ohm", True),
+    ("inl_lsb", "inl_code", "targets.inl_lsb", False),
+    ("dnl_lsb", "dnl_code", "targets.dnl_lsb", False),
+    ("zse_lsb", None, "targets.zse_lsb", False),
+    ("fse_lsb", None, "targets.fse_lsb", False),
+    ("rw_ohm", "rw_code", "targets.rw_ohm", True),
 )
 
 
@@ -42,7 +42,7 @@ def condition_text(corner):
 def worst(spec, results):
     """Worst of each figure over the conditions, with the condition and code; ties keep the first."""
     summary = {}
-    for name, _, lowest in LIMITED:
+    for name, code_name, _, lowest in LIMITED:
         best = None
         for corner, _, figures in results:
             if lowest and corner.vdd != spec.supply.vcc_min:
@@ -51,8 +51,7 @@ def worst(spec, results):
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not a number at {condition_text(corner)}")
             if best is None or value > best[0]:
-                code = getattr(figures, name.replace("_lsb", "_code").replace("_ohm", "_code"), None)
-                best = (value, condition_text(corner), code)
+                best = (value, condition_text(corner), None if code_name is None else getattr(figures, code_name))
         if best is None:
             raise ValueError(f"no condition to judge {name} at")
         summary[name] = {"value": best[0], "at": best[1], "code": best[2]}
@@ -74,7 +73,7 @@ def check(spec, summary):
     for name, entry in summary.items():
         if not math.isfinite(entry["value"]):
             raise ValueError(f"the predicted {name} is not a number")
-    for name, field_name, _ in LIMITED:
+    for name, _, field_name, _ in LIMITED:
         limit = getattr(targets, field_name.split(".")[1])
         entry = summary[name]
         if entry["value"] > limit:

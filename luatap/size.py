@@ -6,7 +6,7 @@ from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 from . import kit, resistor
-from .cells import SwitchSize, UnitSize
+from .cells import SHUNT_CELL, SWITCH_CELL, SwitchSize, UnitSize
 from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
 from .spec import FINE_BITS, SpecError
 
@@ -38,8 +38,8 @@ WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
 STRING_SWITCH_INSTANCES = BLOCK_INSTANCES - DECODER_INSTANCES
 TIES_PER_SWITCH = 4
 
-WIPER = "dpp_switch"
-SHUNT = "dpp_shunt"
+WIPER = SWITCH_CELL
+SHUNT = SHUNT_CELL
 
 
 @dataclass

@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 
 from . import ngspice
-from .linearity import StringResult
+from .linearity import WIPER_CURRENT, StringResult
 from .netlist import render, render_string
 
 RUN1 = "run1.txt"
@@ -15,7 +15,6 @@ RUN2 = "run2.txt"
 RUN1_COLUMNS = ("code", "vh", "vl", "vw", "vtap", "ih", "vw_load", "vtap_load")
 RUN2_COLUMNS = ("code", "vdrive_wl", "vl_wl", "i_wl", "vh_hw", "vdrive_hw", "i_hw")
 
-WIPER_AMP = 10e-6
 CLOSED_OHM = 1e-3
 OPEN_OHM = 1e15
 HOLD_SIEMENS = 1e3
@@ -49,7 +48,7 @@ def deck(string, switch, shunt, unit, corner, options=None):
         string=string, corner=corner, header=ngspice.header(corner),
         options=" ".join(f"{key}={value:g}" for key, value in options.items()),
         cells=cells(string, switch, shunt, unit), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
-        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_AMP:g}", run1=RUN1, run2=RUN2)
+        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=RUN1, run2=RUN2)
 
 
 def read_table(path, columns, codes):
@@ -113,7 +112,7 @@ def figures(run1, run2, seconds=0.0, times=None):
     return StringFigures(
         vh=run1["vh"], vl=run1["vl"], vw=run1["vw"], vtap=run1["vtap"], ih=run1["ih"],
         rhl=(run1["vh"] - run1["vl"]) / run1["ih"],
-        rw=(run1["vw_load"] - run1["vtap_load"]) / WIPER_AMP,
+        rw=(run1["vw_load"] - run1["vtap_load"]) / WIPER_CURRENT,
         rwl=(run2["vdrive_wl"] - run2["vl_wl"]) / run2["i_wl"],
         rhw=(run2["vh_hw"] - run2["vdrive_hw"]) / run2["i_hw"],
         seconds=seconds, times=times or {})

@@ -2,9 +2,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from luatap import bulk, stringbench
+from luatap import bulk, compare, spec as specification, stringbench
 from luatap.cells import SwitchSize, UnitSize
-from luatap.characterise import locked_corners
 
 # the b44 string at the default sizes, with p fingers three times as wide as the n fingers
 WIPER = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
@@ -14,13 +13,8 @@ WIRE_OHM = 3.4
 WIRE_SEGMENT = 5
 
 
-def locked(name, vdd, temp):
-    base = next(corner for corner in locked_corners(row="inl") if corner.name == name)
-    return base.at(vdd=vdd, temp=temp)
-
-
-COMPARED = {"tt": locked("tt", 2.7, 27.0), "ss_res_high": locked("ss_res_high", 2.7, 85.0),
-            "ff_res_low": locked("ff_res_low", 5.5, -40.0)}
+# tt at 2.7 V and 27 C, ss_res_high at 2.7 V and 85 C, ff_res_low at 5.5 V and -40 C
+COMPARED = {corner.name: corner for corner in compare.conditions(specification.load("specs/dpp_50k.toml"))}
 
 
 @pytest.fixture(scope="session")
