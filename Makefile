@@ -10,7 +10,7 @@ SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract signoff crossings predict compare bench-model test clean
+.PHONY: all venv size netlist layout extract signoff crossings predict rank compare bench-model test clean
 
 all: layout
 
@@ -49,6 +49,11 @@ crossings: size
 
 predict: size
 	$(LUATAP) predict $(SPEC) --jobs $(JOBS)
+
+# the ranking of every architecture and split, a report that gates nothing; `luatap rank SPEC`
+# without --out writes doc/ranking.rst
+rank: layout
+	$(LUATAP) rank $(SPEC) --jobs $(JOBS) --out $(BUILD)/rank/$(TAG).rst
 
 # the model against the string's schematic in ngspice at three conditions, about a minute a run
 compare: size

@@ -54,7 +54,7 @@ First review
      - The binary-weighted string is 255 R0 long, so FSE fails by construction and the ranking would judge BW on a missing unit.
      - minor
      - One fixed R0 sits between the upper chain and H.
-     - A generator test that the ideal BW string is 256 R0 and code 255 sits one LSB below H. Not written yet (``luatap:arch:binary_weighted``).
+     - ``tests/test_arch.py::test_ideal_binary_weighted_string_is_256_units_and_the_last_code_sits_one_lsb_below_h``: with every closed shunt a short, 256 of the string's 511 units are active at every code, code of them below the junction; the model with 1 mOhm shunts puts code 255 one LSB below H within 1e-4 LSB.
    * - 9
      - At ss and -40 C the lowest ladder threshold (0.65 V) puts an nfet_01v8 input pair in weak inversion.
      - note
@@ -110,6 +110,11 @@ The third review read the requirements, the design description and the work that
      - serious
      - The switch is characterised at every locked process and resistor corner, at both supply extremes of the specification and at its minimum, 27 C and maximum temperature (30 conditions for the default block).
      - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The model is compared with ngspice at tt (2.7 V, 27 C), ss_res_high (2.7 V, 85 C) and ff_res_low (5.5 V, -40 C) in ``tests/test_string.py::test_model_agrees_with_ngspice``.
+   * - 16
+     - sigma_u times the square root of the 255 units that change sides gives 16.0 sigma_u of DNL sigma at the b44 carry, while the ideal network gives 11.6 sigma_u, because V(W) is a ratio and the upper zone's swap partly cancels. No choice changes, since a single 5.73 um unit still misses.
+     - minor
+     - The ranking takes the carry sigma from a seeded Monte Carlo of the model with per-device mismatch, 1000 samples (seeds 1 to 1000) for each candidate at tt, the lowest supply and 27 C, over the four codes that the 127 to 128 step needs.
+     - ``tests/test_rank.py::test_carry_sigma_of_the_ideal_b44_against_the_hand_calculation``: the first-order weights of the units that change sides give 11.62 sigma_u by hand, and the Monte Carlo of the near-ideal b44 (1 mOhm switches) lies within 8 % of it and below sigma_u times the square root of 255 by more than a fifth. The ranking (doc/ranking.rst) gives 0.0429 LSB for b44 in its run of this release, 12.0 sigma_u.
 
 Review of the sizing rules
 --------------------------

@@ -8,6 +8,23 @@ The string
 
 The bulk string is described once in luatap/bulk.py. The description gives the model its network and gives luatap/templates/dpp_string.spice.j2 the SPICE subcircuit ``dpp_string``, so the two views cannot drift apart. From L to H the string holds the lower shunt zone, the wiper stage and the upper shunt zone.
 
+luatap/arch.py describes the two other architectures of the plan in the same terms, and the ranking (doc/ranking.rst) runs all of them through the same model:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Generator
+     - String
+   * - ``bulk.b_string(f, c)``
+     - the bulk string above for any split, f from 2 to 6 in the ranking. With ``long=True`` every bulk block is 2^k long devices of 2^f R0 (the cell ``dpp_long``, the unit's circuit at the length from ``bulk.long_size``: as many devices of the unit's width as the unit has, each as long as makes 2^f R0 at res nom, tt and 27 C) in place of 2^f 2^k units
+   * - ``arch.ss_string(bits, lead_ohm=0)``
+     - single stage: 2^bits units from L to H and a ``dpp_switch`` from every tap to W, tap j the net below unit j, so tap0 is L itself unless a lead resistance from L is given
+   * - ``arch.bw_string(bits, wiper_ohm)``
+     - binary weighted: a lower chain of blocks R0 x {1, ..., 2^(bits-1)} from L to the junction (tap0), smallest next to L, shunt k closed while bit k is 0, an upper chain from the junction, largest first, shunt k closed while bit k is 1, and one fixed unit to H, so 256 of the 511 units are active at every code. W leaves the junction through ``wiper_ohm`` of wiring, which must be positive because the junction is the tap
+
+``dpp_long`` exists for the ranking and the model comparison only; the signed-off block builds its bulk blocks from units.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 78
@@ -59,7 +76,7 @@ The phases are ports because the decoder is a cell of its own. The benches drive
 Network and solution
 --------------------
 
-Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A chain of units whose inner nets join nothing else is folded into one branch, the sum of its units, which leaves 26 nodes for b44.
+Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A long device of a bulk block is drawn the same way at its own length. The network is folded twice. First every chain between the nets that a switch, a terminal or a tap touches becomes one branch. Then each code keeps only the terminals, its selected tap and the two ends of each switch that is closed at that code, and the branches between them are summed again. This is exact, because an inner net of a chain joins nothing else at that code. b44 keeps at most 11 nodes at a code and the 8-bit single stage 4, so all codes of every generator are solved together in NumPy in about 0.2 s or less per condition. ``model.Network(..., codes=...)`` keeps only some codes, which the ranking's mismatch samples use for the four codes that the carry step needs.
 
 Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 nV. A 1 uV limit would leave the two parts of the string up to the slope of R_on(V) times 1 uV apart, which a steep curve turns into 1e-8 of R_HL against the 1e-9 of the sum. The pass count is limited to 30, and a solution that does not settle raises an error. The three other solutions below start from the normal operating point. Four passes settle every condition of the default block. A curve is refused unless its V_A sweep reaches both rails and R_on is positive throughout.
 
@@ -80,7 +97,7 @@ Four solutions are made at each condition.
      - R_W = (V(W) - V(tap selected))/10 uA
    * - lower part
      - L at GND and the selected tap at its normal voltage, H open
-     - R_WL = V(tap, L) over the current into the tap
+     - R_WL = V(tap, L) over the current into the tap, and zero where the selected tap is L itself (code 0 of a single stage)
    * - upper part
      - H at VCC and the selected tap at its normal voltage, L open
      - R_HW = V(H, tap) over the current out of H

@@ -3,7 +3,7 @@ String bench
 
 ``luatap.stringbench`` simulates the schematic of the string (``dpp_string``, described in luatap/bulk.py) in ngspice at one condition, for given wiper switch, shunt switch and unit sizes. H is driven to VCC potential from its own source, L is held at GND and W is unloaded, so one LSB is (V(H) - V(L))/2^bits. The deck is rendered from luatap/templates/stringbench.sp.j2 and stringbench_code.sp.j2. Both runs below share one ngspice process, so the kit models are expanded once.
 
-The deck holds the schematic cells ``dpp_unit``, ``dpp_switch`` and ``dpp_shunt`` as luatap.netlist renders them.
+The deck holds the schematic cells that the string instantiates, each as luatap.netlist renders it: ``dpp_unit``, ``dpp_switch`` and ``dpp_shunt`` for b44, with ``dpp_long`` (``run(..., long=SIZE)``) where the bulk blocks are long devices. The bench takes every generator of luatap/arch.py as well: a single stage has no coarse bits and its fine code is the whole code, a binary-weighted string has no fine bits and a single tap (its junction), and a tap that is a terminal (tap0 = L of a single stage) is listed once among the subcircuit's ports.
 
 Testbench
 ---------
@@ -36,7 +36,7 @@ Results
    * - rw
      - (V(W) - V(tap))/I_W in the second sweep of run 1
    * - rwl
-     - (V(drive) - V(L))/I(sense) with H open
+     - (V(drive) - V(L))/I(sense) with H open, and zero where the selected tap is L itself (code 0 of a single stage, where both are 0)
    * - rhw
      - (V(H) - V(drive))/I(sense) with L open
 

@@ -1,17 +1,21 @@
+"""The string descriptions that give both the model's network and the netlist, and the bulk string (B)."""
 import math
 from dataclasses import dataclass, field
 
-from .cells import SHUNT_CELL, SWITCH_CELL
+from . import resistor
+from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL, UnitSize
 
 STRING_CELL = "dpp_string"
 
 
 @dataclass(frozen=True)
 class Unit:
+    """One resistor cell of the string: the unit R0, or a long device of a bulk block."""
     name: str
     low: str
     high: str
     stage: str
+    cell: str = UNIT_CELL
 
 
 @dataclass(frozen=True)
@@ -71,7 +75,13 @@ class String:
 
     @property
     def ports(self):
-        return self.terminals + self.taps + self.phases + self.supplies
+        """Terminals, taps, phases and supplies, each net once (a tap may be a terminal)."""
+        return tuple(dict.fromkeys(self.terminals + self.taps + self.phases + self.supplies))
+
+    @property
+    def cells(self):
+        """The cells that the string instantiates, resistors first."""
+        return tuple(dict.fromkeys([unit.cell for unit in self.units] + [switch.cell for switch in self.switches]))
 
     def tap(self, code):
         return self.taps[code % 2**self.fine_bits]
@@ -84,19 +94,20 @@ def _phases(prefix, index):
     return tuple(f"{prefix}{kind}{index}" for kind in ("on", "onb", "off", "offb"))
 
 
-def _block(units, stage, count, low, high, tag):
-    """count units in series from low to high, each on its own inner nets."""
+def _block(units, stage, count, low, high, tag, cell=UNIT_CELL):
+    """count resistor cells in series from low to high, each on its own inner nets."""
     nets = [low] + [f"{tag}_{i}" for i in range(1, count)] + [high]
     for i in range(count):
-        units.append(Unit(f"R{tag}_{i}", nets[i], nets[i + 1], stage))
+        units.append(Unit(f"R{tag}_{i}", nets[i], nets[i + 1], stage, cell))
 
 
-def b_string(fine_bits, coarse_bits, wires=None):
+def b_string(fine_bits, coarse_bits, wires=None, long=False):
     """The bulk string: lower shunt zone, wiper stage and upper shunt zone from L to H.
 
-    Bulk block k holds 2^fine_bits * 2^k units. The smallest blocks sit next to L and H,
-    so the shunts that stay closed at most codes sit near the rails, where the gate drive is
-    strongest. wires gives one resistance per wiper-stage segment, between a unit and the tap above it.
+    Bulk block k holds 2^fine_bits * 2^k units, or with long set 2^k long devices of 2^fine_bits R0
+    each (the cell LONG_CELL). The smallest blocks sit next to L and H, so the shunts that stay closed
+    at most codes sit near the rails, where the gate drive is strongest. wires gives one resistance per
+    wiper-stage segment, between a unit and the tap above it.
     """
     steps = 2**fine_bits
     wires = [0.0] * steps if wires is None else [float(value) for value in wires]
@@ -109,8 +120,9 @@ def b_string(fine_bits, coarse_bits, wires=None):
 
     # lower shunt zone, L to tap0
     lower = ["L"] + [f"l{k}" for k in range(1, coarse_bits)] + [taps[0]]
+    count, cell = (1, LONG_CELL) if long else (steps, UNIT_CELL)
     for k in range(coarse_bits):
-        _block(units, f"lower{k}", steps * 2**k, lower[k], lower[k + 1], f"l{k}")
+        _block(units, f"lower{k}", count * 2**k, lower[k], lower[k + 1], f"l{k}", cell)
         switches.append(Switch(f"SL{k}", SHUNT_CELL, lower[k], lower[k + 1], _phases("l", k),
                                bit=fine_bits + k, level=0))
 
@@ -127,13 +139,22 @@ def b_string(fine_bits, coarse_bits, wires=None):
     # upper shunt zone, the top of the wiper stage to H, largest block first
     upper = ["H"] + [f"h{k}" for k in range(1, coarse_bits)] + ["wtop"]
     for k in reversed(range(coarse_bits)):
-        _block(units, f"upper{k}", steps * 2**k, upper[k + 1], upper[k], f"h{k}")
+        _block(units, f"upper{k}", count * 2**k, upper[k + 1], upper[k], f"h{k}", cell)
         switches.append(Switch(f"SU{k}", SHUNT_CELL, upper[k + 1], upper[k], _phases("u", k),
                                bit=fine_bits + k, level=1))
 
     stages = tuple(dict.fromkeys(unit.stage for unit in units))
     return String(fine_bits, coarse_bits, tuple(units), tuple(wire_elements), tuple(switches), taps,
                   stages=stages)
+
+
+def long_size(unit, fine_bits):
+    """The long device of a bulk block: as many devices of the unit's width as the unit has, each as long as
+    makes 2^fine_bits R0 at the nominal condition (res nom, tt, 27 C), on the length grid."""
+    model = resistor.model(unit.device)
+    target = 2**fine_bits * model.resistance(unit.width, unit.length)
+    return UnitSize(width=unit.width, length=model.length_for(unit.width, target), parallel=unit.parallel,
+                    device=unit.device)
 
 
 def for_spec(spec, wires=None):

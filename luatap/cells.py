@@ -39,7 +39,11 @@ class UnitSize:
 SWITCH_CELL = "dpp_switch"
 SHUNT_CELL = "dpp_shunt"
 UNIT_CELL = "dpp_unit"
+# a long resistor of a bulk block, the unit's circuit at another length
+LONG_CELL = "dpp_long"
 
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
 UNIT_PORTS = ("P", "N", "GND")
+# the cells of the signed-off block, and every cell that a string may instantiate
 PORTS = {SWITCH_CELL: SWITCH_PORTS, SHUNT_CELL: SWITCH_PORTS, UNIT_CELL: UNIT_PORTS}
+CELL_PORTS = {**PORTS, LONG_CELL: UNIT_PORTS}

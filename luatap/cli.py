@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import netlist, predict, size, spec as specification
+from .cells import SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 
 DEFAULT_SPEC = "specs/dpp_50k.toml"
 
@@ -101,7 +102,10 @@ def command_layout(args):
     from . import layout
 
     switch, shunt, unit = sizes(args)
-    layout.build_all(args.build, switch=switch, shunt=shunt, unit=unit)
+    built = layout.build_all(args.build, switch=switch, shunt=shunt, unit=unit)
+    path = layout.write_areas(Path(args.build) / "layout" / "areas.json", built,
+                              {SWITCH_CELL: switch, SHUNT_CELL: shunt, UNIT_CELL: unit}, Path(args.build) / "magic")
+    print(f"wrote {path}")
     return 0
 
 
@@ -116,18 +120,35 @@ def command_predict(args):
     return 0
 
 
+def command_rank(args):
+    from . import rank
+
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    try:
+        rank.run(spec, args.spec, switch, shunt, unit, report_path(args.build, spec), args.build, args.jobs,
+                 args.out or rank.DOC)
+    except (rank.RankError, ValueError) as error:
+        if isinstance(error, specification.SpecError):
+            raise
+        print(f"luatap: rank: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luatap")
     parser.add_argument("--build", default="build", help="output folder")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, function in (("size", command_size), ("netlist", command_netlist), ("layout", command_layout),
-                           ("predict", command_predict)):
+                           ("predict", command_predict), ("rank", command_rank)):
         command = sub.add_parser(name)
         command.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
         command.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
         if name == "size":
             command.add_argument("--schematic-only", action="store_true",
                                  help="size on the schematic alone, without the layout and extraction passes")
+        if name == "rank":
+            command.add_argument("--out", help="the ranking file to write, doc/ranking.rst unless given")
         command.set_defaults(function=function)
     args = parser.parse_args(argv)
     try:

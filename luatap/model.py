@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import resistor
+from .cells import UNIT_CELL
 from .linearity import WIPER_CURRENT, StringResult
 
 # Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
@@ -53,102 +54,159 @@ class Prediction(StringResult):
 
 
 class Network:
-    """The string's resistor network, its series chains folded into one branch each.
+    """The string's resistor network, folded for each code onto the nodes that matter at that code.
 
-    Every unit keeps its own value; a chain's resistance is the sum of its units and wires,
-    which is exact because the inner nets of a chain connect to nothing else.
+    Every resistor keeps its own value. A code's network keeps the terminals, the selected tap and
+    the two ends of each closed switch; every series chain between them becomes one branch, which is
+    exact because the inner nets of a chain connect to nothing else at that code. units maps each
+    resistor cell to its size, or is the size of the unit cell alone. codes limits the network to
+    some codes, for mismatch samples that need only a few.
     """
 
-    def __init__(self, string, unit, switches):
+    def __init__(self, string, units, switches, codes=None):
         self.string = string
-        self.unit = unit
-        self.model = resistor.model(unit.device)
+        self.sizes = dict(units) if isinstance(units, dict) else {UNIT_CELL: units}
+        for unit in string.units:
+            if unit.cell not in self.sizes:
+                raise ModelError(f"no size for {unit.cell}, which {unit.name} instantiates")
+        self.unit = self.sizes.get(UNIT_CELL)
         self.widths = {}
         for switch in string.switches:
             if switch.cell not in switches:
                 raise ModelError(f"no size for {switch.cell}, which {switch.name} instantiates")
             self.widths[switch.name] = switches[switch.cell].wn
+        self.codes = np.arange(string.codes) if codes is None else np.asarray(codes, int)
+        if self.codes.ndim != 1 or self.codes.size == 0 or np.any(self.codes < 0) or np.any(self.codes >= string.codes):
+            raise ModelError(f"codes must lie from 0 to {string.codes - 1}")
 
-        keep = list(dict.fromkeys(list(string.terminals) + list(string.taps)
-                                  + [net for switch in string.switches for net in (switch.a, switch.b)]))
-        self.nodes = keep
-        self.index = {net: i for i, net in enumerate(keep)}
+        # first the chains between every net that a switch, terminal or tap touches, the same at every code
+        fixed_nets = list(dict.fromkeys(list(string.terminals) + list(string.taps)
+                                        + [net for switch in string.switches for net in (switch.a, switch.b)]))
         elements = [(unit.low, unit.high) for unit in string.units] + [(wire.low, wire.high) for wire in string.wires]
-        self.chains, self.incidence = self._chains(elements, set(keep))
+        base, self.base_incidence = _fold(elements, fixed_nets)
         self.wire_ohm = np.array([wire.ohm for wire in string.wires], float)
         self.stage_of = [unit.stage for unit in string.units]
+        self.cell_of = [unit.cell for unit in string.units]
 
-        self.switch_a = np.array([self.index[switch.a] for switch in string.switches])
-        self.switch_b = np.array([self.index[switch.b] for switch in string.switches])
+        # then each code's own folding of those chains
+        links = [(low, high) for low, high, _ in base]
+        folded = []
+        for code in self.codes:
+            closed = [switch for switch in string.switches if switch.closed(int(code), string.fine_bits)]
+            keep = list(dict.fromkeys(list(string.terminals) + [string.tap(int(code))]
+                                      + [net for switch in closed for net in (switch.a, switch.b)]))
+            chains, incidence = _fold(links, keep)
+            folded.append((keep, closed, chains, incidence))
+        self.size = max(len(keep) for keep, _, _, _ in folded)
+        width = max(len(chains) for _, _, chains, _ in folded)
+        count = len(self.codes)
+        self.padding = np.ones((count, self.size), bool)
+        self.chain_incidence = np.zeros((count, width, len(base)))
+        self.chain_ends = np.zeros((count, width, 2), int)
+        self.chain_used = np.zeros((count, width), bool)
+        self.closed = np.zeros((count, len(string.switches)), bool)
+        self.switch_a = np.zeros((count, len(string.switches)), int)
+        self.switch_b = np.zeros((count, len(string.switches)), int)
         self.switch_width = np.array([self.widths[switch.name] for switch in string.switches], float)
-        codes = np.arange(string.codes)
-        self.closed = np.array([[switch.closed(int(code), string.fine_bits) for switch in string.switches]
-                                for code in codes])
-        self.tap_index = np.array([self.index[string.tap(int(code))] for code in codes])
-
-    @staticmethod
-    def _chains(elements, keep):
-        touching = {}
-        for number, (low, high) in enumerate(elements):
-            touching.setdefault(low, []).append(number)
-            touching.setdefault(high, []).append(number)
-        for net, numbers in touching.items():
-            if net not in keep and len(numbers) != 2:
-                raise ModelError(f"inner net {net} joins {len(numbers)} resistors, not 2")
-        seen, chains = set(), []
-        for start in sorted(keep & set(touching)):
-            for first in touching[start]:
-                if first in seen:
-                    continue
-                members, net, number = [], start, first
-                while True:
-                    seen.add(number)
-                    members.append(number)
-                    low, high = elements[number]
-                    net = high if net == low else low
-                    if net in keep:
-                        break
-                    number = next(other for other in touching[net] if other != number)
-                chains.append((start, net, members))
-        if len(seen) != len(elements):
-            raise ModelError("part of the string is not connected to a terminal, tap or switch")
-        incidence = np.zeros((len(chains), len(elements)))
-        for row, (_, _, members) in enumerate(chains):
-            incidence[row, members] = 1.0
-        return chains, incidence
+        self.node = {name: np.zeros(count, int) for name in string.terminals}
+        self.tap_index = np.zeros(count, int)
+        number = {switch.name: s for s, switch in enumerate(string.switches)}
+        for row, (keep, closed, chains, incidence) in enumerate(folded):
+            index = {net: i for i, net in enumerate(keep)}
+            self.padding[row, :len(keep)] = False
+            self.chain_incidence[row, :len(chains)] = incidence
+            self.chain_used[row, :len(chains)] = True
+            for c, (low, high, _) in enumerate(chains):
+                self.chain_ends[row, c] = (index[low], index[high])
+            for switch in closed:
+                s = number[switch.name]
+                self.closed[row, s] = True
+                self.switch_a[row, s], self.switch_b[row, s] = index[switch.a], index[switch.b]
+            for name in string.terminals:
+                self.node[name][row] = index[name]
+            self.tap_index[row] = index[string.tap(int(self.codes[row]))]
+        # where the selected tap is L itself, R_WL is zero (a single stage at code 0)
+        self.tap_is_l = np.array([string.tap(int(code)) == string.terminals[1] for code in self.codes])
+        self.tap_is_h = np.array([string.tap(int(code)) == string.terminals[0] for code in self.codes])
 
     def unit_values(self, condition, variation=Variation()):
-        """Each unit's resistance at a resistor condition, with stage deviation and device mismatch."""
-        size = self.unit
+        """Each resistor's value at a resistor condition, with stage deviation and device mismatch."""
         unknown = set(variation.stages) - set(self.string.stages)
         if unknown:
             raise ModelError(f"no stage {', '.join(sorted(unknown))} in the string "
                              f"(stages {', '.join(self.string.stages)})")
-        device = self.model.resistance(size.width, size.length, condition)
         count = len(self.string.units)
-        devices = np.full((count, size.parallel), device)
+        deepest = max(size.parallel for size in self.sizes.values())
+        draws = None
         if variation.seed is not None:
-            sigma = self.model.device_sigma(size.width, size.length)
-            draws = np.random.default_rng(variation.seed).standard_normal((count, size.parallel))
-            devices = devices * (1 + sigma * draws)
-        values = 1.0 / np.sum(1.0 / devices, axis=1)
+            draws = np.random.default_rng(variation.seed).standard_normal((count, deepest))
+        values = np.zeros(count)
+        for cell, size in self.sizes.items():
+            rows = np.array([i for i, name in enumerate(self.cell_of) if name == cell], int)
+            if rows.size == 0:
+                continue
+            device = resistor.model(size.device)
+            devices = np.full((rows.size, size.parallel), device.resistance(size.width, size.length, condition))
+            if draws is not None:
+                devices = devices * (1 + device.device_sigma(size.width, size.length) * draws[rows, :size.parallel])
+            values[rows] = 1.0 / np.sum(1.0 / devices, axis=1)
         deviation = np.array([1.0 + variation.stages.get(stage, 0.0) for stage in self.stage_of])
         return values * deviation
 
     def conductance(self, values):
-        resistance = self.incidence @ np.concatenate([values, self.wire_ohm])
-        if np.any(resistance <= 0):
+        """The fixed part of every code's nodal matrix; padding nodes stand alone with a unit diagonal."""
+        base = self.base_incidence @ np.concatenate([values, self.wire_ohm])
+        if np.any(base <= 0):
             raise ModelError("a chain of the string has no resistance")
-        size = len(self.nodes)
-        matrix = np.zeros((size, size))
-        for (low, high, _), ohm in zip(self.chains, resistance):
-            i, j = self.index[low], self.index[high]
-            g = 1.0 / ohm
-            matrix[i, i] += g
-            matrix[j, j] += g
-            matrix[i, j] -= g
-            matrix[j, i] -= g
+        resistance = np.einsum("rcb,b->rc", self.chain_incidence, base)
+        g = np.divide(1.0, resistance, out=np.zeros_like(resistance), where=self.chain_used)
+        count = len(self.codes)
+        matrix = np.zeros((count, self.size, self.size))
+        rows = np.repeat(np.arange(count)[:, None], g.shape[1], axis=1)
+        low, high = self.chain_ends[..., 0], self.chain_ends[..., 1]
+        np.add.at(matrix, (rows, low, low), g)
+        np.add.at(matrix, (rows, high, high), g)
+        np.add.at(matrix, (rows, low, high), -g)
+        np.add.at(matrix, (rows, high, low), -g)
+        pad = np.nonzero(self.padding)
+        matrix[pad[0], pad[1], pad[1]] = 1.0
         return matrix
+
+
+def _fold(elements, keep):
+    """Series chains of two-terminal elements between the kept nets, and their incidence on the elements.
+
+    A net outside keep must join exactly two elements.
+    """
+    keep = set(keep)
+    touching = {}
+    for number, (low, high) in enumerate(elements):
+        touching.setdefault(low, []).append(number)
+        touching.setdefault(high, []).append(number)
+    for net, numbers in touching.items():
+        if net not in keep and len(numbers) != 2:
+            raise ModelError(f"inner net {net} joins {len(numbers)} resistors, not 2")
+    seen, chains = set(), []
+    for start in sorted(keep & set(touching)):
+        for first in touching[start]:
+            if first in seen:
+                continue
+            members, net, number = [], start, first
+            while True:
+                seen.add(number)
+                members.append(number)
+                low, high = elements[number]
+                net = high if net == low else low
+                if net in keep:
+                    break
+                number = next(other for other in touching[net] if other != number)
+            chains.append((start, net, members))
+    if len(seen) != len(elements):
+        raise ModelError("part of the string is not connected to a terminal, tap or switch")
+    incidence = np.zeros((len(chains), len(elements)))
+    for row, (_, _, members) in enumerate(chains):
+        incidence[row, members] = 1.0
+    return chains, incidence
 
 
 def _solve(network, fixed, curve, driven, values, injected, start=None):
@@ -159,22 +217,23 @@ def _solve(network, fixed, curve, driven, values, injected, start=None):
     the currents that the forcing sources deliver, and the pass count.
     """
     codes, size = driven.shape
+    rows = np.repeat(np.arange(codes)[:, None], network.closed.shape[1], axis=1)
+    a, b = network.switch_a, network.switch_b
     guess = 0.5 * (values.max() + values.min()) if start is None else start
     voltages = np.where(driven, values, guess)
+    forced = np.nonzero(driven)
+    rhs = np.where(driven, values, injected)
     for passes in range(1, MAX_PASSES + 1):
-        ron = curve.at(voltages[:, network.switch_a], network.switch_width)
+        ron = curve.at(np.take_along_axis(voltages, a, axis=1), network.switch_width)
         g = np.where(network.closed, 1.0 / ron, 0.0)
-        matrix = np.repeat(fixed[None], codes, axis=0)
-        for s, (a, b) in enumerate(zip(network.switch_a, network.switch_b)):
-            matrix[:, a, a] += g[:, s]
-            matrix[:, b, b] += g[:, s]
-            matrix[:, a, b] -= g[:, s]
-            matrix[:, b, a] -= g[:, s]
+        matrix = fixed.copy()
+        np.add.at(matrix, (rows, a, a), g)
+        np.add.at(matrix, (rows, b, b), g)
+        np.add.at(matrix, (rows, a, b), -g)
+        np.add.at(matrix, (rows, b, a), -g)
         system = matrix.copy()
-        forced = np.nonzero(driven)
         system[forced[0], forced[1], :] = 0.0
         system[forced[0], forced[1], forced[1]] = 1.0
-        rhs = np.where(driven, values, injected)
         try:
             solved = np.linalg.solve(system, rhs[..., None])[..., 0]
         except np.linalg.LinAlgError as error:
@@ -193,66 +252,72 @@ def _fixed(network, corner, variation):
 
 
 def _forcing(network, pairs, tap=None):
-    """Nodes held at a voltage for every code, and the selected tap at its own voltage of each code."""
-    codes, size = network.string.codes, len(network.nodes)
+    """Nodes held at a voltage for every code, the selected tap at its own voltage of each code,
+    and the padding nodes at zero. pairs name terminals."""
+    codes = len(network.codes)
     rows = np.arange(codes)
-    driven = np.zeros((codes, size), bool)
-    values = np.zeros((codes, size))
-    for node, value in pairs:
-        driven[:, node] = True
-        values[:, node] = value
+    driven = network.padding.copy()
+    values = np.zeros(driven.shape)
+    for name, value in pairs:
+        driven[rows, network.node[name]] = True
+        values[rows, network.node[name]] = value
     if tap is not None:
         driven[rows, network.tap_index] = True
         values[rows, network.tap_index] = tap
     return driven, values
 
 
-def _terminals(network):
-    return (network.index[name] for name in network.string.terminals)
+def _at(array, index):
+    return array[np.arange(len(index)), index]
 
 
 def wiper_voltage(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
-    """V(W) of every code in normal operation alone, for mismatch samples."""
-    h, l, w = _terminals(network)
+    """V(W) of every code of the network in normal operation alone, for mismatch samples."""
+    h, l, w = network.string.terminals
     vh = corner.vdd if vh is None else vh
     driven, values = _forcing(network, [(h, vh), (l, vl)])
     voltages, _, _ = _solve(network, _fixed(network, corner, variation), curve, driven, values, np.zeros_like(values))
-    return voltages[:, w]
+    return _at(voltages, network.node[w])
 
 
 def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     """V(W), the selected tap, R_HL, R_W, R_WL and R_HW of every code at one condition."""
-    h, l, w = _terminals(network)
+    h, l, w = network.string.terminals
     vh = corner.vdd if vh is None else vh
     fixed = _fixed(network, corner, variation)
-    codes = network.string.codes
-    rows = np.arange(codes)
+    codes = len(network.codes)
 
     # normal operation, wiper unloaded
     driven, values = _forcing(network, [(h, vh), (l, vl)])
     nothing = np.zeros(driven.shape)
     normal, current, passes = _solve(network, fixed, curve, driven, values, nothing)
-    vtap = normal[rows, network.tap_index]
-    ih = current[:, h]
+    vtap = _at(normal, network.tap_index)
+    ih = _at(current, network.node[h])
 
     # 10 uA into W
     into_w = nothing.copy()
-    into_w[:, w] = WIPER_CURRENT
+    into_w[np.arange(codes), network.node[w]] = WIPER_CURRENT
     loaded, _, more = _solve(network, fixed, curve, driven, values, into_w, normal)
     passes = max(passes, more)
-    rw = (loaded[:, w] - loaded[rows, network.tap_index]) / WIPER_CURRENT
+    rw = (_at(loaded, network.node[w]) - _at(loaded, network.tap_index)) / WIPER_CURRENT
 
     # The string on either side of the selected tap, held at its normal voltages. These passes start
-    # from normal operation, so that each part settles on the same R_on as the whole string.
+    # from normal operation, so that each part settles on the same R_on as the whole string. Where the
+    # selected tap is L or H itself, that side has no resistance.
     driven, values = _forcing(network, [(l, vl)], vtap)
     _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
-    rwl = (vtap - vl) / current[rows, network.tap_index]
+    rwl = _ratio(vtap - vl, _at(current, network.tap_index), network.tap_is_l)
 
     driven, values = _forcing(network, [(h, vh)], vtap)
     _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
-    rhw = (vh - vtap) / current[:, h]
+    rhw = _ratio(vh - vtap, _at(current, network.node[h]), network.tap_is_h)
 
-    return Prediction(np.full(codes, vh), np.full(codes, vl), normal[:, w], vtap, ih, (vh - vl) / ih, rw, rwl, rhw,
-                      passes)
+    return Prediction(np.full(codes, vh), np.full(codes, vl), _at(normal, network.node[w]), vtap, ih,
+                      (vh - vl) / ih, rw, rwl, rhw, passes)
+
+
+def _ratio(voltage, current, zero):
+    """voltage / current, and zero where the tap is the terminal itself."""
+    return np.divide(voltage, current, out=np.zeros_like(voltage), where=~zero)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import PORTS, UNIT_CELL, SwitchSize, UnitSize
+from .cells import CELL_PORTS, SwitchSize, UnitSize
 
 _env = jinja2.Environment(
     loader=jinja2.PackageLoader("luatap", "templates"),
@@ -11,17 +11,17 @@ _env = jinja2.Environment(
 )
 
 
-# the shunt is the wiper switch's circuit under its own name
-TEMPLATES = {"dpp_shunt": "dpp_switch"}
+# the shunt is the wiper switch's circuit and the long resistor the unit's, each under its own name
+TEMPLATES = {"dpp_shunt": "dpp_switch", "dpp_long": "dpp_unit"}
 
 
 def render(cell, **context):
     template = TEMPLATES.get(cell, cell)
-    return _env.get_template(f"{template}.spice.j2").render(cell=cell, ports=" ".join(PORTS[cell]), **context)
+    return _env.get_template(f"{template}.spice.j2").render(cell=cell, ports=" ".join(CELL_PORTS[cell]), **context)
 
 
 def render_string(string):
-    return _env.get_template("dpp_string.spice.j2").render(string=string, unit_cell=UNIT_CELL)
+    return _env.get_template("dpp_string.spice.j2").render(string=string)
 
 
 def write_cells(outdir, switch=None, shunt=None, unit=None):

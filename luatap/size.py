@@ -117,18 +117,23 @@ def largest_shunt_inl(bits, coarse_bits):
                for code in range(2**bits))
 
 
-def budget(spec, r0=None):
-    """Shunt and wiper on-resistance and unit sigma that the specification's limits leave at R0."""
+def budget(spec, r0=None, coarse_bits=None):
+    """Shunt and wiper on-resistance and unit sigma that the specification's limits leave at R0.
+
+    coarse_bits is the number of shunts in each chain, the specification's coarse bits unless given
+    (the ranking gives the binary-weighted string all its bits, and the single stage none).
+    """
     targets = spec.targets
-    c = spec.coarse_bits
+    c = spec.coarse_bits if coarse_bits is None else coarse_bits
     r0 = spec.r0_ohm if r0 is None else r0
     end = END_SHARE * min(targets.zse_lsb, targets.fse_lsb) * r0
     wire = WIRE_SHARE * end
     carry_change = largest_carry_change(c)
+    shunt_inl = largest_shunt_inl(spec.bits, c)
     limits = {
-        "targets.zse_lsb" if targets.zse_lsb <= targets.fse_lsb else "targets.fse_lsb": (end - wire) / c,
+        "targets.zse_lsb" if targets.zse_lsb <= targets.fse_lsb else "targets.fse_lsb": (end - wire) / c if c else math.inf,
         "targets.dnl_lsb": DNL_SYSTEMATIC_SHARE * targets.dnl_lsb * r0 / carry_change if carry_change else math.inf,
-        "targets.inl_lsb": INL_SHUNT_SHARE * targets.inl_lsb * r0 / largest_shunt_inl(spec.bits, c),
+        "targets.inl_lsb": INL_SHUNT_SHARE * targets.inl_lsb * r0 / shunt_inl if shunt_inl else math.inf,
     }
     shunt_field = min(limits, key=lambda key: (limits[key], key))
 
@@ -517,3 +522,15 @@ def read_report(path):
                 UnitSize(**data["unit"]["size"]))
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ValueError(f"{path} is not a size report of this release ({type(error).__name__}: {error})") from None
+
+
+def read_budget(path):
+    """R0 and the shunt on-resistance budget that a size report was sized to."""
+    try:
+        data = json.loads(Path(path).read_text())
+        r0, shunt = float(data["budget"]["r0_ohm"]), float(data["budget"]["shunt_ron_ohm"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path} is not a size report of this release ({type(error).__name__}: {error})") from None
+    if not (math.isfinite(r0) and r0 > 0 and math.isfinite(shunt) and shunt > 0):
+        raise ValueError(f"{path} holds an R0 of {r0} Ohm and a shunt budget of {shunt} Ohm, not positive numbers")
+    return r0, shunt

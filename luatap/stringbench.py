@@ -7,6 +7,7 @@ import jinja2
 import numpy as np
 
 from . import ngspice
+from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 from .linearity import WIPER_CURRENT, StringResult
 from .netlist import render, render_string
 
@@ -37,17 +38,23 @@ class StringFigures(StringResult):
     times: dict = field(default_factory=dict)
 
 
-def cells(string, switch, shunt, unit):
-    return "".join([render("dpp_unit", size=unit), render("dpp_switch", size=switch), render("dpp_shunt", size=shunt),
-                    render_string(string)])
+def cells(string, switch, shunt, unit, long=None):
+    """The subcircuits of every cell that the string instantiates, and the string."""
+    sizes = {UNIT_CELL: unit, LONG_CELL: long, SWITCH_CELL: switch, SHUNT_CELL: shunt}
+    parts = []
+    for cell in string.cells:
+        if sizes.get(cell) is None:
+            raise ValueError(f"no size for {cell}, which the string instantiates")
+        parts.append(render(cell, size=sizes[cell]))
+    return "".join(parts + [render_string(string)])
 
 
-def deck(string, switch, shunt, unit, corner, options=None):
+def deck(string, switch, shunt, unit, corner, options=None, long=None):
     options = {**OPTIONS, **(options or {})}
     return _env.get_template("stringbench.sp.j2").render(
         string=string, corner=corner, header=ngspice.header(corner),
         options=" ".join(f"{key}={value:g}" for key, value in options.items()),
-        cells=cells(string, switch, shunt, unit), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
+        cells=cells(string, switch, shunt, unit, long), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
         hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=RUN1, run2=RUN2)
 
 
@@ -108,23 +115,37 @@ def read_times(text):
     return times
 
 
-def figures(run1, run2, seconds=0.0, times=None):
+def _ratio(voltage, current, zero):
+    """voltage / current, and zero where the selected tap is the terminal itself."""
+    if zero is None:
+        return voltage / current
+    return np.divide(voltage, current, out=np.zeros_like(voltage), where=~np.asarray(zero, bool))
+
+
+def figures(run1, run2, seconds=0.0, times=None, string=None):
+    """The string's figures from both runs. Where the selected tap of a code is L (or H) itself,
+    as at code 0 of a single stage, R_WL (or R_HW) is zero and not measured."""
+    at_l = at_h = None
+    if string is not None:
+        h, l, _ = string.terminals
+        taps = [string.tap(code) for code in range(string.codes)]
+        at_l, at_h = [tap == l for tap in taps], [tap == h for tap in taps]
     return StringFigures(
         vh=run1["vh"], vl=run1["vl"], vw=run1["vw"], vtap=run1["vtap"], ih=run1["ih"],
         rhl=(run1["vh"] - run1["vl"]) / run1["ih"],
         rw=(run1["vw_load"] - run1["vtap_load"]) / WIPER_CURRENT,
-        rwl=(run2["vdrive_wl"] - run2["vl_wl"]) / run2["i_wl"],
-        rhw=(run2["vh_hw"] - run2["vdrive_hw"]) / run2["i_hw"],
+        rwl=_ratio(run2["vdrive_wl"] - run2["vl_wl"], run2["i_wl"], at_l),
+        rhw=_ratio(run2["vh_hw"] - run2["vdrive_hw"], run2["i_hw"], at_h),
         seconds=seconds, times=times or {})
 
 
-def run(string, switch, shunt, unit, corner, workdir, options=None):
+def run(string, switch, shunt, unit, corner, workdir, options=None, long=None):
     """Both runs of the string schematic at one condition, in one ngspice process."""
     workdir = Path(workdir)
     for name in (RUN1, RUN2):
         (workdir / name).unlink(missing_ok=True)
     start = time.monotonic()
-    text = ngspice.run(deck(string, switch, shunt, unit, corner, options), workdir)
+    text = ngspice.run(deck(string, switch, shunt, unit, corner, options, long), workdir)
     seconds = time.monotonic() - start
     return figures(read_run1(workdir / RUN1, string.codes), read_run2(workdir / RUN2, string.codes),
-                   seconds, read_times(text))
+                   seconds, read_times(text), string)

@@ -96,7 +96,7 @@ def test_unknown_stage_is_refused():
 def test_unit_mismatch_follows_the_device_sigma():
     net = network()
     values = net.unit_values(resistor.Condition(), model.Variation(seed=3))
-    sigma_u = net.model.unit_sigma(UNIT.width, UNIT.length, UNIT.parallel)
+    sigma_u = resistor.model(UNIT.device).unit_sigma(UNIT.width, UNIT.length, UNIT.parallel)
     assert np.std(values) / np.mean(values) == pytest.approx(sigma_u, rel=0.15)
     again = net.unit_values(resistor.Condition(), model.Variation(seed=3))
     other = net.unit_values(resistor.Condition(), model.Variation(seed=4))

@@ -1,3 +1,5 @@
+import json
+from dataclasses import asdict
 from pathlib import Path
 
 from .. import netlist
@@ -18,3 +20,18 @@ def build_all(outdir="build", switch=None, shunt=None, unit=None):
         "dpp_switch": switch_layout.build(switch, outdir),
         "dpp_shunt": switch_layout.build(shunt, outdir, "dpp_shunt"),
     }
+
+
+def write_areas(path, built, sizes, workdir):
+    """The size and area of each written cell's GDS bbox, with the size it was drawn at, for the ranking."""
+    from . import magic
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {}
+    for cell, size in sizes.items():
+        x0, y0, x1, y1 = magic.gds_bbox(cell, built[cell]["gds"], Path(workdir) / cell)
+        data[cell] = {"size_um": [round(x1 - x0, 4), round(y1 - y0, 4)], "area_um2": round((x1 - x0) * (y1 - y0), 4),
+                      "drawn": asdict(size)}
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path

@@ -271,3 +271,29 @@ def check_tcl_numbers(tcl):
     if bad:
         raise MagicError("emitted Tcl has shapes without coordinates:\n" + "\n".join(bad[:5]))
     return tcl
+
+
+def gds_bbox(cell, gds, workdir):
+    """The bbox of a cell's written GDS in um, every layer included, read back by Magic."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise MagicError(f"{gds} is missing")
+    body = "\n".join([
+        "gds readonly true",
+        f"gds read {tcl_string(gds)}",
+        f"load {cell}",
+        "select top cell",
+        "units microns",
+        f"puts \"{DUMP_MARK} bbox [box values]\"",
+    ]) + "\n"
+    log = run(body, workdir, name=f"{cell}_bbox")
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == [DUMP_MARK, "bbox"] and len(words) == 6:
+            try:
+                x0, y0, x1, y1 = (float(word.rstrip("um")) for word in words[2:])
+            except ValueError:
+                break
+            if x1 > x0 and y1 > y0:
+                return x0, y0, x1, y1
+    raise MagicError(f"Magic printed no bbox of {cell} from {gds}")

@@ -5,7 +5,7 @@
 {%- endfor %}
 * unit resistors
 {% for unit in string.units -%}
-X{{ unit.name }} {{ unit.high }} {{ unit.low }} GND {{ unit_cell }}
+X{{ unit.name }} {{ unit.high }} {{ unit.low }} GND {{ unit.cell }}
 {% endfor -%}
 {% if string.wires %}
 * wiper-stage wiring

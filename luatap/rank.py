@@ -1,0 +1,465 @@
+"""The ranking of every architecture and split on SKY130, with the switch and unit of the specification.
+
+A report that gates nothing. Each candidate gets its shunt from the budget of its own split, scaled
+from the signed-off shunt, and the wiper-voltage model predicts its figures at every condition of
+the specification. `luatap rank SPEC` prints the table and writes doc/ranking.rst.
+"""
+import json
+import math
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import arch, bulk, linearity, model, predict, size
+from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
+from .characterise import LIMITS
+
+DOC = Path(__file__).resolve().parent.parent / "doc" / "ranking.rst"
+
+# seeded Monte Carlo of the carry step, per-device mismatch, a fixed count of samples
+MC_SAMPLES = 1000
+MC_FIRST_SEED = 1
+
+# Decoder estimate in kit MOSFET instances, until dpp_decoder is drawn: two inverters an address
+# bit for true and complement, a one-hot output as a NAND of its lines and an inverter (2k + 2
+# devices), predecoded in two halves above three lines (then a NAND2 and an inverter an output),
+# and a non-overlapping phase pair for each shunt bit. The bulk ties share the gate phases.
+ADDRESS_DEVICES = 4
+DIRECT_ONE_HOT_BITS = 3
+PREDECODED_OUTPUT_DEVICES = 6
+SHUNT_PAIR_DEVICES = 12
+# Area allowances, not drawn figures: a decoder device with its share of a 5 V gate row, wiring and
+# drivers, and the wells, guard ring, dummies and spacing between the cells, over the cells' sum.
+DECODER_UM2_PER_DEVICE = 20.0
+SPACING_ALLOWANCE = 0.25
+
+# the rows that the prediction is judged against, and the project's instance budget
+ROWS = ("inl", "dnl", "zse", "fse", "rw", "rhl", "dnl_mc")
+
+
+class RankError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Areas:
+    """Drawn areas of the signed-off cells, from BUILD/layout/areas.json."""
+    switches: tuple  # ((n fingers, area um2), ...) of the two drawn switch cells
+    n_width: float
+    p_width: float
+    unit_um2: float
+    unit: object
+
+    def switch(self, switch_size):
+        """A switch cell's area, linear in its fingers through the two drawn switch cells."""
+        if switch_size.n_width != self.n_width or switch_size.p_width != self.p_width \
+                or switch_size.p_fingers != switch_size.n_fingers:
+            raise RankError(f"no drawn switch cell of {switch_size.n_width:g} um n and {switch_size.p_width:g} um p "
+                            f"fingers, {switch_size.n_fingers} and {switch_size.p_fingers} of them, to scale from")
+        (f1, a1), (f2, a2) = self.switches
+        return a1 + (switch_size.n_fingers - f1) * (a2 - a1) / (f2 - f1)
+
+    def resistor(self, unit_size):
+        """A resistor cell's area, the drawn unit's scaled by the devices' footprint."""
+        if unit_size.width != self.unit.width or unit_size.parallel != self.unit.parallel:
+            raise RankError(f"no drawn unit of {unit_size.parallel} x {unit_size.width:g} um to scale from")
+        return self.unit_um2 * (size.unit_footprint(unit_size.width, unit_size.length, unit_size.parallel)
+                                / size.unit_footprint(self.unit.width, self.unit.length, self.unit.parallel))
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise RankError(f"{what} is {value!r}, not a positive number")
+    return float(value)
+
+
+def read_areas(path, switch, shunt, unit):
+    """The drawn areas, checked against the sizes of the size report."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RankError(f"{path} is missing, run 'luatap layout' first") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise RankError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
+    entries = {}
+    for cell, expected in ((SWITCH_CELL, switch), (SHUNT_CELL, shunt), (UNIT_CELL, unit)):
+        entry = data.get(cell) if isinstance(data, dict) else None
+        if not isinstance(entry, dict) or "area_um2" not in entry or not isinstance(entry.get("drawn"), dict):
+            raise RankError(f"{path} has no area of {cell}")
+        if entry["drawn"] != expected.as_dict():
+            raise RankError(f"{path} holds {cell} drawn at another size than the size report, run 'luatap layout' again")
+        entries[cell] = _positive(entry["area_um2"], f"the area of {cell} in {path}")
+    if switch.n_fingers == shunt.n_fingers:
+        raise RankError(f"both drawn switch cells have {switch.n_fingers} fingers, so no area per finger follows")
+    if (switch.n_width, switch.p_width) != (shunt.n_width, shunt.p_width):
+        raise RankError("the drawn switch and shunt have fingers of different widths")
+    return Areas(((switch.n_fingers, entries[SWITCH_CELL]), (shunt.n_fingers, entries[SHUNT_CELL])),
+                 switch.n_width, switch.p_width, entries[UNIT_CELL], unit)
+
+
+def area_goal_um2(path=LIMITS):
+    """The block-area stretch row of the locked limits."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "area"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise RankError(f"{path} holds no single area row with a max")
+    return _positive(rows[0]["max"], f"the area row's max in {path}")
+
+
+def one_hot_devices(bits):
+    """Devices of a one-hot decoder of 2^bits outputs from true and complement address lines."""
+    if bits <= 0:
+        return 0
+    if bits <= DIRECT_ONE_HOT_BITS:
+        return 2**bits * (2 * bits + 2)
+    return one_hot_devices((bits + 1) // 2) + one_hot_devices(bits // 2) + 2**bits * PREDECODED_OUTPUT_DEVICES
+
+
+def decoder_devices(string):
+    """The decoder estimate of a string: address buffers, the wiper one-hot and a phase pair a shunt bit."""
+    wiper_bits = string.fine_bits if any(switch.fine is not None for switch in string.switches) else 0
+    shunt_bits = {switch.bit for switch in string.switches if switch.fine is None}
+    return ADDRESS_DEVICES * string.bits + one_hot_devices(wiper_bits) + SHUNT_PAIR_DEVICES * len(shunt_bits)
+
+
+@dataclass
+class Row:
+    name: str
+    architecture: str
+    fine_bits: int
+    long: bool
+    string: object = field(repr=False)
+    wiper: object
+    shunt: object
+    long_size: object
+    shunt_target_ohm: float
+    shunt_field: str
+    summary: dict = field(default_factory=dict)
+    carry_code: int = 0
+    carry_dnl_lsb: float = 0.0
+    carry_at: str = ""
+    dnl_sigma_lsb: float = 0.0
+    tcr_ppm: float = 0.0
+    switch_count: int = 0
+    n_width_um: float = 0.0
+    string_instances: int = 0
+    decoder_instances: int = 0
+    switch_um2: float = 0.0
+    resistor_um2: float = 0.0
+    decoder_um2: float = 0.0
+    area_mm2: float = 0.0
+    meets: dict = field(default_factory=dict)
+    conditions: int = 0
+
+    @property
+    def instances(self):
+        return self.string_instances + self.decoder_instances
+
+
+def candidate(spec, name, architecture, fine_bits, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm):
+    """One candidate's string and switch sizes. Its shunt is the signed-off shunt scaled as 1/R_on from
+    the signed-off budget to the budget of the candidate's own chains, in whole fingers."""
+    chains = {"SS": 0, "BW": spec.bits, "B": spec.bits - fine_bits}.get(architecture)
+    if chains is None:
+        raise RankError(f"unknown architecture {architecture!r}")
+    allowance = size.budget(spec, r0_ohm, chains)
+    sized_shunt = None
+    if chains:
+        wn = shunt.wn * shunt_budget_ohm / allowance.shunt_ron_ohm
+        sized_shunt = size.switch_for_width(wn, spec.switch, n_width=shunt.n_width, source=spec.source)
+    string = arch.generate(architecture, spec.bits, fine_bits, long, wiper_ohm=allowance.wire_ohm)
+    long_device = bulk.long_size(unit, fine_bits) if long else None
+    cells = set(string.cells)
+    return Row(name, architecture, fine_bits, long, string, wiper if SWITCH_CELL in cells else None, sized_shunt,
+               long_device, allowance.shunt_ron_ohm, allowance.shunt_field if chains else "")
+
+
+def _sizes(row, unit):
+    resistors = {UNIT_CELL: unit}
+    if row.long_size is not None:
+        resistors[LONG_CELL] = row.long_size
+    switches = {cell: switch for cell, switch in ((SWITCH_CELL, row.wiper), (SHUNT_CELL, row.shunt))
+                if switch is not None}
+    return resistors, switches
+
+
+def reference_condition(spec, curves):
+    """tt at the lowest supply and 27 C, or the lowest temperature where the range leaves out 27 C."""
+    temperature = 27.0 if spec.temperature.min_c <= 27.0 <= spec.temperature.max_c else spec.temperature.min_c
+    for corner, curve in curves:
+        if corner.name == "tt" and corner.vdd == spec.supply.vcc_min and corner.temp == temperature:
+            return corner, curve
+    raise RankError(f"no tt condition at {spec.supply.vcc_min:g} V and {temperature:g} C among the curves")
+
+
+def carry_sigma(row, unit, corner, curve, samples=MC_SAMPLES, first_seed=MC_FIRST_SEED):
+    """DNL sigma at the carry step from seeded samples of the model with per-device mismatch."""
+    if samples < 2:
+        raise RankError(f"{samples} samples give no sigma")
+    resistors, switches = _sizes(row, unit)
+    last = row.string.codes - 1
+    codes = (0, row.carry_code - 1, row.carry_code, last)
+    network = model.Network(row.string, resistors, switches, codes=codes)
+    steps = []
+    for seed in range(first_seed, first_seed + samples):
+        vw = model.wiper_voltage(network, corner, curve, model.Variation(seed=seed))
+        lsbe = (vw[3] - vw[0]) / last
+        steps.append((vw[2] - vw[1]) / lsbe - 1)
+    return float(np.std(steps, ddof=1))
+
+
+def tcr_ppm(spec, results, code):
+    """TCR of R_HL at one code at tt and the lowest supply, from the lowest to the highest temperature,
+    relative to R_HL at 27 C (or at the lowest temperature where the range leaves out 27 C)."""
+    at = {corner.temp: prediction.rhl[code] for corner, prediction, _ in results
+          if corner.name == "tt" and corner.vdd == spec.supply.vcc_min}
+    low, high = spec.temperature.min_c, spec.temperature.max_c
+    reference = 27.0 if 27.0 in at else low
+    for temp in (low, high, reference):
+        if temp not in at:
+            raise RankError(f"no tt result at {temp:g} C and {spec.supply.vcc_min:g} V for the TCR")
+    return float((at[high] - at[low]) / (at[reference] * (high - low)) * 1e6)
+
+
+def judge(spec, summary, carry_dnl, sigma):
+    """Which binding rows the prediction meets, each True or False; a figure that is not a number fails."""
+    targets = spec.targets
+    values = {name: summary[f"{name}_lsb" if name != "rw" else "rw_ohm"]["value"] for name in ("inl", "dnl", "zse", "fse", "rw")}
+    values["rhl_min"], values["rhl_max"] = summary["rhl_min_ohm"]["value"], summary["rhl_max_ohm"]["value"]
+    values["dnl_mc"] = abs(carry_dnl) + size.CARRY_SIGMAS * sigma
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise RankError(f"the predicted {name} is not a number")
+    return {
+        "inl": values["inl"] <= targets.inl_lsb,
+        "dnl": values["dnl"] <= targets.dnl_lsb,
+        "zse": values["zse"] <= targets.zse_lsb,
+        "fse": values["fse"] <= targets.fse_lsb,
+        "rw": values["rw"] <= targets.rw_ohm,
+        "rhl": targets.rhl_ohm.min <= values["rhl_min"] and values["rhl_max"] <= targets.rhl_ohm.max,
+        "dnl_mc": values["dnl_mc"] <= targets.dnl_lsb,
+    }
+
+
+def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
+    """The row's predicted figures, carry sigma, TCR, counts and area."""
+    resistors, switches = _sizes(row, unit)
+    network = model.Network(row.string, resistors, switches)
+    results = []
+    for corner, curve in curves:
+        prediction = model.solve(network, corner, curve)
+        results.append((corner, prediction, linearity.figures(prediction)))
+    row.summary = predict.worst(spec, results)
+    row.conditions = len(results)
+    row.carry_code = row.string.codes // 2
+    carry = [(abs(linearity.curves(prediction).dnl[row.carry_code - 1]), corner) for corner, prediction, _ in results]
+    value, corner = max(carry, key=lambda item: item[0])
+    row.carry_dnl_lsb, row.carry_at = float(value), predict.condition_text(corner)
+    row.dnl_sigma_lsb = carry_sigma(row, unit, *reference_condition(spec, curves), samples=samples)
+    row.tcr_ppm = tcr_ppm(spec, results, row.carry_code)
+
+    sized = [switches[switch.cell] for switch in row.string.switches]
+    row.switch_count = len(sized)
+    row.n_width_um = sum(switch.wn for switch in sized)
+    row.string_instances = sum(size.instances(switch) for switch in sized)
+    row.decoder_instances = decoder_devices(row.string)
+    row.switch_um2 = sum(areas.switch(switch) for switch in sized)
+    row.resistor_um2 = sum(areas.resistor(resistors[element.cell]) for element in row.string.units)
+    row.decoder_um2 = row.decoder_instances * DECODER_UM2_PER_DEVICE
+    row.area_mm2 = (1 + SPACING_ALLOWANCE) * (row.switch_um2 + row.resistor_um2 + row.decoder_um2) * 1e-6
+    row.meets = judge(spec, row.summary, row.carry_dnl_lsb, row.dnl_sigma_lsb)
+    return row
+
+
+def choose(rows, budget=size.BLOCK_INSTANCES):
+    """The smallest row that meets every binding row within the instance budget; ties keep the first.
+    None where no row does."""
+    eligible = [row for row in rows if all(row.meets[name] for name in ROWS) and row.instances <= budget]
+    if not eligible:
+        return None
+    return min(eligible, key=lambda row: row.area_mm2)
+
+
+def rank(spec, wiper, shunt, unit, r0_ohm, shunt_budget_ohm, curves, areas, samples=MC_SAMPLES, fine_bits=None):
+    fine = range(2, 7) if fine_bits is None else fine_bits
+    rows = []
+    for name, architecture, bits, long in arch.candidates(spec.bits, fine):
+        row = candidate(spec, name, architecture, bits, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm)
+        rows.append(evaluate(spec, row, unit, curves, areas, samples))
+    return rows
+
+
+def signed_off_name(spec):
+    return f"b{spec.fine_bits}{spec.coarse_bits}"
+
+
+def meets_text(row):
+    missed = [name for name in ROWS if not row.meets[name]]
+    return "all" if not missed else "misses " + ", ".join(missed)
+
+
+def columns(row):
+    s = row.summary
+    return [
+        row.name,
+        f"{s['inl_lsb']['value']:.3f}", f"{s['dnl_lsb']['value']:.3f}", f"{s['zse_lsb']['value']:.3f}",
+        f"{s['fse_lsb']['value']:.3f}", f"{row.dnl_sigma_lsb:.4f}", f"{s['rw_ohm']['value']:.1f}",
+        f"{s['rhl_min_ohm']['value'] / 1e3:.2f} to {s['rhl_max_ohm']['value'] / 1e3:.2f}k", f"{row.tcr_ppm:.0f}",
+        f"{row.switch_count} / {row.n_width_um:.0f}", f"{row.string_instances} + {row.decoder_instances}",
+        f"{row.area_mm2:.4f}", meets_text(row),
+    ]
+
+
+HEADERS = ("candidate", "INL", "DNL", "ZSE", "FSE", "DNL sigma", "R_W", "R_HL (Ohm)", "TCR", "switches / n um",
+           "instances", "area mm2", "meets")
+
+
+def table(rows):
+    cells = [HEADERS] + [columns(row) for row in rows]
+    widths = [max(len(line[i]) for line in cells) for i in range(len(HEADERS))]
+    return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in cells)
+
+
+def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
+    own = signed_off_name(spec)
+    if chosen is None:
+        return (f"No candidate meets every binding row within the block's budget of {budget} kit MOSFET instances, "
+                f"so the ranking makes no choice and the signed-off {own} block stays as it is.")
+    others = sorted((row for row in rows if row is not chosen and all(row.meets[name] for name in ROWS)
+                     and row.instances <= budget), key=lambda row: row.area_mm2)
+    text = (f"{chosen.name} meets every binding row within the block's budget of {budget} kit MOSFET instances "
+            f"({chosen.instances}) with the smallest estimated area, {chosen.area_mm2:.4f} mm2.")
+    if others:
+        text += f" The next is {others[0].name} at {others[0].area_mm2:.4f} mm2."
+    over = [row.name for row in rows if all(row.meets[name] for name in ROWS) and row.instances > budget]
+    if over:
+        text += f" {', '.join(over)} meet every row but exceed the instance budget."
+    goal = area_goal_um2()
+    within = [row.name for row in rows if row.area_mm2 * 1e6 <= goal]
+    text += (f" The estimates of {', '.join(within)} meet the area stretch row ({goal:g} um2)." if within else
+             f" No estimate meets the area stretch row ({goal:g} um2).")
+    if chosen.name == own:
+        text += f" The signed-off {own} block remains the choice."
+    else:
+        text += f" It is not the signed-off {own} block, which this ranking does not change."
+        signed = next((row for row in rows if row.name == own), None)
+        if signed is not None:
+            parts = [(chosen.switch_um2 - signed.switch_um2, "switches",
+                      "switch cells scaled in fingers through the two drawn ones"),
+                     (chosen.resistor_um2 - signed.resistor_um2, "resistors",
+                      "the drawn unit scaled by device footprint"),
+                     (chosen.decoder_um2 - signed.decoder_um2, "the decoder estimate",
+                      "a decoder allowance that no drawn cell confirms yet")]
+            differ = [part for part in parts if abs(part[0]) >= 0.5]
+            said = ", ".join(f"{abs(delta):.0f} um2 {'less' if delta < 0 else 'more'} in {what}"
+                             for delta, what, _ in differ)
+            text += f" Against {own} ({signed.area_mm2:.4f} mm2) it takes {said or 'the same area'} before the allowance"
+            if chosen.long:
+                text += (f", and its long bulk blocks move the carry step from {signed.carry_dnl_lsb:.3f} to "
+                         f"{chosen.carry_dnl_lsb:.3f} LSB ({chosen.carry_at})")
+            text += "."
+            if differ:
+                text += " The difference rests on " + "; ".join(basis for _, _, basis in differ) + "."
+    return text
+
+
+def long_costs(rows):
+    """For each split, the DNL at the carry with long bulk blocks against units, worst over the conditions."""
+    by_name = {row.name: row for row in rows}
+    costs = []
+    for row in rows:
+        if row.architecture == "B" and row.long and row.name.removesuffix(" long") in by_name:
+            units = by_name[row.name.removesuffix(" long")]
+            costs.append((units, row))
+    return costs
+
+
+def rst(spec, spec_path, rows, chosen):
+    """doc/ranking.rst, a generated file."""
+    t = spec.targets
+    lines = [
+        ".. Generated by luatap/rank.py (`luatap rank " + str(spec_path) + "`); do not edit, run it again.",
+        "",
+        "Architecture ranking",
+        "====================",
+        "",
+        f"This file is written by ``luatap rank {spec_path}`` (luatap/rank.py) from the size report, the switch "
+        f"curves and the drawn cell areas of the build. It ranks every architecture and split of the "
+        f"{spec.bits}-bit block ``{spec.block.name}`` on SKY130 with the wiper-voltage model, the signed-off wiper "
+        f"switch and unit, and a shunt sized for each split. The ranking is a report and gates nothing.",
+        "",
+        "How each row is made",
+        "--------------------",
+        "",
+        "* SS is the single stage, BW the binary-weighted string and bFC the bulk string of F fine and C coarse "
+        "bits. ``long`` builds the bulk blocks from long devices of 2^F R0 (as many devices of the unit's width "
+        "as the unit has, each as long as makes 2^F R0 at res nom, tt and 27 C) in place of units.",
+        "* Every candidate uses the signed-off wiper switch. Its shunt is the signed-off shunt scaled as 1/R_on "
+        "from the signed-off budget to the budget of its own chains (the sizing rules of ZSE, DNL and INL), in "
+        "whole fingers. BW's W leaves the junction through the budget's wiring allowance, its only R_W; no "
+        "other candidate carries wiring.",
+        f"* INL, DNL, ZSE, FSE (LSB), R_W (Ohm, at {spec.supply.vcc_min:g} V) and R_HL are the model's worst "
+        f"over the {rows[0].conditions} conditions of the specification (every locked corner at both supplies "
+        "and at the minimum, 27 C and maximum temperature), on the schematic curves of the signed-off wiper "
+        "switch.",
+        f"* DNL sigma is the standard deviation of the DNL at the carry step (code {rows[0].carry_code - 1} to "
+        f"{rows[0].carry_code}) over {MC_SAMPLES} seeded samples of the model (seeds {MC_FIRST_SEED} to "
+        f"{MC_FIRST_SEED + MC_SAMPLES - 1}) with per-device mismatch from the kit's coefficients, at tt, "
+        f"{spec.supply.vcc_min:g} V and 27 C.",
+        "* TCR is that of R_HL at the carry code at tt and the lowest supply, from the lowest to the highest "
+        "temperature, relative to 27 C.",
+        "* switches gives the count and their total n width in um; instances are the kit MOSFET instances of "
+        "the string's switches and of the decoder estimate, which one ngspice run of the block must expand.",
+        f"* area is an estimate: switch cells linear in their fingers through the two drawn switch cells, "
+        f"resistors the drawn unit scaled by device footprint, the decoder at {DECODER_UM2_PER_DEVICE:g} um2 a "
+        f"device, and {SPACING_ALLOWANCE:.0%} over the sum for wells, the guard ring, dummies and spacing. The "
+        f"decoder count is an estimate too: {ADDRESS_DEVICES} devices an address bit, one-hot outputs of 2k + 2 "
+        f"devices (predecoded in two halves above {DIRECT_ONE_HOT_BITS} lines, then {PREDECODED_OUTPUT_DEVICES} "
+        f"an output) and {SHUNT_PAIR_DEVICES} a shunt bit. Neither allowance comes from a drawn decoder.",
+        f"* meets lists the binding rows that the prediction misses: inl ({t.inl_lsb:g} LSB), dnl "
+        f"({t.dnl_lsb:g} LSB), zse ({t.zse_lsb:g} LSB), fse ({t.fse_lsb:g} LSB), rw ({t.rw_ohm:g} Ohm), rhl "
+        f"({t.rhl_ohm.min:g} to {t.rhl_ohm.max:g} Ohm) and dnl_mc (DNL at the carry plus {size.CARRY_SIGMAS:g} "
+        f"sigma within {t.dnl_lsb:g} LSB).",
+        "",
+        "Ranking",
+        "-------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    for line in [HEADERS] + [columns(row) for row in rows]:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {text}" for text in line[1:]]
+    lines += ["", "Long bulk blocks", "----------------", "",
+              "The kit gives the heads no temperature coefficient and their own corner, so a long device's ratio "
+              "to the units moves with temperature and corner. What it costs at the carry step, worst over the "
+              "conditions:", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - split", "     - DNL at the carry, units", "     - long devices", "     - cost (LSB)",
+              "     - long devices at"]
+    for units, long in long_costs(rows):
+        lines += [f"   * - {units.name}", f"     - {units.carry_dnl_lsb:.3f}", f"     - {long.carry_dnl_lsb:.3f}",
+                  f"     - {long.carry_dnl_lsb - units.carry_dnl_lsb:+.3f}", f"     - {long.carry_at}"]
+    lines += ["", "Choice", "------", "", reason(spec, rows, chosen), ""]
+    return "\n".join(lines)
+
+
+def run(spec, spec_path, wiper, shunt, unit, report, build, jobs, out, samples=MC_SAMPLES):
+    """Everything of `luatap rank` after the size report is read: the rows, the table, the choice and the file."""
+    start = time.monotonic()
+    r0, budget = size.read_budget(report)
+    areas = read_areas(Path(build) / "layout" / "areas.json", wiper, shunt, unit)
+    curves = predict.switch_curves(spec, wiper, Path(build) / "characterise" / "switch", jobs)
+    rows = rank(spec, wiper, shunt, unit, r0, budget, curves, areas, samples)
+    chosen = choose(rows)
+    print(table(rows))
+    print(reason(spec, rows, chosen))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(rst(spec, spec_path, rows, chosen))
+    print(f"wrote {out}")
+    print(f"ranking took {time.monotonic() - start:.1f} s")
+    return rows, chosen

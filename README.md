@@ -2,7 +2,7 @@
 
 Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
-This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
+This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The same model ranks the single-stage and binary-weighted strings and every bulk split from b26 to b62, with bulk blocks of units or of long devices, in doc/ranking.rst (`luatap rank`). The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
@@ -30,12 +30,13 @@ make test
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
 | crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners (outside CI) |
 | predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv |
+| rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst; about 40 s after `make` (8 cores). `luatap rank SPEC` without `--out` writes doc/ranking.rst, the committed ranking of the default specification. It gates nothing |
 | compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
 | bench-model | the time of the model over every code and condition against one ngspice run of the string, with the ratio (a benchmark, outside CI) |
 | test | pytest over tests/ |
 | clean | removes BUILD |
 
-Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout|predict [SPEC] [--jobs N]`. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
+Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout|predict|rank [SPEC] [--jobs N]`. `layout` also writes BUILD/layout/areas.json, the GDS bbox area of each cell as Magic reads it back, which the ranking's area estimate starts from; `rank` needs it and the size report. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
 
 signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build=FOLDER` is given. The make targets pass BUILD this way.
 
@@ -79,7 +80,7 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 |---|---|---|---|
 | block.name | | a cell name | the report's file name and the block's name |
 | block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
-| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage and of the string's switches |
+| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage and of the string's switches, and the signed-off split that the ranking compares every other split with |
 | block.rhl_nominal_ohm | Ohm | 1e3 to 1e6, inside targets.rhl_ohm | R0 = rhl_nominal_ohm / 2^bits before centring, the centring band |
 | block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in, on the 0.01 um length grid |
 | supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies, with the wiper switch sized at vcc_min and the shunt at both |
@@ -125,10 +126,10 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 
 | Path | Content |
 |---|---|
-| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, the string description and its wiper-voltage model, netlists, layout, string bench) |
+| luatap/ | the Python package (specification reader, kit data, characterisation, sizing, the string descriptions of the three architectures and the wiper-voltage model, the ranking, netlists, layout, string bench) |
 | luatap/templates/ | Jinja2 SPICE templates of the cells and of the string bench deck |
 | specs/ | input specifications |
 | benches/ | ngspice testbenches, each fed from {vdd} |
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with own inputs in tests/cases/ and planted bugs in tests/faults/ |
-| doc/ | the cell reference, the wiper-voltage model, the string bench, the layout notes, run times, the design review table and its studies |
+| doc/ | the cell reference, the wiper-voltage model, the ranking (generated by `luatap rank`), the string bench, the layout notes, run times, the design review table and its studies |
