@@ -55,7 +55,8 @@ predict: size
 rank: layout
 	$(LUATAP) rank $(SPEC) --jobs $(JOBS) --out $(BUILD)/rank/$(TAG).rst
 
-# the model against the string's schematic in ngspice at three conditions, about a minute a run
+# the model against the string's schematic in ngspice at three conditions and the other generators at tt,
+# about a minute a run
 compare: size
 	$(PYTHON) -m luatap.compare $(SPEC) --build $(BUILD) --jobs 2
 

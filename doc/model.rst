@@ -201,4 +201,45 @@ The model against ngspice
      - 0.982 LSB
      - 1.48e-4 at code 0 (listed miss above)
 
-``make bench-model`` on the same build, with the run limited by taskset to two cores apart from those of a CI run, timed the model over 256 codes at all 30 conditions in 3.12 s (104 ms a condition) against 91.4 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (48.1 s for the normal and loaded sweeps, 40.6 s for the two part sweeps). The model is therefore about 880 times faster for each condition.
+``make bench-model`` on this release, limited by taskset to two cores while two other string runs shared the machine, timed the model over 256 codes at all 30 conditions in 1.30 s (43.2 ms a condition) against 149.7 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (73.3 s for the normal and loaded sweeps, 74.4 s for the two part sweeps). The model is therefore about 3460 times faster for each condition. The release before the per-code folding took 104 ms a condition on the same bench, against 91.4 s for an ngspice run on a quieter machine.
+
+The other generators
+--------------------
+
+The three invariants hold on every generator at tt, 2.7 V and 27 C. In the model they run on the 8-bit single stage, the binary-weighted string and every bulk split from b26 to b62 with units and with long bulk blocks (``tests/test_arch.py::test_model_invariants_hold_on_every_generator``). In ngspice the single stage is built at 6 bits by the same generator, because 256 wiper switches are 3072 kit MOSFET instances. ``make compare`` on this release ran the three with the signed-off switches and the budget's 4.9 Ohm of wiring from the BW junction to W.
+
+.. list-table::
+   :header-rows: 1
+
+   * - String
+     - ngspice run
+     - V(W), largest difference
+     - R_W, largest difference
+     - R_HL, largest difference
+     - smallest V(W) step
+     - worst sum residue, ngspice and model
+   * - ss6 (64 switches, 768 instances)
+     - 39 s
+     - 3e-5 LSB at code 50
+     - 0.025 % at code 0
+     - 6e-6 at code 0
+     - 1.000 LSB
+     - 2.5e-6 and 3e-14
+   * - bw8 (16 shunts, 736 instances)
+     - 158 s
+     - 0.0003 LSB at code 128
+     - 1e-8 at code 235
+     - 1.3e-5 at code 128
+     - 0.973 LSB
+     - 1.3e-5 and 1e-11
+   * - b44 long (560 instances)
+     - 106 s
+     - 0.0003 LSB at code 196
+     - 0.008 % at code 167
+     - 9e-6 at code 239
+     - 0.974 LSB
+     - 5.2e-6 and 7e-12
+
+The long bulk blocks agree with ngspice as closely as the units do, so the resistor model carries the heads of a long device as the kit does. The CI tests repeat these runs with smaller shunts in the binary-weighted string (4 fingers) to keep the run short (``tests/test_arch.py``).
+
+Two hand calculations check the new generators. With flat switch curves the model's DNL of the binary-weighted string at the 127 to 128 step equals the closed form of the two chains to 1e-9, and lies within 5 % of six closed shunts over R0, the change from one closed lower shunt to seven. The single stage has no end error without wiring, and with a lead of R ohms from L its ZSE is 256 R/(256 R0 + R) (``tests/test_arch.py``). The carry step of b44 with long bulk blocks at 85 C follows (16 r - 15) 255/(240 r + 15) - 1 to 0.1 %, where r is the long device's ratio to 16 units from the head share and the body's tempco.

@@ -30,9 +30,18 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same string bench at the three compared conditions, two at a time
      - 89 s (tt, 27 C, 2.7 V), 83 s (ss_res_high, 85 C, 2.7 V), 115 s (ff_res_low, -40 C, 5.5 V)
      - ``make compare``, 8 cores
+   * - the same string bench at tt, -40 C, 2.7 V, with two other string runs on the machine
+     - 149.7 s (run 1 73.3 s, run 2 74.4 s)
+     - ``make bench-model`` of this release, limited by taskset to two cores
    * - wiper-voltage model, 256 codes at all 30 conditions, all four solutions
-     - 3.1 s (104 ms a condition)
-     - ``make bench-model``
+     - 1.30 s (43.2 ms a condition), 3.1 s (104 ms) before the per-code folding
+     - ``make bench-model`` of this release and of the one before
+   * - string bench of the other generators at tt, 27 C, 2.7 V: a 6-bit single stage (64 codes, 768 kit MOSFET instances), a binary-weighted string of 4-finger shunts (192), b44 of long bulk blocks with the default switches (560)
+     - 42 s, 47 s and 141 s, two at a time
+     - a script that makes the three runs of the test session's fixture with the same sizes, limited by taskset to two cores while ``make bench-model`` ran on two others
+   * - ``luatap rank`` of the default specification, 12 candidates at 30 conditions and 1000 mismatch samples each
+     - 36 s to 52 s (three runs)
+     - the development checkout, 8 cores, while other runs shared the machine
    * - ``make`` with no .venv and no build (install, characterisation at 30 conditions, sizing of both switches with two layout passes each, the model's prediction, layouts)
      - 6 min 0 s
      - the development checkout, 8 cores, ``JOBS=6``

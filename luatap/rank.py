@@ -1,9 +1,4 @@
-"""The ranking of every architecture and split on SKY130, with the switch and unit of the specification.
-
-A report that gates nothing. Each candidate gets its shunt from the budget of its own split, scaled
-from the signed-off shunt, and the wiper-voltage model predicts its figures at every condition of
-the specification. `luatap rank SPEC` prints the table and writes doc/ranking.rst.
-"""
+"""The ranking of every architecture and split by the wiper-voltage model, a report that gates nothing."""
 import json
 import math
 import time
@@ -36,7 +31,7 @@ SHUNT_PAIR_DEVICES = 12
 DECODER_UM2_PER_DEVICE = 20.0
 SPACING_ALLOWANCE = 0.25
 
-# the rows that the prediction is judged against, and the project's instance budget
+# binding rows that the prediction is judged against
 ROWS = ("inl", "dnl", "zse", "fse", "rw", "rhl", "dnl_mc")
 
 
@@ -47,20 +42,14 @@ class RankError(ValueError):
 @dataclass(frozen=True)
 class Areas:
     """Drawn areas of the signed-off cells, from BUILD/layout/areas.json."""
-    switches: tuple  # ((n fingers, area um2), ...) of the two drawn switch cells
-    n_width: float
-    p_width: float
+    switches: tuple  # ((total pass width um, area um2), ...) of the two drawn switch cells
     unit_um2: float
     unit: object
 
     def switch(self, switch_size):
-        """A switch cell's area, linear in its fingers through the two drawn switch cells."""
-        if switch_size.n_width != self.n_width or switch_size.p_width != self.p_width \
-                or switch_size.p_fingers != switch_size.n_fingers:
-            raise RankError(f"no drawn switch cell of {switch_size.n_width:g} um n and {switch_size.p_width:g} um p "
-                            f"fingers, {switch_size.n_fingers} and {switch_size.p_fingers} of them, to scale from")
-        (f1, a1), (f2, a2) = self.switches
-        return a1 + (switch_size.n_fingers - f1) * (a2 - a1) / (f2 - f1)
+        """A switch cell's area, linear in its total pass width (n and p) through the two drawn switch cells."""
+        (w1, a1), (w2, a2) = self.switches
+        return a1 + (switch_size.wn + switch_size.wp - w1) * (a2 - a1) / (w2 - w1)
 
     def resistor(self, unit_size):
         """A resistor cell's area, the drawn unit's scaled by the devices' footprint."""
@@ -93,12 +82,10 @@ def read_areas(path, switch, shunt, unit):
         if entry["drawn"] != expected.as_dict():
             raise RankError(f"{path} holds {cell} drawn at another size than the size report, run 'luatap layout' again")
         entries[cell] = _positive(entry["area_um2"], f"the area of {cell} in {path}")
-    if switch.n_fingers == shunt.n_fingers:
-        raise RankError(f"both drawn switch cells have {switch.n_fingers} fingers, so no area per finger follows")
-    if (switch.n_width, switch.p_width) != (shunt.n_width, shunt.p_width):
-        raise RankError("the drawn switch and shunt have fingers of different widths")
-    return Areas(((switch.n_fingers, entries[SWITCH_CELL]), (shunt.n_fingers, entries[SHUNT_CELL])),
-                 switch.n_width, switch.p_width, entries[UNIT_CELL], unit)
+    widths = (switch.wn + switch.wp, shunt.wn + shunt.wp)
+    if widths[0] == widths[1]:
+        raise RankError(f"both drawn switch cells pass {widths[0]:g} um, so no area per width follows")
+    return Areas(((widths[0], entries[SWITCH_CELL]), (widths[1], entries[SHUNT_CELL])), entries[UNIT_CELL], unit)
 
 
 def area_goal_um2(path=LIMITS):
@@ -348,7 +335,7 @@ def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
         signed = next((row for row in rows if row.name == own), None)
         if signed is not None:
             parts = [(chosen.switch_um2 - signed.switch_um2, "switches",
-                      "switch cells scaled in fingers through the two drawn ones"),
+                      "switch cells scaled in pass width through the two drawn ones"),
                      (chosen.resistor_um2 - signed.resistor_um2, "resistors",
                       "the drawn unit scaled by device footprint"),
                      (chosen.decoder_um2 - signed.decoder_um2, "the decoder estimate",
@@ -413,7 +400,7 @@ def rst(spec, spec_path, rows, chosen):
         "temperature, relative to 27 C.",
         "* switches gives the count and their total n width in um; instances are the kit MOSFET instances of "
         "the string's switches and of the decoder estimate, which one ngspice run of the block must expand.",
-        f"* area is an estimate: switch cells linear in their fingers through the two drawn switch cells, "
+        f"* area is an estimate: switch cells linear in their total pass width through the two drawn switch cells, "
         f"resistors the drawn unit scaled by device footprint, the decoder at {DECODER_UM2_PER_DEVICE:g} um2 a "
         f"device, and {SPACING_ALLOWANCE:.0%} over the sum for wells, the guard ring, dummies and spacing. The "
         f"decoder count is an estimate too: {ADDRESS_DEVICES} devices an address bit, one-hot outputs of 2k + 2 "

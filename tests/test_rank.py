@@ -56,13 +56,9 @@ def test_switch_area_runs_through_both_drawn_cells(areas):
     assert areas.switch(SHUNT) == pytest.approx(3520.278)
     middle = SwitchSize(n_width=24.0, n_fingers=12, p_width=72.0, p_fingers=12)
     assert areas.switch(middle) == pytest.approx(1400.2182 + 8 * (3520.278 - 1400.2182) / 17)
-
-
-def test_switch_area_refuses_a_shape_that_was_not_drawn(areas):
-    with pytest.raises(rank.RankError, match="no drawn switch"):
-        areas.switch(SwitchSize(n_width=20.0, n_fingers=4, p_width=60.0, p_fingers=4))
-    with pytest.raises(rank.RankError, match="no drawn switch"):
-        areas.switch(SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=5))
+    # the same total width in other fingers gives the same estimate
+    other = SwitchSize(n_width=24.0, n_fingers=12, p_width=96.0, p_fingers=9)
+    assert areas.switch(other) == pytest.approx(areas.switch(middle))
 
 
 def test_resistor_area_scales_the_drawn_unit_by_footprint(areas):
