@@ -224,3 +224,80 @@ A fault hunt on the wiper-voltage model, the string description, the predicted f
      - ``test_refused_block_leaves_no_sizes_for_the_later_steps``
 
 The hunt also noted that the 0.05 LSB V(W) tolerance cannot tell the shunt R_on within about 45 % (every shunt at 1.5 or 0.5 times its R_on still passed at ff_res_low), and that the predicted figures use the schematic switch curves and no wiring. Both stand until the model is compared with the extracted block (``luatap:extract:model_vs_extracted``). Checks that held: terminal A and the current direction of the curve, the chain folding and the wire position for every split from two to six fine bits (the rendered netlist solved with ideal elements equals the model to 4e-11 V), the figure definitions and their worst picks, the mismatch draws per device, and the planted patches, where a crash errors the test instead of counting as a catch.
+
+Review of the ranking
+---------------------
+
+A fault hunt on the three generators, the long bulk blocks, the per-code network of the model and the ranking had only the requirements of the ranking and the design description. It worked by reading and by short probes against the package on flat switch curves, and wrote each finding as a failing case in tests/test_review_rank.py, which passes since the fix. None was serious. The hunt did not run ngspice, Magic's bbox read-back or a full regeneration of doc/ranking.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The TCR fell back to R_HL at the lowest temperature when the results held no 27 C point, though the range holds 27 C, which put the figure about 3 % off.
+     - minor
+     - The reference is 27 C where the range holds it and the lowest temperature otherwise, and a missing reference raises.
+     - ``test_tcr_refuses_results_without_the_27_c_reference``
+   * - 33
+     - The ranking file named 27 C for the sigma, the TCR and the conditions when the range leaves 27 C out, where the code used 30 C.
+     - minor
+     - The file states the temperatures that were used, and the long devices are centred at the same reference temperature.
+     - ``test_ranking_file_names_the_reference_temperature_of_a_range_without_27_c``
+   * - 34
+     - The file always stated 1000 samples, whatever count was run.
+     - minor
+     - Each row keeps its sample count, and the file states it.
+     - ``test_ranking_file_states_the_sample_count_it_used``
+   * - 35
+     - The R_HL column was headed Ohm while its figures were in kOhm.
+     - note
+     - The header names kOhm.
+     - ``test_rhl_column_header_names_the_unit_of_its_figures``
+   * - 36
+     - A chosen long split other than b44 was said to move the carry step from b44's value, two worst figures at different conditions quoted as one change.
+     - minor
+     - The reason compares the long split with the same split of units and gives each condition.
+     - ``test_reason_compares_long_blocks_with_the_units_of_their_own_split``
+   * - 37
+     - dnl_mc added 3.5 sigma to the carry step worst over all 30 conditions, while the mismatch row holds at the lowest supply and 27 C, so a candidate could fail a row that it meets.
+     - minor
+     - dnl_mc takes the worst systematic DNL over every code at the lowest supply and the reference temperature, every corner, and adds 3.5 sigma of the carry step. Taking every code also covers a split whose largest systematic step is not the mid-scale carry (b62).
+     - ``test_dnl_mc_is_judged_at_the_conditions_of_its_own_row``
+   * - 38
+     - An areas file with the wider switch cell drawn smaller was accepted, and the fit then gave a wide shunt a negative area.
+     - minor
+     - The wider drawn cell must have the larger area, and a switch area of zero or less raises.
+     - ``test_areas_refuse_a_shunt_cell_smaller_than_the_switch_cell``
+   * - 39
+     - The area of a switch of another gate length, and of a unit of another resistor device, was scaled from the drawn cells as if they were the same.
+     - minor
+     - A switch must match the drawn cells in everything but its fingers, and a resistor in device, width and device count.
+     - ``test_areas_refuse_a_cell_that_was_not_drawn``
+   * - 40
+     - With a legal wp_wn_ratio of 5 the p fingers of the two drawn cells differ in width, and the area fit refused them.
+     - minor
+     - The area is linear in the total pass width through the two drawn cells (mended before the case ran).
+     - ``test_ranking_takes_the_areas_of_a_legal_wide_p_switch``
+   * - 41
+     - The generator built a bulk string without coarse bits or with a negative count, and dropped the long option of SS and BW without a word.
+     - minor
+     - The bulk string needs at least one fine and one coarse bit, and long blocks are refused for SS and BW.
+     - ``test_generate_refuses_a_string_it_cannot_build``
+   * - 42
+     - A binary-weighted string without wiring to W crashed with a type error.
+     - minor
+     - Missing wiring is refused by name.
+     - ``test_binary_weighted_generator_names_its_missing_wiring``
+   * - 43
+     - A network of some codes took 127.5 as code 127.
+     - minor
+     - Codes must be whole numbers.
+     - ``test_network_refuses_codes_that_are_not_whole_numbers``
+
+The hunt also noted the following without a case. The long-block cost is the difference of two magnitudes, each at its own condition, which the file now says. The quiescent-current, switch R_on and INL-with-mismatch rows are not judged by the ranking, which the file now says, and the choice is said to meet every row that the ranking judges. R_W of BW is the budget's wiring allowance while no other candidate carries wiring, which the file states. The mismatch draws depended on the largest device count of every size given, also of a cell that the string does not use; they now follow the cells that the string uses. ``luatap rank`` trusts the size report of the specification even where the specification changed after sizing, as every later step does (``cli.sized``).

@@ -9,6 +9,8 @@ from .cells import SHUNT_CELL, SWITCH_CELL
 
 
 def _lead(ohm, what):
+    if ohm is None or isinstance(ohm, bool):
+        raise ValueError(f"{what} is not given")
     value = float(ohm)
     if not math.isfinite(value) or value < 0:
         raise ValueError(f"{what} of {ohm} Ohm is negative or not a finite number")
@@ -77,10 +79,12 @@ def candidates(bits, fine_bits=range(2, 7)):
 
 def generate(architecture, bits, fine_bits, long=False, wiper_ohm=None):
     """The string of one candidate."""
+    if architecture not in ("SS", "BW", "B"):
+        raise ValueError(f"unknown architecture {architecture!r}, expected SS, BW or B")
+    if long and architecture != "B":
+        raise ValueError(f"{architecture} has no bulk blocks to build from long devices")
     if architecture == "SS":
         return ss_string(bits)
     if architecture == "BW":
         return bw_string(bits, wiper_ohm)
-    if architecture == "B":
-        return b_string(fine_bits, bits - fine_bits, long=long)
-    raise ValueError(f"unknown architecture {architecture!r}, expected SS, BW or B")
+    return b_string(fine_bits, bits - fine_bits, long=long)

@@ -109,6 +109,9 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
     at most codes sit near the rails, where the gate drive is strongest. wires gives one resistance per
     wiper-stage segment, between a unit and the tap above it.
     """
+    for name, value in (("fine", fine_bits), ("coarse", coarse_bits)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"a bulk string needs at least one {name} bit, not {value}")
     steps = 2**fine_bits
     wires = [0.0] * steps if wires is None else [float(value) for value in wires]
     if len(wires) != steps:
@@ -148,12 +151,13 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
                   stages=stages)
 
 
-def long_size(unit, fine_bits):
+def long_size(unit, fine_bits, temp=27.0):
     """The long device of a bulk block: as many devices of the unit's width as the unit has, each as long as
-    makes 2^fine_bits R0 at the nominal condition (res nom, tt, 27 C), on the length grid."""
+    makes 2^fine_bits R0 at res nom and tt at temp, on the length grid."""
     model = resistor.model(unit.device)
-    target = 2**fine_bits * model.resistance(unit.width, unit.length)
-    return UnitSize(width=unit.width, length=model.length_for(unit.width, target), parallel=unit.parallel,
+    condition = resistor.Condition(temp=temp)
+    target = 2**fine_bits * model.resistance(unit.width, unit.length, condition)
+    return UnitSize(width=unit.width, length=model.length_for(unit.width, target, condition), parallel=unit.parallel,
                     device=unit.device)
 
 

@@ -75,9 +75,15 @@ class Network:
             if switch.cell not in switches:
                 raise ModelError(f"no size for {switch.cell}, which {switch.name} instantiates")
             self.widths[switch.name] = switches[switch.cell].wn
-        self.codes = np.arange(string.codes) if codes is None else np.asarray(codes, int)
-        if self.codes.ndim != 1 or self.codes.size == 0 or np.any(self.codes < 0) or np.any(self.codes >= string.codes):
-            raise ModelError(f"codes must lie from 0 to {string.codes - 1}")
+        if codes is None:
+            self.codes = np.arange(string.codes)
+        else:
+            given = np.asarray(codes)
+            if given.ndim != 1 or given.size == 0 or given.dtype == bool or not np.all(np.mod(given, 1) == 0):
+                raise ModelError(f"codes must be whole codes from 0 to {string.codes - 1}")
+            self.codes = given.astype(int)
+        if np.any(self.codes < 0) or np.any(self.codes >= string.codes):
+            raise ModelError(f"codes must be whole codes from 0 to {string.codes - 1}")
 
         # first the chains between every net that a switch, terminal or tap touches, the same at every code
         fixed_nets = list(dict.fromkeys(list(string.terminals) + list(string.taps)
@@ -136,15 +142,16 @@ class Network:
             raise ModelError(f"no stage {', '.join(sorted(unknown))} in the string "
                              f"(stages {', '.join(self.string.stages)})")
         count = len(self.string.units)
-        deepest = max(size.parallel for size in self.sizes.values())
+        used = set(self.cell_of)
+        deepest = max(size.parallel for cell, size in self.sizes.items() if cell in used)
         draws = None
         if variation.seed is not None:
             draws = np.random.default_rng(variation.seed).standard_normal((count, deepest))
         values = np.zeros(count)
         for cell, size in self.sizes.items():
-            rows = np.array([i for i, name in enumerate(self.cell_of) if name == cell], int)
-            if rows.size == 0:
+            if cell not in used:
                 continue
+            rows = np.array([i for i, name in enumerate(self.cell_of) if name == cell], int)
             device = resistor.model(size.device)
             devices = np.full((rows.size, size.parallel), device.resistance(size.width, size.length, condition))
             if draws is not None:

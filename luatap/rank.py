@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arch, bulk, linearity, model, predict, size
+from . import arch, bulk, characterise, linearity, model, predict, size
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
-from .characterise import LIMITS
 
 DOC = Path(__file__).resolve().parent.parent / "doc" / "ranking.rst"
 
@@ -45,18 +44,32 @@ class Areas:
     switches: tuple  # ((total pass width um, area um2), ...) of the two drawn switch cells
     unit_um2: float
     unit: object
+    drawn: object = None
 
     def switch(self, switch_size):
         """A switch cell's area, linear in its total pass width (n and p) through the two drawn switch cells."""
+        if _shape(switch_size) != _shape(self.drawn):
+            raise RankError(f"no drawn switch cell of gate length {switch_size.length:g} um and these devices and ties "
+                            f"to scale from")
         (w1, a1), (w2, a2) = self.switches
-        return a1 + (switch_size.wn + switch_size.wp - w1) * (a2 - a1) / (w2 - w1)
+        area = a1 + (switch_size.wn + switch_size.wp - w1) * (a2 - a1) / (w2 - w1)
+        if area <= 0:
+            raise RankError(f"the drawn switch cells give a switch of {switch_size.wn + switch_size.wp:g} um no area")
+        return area
 
     def resistor(self, unit_size):
         """A resistor cell's area, the drawn unit's scaled by the devices' footprint."""
-        if unit_size.width != self.unit.width or unit_size.parallel != self.unit.parallel:
-            raise RankError(f"no drawn unit of {unit_size.parallel} x {unit_size.width:g} um to scale from")
+        if (unit_size.device, unit_size.width, unit_size.parallel) != (self.unit.device, self.unit.width,
+                                                                        self.unit.parallel):
+            raise RankError(f"no drawn unit of {unit_size.parallel} x {unit_size.device} {unit_size.width:g} um "
+                            f"to scale from")
         return self.unit_um2 * (size.unit_footprint(unit_size.width, unit_size.length, unit_size.parallel)
                                 / size.unit_footprint(self.unit.width, self.unit.length, self.unit.parallel))
+
+
+def _shape(switch_size):
+    """Everything of a switch size but its fingers."""
+    return (switch_size.length, switch_size.tie_width, switch_size.tie_length, switch_size.nfet, switch_size.pfet)
 
 
 def _positive(value, what):
@@ -85,10 +98,16 @@ def read_areas(path, switch, shunt, unit):
     widths = (switch.wn + switch.wp, shunt.wn + shunt.wp)
     if widths[0] == widths[1]:
         raise RankError(f"both drawn switch cells pass {widths[0]:g} um, so no area per width follows")
-    return Areas(((widths[0], entries[SWITCH_CELL]), (widths[1], entries[SHUNT_CELL])), entries[UNIT_CELL], unit)
+    if _shape(switch) != _shape(shunt):
+        raise RankError("the drawn switch and shunt differ in more than their fingers")
+    wider, narrower = (SHUNT_CELL, SWITCH_CELL) if widths[1] > widths[0] else (SWITCH_CELL, SHUNT_CELL)
+    if entries[wider] <= entries[narrower]:
+        raise RankError(f"{path} gives the wider switch cell {wider} no more area than {narrower}")
+    return Areas(((widths[0], entries[SWITCH_CELL]), (widths[1], entries[SHUNT_CELL])), entries[UNIT_CELL], unit,
+                 switch)
 
 
-def area_goal_um2(path=LIMITS):
+def area_goal_um2(path=characterise.LIMITS):
     """The block-area stretch row of the locked limits."""
     rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "area"]
     if len(rows) != 1 or "max" not in rows[0]:
@@ -128,6 +147,9 @@ class Row:
     carry_code: int = 0
     carry_dnl_lsb: float = 0.0
     carry_at: str = ""
+    mismatch_dnl_lsb: float = 0.0
+    mismatch_at: str = ""
+    samples: int = 0
     dnl_sigma_lsb: float = 0.0
     tcr_ppm: float = 0.0
     switch_count: int = 0
@@ -158,7 +180,7 @@ def candidate(spec, name, architecture, fine_bits, long, wiper, shunt, unit, r0_
         wn = shunt.wn * shunt_budget_ohm / allowance.shunt_ron_ohm
         sized_shunt = size.switch_for_width(wn, spec.switch, n_width=shunt.n_width, source=spec.source)
     string = arch.generate(architecture, spec.bits, fine_bits, long, wiper_ohm=allowance.wire_ohm)
-    long_device = bulk.long_size(unit, fine_bits) if long else None
+    long_device = bulk.long_size(unit, fine_bits, reference_temperature(spec)) if long else None
     cells = set(string.cells)
     return Row(name, architecture, fine_bits, long, string, wiper if SWITCH_CELL in cells else None, sized_shunt,
                long_device, allowance.shunt_ron_ohm, allowance.shunt_field if chains else "")
@@ -173,9 +195,14 @@ def _sizes(row, unit):
     return resistors, switches
 
 
+def reference_temperature(spec):
+    """27 C, or the lowest temperature where the range leaves out 27 C."""
+    return 27.0 if spec.temperature.min_c <= 27.0 <= spec.temperature.max_c else spec.temperature.min_c
+
+
 def reference_condition(spec, curves):
-    """tt at the lowest supply and 27 C, or the lowest temperature where the range leaves out 27 C."""
-    temperature = 27.0 if spec.temperature.min_c <= 27.0 <= spec.temperature.max_c else spec.temperature.min_c
+    """tt at the lowest supply and the reference temperature."""
+    temperature = reference_temperature(spec)
     for corner, curve in curves:
         if corner.name == "tt" and corner.vdd == spec.supply.vcc_min and corner.temp == temperature:
             return corner, curve
@@ -200,23 +227,26 @@ def carry_sigma(row, unit, corner, curve, samples=MC_SAMPLES, first_seed=MC_FIRS
 
 def tcr_ppm(spec, results, code):
     """TCR of R_HL at one code at tt and the lowest supply, from the lowest to the highest temperature,
-    relative to R_HL at 27 C (or at the lowest temperature where the range leaves out 27 C)."""
+    relative to R_HL at the reference temperature."""
     at = {corner.temp: prediction.rhl[code] for corner, prediction, _ in results
           if corner.name == "tt" and corner.vdd == spec.supply.vcc_min}
     low, high = spec.temperature.min_c, spec.temperature.max_c
-    reference = 27.0 if 27.0 in at else low
+    reference = reference_temperature(spec)
     for temp in (low, high, reference):
         if temp not in at:
             raise RankError(f"no tt result at {temp:g} C and {spec.supply.vcc_min:g} V for the TCR")
     return float((at[high] - at[low]) / (at[reference] * (high - low)) * 1e6)
 
 
-def judge(spec, summary, carry_dnl, sigma):
-    """Which binding rows the prediction meets, each True or False; a figure that is not a number fails."""
+def judge(spec, summary, mismatch_dnl, sigma):
+    """Which rows the prediction meets, each True or False; a figure that is not a number fails.
+
+    mismatch_dnl is the worst systematic DNL at the conditions of the mismatch row, to which 3.5 sigma
+    of the carry step is added."""
     targets = spec.targets
     values = {name: summary[f"{name}_lsb" if name != "rw" else "rw_ohm"]["value"] for name in ("inl", "dnl", "zse", "fse", "rw")}
     values["rhl_min"], values["rhl_max"] = summary["rhl_min_ohm"]["value"], summary["rhl_max_ohm"]["value"]
-    values["dnl_mc"] = abs(carry_dnl) + size.CARRY_SIGMAS * sigma
+    values["dnl_mc"] = abs(mismatch_dnl) + size.CARRY_SIGMAS * sigma
     for name, value in values.items():
         if not math.isfinite(value):
             raise RankError(f"the predicted {name} is not a number")
@@ -245,7 +275,15 @@ def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
     carry = [(abs(linearity.curves(prediction).dnl[row.carry_code - 1]), corner) for corner, prediction, _ in results]
     value, corner = max(carry, key=lambda item: item[0])
     row.carry_dnl_lsb, row.carry_at = float(value), predict.condition_text(corner)
+    # the mismatch row holds at the lowest supply and the reference temperature, at every corner
+    mismatch = [(linearity.figures(prediction).dnl_lsb, corner) for corner, prediction, _ in results
+                if corner.vdd == spec.supply.vcc_min and corner.temp == reference_temperature(spec)]
+    if not mismatch:
+        raise RankError("no condition of the mismatch row among the results")
+    value, corner = max(mismatch, key=lambda item: item[0])
+    row.mismatch_dnl_lsb, row.mismatch_at = float(value), predict.condition_text(corner)
     row.dnl_sigma_lsb = carry_sigma(row, unit, *reference_condition(spec, curves), samples=samples)
+    row.samples = samples
     row.tcr_ppm = tcr_ppm(spec, results, row.carry_code)
 
     sized = [switches[switch.cell] for switch in row.string.switches]
@@ -257,7 +295,7 @@ def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
     row.resistor_um2 = sum(areas.resistor(resistors[element.cell]) for element in row.string.units)
     row.decoder_um2 = row.decoder_instances * DECODER_UM2_PER_DEVICE
     row.area_mm2 = (1 + SPACING_ALLOWANCE) * (row.switch_um2 + row.resistor_um2 + row.decoder_um2) * 1e-6
-    row.meets = judge(spec, row.summary, row.carry_dnl_lsb, row.dnl_sigma_lsb)
+    row.meets = judge(spec, row.summary, row.mismatch_dnl_lsb, row.dnl_sigma_lsb)
     return row
 
 
@@ -294,13 +332,13 @@ def columns(row):
         row.name,
         f"{s['inl_lsb']['value']:.3f}", f"{s['dnl_lsb']['value']:.3f}", f"{s['zse_lsb']['value']:.3f}",
         f"{s['fse_lsb']['value']:.3f}", f"{row.dnl_sigma_lsb:.4f}", f"{s['rw_ohm']['value']:.1f}",
-        f"{s['rhl_min_ohm']['value'] / 1e3:.2f} to {s['rhl_max_ohm']['value'] / 1e3:.2f}k", f"{row.tcr_ppm:.0f}",
+        f"{s['rhl_min_ohm']['value'] / 1e3:.2f} to {s['rhl_max_ohm']['value'] / 1e3:.2f}", f"{row.tcr_ppm:.0f}",
         f"{row.switch_count} / {row.n_width_um:.0f}", f"{row.string_instances} + {row.decoder_instances}",
         f"{row.area_mm2:.4f}", meets_text(row),
     ]
 
 
-HEADERS = ("candidate", "INL", "DNL", "ZSE", "FSE", "DNL sigma", "R_W", "R_HL (Ohm)", "TCR", "switches / n um",
+HEADERS = ("candidate", "INL", "DNL", "ZSE", "FSE", "DNL sigma", "R_W", "R_HL (kOhm)", "TCR", "switches / n um",
            "instances", "area mm2", "meets")
 
 
@@ -313,11 +351,11 @@ def table(rows):
 def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
     own = signed_off_name(spec)
     if chosen is None:
-        return (f"No candidate meets every binding row within the block's budget of {budget} kit MOSFET instances, "
+        return (f"No candidate meets every row that the ranking judges within the block's budget of {budget} kit MOSFET instances, "
                 f"so the ranking makes no choice and the signed-off {own} block stays as it is.")
     others = sorted((row for row in rows if row is not chosen and all(row.meets[name] for name in ROWS)
                      and row.instances <= budget), key=lambda row: row.area_mm2)
-    text = (f"{chosen.name} meets every binding row within the block's budget of {budget} kit MOSFET instances "
+    text = (f"{chosen.name} meets every row that the ranking judges within the block's budget of {budget} kit MOSFET instances "
             f"({chosen.instances}) with the smallest estimated area, {chosen.area_mm2:.4f} mm2.")
     if others:
         text += f" The next is {others[0].name} at {others[0].area_mm2:.4f} mm2."
@@ -343,13 +381,13 @@ def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
             differ = [part for part in parts if abs(part[0]) >= 0.5]
             said = ", ".join(f"{abs(delta):.0f} um2 {'less' if delta < 0 else 'more'} in {what}"
                              for delta, what, _ in differ)
-            text += f" Against {own} ({signed.area_mm2:.4f} mm2) it takes {said or 'the same area'} before the allowance"
-            if chosen.long:
-                text += (f", and its long bulk blocks move the carry step from {signed.carry_dnl_lsb:.3f} to "
-                         f"{chosen.carry_dnl_lsb:.3f} LSB ({chosen.carry_at})")
-            text += "."
+            text += f" Against {own} ({signed.area_mm2:.4f} mm2) it takes {said or 'the same area'} before the allowance."
             if differ:
                 text += " The difference rests on " + "; ".join(basis for _, _, basis in differ) + "."
+        units = next((row for row in rows if chosen.long and row.name == chosen.name.removesuffix(" long")), None)
+        if units is not None:
+            text += (f" Its long bulk blocks move the worst carry step of {units.name} from {units.carry_dnl_lsb:.3f} "
+                     f"LSB ({units.carry_at}) with units to {chosen.carry_dnl_lsb:.3f} LSB ({chosen.carry_at}).")
     return text
 
 
@@ -367,6 +405,9 @@ def long_costs(rows):
 def rst(spec, spec_path, rows, chosen):
     """doc/ranking.rst, a generated file."""
     t = spec.targets
+    reference = f"{reference_temperature(spec):g} C"
+    temperatures = ", ".join(f"{temp:g} C" for temp in characterise.temperatures(spec))
+    samples = rows[0].samples
     lines = [
         ".. Generated by luatap/rank.py (`luatap rank " + str(spec_path) + "`); do not edit, run it again.",
         "",
@@ -383,21 +424,20 @@ def rst(spec, spec_path, rows, chosen):
         "",
         "* SS is the single stage, BW the binary-weighted string and bFC the bulk string of F fine and C coarse "
         "bits. ``long`` builds the bulk blocks from long devices of 2^F R0 (as many devices of the unit's width "
-        "as the unit has, each as long as makes 2^F R0 at res nom, tt and 27 C) in place of units.",
+        f"as the unit has, each as long as makes 2^F R0 at res nom, tt and {reference}) in place of units.",
         "* Every candidate uses the signed-off wiper switch. Its shunt is the signed-off shunt scaled as 1/R_on "
         "from the signed-off budget to the budget of its own chains (the sizing rules of ZSE, DNL and INL), in "
         "whole fingers. BW's W leaves the junction through the budget's wiring allowance, its only R_W; no "
         "other candidate carries wiring.",
         f"* INL, DNL, ZSE, FSE (LSB), R_W (Ohm, at {spec.supply.vcc_min:g} V) and R_HL are the model's worst "
         f"over the {rows[0].conditions} conditions of the specification (every locked corner at both supplies "
-        "and at the minimum, 27 C and maximum temperature), on the schematic curves of the signed-off wiper "
-        "switch.",
+        f"and at {temperatures}), on the schematic curves of the signed-off wiper switch.",
         f"* DNL sigma is the standard deviation of the DNL at the carry step (code {rows[0].carry_code - 1} to "
-        f"{rows[0].carry_code}) over {MC_SAMPLES} seeded samples of the model (seeds {MC_FIRST_SEED} to "
-        f"{MC_FIRST_SEED + MC_SAMPLES - 1}) with per-device mismatch from the kit's coefficients, at tt, "
-        f"{spec.supply.vcc_min:g} V and 27 C.",
+        f"{rows[0].carry_code}) over {samples} seeded samples of the model (seeds {MC_FIRST_SEED} to "
+        f"{MC_FIRST_SEED + samples - 1}) with per-device mismatch from the kit's coefficients, at tt, "
+        f"{spec.supply.vcc_min:g} V and {reference}.",
         "* TCR is that of R_HL at the carry code at tt and the lowest supply, from the lowest to the highest "
-        "temperature, relative to 27 C.",
+        f"temperature, relative to {reference}.",
         "* switches gives the count and their total n width in um; instances are the kit MOSFET instances of "
         "the string's switches and of the decoder estimate, which one ngspice run of the block must expand.",
         f"* area is an estimate: switch cells linear in their total pass width through the two drawn switch cells, "
@@ -406,10 +446,12 @@ def rst(spec, spec_path, rows, chosen):
         f"decoder count is an estimate too: {ADDRESS_DEVICES} devices an address bit, one-hot outputs of 2k + 2 "
         f"devices (predecoded in two halves above {DIRECT_ONE_HOT_BITS} lines, then {PREDECODED_OUTPUT_DEVICES} "
         f"an output) and {SHUNT_PAIR_DEVICES} a shunt bit. Neither allowance comes from a drawn decoder.",
-        f"* meets lists the binding rows that the prediction misses: inl ({t.inl_lsb:g} LSB), dnl "
+        f"* meets lists the rows that the prediction misses: inl ({t.inl_lsb:g} LSB), dnl "
         f"({t.dnl_lsb:g} LSB), zse ({t.zse_lsb:g} LSB), fse ({t.fse_lsb:g} LSB), rw ({t.rw_ohm:g} Ohm), rhl "
-        f"({t.rhl_ohm.min:g} to {t.rhl_ohm.max:g} Ohm) and dnl_mc (DNL at the carry plus {size.CARRY_SIGMAS:g} "
-        f"sigma within {t.dnl_lsb:g} LSB).",
+        f"({t.rhl_ohm.min:g} to {t.rhl_ohm.max:g} Ohm) and dnl_mc (the worst DNL at {spec.supply.vcc_min:g} V and "
+        f"{reference}, where the mismatch row holds, plus {size.CARRY_SIGMAS:g} sigma of the carry step, within "
+        f"{t.dnl_lsb:g} LSB). The rows of the quiescent current, the switch R_on and INL with mismatch are not "
+        "judged here.",
         "",
         "Ranking",
         "-------",
@@ -423,8 +465,9 @@ def rst(spec, spec_path, rows, chosen):
         lines += [f"     - {text}" for text in line[1:]]
     lines += ["", "Long bulk blocks", "----------------", "",
               "The kit gives the heads no temperature coefficient and their own corner, so a long device's ratio "
-              "to the units moves with temperature and corner. What it costs at the carry step, worst over the "
-              "conditions:", "", ".. list-table::", "   :header-rows: 1", "",
+              "to the units moves with temperature and corner. The table gives the largest magnitude of the DNL at "
+              "the carry step over the conditions, with units and with long devices, each at its own condition, "
+              "and the difference of the two magnitudes as the cost:", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - split", "     - DNL at the carry, units", "     - long devices", "     - cost (LSB)",
               "     - long devices at"]
     for units, long in long_costs(rows):
