@@ -127,9 +127,9 @@ def command_rank(args):
     try:
         rank.run(spec, args.spec, switch, shunt, unit, report_path(args.build, spec), args.build, args.jobs,
                  args.out or rank.DOC)
-    except (rank.RankError, ValueError) as error:
-        if isinstance(error, specification.SpecError):
-            raise
+    except specification.SpecError:
+        raise
+    except ValueError as error:
         print(f"luatap: rank: {error}", file=sys.stderr)
         return 1
     return 0

@@ -69,7 +69,6 @@ class Network:
         for unit in string.units:
             if unit.cell not in self.sizes:
                 raise ModelError(f"no size for {unit.cell}, which {unit.name} instantiates")
-        self.unit = self.sizes.get(UNIT_CELL)
         self.widths = {}
         for switch in string.switches:
             if switch.cell not in switches:

@@ -152,3 +152,27 @@ def test_generator_draws_xhigh_po_as_high_po_but_for_its_resistor_layer(tmp_path
         {name: term.box for name, term in high.terminals.items()}
     assert "xpolyres" in xhigh.rects and "ppolyres" not in xhigh.rects
     assert "ppolyres" in high.rects and "xpolyres" not in high.rects
+
+
+def test_gds_bbox_of_a_written_unit_against_the_generator(tmp_path):
+    built = unit.build(UnitSize(length=5.59), tmp_path)
+    x0, y0, x1, y1 = magic.gds_bbox("dpp_unit", built["gds"], tmp_path / "bbox")
+    g0, h0, g1, h1 = built["bbox_um"]
+    # the GDS holds the tap's implant as well, a little beyond the generator's outline
+    assert x0 <= g0 and y0 <= h0 and x1 >= g1 and y1 >= h1
+    assert (x1 - x0) * (y1 - y0) == pytest.approx((g1 - g0) * (h1 - h0), rel=0.05)
+
+
+def test_gds_bbox_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(magic.MagicError, match="missing"):
+        magic.gds_bbox("dpp_unit", tmp_path / "absent.gds", tmp_path)
+
+
+@pytest.mark.parametrize("printed", ["", f"{magic.DUMP_MARK} bbox a b c d", f"{magic.DUMP_MARK} bbox 0 0 0 5",
+                                     f"{magic.DUMP_MARK} bbox 1 2 3"])
+def test_gds_bbox_refuses_what_it_cannot_read(tmp_path, monkeypatch, printed):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"\0")
+    monkeypatch.setattr(magic, "run", lambda *args, **kwargs: printed + "\n")
+    with pytest.raises(magic.MagicError, match="no bbox"):
+        magic.gds_bbox("dpp_unit", gds, tmp_path)

@@ -107,6 +107,4 @@ def build(size=None, outdir="build"):
     tcl = emit_tcl(dsn, workdir)
     (workdir / f"{CELL}_laygo2.tcl").write_text(tcl)
     mag, gds = magic.write_cell(CELL, tcl, outdir, libpaths=[libdir], workdir=workdir)
-    width, height = (bbox[2] - bbox[0]) / tech.UM, (bbox[3] - bbox[1]) / tech.UM
-    return {"mag": mag, "gds": gds, "bbox_um": tuple(v / tech.UM for v in bbox), "size_um": (width, height),
-            "area_um2": width * height}
+    return {"mag": mag, "gds": gds, "bbox_um": tuple(v / tech.UM for v in bbox)}
