@@ -361,7 +361,7 @@ def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
         text += f" The next is {others[0].name} at {others[0].area_mm2:.4f} mm2."
     over = [row.name for row in rows if all(row.meets[name] for name in ROWS) and row.instances > budget]
     if over:
-        text += f" {', '.join(over)} meet every row but exceed the instance budget."
+        text += f" {', '.join(over)} meet every judged row but exceed the instance budget."
     goal = area_goal_um2()
     within = [row.name for row in rows if row.area_mm2 * 1e6 <= goal]
     text += (f" The estimates of {', '.join(within)} meet the area stretch row ({goal:g} um2)." if within else
