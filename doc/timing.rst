@@ -40,8 +40,8 @@ The table gives the measured wall time of each run of this release. The run budg
      - 42 s, 47 s and 141 s, two at a time
      - a script that makes the three runs of the test session's fixture with the same sizes, limited by taskset to two cores while ``make bench-model`` ran on two others
    * - ``luatap rank`` of the default specification, 12 candidates at 30 conditions and 1000 mismatch samples each
-     - 36 s to 52 s (three runs)
-     - the development checkout, 8 cores, while other runs shared the machine
+     - 36 s to 55 s (five runs), 44.7 s on 2 cores
+     - the development checkout, 8 cores, while other runs shared the machine, and ``make rank`` in the CI run below
    * - ``make`` with no .venv and no build (install, characterisation at 30 conditions, sizing of both switches with two layout passes each, the model's prediction, layouts)
      - 6 min 0 s
      - the development checkout, 8 cores, ``JOBS=6``
@@ -51,11 +51,11 @@ The table gives the measured wall time of each run of this release. The run budg
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
      - 66 s (2 cores)
      - the CI run below
-   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, the tests, ``signoff run``)
-     - 20 min 19 s, of which 6 min 1 s for the tests
-     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the release before the model review fixes
+   * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, the tests, the ranking, ``signoff run``)
+     - 25 min 1 s, of which 10 min 20 s for the tests (527 and one expected failure, eight string bench runs among them)
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the generators and the ranking (before the ranking's fault hunt); 20 min 19 s and 6 min 1 s for the tests on the release before
 
-Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench on the extracted shunt at the supply where its schematic R_on is worst (2.7 V for the default block, where the schematic gives 9.77 Ohm against 4.32 Ohm at 5.5 V). The string bench runs the five kit runs of the tests two at a time in one session fixture.
+Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench on the extracted shunt at the supply where its schematic R_on is worst (2.7 V for the default block, where the schematic gives 9.77 Ohm against 4.32 Ohm at 5.5 V). The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
 
 One linearity run of the block must fit 15 s on the extracted netlist. The normal and loaded sweeps of the string schematic alone take 39 s to 48 s, about 21 Newton iterations a code, so the block's bench and instance count will be revisited with the decoder and the block.
 
