@@ -114,7 +114,7 @@ The third review read the requirements, the design description and the work that
      - sigma_u times the square root of the 255 units that change sides gives 16.0 sigma_u of DNL sigma at the b44 carry, while the ideal network gives 11.6 sigma_u, because V(W) is a ratio and the upper zone's swap partly cancels. No choice changes, since a single 5.73 um unit still misses.
      - minor
      - The ranking takes the carry sigma from a seeded Monte Carlo of the model with per-device mismatch, 1000 samples (seeds 1 to 1000) for each candidate at tt, the lowest supply and 27 C, over the four codes that the 127 to 128 step needs.
-     - ``tests/test_rank.py::test_carry_sigma_of_the_ideal_b44_against_the_hand_calculation``: the first-order weights of the units that change sides give 11.62 sigma_u by hand, and the Monte Carlo of the near-ideal b44 (1 mOhm switches) lies within 8 % of it and below sigma_u times the square root of 255 by more than a fifth. The ranking (doc/ranking.rst) gives 0.0429 LSB for b44 in its run of this release, 12.0 sigma_u.
+     - ``tests/test_rank.py::test_carry_sigma_of_the_ideal_b44_against_the_hand_calculation``: the first-order weights of the units that change sides sum to 11.62 sigma_u in closed form, and the Monte Carlo of the near-ideal b44 (1 mOhm switches) lies within 8 % of it and below sigma_u times the square root of 255 by more than a fifth. The ranking (doc/ranking.rst) gives 0.0429 LSB for b44 in its run of this release, 12.0 sigma_u.
 
 Review of the sizing rules
 --------------------------

@@ -59,7 +59,7 @@ def test_ideal_binary_weighted_string_is_256_units_and_the_last_code_sits_one_ls
 
 
 def test_binary_weighted_dnl_at_the_carry_from_the_closed_shunt_change():
-    """DNL at 127 to 128 by hand: the lower chain goes from one closed shunt to seven."""
+    """DNL at 127 to 128 in closed form, where the lower chain goes from one closed shunt to seven."""
     ron = 40.0
     string = arch.bw_string(8, 1.0)
     result = model.solve(network(string, BW_SHUNT), TT, flat(ron))

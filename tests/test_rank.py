@@ -38,7 +38,7 @@ def budget():
 
 # decoder and area estimates
 
-def test_decoder_estimate_by_hand():
+def test_decoder_estimate_against_its_gate_count():
     # b44: 8 address bits of 4, a 4-to-16 one-hot predecoded from two 2-to-4 (4 x 6 each) and 16 outputs
     # of 6, and 4 shunt bits of 12
     assert rank.decoder_devices(bulk.b_string(4, 4)) == 8 * 4 + (2 * 4 * 6 + 16 * 6) + 4 * 12 == 224
