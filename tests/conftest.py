@@ -1,9 +1,10 @@
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
+from pathlib import Path
 
 import pytest
 
-from luatap import arch, bulk, compare, spec as specification, stringbench
+from luatap import arch, bulk, compare, rank, size, spec as specification, stringbench
 from luatap.cells import SwitchSize, UnitSize
 
 # the b44 string at the default sizes, with p fingers three times as wide as the n fingers
@@ -52,3 +53,17 @@ def string_runs(tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+# the drawn cell areas and the size budget of the default block, for the ranking
+RANK_CASES = Path(__file__).parent / "cases" / "rank"
+
+
+@pytest.fixture(scope="session")
+def areas():
+    return rank.read_areas(RANK_CASES / "areas_good.json", WIPER, SHUNT, UNIT)
+
+
+@pytest.fixture(scope="session")
+def budget():
+    return size.read_budget(RANK_CASES / "report_good.json")

@@ -26,16 +26,6 @@ def flat(ohm):
 CURVES = [(corner, flat(40.0)) for corner in spec_conditions(SPEC)]
 
 
-@pytest.fixture(scope="module")
-def areas():
-    return rank.read_areas(CASES / "areas_good.json", WIPER, SHUNT, UNIT)
-
-
-@pytest.fixture(scope="module")
-def budget():
-    return size.read_budget(CASES / "report_good.json")
-
-
 # decoder and area estimates
 
 def test_decoder_estimate_against_its_gate_count():

@@ -10,7 +10,6 @@ from luatap.characterise import spec_conditions
 from conftest import SHUNT, UNIT, WIPER
 
 CASES = Path(__file__).parent / "cases" / "review_rank"
-RANK_CASES = Path(__file__).parent / "cases" / "rank"
 SPEC = specification.load("specs/dpp_50k.toml")
 SAMPLES = 20
 
@@ -21,16 +20,6 @@ def flat(ohm):
 
 def tt_curves(spec):
     return [(corner, flat(40.0)) for corner in spec_conditions(spec) if corner.name == "tt"]
-
-
-@pytest.fixture(scope="module")
-def areas():
-    return rank.read_areas(RANK_CASES / "areas_good.json", WIPER, SHUNT, UNIT)
-
-
-@pytest.fixture(scope="module")
-def budget():
-    return size.read_budget(RANK_CASES / "report_good.json")
 
 
 @pytest.fixture(scope="module")
