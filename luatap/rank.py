@@ -148,7 +148,6 @@ class Row:
     carry_dnl_lsb: float = 0.0
     carry_at: str = ""
     mismatch_dnl_lsb: float = 0.0
-    mismatch_at: str = ""
     samples: int = 0
     dnl_sigma_lsb: float = 0.0
     tcr_ppm: float = 0.0
@@ -276,12 +275,11 @@ def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
     value, corner = max(carry, key=lambda item: item[0])
     row.carry_dnl_lsb, row.carry_at = float(value), predict.condition_text(corner)
     # the mismatch row holds at the lowest supply and the reference temperature, at every corner
-    mismatch = [(linearity.figures(prediction).dnl_lsb, corner) for corner, prediction, _ in results
+    mismatch = [figures.dnl_lsb for corner, _, figures in results
                 if corner.vdd == spec.supply.vcc_min and corner.temp == reference_temperature(spec)]
     if not mismatch:
         raise RankError("no condition of the mismatch row among the results")
-    value, corner = max(mismatch, key=lambda item: item[0])
-    row.mismatch_dnl_lsb, row.mismatch_at = float(value), predict.condition_text(corner)
+    row.mismatch_dnl_lsb = float(max(mismatch))
     row.dnl_sigma_lsb = carry_sigma(row, unit, *reference_condition(spec, curves), samples=samples)
     row.samples = samples
     row.tcr_ppm = tcr_ppm(spec, results, row.carry_code)
@@ -300,7 +298,7 @@ def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
 
 
 def choose(rows, budget=size.BLOCK_INSTANCES):
-    """The smallest row that meets every binding row within the instance budget; ties keep the first.
+    """The smallest row that meets every judged row within the instance budget; ties keep the first.
     None where no row does."""
     eligible = [row for row in rows if all(row.meets[name] for name in ROWS) and row.instances <= budget]
     if not eligible:
@@ -309,10 +307,10 @@ def choose(rows, budget=size.BLOCK_INSTANCES):
 
 
 def rank(spec, wiper, shunt, unit, r0_ohm, shunt_budget_ohm, curves, areas, samples=MC_SAMPLES, fine_bits=None):
-    fine = range(2, 7) if fine_bits is None else fine_bits
+    splits = range(2, 7) if fine_bits is None else fine_bits
     rows = []
-    for name, architecture, bits, long in arch.candidates(spec.bits, fine):
-        row = candidate(spec, name, architecture, bits, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm)
+    for name, architecture, fine, long in arch.candidates(spec.bits, splits):
+        row = candidate(spec, name, architecture, fine, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm)
         rows.append(evaluate(spec, row, unit, curves, areas, samples))
     return rows
 
