@@ -76,7 +76,7 @@ The phases are ports because the decoder is a cell of its own. The benches drive
 Network and solution
 --------------------
 
-Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A long device of a bulk block is drawn the same way at its own length. The network is folded twice. First every chain between the nets that a switch, a terminal or a tap touches becomes one branch. Then each code keeps only the terminals, its selected tap and the two ends of each switch that is closed at that code, and the branches between them are summed again. This is exact, because an inner net of a chain joins nothing else at that code. b44 keeps at most 11 nodes at a code and the 8-bit single stage 4, so all codes of every generator are solved together in NumPy in about 0.2 s or less per condition. ``model.Network(..., codes=...)`` keeps only some codes, which the ranking's mismatch samples use for the four codes that the carry step needs.
+Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A long device of a bulk block is drawn the same way at its own length. The network is folded twice. First every chain between the nets that a switch, a terminal or a tap touches becomes one branch. Then each code keeps only the terminals, its selected tap and the two ends of each switch that is closed at that code, and the branches between them are summed again. This is exact, because an inner net of a chain joins nothing else at that code. b44 keeps at most 11 nodes at a code and the 8-bit single stage 4, so all codes of every generator are solved together in NumPy, and the ranking solves its 12 candidates at 30 conditions with 1000 mismatch samples each in under a minute (doc/timing.rst). ``model.Network(..., codes=...)`` keeps only some codes, which the ranking's mismatch samples use for the four codes that the carry step needs.
 
 Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 nV. A 1 uV limit would leave the two parts of the string up to the slope of R_on(V) times 1 uV apart, which a steep curve turns into 1e-8 of R_HL against the 1e-9 of the sum. The pass count is limited to 30, and a solution that does not settle raises an error. The three other solutions below start from the normal operating point. Four passes settle every condition of the default block. A curve is refused unless its V_A sweep reaches both rails and R_on is positive throughout.
 
