@@ -27,12 +27,16 @@ def conditions(spec):
     return chosen
 
 
-def compare(spec, switch, shunt, unit, build, jobs=2):
+def switch_curves(spec, switch, build, jobs=2):
+    """The schematic switch curves of every condition, by condition."""
+    return {corner.key(): curve
+            for corner, curve in predict.switch_curves(spec, switch, Path(build) / "characterise" / "switch", jobs)}
+
+
+def compare(spec, switch, shunt, unit, curves, build, jobs=2):
     """Model against the string's schematic in ngspice; a row of outcomes for each condition."""
     string = bulk.for_spec(spec)
     corners = conditions(spec)
-    curves = {corner.key(): curve
-              for corner, curve in predict.switch_curves(spec, switch, Path(build) / "characterise" / "switch", jobs)}
     network = model.Network(string, unit, {SWITCH_CELL: switch, SHUNT_CELL: shunt})
     folder = Path(build) / "compare"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -65,14 +69,12 @@ def generators(spec, unit, wire_ohm):
     ]
 
 
-def compare_generators(spec, switch, shunt, unit, build, jobs=2):
+def compare_generators(spec, switch, shunt, unit, curves, build, jobs=2):
     """Every other generator against its schematic in ngspice at the first compared condition, with the
     budget's wiring from the binary-weighted junction to W."""
     r0, _ = size.read_budget(report_path(build, spec))
     wire_ohm = size.budget(spec, r0).wire_ohm
     corner = conditions(spec)[0]
-    curves = {condition.key(): curve for condition, curve in predict.switch_curves(
-        spec, switch, Path(build) / "characterise" / "switch", jobs)}
     curve = curves[corner.key()]
     entries = generators(spec, unit, wire_ohm)
     folder = Path(build) / "compare"
@@ -100,13 +102,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    curves = switch_curves(spec, switch, args.build, args.jobs)
     failed = False
-    for corner, run, outcomes in compare(spec, switch, shunt, unit, args.build, args.jobs):
+    for corner, run, outcomes in compare(spec, switch, shunt, unit, curves, args.build, args.jobs):
         print(f"{predict.condition_text(corner)}: ngspice {run.seconds:.0f} s")
         for outcome in outcomes:
             print(f"  {outcome}" + ("" if outcome.judged else ", reported only"))
             failed |= outcome.judged and not outcome.passed
-    for name, corner, run, outcomes in compare_generators(spec, switch, shunt, unit, args.build, args.jobs):
+    for name, corner, run, outcomes in compare_generators(spec, switch, shunt, unit, curves, args.build, args.jobs):
         print(f"{name} at {predict.condition_text(corner)}: ngspice {run.seconds:.0f} s")
         for outcome in outcomes:
             print(f"  {outcome}")

@@ -35,6 +35,15 @@ def row(values, name, count=None):
     return array
 
 
+def part_resistance(voltage, current, at_terminal=None):
+    """voltage / current of one part of the string, and zero at the codes where the selected tap is that
+    part's terminal itself (code 0 of a single stage)."""
+    voltage = np.asarray(voltage, float)
+    if at_terminal is None:
+        return voltage / current
+    return np.divide(voltage, current, out=np.zeros_like(voltage), where=~np.asarray(at_terminal, bool))
+
+
 def _arrays(result):
     arrays = {}
     lengths = set()

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import resistor
 from .cells import UNIT_CELL
-from .linearity import WIPER_CURRENT, StringResult
+from .linearity import WIPER_CURRENT, StringResult, part_resistance
 
 # Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
 # parts of the string up to slope x 1 uV apart in R_on, which a steep R_on(V) turns into 1e-8 of R_HL.
@@ -313,17 +313,13 @@ def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
     driven, values = _forcing(network, [(l, vl)], vtap)
     _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
-    rwl = _ratio(vtap - vl, _at(current, network.tap_index), network.tap_is_l)
+    rwl = part_resistance(vtap - vl, _at(current, network.tap_index), network.tap_is_l)
 
     driven, values = _forcing(network, [(h, vh)], vtap)
     _, current, more = _solve(network, fixed, curve, driven, values, nothing, normal)
     passes = max(passes, more)
-    rhw = _ratio(vh - vtap, _at(current, network.node[h]), network.tap_is_h)
+    rhw = part_resistance(vh - vtap, _at(current, network.node[h]), network.tap_is_h)
 
     return Prediction(np.full(codes, vh), np.full(codes, vl), _at(normal, network.node[w]), vtap, ih,
                       (vh - vl) / ih, rw, rwl, rhw, passes)
 
-
-def _ratio(voltage, current, zero):
-    """voltage / current, and zero where the tap is the terminal itself."""
-    return np.divide(voltage, current, out=np.zeros_like(voltage), where=~zero)

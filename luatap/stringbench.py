@@ -8,7 +8,7 @@ import numpy as np
 
 from . import ngspice
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
-from .linearity import WIPER_CURRENT, StringResult
+from .linearity import WIPER_CURRENT, StringResult, part_resistance
 from .netlist import render, render_string
 
 RUN1 = "run1.txt"
@@ -115,13 +115,6 @@ def read_times(text):
     return times
 
 
-def _ratio(voltage, current, zero):
-    """voltage / current, and zero where the selected tap is the terminal itself."""
-    if zero is None:
-        return voltage / current
-    return np.divide(voltage, current, out=np.zeros_like(voltage), where=~np.asarray(zero, bool))
-
-
 def figures(run1, run2, seconds=0.0, times=None, string=None):
     """The string's figures from both runs. Where the selected tap of a code is L (or H) itself,
     as at code 0 of a single stage, R_WL (or R_HW) is zero and not measured."""
@@ -134,8 +127,8 @@ def figures(run1, run2, seconds=0.0, times=None, string=None):
         vh=run1["vh"], vl=run1["vl"], vw=run1["vw"], vtap=run1["vtap"], ih=run1["ih"],
         rhl=(run1["vh"] - run1["vl"]) / run1["ih"],
         rw=(run1["vw_load"] - run1["vtap_load"]) / WIPER_CURRENT,
-        rwl=_ratio(run2["vdrive_wl"] - run2["vl_wl"], run2["i_wl"], at_l),
-        rhw=_ratio(run2["vh_hw"] - run2["vdrive_hw"], run2["i_hw"], at_h),
+        rwl=part_resistance(run2["vdrive_wl"] - run2["vl_wl"], run2["i_wl"], at_l),
+        rhw=part_resistance(run2["vh_hw"] - run2["vdrive_hw"], run2["i_hw"], at_h),
         seconds=seconds, times=times or {})
 
 

@@ -102,6 +102,7 @@ def test_compare_fails_only_on_a_judged_miss(monkeypatch, tmp_path, capsys, judg
     held = invariants.Outcome("V(W) agrees", 0.01, 3, 0.05, True)
     run = type("Run", (), {"seconds": 1.0})
     monkeypatch.setattr(compare, "compare", lambda *args: [(LOW, run, [held, miss])])
+    monkeypatch.setattr(compare, "switch_curves", lambda *args: {})
     monkeypatch.setattr(compare, "compare_generators", lambda *args: [])
     assert compare.main(["--build", str(tmp_path)]) == status
     assert ("reported only" in capsys.readouterr().out) is not judged
@@ -116,5 +117,6 @@ def test_compare_fails_on_a_miss_of_another_generator(monkeypatch, tmp_path, pas
     other = invariants.Outcome("R_W agrees", 0.06 if not passed else 0.01, 5, 0.05, passed)
     run = type("Run", (), {"seconds": 1.0})
     monkeypatch.setattr(compare, "compare", lambda *args: [(LOW, run, [held])])
+    monkeypatch.setattr(compare, "switch_curves", lambda *args: {})
     monkeypatch.setattr(compare, "compare_generators", lambda *args: [("ss6", LOW, run, [held, other])])
     assert compare.main(["--build", str(tmp_path)]) == status
