@@ -10,7 +10,7 @@ SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract signoff crossings predict rank compare bench-model test clean
+.PHONY: all venv size netlist layout extract decoder string-decoder signoff crossings predict rank compare bench-model test clean
 
 all: layout
 
@@ -38,14 +38,23 @@ $(STAMPS)/$(TAG).layout: $(STAMPS)/$(TAG).netlist
 	touch $@
 
 extract: layout
-	signoff extract signoff/dpp.toml dpp_switch dpp_shunt dpp_unit -D build=$(abspath $(BUILD)) \
+	signoff extract signoff/dpp.toml dpp_switch dpp_shunt dpp_unit dpp_decoder -D build=$(abspath $(BUILD)) \
 		--to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+
+# the decoder's static bench at every condition and its step bench on the b44 string, with their own check
+decoder: extract
+	$(PYTHON) -m luatap.decoderbench $(SPEC) --build $(BUILD) --jobs $(JOBS)
+
+# the schematic string driven by the decoder over every code at tt, timed (outside CI)
+string-decoder: size
+	$(PYTHON) -m luatap.decoderbench $(SPEC) --build $(BUILD) --sweep
 
 signoff: layout
 	signoff run signoff/dpp.toml -D build=$(abspath $(BUILD)) --out $(BUILD)/signoff/dpp
 
-crossings: size
+crossings: extract
 	$(PYTHON) -m luatap.crossings $(SPEC) --build $(BUILD) --jobs $(JOBS)
+	$(PYTHON) -m luatap.decoderbench $(SPEC) --build $(BUILD) --jobs $(JOBS) --crossings
 
 predict: size
 	$(LUATAP) predict $(SPEC) --jobs $(JOBS)

@@ -1,7 +1,7 @@
-Switch and unit resistor cells
-==============================
+Cells
+=====
 
-The potentiometer is built from three central cells. ``dpp_switch`` is the bidirectional wiper switch, ``dpp_shunt`` is the same switch sized to bridge a bulk block of the shunt zones, and ``dpp_unit`` is the unit resistor R0 of the string. All three are sized by ``luatap size`` from a specification (specs/dpp_50k.toml by default), netlisted from luatap/templates/ and laid out by luatap/layout/. The port order of each cell is defined once in luatap/cells.py, and tests/test_netlist.py holds the templates, signoff/dpp.toml and the tables below to it.
+The potentiometer is built from four cells. ``dpp_switch`` is the bidirectional wiper switch, ``dpp_shunt`` is the same switch sized to bridge a bulk block of the shunt zones, ``dpp_unit`` is the unit resistor R0 of the string, and ``dpp_decoder`` turns the code into the gate phases of every switch. All four are sized by ``luatap size`` from a specification (specs/dpp_50k.toml by default), netlisted from luatap/templates/ and laid out by luatap/layout/. The port order of each cell is defined once in luatap/cells.py, and tests/test_netlist.py holds the templates, signoff/dpp.toml and the tables below to it.
 
 Budgets
 -------
@@ -65,7 +65,7 @@ The shunt switch ``dpp_shunt`` is the same circuit under its own subcircuit name
      - supply
      - ground and substrate
 
-In steady state OFF equals ONB and OFFB equals ON. The decoder drives the two pairs from non-overlapping phases, so that the bulk ties release before the pass devices close and the pass devices open before the bulk ties return.
+In steady state OFF equals ONB and OFFB equals ON. In the block the bulk-tie phases are wired to the gate phases (OFF to ONB, OFFB to ON), so that the decoder drives two phases a switch. The decoder section below gives the reason.
 
 Wiper switch sizing
 ~~~~~~~~~~~~~~~~~~~
@@ -283,3 +283,104 @@ The kit also gives the res_xhigh_po body a voltage coefficient and a dependence 
    * - sigma_u, 30 seeded ngspice samples at tt
      - 0.366 %
      - ``test_sigma_u_matches_mismatch_run``
+
+Decoder (dpp_decoder)
+---------------------
+
+The decoder is static CMOS of the switches' 5 V devices (``switch.nfet``, ``switch.pfet``) at the kit's shortest gate length, supplied from VCC, with every n bulk on GND and every p bulk on VCC. ``luatap.decoder`` describes it once as a list of gates, from which the template luatap/templates/dpp_decoder.spice.j2 writes the netlist and luatap/layout/decoder.py draws the cell (layout reference). At a static code it draws only leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Port
+     - Direction
+     - Description
+   * - D0 to D7
+     - input
+     - the code, VCC logic levels
+   * - won0 to won15, wonb0 to wonb15
+     - output
+     - gate phases of the wiper switches, won high and wonb low close switch j when D[3:0] = j
+   * - lon0 to lon3, lonb0 to lonb3
+     - output
+     - gate phases of the lower shunts, closed while bit k of D[7:4] is 0
+   * - uon0 to uon3, uonb0 to uonb3
+     - output
+     - gate phases of the upper shunts, closed while bit k of D[7:4] is 1
+   * - VCC
+     - supply
+     - 2.7 V to 5.5 V
+   * - GND
+     - supply
+     - ground and substrate
+
+Every code bit has an input inverter. The wiper phases come from two 2-to-4 predecoders of NAND2 gates (D[1:0] and D[3:2], each line low at its own value), a NOR2 for each of the 16 won outputs and an inverter for each wonb. An odd number of fine bits leaves a group of one bit, whose two lines are the bit and its complement, and three groups take NOR3 gates. Two neighbouring wiper switches closed together for a gate delay short only the units between their taps through two wiper switches, so the wiper phases need no non-overlap.
+
+A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 768 of its 800 with the string's 560.
+
+The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge. A closing shunt joins its n-well to terminal A through its on-state tie while terminal B still stands its block's voltage above A, so the p+ diffusion at B goes about 0.6 V forward until the channel has drawn A and B together. An opening upper shunt couples its rising ONB through the gate capacitance of its p device into the string nodes on both sides, which rise about 0.9 V over VCC (tt, 5.5 V, -40 C, upper shunt 2), and its n-well follows them, so the drain of the VCC tie goes up to 0.83 V forward. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gives 0.813 V against 0.827 V at tt, 5.5 V, -40 C and 0.881 V against 0.833 V at sf, 5.5 V, 85 C (doc/studies/tie_phases.py, schematic decoder). The forward bias therefore comes from the switches and the string, not from the shared phases. It stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V) for the redesign of the switch wells and the edge rates of the block.
+
+Sizing
+~~~~~~
+
+The logic gates are 1 um n and 2 um p devices. Each output stage is sized to the gate width that it drives, the switch's pass devices and both of its 1 um ties, because the ties share the phase. The device that makes the opening edge gets 1 um for every 150 um of load on a pull-down and 1 um for every 75 um on a pull-up, and a pair of series devices twice that width, on the 0.01 um grid, at least the logic width and at most the kit's 100 um bin. ``luatap.decoder.size_for`` applies the rule, and ``luatap size`` refuses a block whose switches and decoder exceed 800 kit MOSFET instances, naming ``block.fine_bits``.
+
+.. list-table:: Output stages of the default block (``luatap.decoder.size_for``)
+   :header-rows: 1
+
+   * - Output
+     - Load (um of gate)
+     - n (um)
+     - p (um)
+   * - won (NOR2)
+     - 98
+     - 1.0
+     - 2.62
+   * - wonb (inverter)
+     - 290
+     - 1.94
+     - 3.87
+   * - lon, uon (NOR2)
+     - 506
+     - 3.38
+     - 13.5
+   * - lonb, uonb (inverter)
+     - 1514
+     - 10.1
+     - 20.19
+   * - feedback (inverter)
+     - one NOR2 input
+     - 0.42, L 16
+     - 1.0
+
+Benches
+~~~~~~~
+
+``make decoder`` extracts the cells and runs two benches with ``luatap.decoderbench``, which writes BUILD/decoder/report.md and stops with an error on any miss. Both run on the extracted decoder. benches/decoder.sp steps all 256 codes in one ``.dc`` sweep at every locked corner, both supplies and the minimum, 27 C and maximum temperature (30 runs). It counts every output that is not within 10 % of its rail at every code and prints the largest current from VCC. The count must be zero everywhere, and the current at 85 C and 5.5 V must stay within half of ``targets.iq_a``, the other half being the switches'. The extracted capacitors are left out of this DC bench, because they change no DC solution and made each Newton iteration about ten times slower.
+
+benches/decoder_tran.sp drives the b44 string (``dpp_string`` of schematic switch cells and units, ties on the gate phases) from the decoder, with the extracted wiring capacitance of each switch cell's gate nets added to every output (``luatap.decoderbench.wiring_loads``). It steps 127 to 128, 128 to 127, 63 to 64 and 191 to 192, each of which changes the most coarse bits, and 192 to 193 as the fine step, 500 ns apart with 2 ns edges, at every locked corner at 2.7 V and 5.5 V and at -40 C and 85 C (20 runs). For every shunt pair whose bit changes it measures the gap from the later of ON below 10 % and ONB above 90 % of VCC on the opening shunt to the earlier of ON above 10 % and ONB below 90 % on the closing one, and prints the least gap of each pair. The gap must be positive at every condition. It also prints the largest forward voltage of any junction of each switch's wells (the p-well against both terminals, the deep n-well and the drain of the GND tie, the n-well against both terminals, the substrate and the drain of the VCC tie).
+
+.. list-table:: Decoder figures (``make decoder`` and ``signoff run`` of this release)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - kit MOSFET instances, decoder and block
+     - 208, and 768 of 800 with the string's switches
+   * - area
+     - 8875.4 um2 (``dpp_decoder.area_um2``)
+   * - wrong outputs
+     - 0 at every one of the 30 conditions
+   * - quiescent current, 85 C, 5.5 V
+     - 59.2 nA at sf (27.2 nA at ff_res_low), against a share of 500 nA
+   * - least non-overlap
+     - 2.76 ns at ff_res_low, -40 C, 5.5 V (pair 1); 9.2 ns to 19.0 ns at 2.7 V
+   * - largest junction forward voltage
+     - 0.829 V at sf, 85 C, 5.5 V (upper shunt 2), over 0.3 V at all 20 conditions (listed miss above)
+   * - ``signoff run``
+     - DRC clean, LVS 208 devices and 58 ports match, extraction of 1105.5 fF
+
+``make crossings`` runs both decoder benches once more outside CI at the six crossing conditions of the switch (slow transistors with low resistors at 85 C and -40 C, fast transistors with high resistors at -40 C and 2.7 V and at 85 C and 5.5 V, sf with high resistors at -40 C and 2.7 V, fs with low resistors at 85 C and 5.5 V). In the run of this release every output was right at every code, the largest quiescent current was 27.2 nA (ff, high resistors, 85 C, 5.5 V), the least gap 4.20 ns at the same condition, and the largest junction forward voltage 0.791 V (fs, low resistors, 85 C, 5.5 V).
+
+Each own figure is compared once with a second reading. ``tests/test_decoder.py`` reads the gap of pair 3 and the junction voltage of the lower shunt 3 again from the waveforms of the same run, counts the outputs of the static bench again from their voltages against ``luatap.decoder.expected_outputs``, and compares the static current at code 0 with an operating point. Two planted patches must be caught: predecoder bits swapped in the wiper NOR gates give 768 wrong outputs, and plain complement drive of the shunts (no feedback) gives a negative gap.

@@ -48,8 +48,8 @@ First review
    * - 7
      - Plain true and complement drive closes both shunts of a pair for an inverter delay, and at the 127 to 128 step all eight close at once.
      - minor
-     - The switch takes separate gate phases (ON, ONB) and bulk-tie phases (OFF, OFFB), so the decoder can drive shunt pairs and bulk ties from non-overlapping phases with the opening edge first.
-     - The glitch bench at ff and 5.5 V, which comes with the decoder (``luatap:cell:decoder``).
+     - The decoder drives every shunt pair from non-overlapping phases with the opening edge first. The switch keeps separate bulk-tie ports (OFF, OFFB), which the block wires to the gate phases (finding 14).
+     - The decoder drives each shunt pair from non-overlapping phases with the opening edge first (doc/cells.rst). ``make decoder`` measures the gap with the decoder driving the b44 string at 20 conditions (least 2.76 ns at ff_res_low, -40 C, 5.5 V), and ``tests/test_decoder.py::test_planted_overlap_is_caught`` plants plain complement drive, which must give a negative gap. The glitch bench of the block at ff and 5.5 V comes with the block.
    * - 8
      - The binary-weighted string is 255 R0 long, so FSE fails by construction and the ranking would judge BW on a missing unit.
      - minor
@@ -110,6 +110,16 @@ The third review read the requirements, the design description and the work that
      - serious
      - The switch is characterised at every locked process and resistor corner, at both supply extremes of the specification and at its minimum, 27 C and maximum temperature (30 conditions for the default block).
      - ``tests/test_size.py::test_conditions_cover_every_locked_switch_and_linearity_condition`` (every condition of the locked switch and linearity rows lies in the set), ``test_conditions_follow_supply_and_temperature`` and ``test_switch_is_sized_at_the_lowest_supply_in_both_orders``. The model is compared with ngspice at tt (2.7 V, 27 C), ss_res_high (2.7 V, 85 C) and ff_res_low (5.5 V, -40 C) in ``tests/test_string.py::test_model_agrees_with_ngspice``.
+   * - 14
+     - Four phase nets for each of 24 switches need about 192 driver instances and a 4 to 16 decoder about 104 more, so the block reaches about 856 kit MOSFET instances, which does not fit the CI budget.
+     - serious
+     - The wiper switches get no non-overlap, and the bulk ties share the gate phases (OFF on ONB, OFFB on ON), so the decoder drives two phases a switch. The b44 decoder holds 208 instances and the block 768, and ``luatap size`` refuses a block over 800 naming ``block.fine_bits``. The string with the decoder sweeps 256 codes in 22.9 s to 35.1 s at tt (doc/timing.rst). Sharing was checked against separate tie phases 20 ns late, which leave the switches' largest junction forward voltage within 0.05 V (doc/studies/tie_phases.py). The step bench shows well junctions up to 0.83 V forward for a few ns on the edges with either drive, from the closing shunt's on-state tie and from the coupling of an opening shunt's gate into the string, which stands as a listed miss for the switch wells.
+     - ``tests/test_decoder.py::test_b44_fits_the_block_budget``, ``test_block_instances_just_inside_and_just_past``, ``make string-decoder``, and the listed miss ``test_well_junctions_stay_out_of_conduction``.
+   * - 15
+     - A shunt's p gates are about 2.3 pF, so a gap of a few gate delays measured on an unloaded decoder becomes nanoseconds of overlap under load, and a gap between 50 % crossings says nothing about conduction, which starts within a threshold of the rail. sf and fs, where ON and ONB skew most, were not run.
+     - serious
+     - The step bench drives the b44 string itself, every output loaded by the gates of its switch and the extracted wiring capacitance of the switch cell's gate nets, and measures the gap from the later of ON under 10 % and ONB over 90 % on the opening shunt to the earlier of ON over 10 % and ONB under 90 % on the closing one, at every locked corner (sf and fs included) at 2.7 V and 5.5 V and at -40 C and 85 C.
+     - ``make decoder`` (20 runs, least gap 2.76 ns at ff_res_low, -40 C, 5.5 V), its own check ``luatap.decoderbench.check_steps`` with ``tests/test_decoder.py`` (a gap just past zero, both orders, garbled output, the gap read again from the waveforms), and the planted overlap patch.
    * - 16
      - sigma_u times the square root of the 255 units that change sides gives 16.0 sigma_u of DNL sigma at the b44 carry, while the ideal network gives 11.6 sigma_u, because V(W) is a ratio and the upper zone's swap partly cancels. No choice changes, since a single 5.73 um unit still misses.
      - minor
@@ -301,3 +311,45 @@ A fault hunt on the three generators, the long bulk blocks, the per-code network
      - ``test_network_refuses_codes_that_are_not_whole_numbers``
 
 The hunt also noted the following without a case. The long-block cost is the difference of two magnitudes, each at its own condition, which the file now says. The quiescent-current, switch R_on and INL-with-mismatch rows are not judged by the ranking, which the file now says, and the choice is said to meet every row that the ranking judges. R_W of BW is the budget's wiring allowance while no other candidate carries wiring, which the file states. The mismatch draws depended on the largest device count of every size given, also of a cell that the string does not use; they now follow the cells that the string uses. ``luatap rank`` trusts the size report of the specification even where the specification changed after sizing, as every later step does (``cli.sized``).
+
+Review of the decoder
+---------------------
+
+A fault hunt on the decoder, its benches and their own check had only the requirements of the decoder and its description. It worked by reading, by short probes against the package and by step bench runs on the schematic decoder, and wrote each finding as a failing case in tests/test_review_decoder.py, which passes since the fix. Findings 44 to 48 stand for the fourth review of the shared design review, so this hunt continues at 49.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 40
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The step bench left out the drains of the off-state ties, an n+ diffusion on BN in the substrate and a p+ diffusion on BP in the VCC n-well. BP rose 0.83 V over VCC on a closing upper shunt (tt, 5.5 V, -40 C) while the bench reported 0.63 V.
+     - serious
+     - The bench also reads BN against GND and BP against VCC for every switch.
+     - ``test_step_bench_reads_the_off_tie_junctions``, and the waveform reading of ``tests/test_decoder.py::test_junction_read_again_from_the_waveforms``.
+   * - 50
+     - The static check judged the quiescent current at the highest supply alone, while the locked ``iq`` row holds at both supplies at 85 C.
+     - minor
+     - The largest current over every supply at the highest temperature is judged, and a run at the highest supply must exist.
+     - ``test_static_check_judges_both_supplies_at_the_hottest``
+   * - 51
+     - A capacitor between ON and OFFB (or ONB and OFF) was counted on both nets, though the block ties them into one.
+     - note
+     - The wiring load sums the capacitors of the joined net once and leaves out those with both ends on it.
+     - ``test_wiring_loads_drop_the_capacitance_between_shared_phases``
+   * - 52
+     - A run that stopped before its checks (a missing capacitance, an ngspice error) left the report of an earlier pass in place.
+     - minor
+     - The report is removed when a run starts.
+     - ``test_failed_run_leaves_no_report_of_an_earlier_pass``
+   * - 53
+     - A capacitance with its unit after the scale (1.5fF), which ngspice reads, was refused, and the t and mil scales were missing.
+     - minor
+     - The parser takes a unit after the scale and knows t and mil.
+     - ``test_spice_values_with_a_unit_after_the_scale``
+
+The hunt also noted that two tests compared femtofarad values with pytest's default absolute tolerance of 1e-12, which passes almost any value; they now give their own tolerance. Checks that held: the gate stacks and predecoder lines for odd and even fine bits, one settled state of each shunt loop at every code, the gate loads of the ties, the instance count of the extracted decoder (208), the stepped codes, the crossing senses and the choice of opening and closing shunt, the junction node lists of all 24 switches, a failed measurement voiding the run, and the 10 ns time step limit (a 200 ps limit moved the gaps by about 40 ps and the junction voltage by 5 mV).

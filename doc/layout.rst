@@ -198,3 +198,72 @@ cuts. The path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm
 alone add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further. A dummy gate
 outside each outermost finger should remove most of this loss. Until then the sizing step adds fingers
 against the extracted figure (see the cell reference).
+
+Decoder (dpp_decoder)
+---------------------
+
+``luatap.layout.decoder.build(decoder, outdir)`` draws the static decoder of a ``luatap.decoder.Decoder`` under
+its name, ``dpp_decoder``. Every schematic device is one finger (``nf 1``, no guard ring) drawn by the kit's
+generator, so the extracted netlist holds exactly one kit MOSFET for each device of the schematic (208 for b44).
+Devices of one kind, size and gate contact side share a cell named ``luatap_dec_{n,p}{u,d}_w{w}_l{l}``, where
+``u`` and ``d`` place the gate contact on top or at the bottom. A gate kind other than inv, nand2, nor2 and nor3,
+a device under the kit's minimum width or length and a device that is not a thick-oxide one raise ``ValueError``
+before Magic runs.
+
+The gates stand in two rows, and no signal net runs between them. The lower row holds every gate joined to the
+wiper phases (the fine input inverters, the predecoders and the wiper phase drivers). The upper row holds the
+others (the coarse input inverters, the shunt phase drivers and their feedback inverters). From the bottom, the
+cell contains a GND tap, the lower row's n devices, its routing channel, its p devices, the VCC tap, the upper
+row's p devices, its channel, its n devices and a second GND tap. The p devices of both rows share one n-well at
+VCC, and the n devices stand in the substrate. Each input of a gate has a slot in which its n and p devices are
+centred on one gate line. The slots of a gate stand side by side, so that series devices meet on their inner
+contacts, which a metal1 bridge joins. Every gate contact faces the channel, and each source on a rail reaches
+its tap by metal1 straight out of the far end of its device.
+
+A gate line runs in metal1 from the p device's gate contact through the channel to the n device's. An output
+leaves its drain contact by a metal1 line that steps out beside the gate contact's metal1 far enough to keep
+metal1 spacing from it. Every net has one metal2 track in its channel, assigned by left-edge packing, with a via1
+where each of its lines crosses it. laygo2 draws the lines, vias and tracks on a routing grid from
+``tech.routing_grid`` whose vertical tracks are the lines' own x and whose horizontal tracks are the channel
+tracks and the lines' ends, because the contacts of the thick-oxide devices (0.79 um apart at L = 0.5 um) fit no
+uniform track pitch. The bridges, rail straps, taps and well are drawn as rects. For b44 the lower channel has ten
+tracks and the upper one four.
+
+The taps are metal1 rails 0.41 um wide that carry contacted tap islands 0.7 um long, at most 20 um apart, each
+with one licon and one mcon. A tap contacted along its whole length would give Magic's resistance extraction a
+node at every cut (5400 resistors in the extracted b44 decoder instead of 1628). Where a side of a row reaches
+more than 12 um from its rail, tap columns stand between gates, with islands from the channel end, so that every
+diffusion lies within the 15 um of LU.2 and LU.3. In b44 this holds for the upper row's p devices (up to
+20.19 um wide), which get eight VCC columns. Two metal2 straps at the sides of the cell join the GND taps.
+
+=========  ======  =========================================================
+port       layer   place
+=========  ======  =========================================================
+D0 to D7   metal2  the net's track in the channel of its row
+phases     metal2  the net's track in the channel of its row
+VCC        metal1  lower edge of the VCC tap rail, beside its contacts
+GND        metal1  lower edge of the lower GND tap rail, beside its contacts
+=========  ======  =========================================================
+
+The wiring uses metal1 and metal2 only, so the level above reaches every port from metal3 through via2. As in
+the switch, the cell's n-well overlaps the wells that the generator draws in the p device cells, so the cell is
+flattened before it is saved and its ports are made again in the schematic's order.
+
+The b44 decoder at the switch sizes of the default specification (wiper 4 x 24 um n and 4 x 72 um p fingers,
+shunt 21 x 24 um n and 21 x 72 um p fingers) is drawn by ``make`` and signed off by ``signoff run`` as a cell of
+signoff/dpp.toml. Its extraction takes wiring capacitance alone (``parasitics = "c"``), because with the
+resistance mesh one run of the decoder's step bench took 71 s against 13 s (tt, 5.5 V, -40 C, doc/timing.rst).
+The figures below come from ``make`` and ``signoff run`` of this release. The cell size is Magic's GDS bbox,
+which includes the tap implants.
+
+==================  ==============  ==========  =======  ====  ====  ==========
+decoder             cell (um)       area (um2)  devices  DRC   LVS   capacitors
+==================  ==============  ==========  =======  ====  ====  ==========
+b44, default sizes  185.84 x 47.56  8875.4      208      pass  pass  819
+==================  ==============  ==========  =======  ====  ====  ==========
+
+Devices and capacitors are counted in the extracted netlist (1105.5 fF of wiring in all). The delay inverters'
+16 um long n devices set the width of the upper row. An earlier draft with 8 um delay devices measured
+116.62 x 47.30 um, and its resistance extraction held 1628 resistors. Of those, 789 were on VCC and GND, most of
+them in the generator's source contact strips (about four for each device), and the signal nets carried the
+other 839.

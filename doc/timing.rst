@@ -39,6 +39,27 @@ The table gives the measured wall time of each run of this release. The run budg
    * - string bench of the other generators at tt, 27 C, 2.7 V: a 6-bit single stage (64 codes, 768 kit MOSFET instances), a binary-weighted string of 4-finger shunts (192), b44 of long bulk blocks with the default switches (560)
      - 42 s, 47 s and 141 s, two at a time
      - a script that makes the three runs of the test session's fixture with the same sizes, limited by taskset to two cores while ``make bench-model`` ran on two others
+   * - decoder static bench, 256 codes, extracted decoder without its capacitors, tt, 27 C, 2.7 V and tt, 85 C, 5.5 V
+     - 6.5 s and 5.1 s
+     - ``luatap.decoderbench.run_static`` alone, 8 cores with a review run beside it
+   * - the same bench at tt, 27 C, 2.7 V with the 3248 capacitors of a resistance extraction, codes 0 to 31
+     - 32.9 s (53 Newton iterations a code), 2.9 s without the capacitors
+     - ngspice on the saved deck, one core
+   * - decoder step bench, extracted decoder (capacitance only) driving the b44 string schematic, 20 conditions
+     - 10.4 s to 16.2 s a run
+     - ``make decoder`` of this release, six runs at a time on 8 cores
+   * - the same step bench at tt, -40 C, 5.5 V with a resistance and capacitance extraction of the decoder
+     - 71.3 s, against 12.8 s with capacitance only; 175 s with a 2 ns time step limit against 44 s
+     - ``luatap.decoderbench.run_step`` alone, the decoder extracted both ways
+   * - ``make decoder`` after a source change (sizing with layout passes, netlists, layouts, extraction, 30 static and 20 step runs)
+     - 4 min 2 s and 2 min 54 s
+     - the development checkout, 8 cores, ``JOBS=6``
+   * - ``make decoder`` in .ci/run (extraction, 30 static and 20 step runs)
+     - 4 min 15 s
+     - the CI run below, from the file times of its build folder
+   * - b44 string driven by the schematic decoder (768 kit MOSFET instances), one ``.dc`` sweep of 256 codes, tt, 27 C, 2.7 V
+     - 22.9 s and 35.1 s in two runs (9366 Newton iterations, 36.6 a code)
+     - ``make string-decoder``, with other runs on the machine
    * - ``luatap rank`` of the default specification, 12 candidates at 30 conditions and 1000 mismatch samples each
      - 36 s to 55 s (five runs), 44.7 s on 2 cores
      - the development checkout, 8 cores, while other runs shared the machine, and ``make rank`` in the CI run below
@@ -51,6 +72,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
      - 66 s (2 cores)
      - the CI run below
+   * - the whole of .ci/run from a clean clone with the decoder (install, sizing with layout passes, layouts, ``make decoder``, the tests, the ranking, ``signoff run``)
+     - 18 min 48 s, of which 5 min 18 s for the tests (611 and two expected failures)
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the decoder
    * - the whole of .ci/run from a clean clone (install, sizing with layout passes, layouts, the tests, the ranking, ``signoff run``)
      - 25 min 1 s, of which 10 min 20 s for the tests (527 and one expected failure, eight string bench runs among them)
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the generators and the ranking (before the ranking's fault hunt); 20 min 19 s and 6 min 1 s for the tests on the release before
@@ -60,3 +84,5 @@ Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench 
 One linearity run of the block must fit 15 s on the extracted netlist. The normal and loaded sweeps of the string schematic alone take 39 s to 48 s, about 21 Newton iterations a code, so the block's bench and instance count will be revisited with the decoder and the block.
 
 The linearity bench of the block is not built yet, so its first extracted run is still to be timed (``luatap:extract:model_vs_extracted``).
+
+The string with the decoder takes 36.6 Newton iterations a code against about 21 for the string driven by ideal phase sources, so the decoder's feedback loops and thresholds add iterations as well as instances. The block's linearity bench inherits that count.

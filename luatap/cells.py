@@ -44,6 +44,48 @@ LONG_CELL = "dpp_long"
 
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
 UNIT_PORTS = ("P", "N", "GND")
+
+
+@dataclass(frozen=True)
+class DecoderSize:
+    """Device widths and lengths of the decoder's gates in um."""
+    logic_wn: float = 1.0
+    logic_wp: float = 2.0
+    length: float = 0.5
+    wiper_on_wn: float = 1.0
+    wiper_on_wp: float = 2.6
+    wiper_onb_wn: float = 1.94
+    wiper_onb_wp: float = 3.88
+    shunt_on_wn: float = 3.38
+    shunt_on_wp: float = 13.5
+    shunt_onb_wn: float = 10.1
+    shunt_onb_wp: float = 20.19
+    # the feedback inverter's long, narrow nfet delays the closing of the other shunt of a pair
+    delay_wn: float = 0.42
+    delay_ln: float = 16.0
+    delay_wp: float = 1.0
+    delay_lp: float = 0.5
+    nfet: str = "sky130_fd_pr__nfet_g5v0d10v5"
+    pfet: str = "sky130_fd_pr__pfet_g5v0d10v5"
+
+    def as_dict(self):
+        return asdict(self)
+
+
+DECODER_CELL = "dpp_decoder"
+
+
+def decoder_ports(fine_bits, coarse_bits):
+    """Code inputs, the gate phases of every wiper switch and of every lower and upper shunt, and the supplies."""
+    ports = [f"D{i}" for i in range(fine_bits + coarse_bits)]
+    ports += [f"won{j}" for j in range(2**fine_bits)] + [f"wonb{j}" for j in range(2**fine_bits)]
+    for side in ("l", "u"):
+        ports += [f"{side}on{k}" for k in range(coarse_bits)] + [f"{side}onb{k}" for k in range(coarse_bits)]
+    return tuple(ports + ["VCC", "GND"])
+
+
+DECODER_PORTS = decoder_ports(4, 4)
+
 # the cells of the signed-off block, and every cell that a string may instantiate
-PORTS = {SWITCH_CELL: SWITCH_PORTS, SHUNT_CELL: SWITCH_PORTS, UNIT_CELL: UNIT_PORTS}
+PORTS = {SWITCH_CELL: SWITCH_PORTS, SHUNT_CELL: SWITCH_PORTS, UNIT_CELL: UNIT_PORTS, DECODER_CELL: DECODER_PORTS}
 CELL_PORTS = {**PORTS, LONG_CELL: UNIT_PORTS}

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist, predict, size, spec as specification
+from . import decoder, netlist, predict, size, spec as specification
 from .cells import SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 
 DEFAULT_SPEC = "specs/dpp_50k.toml"
@@ -59,6 +59,8 @@ def command_size(args):
     if not args.schematic_only:
         shunt = size.close_on_layout(spec, allowance, shunt, args.build, args.jobs)
     count = size.check_string_instances(spec, allowance, switch.size, shunt.size)
+    block_decoder = decoder.for_spec(spec, switch.size, shunt.size)
+    block_count = size.check_block_instances(spec, switch.size, shunt.size, block_decoder)
     current = size.check_supply_current(spec, switch, shunt)
 
     # the string's figures from the wiper-voltage model, on the schematic switch curves
@@ -67,6 +69,8 @@ def command_size(args):
     summary = predict.worst(spec, results)
     prediction = {"worst": summary, "conditions": predict.figures_dict(results)}
     print_sizing(allowance, switch, shunt, unit, current, count)
+    print(f"decoder: {len(block_decoder.devices())} kit MOSFET instances, the block {block_count} of "
+          f"{size.BLOCK_INSTANCES}")
     print_prediction(summary)
     predict.check(spec, summary)
     path = report_path(args.build, spec)
@@ -87,13 +91,12 @@ def sized(spec_path, build):
         raise SystemExit(f"{error}, run 'luatap size {spec_path}' again") from None
 
 
-def sizes(args):
-    return sized(args.spec, args.build)[1]
-
-
 def command_netlist(args):
-    switch, shunt, unit = sizes(args)
-    for path in netlist.write_cells(Path(args.build) / "netlist", switch=switch, shunt=shunt, unit=unit):
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    block_decoder = decoder.for_spec(spec, switch, shunt)
+    size.check_block_instances(spec, switch, shunt, block_decoder)
+    for path in netlist.write_cells(Path(args.build) / "netlist", switch=switch, shunt=shunt, unit=unit,
+                                    decoder=block_decoder):
         print(f"wrote {path}")
     return 0
 
@@ -101,8 +104,9 @@ def command_netlist(args):
 def command_layout(args):
     from . import layout
 
-    switch, shunt, unit = sizes(args)
-    built = layout.build_all(args.build, switch=switch, shunt=shunt, unit=unit)
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    built = layout.build_all(args.build, switch=switch, shunt=shunt, unit=unit,
+                             decoder=decoder.for_spec(spec, switch, shunt))
     path = layout.write_areas(Path(args.build) / "layout" / "areas.json", built,
                               {SWITCH_CELL: switch, SHUNT_CELL: shunt, UNIT_CELL: unit}, Path(args.build) / "magic")
     print(f"wrote {path}")

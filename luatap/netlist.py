@@ -24,13 +24,24 @@ def render_string(string):
     return _env.get_template("dpp_string.spice.j2").render(string=string)
 
 
-def write_cells(outdir, switch=None, shunt=None, unit=None):
+def render_decoder(decoder):
+    return _env.get_template("dpp_decoder.spice.j2").render(decoder=decoder)
+
+
+def write_cells(outdir, switch=None, shunt=None, unit=None, decoder=None):
+    """The netlists of the block's cells; the decoder is the b44 decoder at the switch sizes unless given."""
+    from . import decoder as decoders
+
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
-    sizes = {"dpp_switch": switch or SwitchSize(), "dpp_shunt": shunt or SwitchSize(), "dpp_unit": unit or UnitSize()}
+    switch, shunt = switch or SwitchSize(), shunt or SwitchSize()
+    sizes = {"dpp_switch": switch, "dpp_shunt": shunt, "dpp_unit": unit or UnitSize()}
     for cell, size in sizes.items():
         path = outdir / f"{cell}.spice"
         path.write_text(render(cell, size=size))
         written.append(path)
+    path = outdir / "dpp_decoder.spice"
+    path.write_text(render_decoder(decoder or decoders.default(switch, shunt)))
+    written.append(path)
     return written

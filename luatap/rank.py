@@ -17,7 +17,7 @@ DOC = Path(__file__).resolve().parent.parent / "doc" / "ranking.rst"
 MC_SAMPLES = 1000
 MC_FIRST_SEED = 1
 
-# Decoder estimate in kit MOSFET instances, until dpp_decoder is drawn: two inverters an address
+# Decoder estimate in kit MOSFET instances of every split (the drawn b44 decoder has 208): two inverters an address
 # bit for true and complement, a one-hot output as a NAND of its lines and an inverter (2k + 2
 # devices), predecoded in two halves above three lines (then a NAND2 and an inverter an output),
 # and a non-overlapping phase pair for each shunt bit. The bulk ties share the gate phases.

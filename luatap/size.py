@@ -418,6 +418,17 @@ def check_string_instances(spec, allowance, wiper, shunt):
     raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
 
 
+def check_block_instances(spec, wiper, shunt, decoder):
+    """The string's switches and the decoder together within the block's kit MOSFET instances."""
+    switches = 2**spec.fine_bits * instances(wiper) + 2 * spec.coarse_bits * instances(shunt)
+    count = switches + len(decoder.devices())
+    if count > BLOCK_INSTANCES:
+        raise SpecError("block.fine_bits", f"the string's switches ({switches}) and the decoder of "
+                        f"{spec.fine_bits} fine and {spec.coarse_bits} coarse bits ({len(decoder.devices())}) make "
+                        f"{count} kit MOSFET instances, over the block's {BLOCK_INSTANCES}", spec.source)
+    return count
+
+
 def size_shunt(spec, allowance, wiper, workdir="build/characterise/shunt", jobs=4):
     """Fewest n fingers whose worst R_on over every condition meets the shunt budget.
 

@@ -6,7 +6,9 @@ from .. import netlist
 from ..cells import SwitchSize, UnitSize
 
 
-def build_all(outdir="build", switch=None, shunt=None, unit=None):
+def build_all(outdir="build", switch=None, shunt=None, unit=None, decoder=None):
+    from .. import decoder as decoders
+    from . import decoder as decoder_layout
     from . import switch as switch_layout
     from . import unit as unit_layout
 
@@ -14,11 +16,13 @@ def build_all(outdir="build", switch=None, shunt=None, unit=None):
     switch = switch or SwitchSize()
     shunt = shunt or SwitchSize()
     unit = unit or UnitSize()
+    decoder = decoder or decoders.default(switch, shunt)
     return {
-        "netlists": netlist.write_cells(outdir / "netlist", switch=switch, shunt=shunt, unit=unit),
+        "netlists": netlist.write_cells(outdir / "netlist", switch=switch, shunt=shunt, unit=unit, decoder=decoder),
         "dpp_unit": unit_layout.build(unit, outdir),
         "dpp_switch": switch_layout.build(switch, outdir),
         "dpp_shunt": switch_layout.build(shunt, outdir, "dpp_shunt"),
+        "dpp_decoder": decoder_layout.build(decoder, outdir),
     }
 
 

@@ -2,7 +2,7 @@
 
 Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
-This release builds the three central cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block) and the unit resistor `dpp_unit`. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The same model ranks the single-stage and binary-weighted strings and every bulk split from b26 to b62, with bulk blocks of units or of long devices, in doc/ranking.rst (`luatap rank`). The decoder, the block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
+This release builds four cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block), the unit resistor `dpp_unit` and the static decoder `dpp_decoder`, which turns the code D[7:0] into the gate phases of every switch with non-overlapping phases for each shunt pair. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The same model ranks the single-stage and binary-weighted strings and every bulk split from b26 to b62, with bulk blocks of units or of long devices, in doc/ranking.rst (`luatap rank`). The block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the three cells. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s, most of it five ngspice runs of the string schematic, and a second `make` returned at once. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s, most of it five ngspice runs of the string schematic, and a second `make` returned at once. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -24,11 +24,13 @@ make test
 | Target | Output |
 |---|---|
 | size | BUILD/size/NAME.json (NAME is `block.name`), with the switch characterisation cached under BUILD/characterise/ |
-| netlist | BUILD/netlist/dpp_switch.spice, dpp_shunt.spice and dpp_unit.spice, from the Jinja2 templates in luatap/templates/ |
+| netlist | BUILD/netlist/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from the Jinja2 templates in luatap/templates/ |
 | layout | BUILD/mag/ and BUILD/gds/, placed with laygo2 and written by Magic |
-| extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice and dpp_unit.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
+| extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
+| decoder | the decoder's static bench at 30 conditions and its step bench on the b44 string at 20 conditions, on the extracted decoder, with their own check; report in BUILD/decoder/report.md, and a non-zero exit on a wrong output, a quiescent current over half of `targets.iq_a` or a shunt pair whose phases overlap (doc/cells.rst) |
+| string-decoder | the schematic b44 string driven by the schematic decoder through one 256-code sweep at tt, timed (outside CI) |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
-| crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners (outside CI) |
+| crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners, and BUILD/decoder/crossings/crossings.md, both decoder benches at the same crossings (outside CI) |
 | predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv |
 | rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst; about 40 s after `make` (8 cores). `luatap rank SPEC` without `--out` writes doc/ranking.rst, the committed ranking of the default specification. It gates nothing |
 | compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
@@ -50,6 +52,7 @@ switch, extracted: worst R_on 61.2 Ohm at ss_res_high 85 C 2.7 V, 2 layout passe
 shunt: 21 x 24 um n, 21 x 72 um p, L 0.5 um, worst R_on 9.77 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 9.77)
 shunt, extracted: worst R_on 10.72 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
 instances: 560 kit MOSFET instances in the string's switches, at most 600
+decoder: 208 kit MOSFET instances, the block 768 of 800
 unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
 R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
 predicted inl_lsb: 0.03772 at sf 85 C 2.7 V, code 143
@@ -70,6 +73,7 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 | shunt | the same for the shunt switch, sized to the shunt budget over every characterisation condition at both supplies, because the ZSE and FSE rows hold at both. The predicted figure is the chosen wiper switch's worst R_on scaled as 1/W |
 | shunt, extracted | the worst R_on of the extracted shunt against the shunt budget, over every condition at the supply where the schematic shunt is worst, and its layout passes |
 | instances | the kit MOSFET instances of the string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts, which must leave 200 of the block's 800 for the decoder |
+| decoder | the kit MOSFET instances of the decoder, and of the block with the string's switches, which must stay at or under 800 (refused naming `block.fine_bits`) |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
 | predicted | the worst of each figure of the string from the wiper-voltage model (doc/model.rst) over every condition, with the condition and the code. R_W is taken at the lowest supply, where its row holds. The model runs on the schematic switch curves, and a block whose prediction misses a limit is refused naming the target field |
 | R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches at their budget (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
@@ -80,7 +84,7 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 |---|---|---|---|
 | block.name | | a cell name | the report's file name and the block's name |
 | block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
-| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage and of the string's switches, and the signed-off split that the ranking compares every other split with |
+| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage, of the string's switches and of the block, the decoder's predecoders and phase outputs (the decoder benches take 4 fine and 4 coarse bits only), and the signed-off split that the ranking compares every other split with |
 | block.rhl_nominal_ohm | Ohm | 1e3 to 1e6, inside targets.rhl_ohm | R0 = rhl_nominal_ohm / 2^bits before centring, the centring band |
 | block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in, on the 0.01 um length grid |
 | supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies, with the wiper switch sized at vcc_min and the shunt at both |
@@ -88,15 +92,15 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 | kit.name | | sky130 | the kit under PDK_ROOT (PDK, if set, must name its variant sky130A) |
 | resistor.device | | res_high_po, res_xhigh_po | the unit's device, model, netlist and layout |
 | resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
-| switch.nfet, pfet | | the 5 V devices | the devices of both switches in netlist and layout |
-| switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties keep the shortest length) |
+| switch.nfet, pfet | | the 5 V devices | the devices of both switches and of the decoder in netlist and layout |
+| switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties and the decoder keep the shortest length) |
 | switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width, as many p fingers as n fingers up to 96 um each |
 | targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
 | targets.dnl_lsb | LSB | over 0 | the shunt budget (0.3 of it at the largest carry) and the sigma budget (the rest over 3.5 sigma) |
 | targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring), and with it the shunt switch |
 | targets.rw_ohm | Ohm | over 0 | the ceiling of wiper_ron_ohm |
 | targets.rhl_ohm | Ohm | min under max | the centring of R0 and the check of the R_HL range |
-| targets.iq_a | A | over 0 | the check of the switches' VCC current |
+| targets.iq_a | A | over 0 | the check of the switches' VCC current, and half of it the decoder's at the highest temperature and supply (`make decoder`) |
 | targets.switch_ron_ohm | Ohm | over 0 | the wiper budget where it is tighter than wiper_ron_ohm |
 | targets.sigma_u | | under 1 | the unit's sigma budget where it is tighter than the DNL's |
 | targets.wiper_ron_ohm | Ohm | over 0, at most rw_ohm | the wiper switch's budget at the worst condition |
