@@ -10,7 +10,7 @@ SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract decoder string-decoder signoff crossings predict rank compare bench-model test clean
+.PHONY: all venv size netlist layout extract wells decoder string-decoder signoff crossings predict rank compare bench-model test clean
 
 all: layout
 
@@ -40,6 +40,10 @@ $(STAMPS)/$(TAG).layout: $(STAMPS)/$(TAG).netlist
 extract: layout
 	signoff extract signoff/dpp.toml dpp_switch dpp_shunt dpp_unit dpp_decoder -D build=$(abspath $(BUILD)) \
 		--to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+
+# the well bench of the switch and the shunt at every condition, with its own check
+wells: size
+	$(PYTHON) -m luatap.wellbench $(SPEC) --build $(BUILD) --jobs $(JOBS)
 
 # the decoder's static bench at every condition and its step bench on the b44 string, with their own check
 decoder: extract

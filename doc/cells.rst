@@ -38,7 +38,9 @@ String switches of more than 600 instances are refused with an error that names 
 Switch (dpp_switch) and shunt switch (dpp_shunt)
 ------------------------------------------------
 
-The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (72 um p fingers beside 24 um n fingers at the default ratio of 3). The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a 24 um one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, two small tie transistors inside the switched wells connect BN and BP to terminal A, so V_BS stays near zero. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (72 um p fingers beside 24 um n fingers at the default ratio of 3). The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a 24 um one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, each well is tied to terminal A by a transmission gate of two small transistors, so V_BS stays near zero at every terminal voltage. BN's tie is an n device in BN's own p-well, gated by ON, beside a p device gated by ONB. BP's tie is a p device in BP's n-well, gated by ONB, beside an n device gated by ON. The second device of each gate sits in the other switched well (the p device of BN's tie in BP's n-well, the n device of BP's tie in BN's p-well), which stands at A whenever the switch is on, so it sees no body bias either. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. In that state the two borrowed devices are reverse biased, with their diffusions at GND to VCC in an n-well at VCC and in a p-well at GND. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+
+A single device of the well's own type, as the first switch had, stops conducting where A comes within a threshold of the rail that drives its gate (the n tie near VCC, the p tie near GND). That well then floats, held only by junction leakage, up to 115 mV below A (BN at V_A = VCC) and 173 mV above A (BP at V_A = GND) at ss_res_high, 85 C, 2.7 V, and the string's DC solution depended on the order in which the codes were solved. The well bench below measures both cases.
 
 The shunt switch ``dpp_shunt`` is the same circuit under its own subcircuit name, rendered from the switch's template and drawn by the switch's layout generator. The two cells have the ports below.
 

@@ -76,9 +76,15 @@ dpp_switch and dpp_shunt
 
 ``switch.build(size, outdir, cell)`` draws the bulk-driven transmission gate for a ``SwitchSize`` under the cell
 name ``dpp_switch`` (the default) or ``dpp_shunt``. The two cells are the same circuit, so everything below holds
-for both, and any other cell name raises ``ValueError``. Each device is
-drawn by the kit's generator into a cell of its own (``luatap_sw_{mn,mp,tn,tp,gn,gp}_...``, named after its
-sizes), and laygo2 places the six cells and draws the wells, the VCC tap, the straps and the pins.
+for both, and any other cell name raises ``ValueError``. Each device is drawn by the kit's generator into a cell
+named after its sizes (``luatap_sw_{mn,mp,tn,tp,gn,gp}_...``). XTPN is drawn as XTN and XTNP as XTP, so they share
+those cells. laygo2 places the eight devices and draws the wells, the VCC tap, the straps and the pins.
+
+In the on state each switched well is tied to A by a transmission gate of two tie devices, so that the well
+follows A over the whole range from GND to VCC. For BN the n device XTN conducts near GND and the p device XTNP
+near VCC, and for BP these are XTPN and XTP. The second device of each transmission gate is placed in the other
+switched well (XTNP in BP, XTPN in BN). In the on state that well is at the potential of A, which is the device's
+source, so the device sees no body bias.
 
 =====  ==================  ===============================  =============================================
 inst   device              where                            generator options
@@ -86,20 +92,23 @@ inst   device              where                            generator options
 XMN    nfet_g5v0d10v5      isolated p-well in deep n-well   ``nf`` fingers, guard ring (BN tap), gate
                                                             contacts on top, metal1 on the ring's right side
 XTN    nfet_g5v0d10v5      isolated p-well, above XMN       no guard ring, gate contact at the bottom
+XTPN   nfet_g5v0d10v5      isolated p-well, above XTN       as XTN
 XGP    pfet_g5v0d10v5      VCC n-well over the deep n-well  no guard ring, gate contact on top
 XMP    pfet_g5v0d10v5      switched n-well (BP)             ``nf`` fingers, guard ring (BP tap), gate
                                                             contacts on top, metal1 on the ring's left side
 XTP    pfet_g5v0d10v5      switched n-well, above XMP       no guard ring, gate contact at the bottom
+XTNP   pfet_g5v0d10v5      switched n-well, above XTP       as XTP
 XGN    nfet_g5v0d10v5      substrate, between the wells     guard ring (GND tap), gate contact at the
                                                             bottom, metal1 on the ring's right side
 =====  ==================  ===============================  =============================================
 
 The deep n-well reaches 1.30 um beyond XMN's ring. Its n-well ring overlaps it by 1.03 um inside and 0.40 um
 outside, and carries a VCC tap (``tech.tap_strip``, ``mvntap``) whose diffusion ends 0.05 um outside the deep
-n-well edge. The tap has metal1 on its left side only, so that the BN and OFFB wires cross the other sides
-on metal1. Above XTN the n-well fills the whole width of the deep n-well and holds XGP, whose source is
-tied to the top side of the tap by li. The switched n-well starts exactly 4.5 um from the deep n-well
-(nwell.7) and is extended over XTP. XMP stands so that its source and drain contacts end level with XMN's at the
+n-well edge. The tap has metal1 on its left side only, so that the BN, BP and OFFB wires cross the other sides
+on metal1. XTPN stands above XTN with its gate pad 0.21 um from the end of XTN's poly (poly.2). Above XTPN the
+n-well fills the whole width of the deep n-well and holds XGP, whose source is tied to the top side of the tap by
+li. The switched n-well starts exactly 4.5 um from the deep n-well (nwell.7) and is extended over XTP and XTNP,
+which stand above XMP in the same way. XMP stands so that its source and drain contacts end level with XMN's at the
 top, which keeps both gate bars above the metal3 straps, so a p device taller than the n device reaches further
 down. XGN is centred in the substrate left between the two wells, at least 0.76 um from both n-taps
 (diff/tap.20).
@@ -113,9 +122,14 @@ far as its contacts reach (17 straps beside 72 um p fingers and 24 um n fingers)
 devices and takes, through a via2 column, each finger of its own net whose contact runs under the whole strap
 (``switch.strap_rows``). The A straps join a metal3 spine along the left edge of the cell and the B straps a
 spine along the right edge. The top strap stays 0.5 um below
-the ON and ONB wires. The ties' sources reach the nearest A finger strap by metal2, which jogs above the
+the ON and ONB wires. The sources of XTN and XTP reach the nearest A finger strap by metal2, which jogs above the
 finger straps where a source does not sit over an A finger and comes down to that finger's own top. Their
-drains reach the pass device's ring by li. The BN and BP wires from XGN and XGP run on metal1 to the metal1
+drains reach the pass device's ring by li. Each gate bar is joined to the gates of both ties above it by a
+metal1 wire that passes between the contacts of the lower tie. XTPN takes A on its left contact, which a metal2
+bridge joins to XTN's source, and BP on its right contact, from which metal1 runs to the right as far as the BP
+wire on XMP's ring. XTNP takes A on its right contact, where XTP's metal2 goes on up to it, and BN on its left
+contact, from which metal2 crosses the BP metal1 to the left and comes down to a via1 at the top of the metal1 on
+XMN's ring. The BN and BP wires from XGN and XGP run on metal1 to the metal1
 that the generator draws on the rings. Routing is drawn as rects from the device geometry rather than on the
 routing grids, because the contact pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple
 of the track pitch.
@@ -147,46 +161,53 @@ on tie's A strap. A one-finger bar lies wholly under that strap and is drawn out
 Every size below was written with ``luatap.layout.build_all``, one size as ``dpp_switch`` and one as
 ``dpp_shunt`` in each run, and checked with ``signoff run signoff/dpp.toml --only drc,lvs``. The area is the
 ``CELL.area_um2`` figure that this run prints, and the cell size is the one that ``switch.build`` returns. Fingers
-are given as count x width in um, and the ties' length is 0.5 um. Magic extracts one device per finger and tie, 12
-for the sized switch of the default specification (4 x 24 um n, 4 x 72 um p) and 46 for its shunt (21 x 24 um n,
-21 x 72 um p). The sizing splits a p finger wider than 96 um (``size.MAX_P_FINGER_WIDTH``), the widest in the
+are given as count x width in um, and the ties' length is 0.5 um. Magic extracts one device per finger and tie,
+which is six more than the fingers (12 at 3 x 32 um n and 3 x 96 um p fingers, 38 at 16 x 32 um n and 16 x 96 um p).
+The sizing splits a p finger wider than 96 um (``size.MAX_P_FINGER_WIDTH``), the widest in the
 table, into more fingers of equal width.
 
 ========  =========  =====  ======  ==============  ==========  ==========  ====  ====
 n pass    p pass     L      tie w   cell (um)       area (um2)  drawn as    DRC   LVS
 ========  =========  =====  ======  ==============  ==========  ==========  ====  ====
-4 x 24    4 x 72     0.5    1.0     17.74 x 78.93   1400.2      dpp_switch  pass  pass
-21 x 24   21 x 72    0.5    1.0     44.60 x 78.93   3520.3      dpp_shunt   pass  pass
-23 x 24   23 x 72    0.5    1.0     47.76 x 78.93   3769.7      dpp_switch  pass  pass
-3 x 24    3 x 72     0.5    1.0     16.16 x 78.93   1275.5      dpp_shunt   pass  pass
-1 x 24    1 x 72     0.5    1.0     13.00 x 78.93   1026.1      dpp_switch  pass  pass
-2 x 24    2 x 72     0.5    2.0     14.58 x 80.93   1180.0      dpp_switch  pass  pass
-3 x 24    3 x 72     1.0    1.0     19.16 x 78.93   1512.3      dpp_shunt   pass  pass
-1 x 24    1 x 72     1.0    1.0     14.00 x 78.93   1105.0      dpp_switch  pass  pass
-4 x 24    4 x 72     1.0    1.0     21.74 x 78.93   1715.9      dpp_shunt   pass  pass
-2 x 20    2 x 60     0.5    1.0     14.58 x 66.93   975.84      dpp_shunt   pass  pass
-1 x 24    1 x 96     0.5    1.0     13.00 x 102.93  1338.1      dpp_shunt   pass  pass
-1 x 24    2 x 60     0.5    1.0     13.79 x 66.93   922.96      dpp_switch  pass  pass
-4 x 24    5 x 96     0.5    1.0     18.53 x 102.93  1907.3      dpp_shunt   pass  pass
-4 x 24    4 x 24     0.5    1.0     17.74 x 32.30   573.00      dpp_switch  pass  pass
-1 x 24    1 x 24     0.5    1.0     13.00 x 32.30   419.90      dpp_shunt   pass  pass
-3 x 24    9 x 24     0.5    1.0     20.90 x 32.30   675.07      dpp_switch  pass  pass
-4 x 24    12 x 24    0.5    1.0     24.06 x 32.30   777.14      dpp_shunt   pass  pass
-1 x 24    3 x 24     0.5    1.0     14.58 x 32.30   470.93      dpp_switch  pass  pass
-1 x 24    2 x 24     0.5    1.0     13.79 x 32.30   445.42      dpp_shunt   pass  pass
-2 x 24    5 x 24     0.5    1.0     16.95 x 32.30   547.49      dpp_switch  pass  pass
-2 x 24    5 x 24     0.5    2.0     16.95 x 34.30   581.38      dpp_shunt   pass  pass
-3 x 24    8 x 22.5   0.5    1.0     20.11 x 32.30   649.55      dpp_shunt   pass  pass
-3 x 20    7 x 24     0.5    1.0     19.32 x 30.93   597.57      dpp_switch  pass  pass
-2 x 20    6 x 20     0.5    1.0     17.74 x 28.30   502.04      dpp_switch  pass  pass
-3 x 24    9 x 24     1.0    1.0     26.90 x 32.30   868.87      dpp_shunt   pass  pass
-1 x 24    3 x 24     1.0    1.0     16.58 x 32.30   535.53      dpp_switch  pass  pass
-3 x 24    8 x 22.5   1.0    1.0     25.61 x 32.30   827.20      dpp_switch  pass  pass
+3 x 32    3 x 96     0.5    1.0     16.16 x 104.71  1692.1      dpp_switch  pass  pass
+16 x 32   16 x 96    0.5    1.0     36.70 x 104.71  3842.9      dpp_shunt   pass  pass
+1 x 32    1 x 96     0.5    1.0     13.00 x 104.71  1361.2      dpp_switch  pass  pass
+24 x 32   24 x 96    0.5    1.0     49.34 x 104.71  5166.4      dpp_shunt   pass  pass
+2 x 32    2 x 96     1.0    1.0     16.58 x 104.71  1736.1      dpp_shunt   pass  pass
+4 x 24    4 x 72     0.5    1.0     17.74 x 80.71   1431.8      dpp_switch  pass  pass
+21 x 24   21 x 72    0.5    1.0     44.60 x 80.71   3599.7      dpp_shunt   pass  pass
+23 x 24   23 x 72    0.5    1.0     47.76 x 80.71   3854.7      dpp_switch  pass  pass
+3 x 24    3 x 72     0.5    1.0     16.16 x 80.71   1304.3      dpp_shunt   pass  pass
+1 x 24    1 x 72     0.5    1.0     13.00 x 80.71   1049.2      dpp_switch  pass  pass
+2 x 24    2 x 72     0.5    2.0     14.58 x 83.71   1220.5      dpp_switch  pass  pass
+3 x 24    3 x 72     1.0    1.0     19.16 x 80.71   1546.4      dpp_shunt   pass  pass
+1 x 24    1 x 72     1.0    1.0     14.00 x 80.71   1129.9      dpp_switch  pass  pass
+4 x 24    4 x 72     1.0    1.0     21.74 x 80.71   1754.6      dpp_shunt   pass  pass
+2 x 20    2 x 60     0.5    1.0     14.58 x 68.71   1001.8      dpp_shunt   pass  pass
+1 x 24    1 x 96     0.5    1.0     13.00 x 104.71  1361.2      dpp_shunt   pass  pass
+1 x 24    2 x 60     0.5    1.0     13.79 x 68.71   947.51      dpp_switch  pass  pass
+4 x 24    5 x 96     0.5    1.0     18.53 x 104.71  1940.3      dpp_shunt   pass  pass
+4 x 24    4 x 24     0.5    1.0     17.74 x 34.08   604.58      dpp_switch  pass  pass
+1 x 24    1 x 24     0.5    1.0     13.00 x 34.08   443.04      dpp_shunt   pass  pass
+3 x 24    9 x 24     0.5    1.0     20.90 x 34.08   712.27      dpp_switch  pass  pass
+4 x 24    12 x 24    0.5    1.0     24.06 x 34.08   819.96      dpp_shunt   pass  pass
+1 x 24    3 x 24     0.5    1.0     14.58 x 34.08   496.89      dpp_switch  pass  pass
+1 x 24    2 x 24     0.5    1.0     13.79 x 34.08   469.96      dpp_shunt   pass  pass
+2 x 24    5 x 24     0.5    1.0     16.95 x 34.08   577.66      dpp_switch  pass  pass
+2 x 24    5 x 24     0.5    2.0     16.95 x 37.08   628.51      dpp_shunt   pass  pass
+3 x 24    8 x 22.5   0.5    1.0     20.11 x 34.08   685.35      dpp_shunt   pass  pass
+3 x 20    7 x 24     0.5    1.0     19.32 x 32.71   631.96      dpp_switch  pass  pass
+2 x 20    6 x 20     0.5    1.0     17.74 x 30.08   533.62      dpp_switch  pass  pass
+3 x 24    9 x 24     1.0    1.0     26.90 x 34.08   916.75      dpp_shunt   pass  pass
+1 x 24    3 x 24     1.0    1.0     16.58 x 34.08   565.05      dpp_switch  pass  pass
+3 x 24    8 x 22.5   1.0    1.0     25.61 x 34.08   872.79      dpp_switch  pass  pass
 ========  =========  =====  ======  ==============  ==========  ==========  ====  ====
 
-The p device sets the height of the cell, so at W_p = 3 W_n the cell is 78.93 um tall, and below the deep n-well
-the cell holds little but the metal3 straps. The 4-finger switch therefore takes 1400.2 um2, where twelve 24 um p
-fingers took 777.14 um2.
+The p device sets the height of the cell, so at W_p = 3 W_n the cell is 80.71 um tall with 72 um p fingers and
+104.71 um with 96 um p fingers, and below the deep n-well the cell holds little but the metal3 straps. The 4-finger
+switch of 24 um n fingers therefore takes 1431.8 um2, where twelve 24 um p fingers took 819.96 um2. With ties of
+1.0 um by 0.5 um the stacked second devices of the on ties add 1.78 um to the height of every cell and nothing to
+its width.
 
 With ``parasitics = "rc"`` the extracted worst R_on of the 3-finger switch lies well above its schematic figure
 (the sizing table of the cell reference). The metal above the device cells accounts for less than 0.5 Ohm of the

@@ -79,6 +79,12 @@ def header(corner, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
+# Spectre compatibility reads the kit as HSPICE compatibility does, but a .dc sweep starts each point from
+# the last solution instead of a fresh operating point, which halves the string's Newton iterations.
+# signoff/dpp.toml sets the same mode for sign-off's runs.
+SPICEINIT = "set num_threads=1\nset ngbehavior=spe\n"
+
+
 def run(deck, workdir):
     """Run one deck in batch mode in its own folder, with one thread."""
     binary = shutil.which("ngspice")
@@ -86,7 +92,7 @@ def run(deck, workdir):
         raise SimulationError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     (workdir / "deck.sp").write_text(deck)
     result = subprocess.run([binary, "-b", "deck.sp"], cwd=workdir, capture_output=True,
                             text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})

@@ -10,7 +10,9 @@ from .cells import SHUNT_CELL, SWITCH_CELL, SwitchSize, UnitSize
 from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
 from .spec import FINE_BITS, SpecError
 
-FINGER_WIDTH = 24.0
+# n finger width: a 32 um n finger at wp_wn_ratio 3 gives the widest p finger drawn clean, and the
+# fewer fingers leave room in the block's 800 instances for the two extra well ties of every switch
+FINGER_WIDTH = 32.0
 # widest p finger that the switch generator has drawn DRC and LVS clean
 MAX_P_FINGER_WIDTH = 96.0
 REFERENCE_FINGERS = 2
@@ -36,7 +38,8 @@ BLOCK_INSTANCES = 800
 DECODER_INSTANCES = 200
 WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
 STRING_SWITCH_INSTANCES = BLOCK_INSTANCES - DECODER_INSTANCES
-TIES_PER_SWITCH = 4
+# on-state ties: a transmission gate for each well; off-state ties: one device for each well
+TIES_PER_SWITCH = 6
 
 WIPER = SWITCH_CELL
 SHUNT = SHUNT_CELL

@@ -20,10 +20,12 @@ CLOSED_OHM = 1e-3
 OPEN_OHM = 1e15
 HOLD_SIEMENS = 1e3
 
-# Below reltol 1e-4 Newton stalls on the floating wells of closed switches, and run 2 then settles
-# in states that break R_WL + R_HW = R_HL. The iteration limits are high because a limit of 200
-# let the same happen in run 1 at reltol 1e-5.
-OPTIONS = {"reltol": 1e-4, "itl1": 1000, "itl2": 1000}
+# Newton stops once each step is within reltol of the node voltage plus vntol, and V(W) of one code then
+# depends on the code solved before it by up to about half that tolerance. These values keep an upward and a
+# downward sweep within 1e-5 LSB of each other for about 4 % more iterations than reltol 1e-5.
+OPTIONS = {"reltol": 1e-7, "vntol": 1e-9, "itl1": 1000, "itl2": 1000}
+UP = "up.txt"
+DOWN = "down.txt"
 
 _env = jinja2.Environment(
     loader=jinja2.PackageLoader("luatap", "templates"),
@@ -49,13 +51,14 @@ def cells(string, switch, shunt, unit, long=None):
     return "".join(parts + [render_string(string)])
 
 
-def deck(string, switch, shunt, unit, corner, options=None, long=None):
+def deck(string, switch, shunt, unit, corner, options=None, long=None, template="stringbench.sp.j2", outputs=None):
     options = {**OPTIONS, **(options or {})}
-    return _env.get_template("stringbench.sp.j2").render(
+    run1, run2 = outputs or (RUN1, RUN2)
+    return _env.get_template(template).render(
         string=string, corner=corner, header=ngspice.header(corner),
         options=" ".join(f"{key}={value:g}" for key, value in options.items()),
         cells=cells(string, switch, shunt, unit, long), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
-        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=RUN1, run2=RUN2)
+        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=run1, run2=run2)
 
 
 def read_table(path, columns, codes):
@@ -108,6 +111,10 @@ def read_times(text):
         if match is None:
             raise ngspice.SimulationError(f"ngspice printed no {name} time")
         times[name] = float(match.group(1))
+    iterations = re.findall(r"Total iterations = (\d+)", text)
+    if not iterations:
+        raise ngspice.SimulationError("ngspice printed no iteration count")
+    times["iterations"] = int(iterations[-1])
     marks = [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = (\S+)", text)]
     if len(marks) < 3:
         raise ngspice.SimulationError(f"ngspice printed {len(marks)} elapsed times, expected 3")
@@ -142,3 +149,62 @@ def run(string, switch, shunt, unit, corner, workdir, options=None, long=None):
     seconds = time.monotonic() - start
     return figures(read_run1(workdir / RUN1, string.codes), read_run2(workdir / RUN2, string.codes),
                    seconds, read_times(text), string)
+
+
+@dataclass
+class Directions:
+    """V(W) of an upward and a downward sweep of every code in normal operation."""
+    up: np.ndarray
+    down: np.ndarray
+    lsb: float
+    iterations_up: int
+    iterations_down: int
+    seconds: float
+
+    @property
+    def apart_lsb(self):
+        return np.abs(self.up - self.down) / self.lsb
+
+    @property
+    def worst_code(self):
+        return int(np.argmax(self.apart_lsb))
+
+
+def read_vw(path, codes, descending=False):
+    """V(W) by code from a two-column file of one sweep, in code order."""
+    data = read_table_rows(path, 2)
+    if len(data) != codes:
+        raise ngspice.SimulationError(f"{path} has {len(data)} rows for {codes} codes")
+    expected = np.arange(codes)[::-1] if descending else np.arange(codes)
+    if not np.array_equal(data[:, 0], expected):
+        raise ngspice.SimulationError(f"{path} does not list the codes {'down' if descending else 'up'} in order")
+    return data[::-1, 1] if descending else data[:, 1]
+
+
+def read_table_rows(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise ngspice.SimulationError(f"{path} holds a value that is not a number") from None
+    if data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path} is not {columns} columns of numbers")
+    return data
+
+
+def directions(string, switch, shunt, unit, corner, workdir, options=None, long=None):
+    """The string's normal operation swept up and down through every code, in one ngspice process."""
+    workdir = Path(workdir)
+    for name in (UP, DOWN):
+        (workdir / name).unlink(missing_ok=True)
+    start = time.monotonic()
+    text = ngspice.run(deck(string, switch, shunt, unit, corner, options, long, "stringbench_updown.sp.j2",
+                            (UP, DOWN)), workdir)
+    seconds = time.monotonic() - start
+    counts = [int(value) for value in re.findall(r"Total iterations = (\d+)", text)]
+    if len(counts) != 2:
+        raise ngspice.SimulationError(f"ngspice printed {len(counts)} iteration counts, expected 2")
+    return Directions(read_vw(workdir / UP, string.codes), read_vw(workdir / DOWN, string.codes, descending=True),
+                      corner.vdd / string.codes, counts[0], counts[1] - counts[0], seconds)

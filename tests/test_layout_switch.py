@@ -122,16 +122,23 @@ def test_vcc_tie_stays_out_of_the_switched_nwell(case, designs):
 
 
 @pytest.mark.parametrize("case", CASES)
-def test_on_ties_share_their_pass_devices_wells(case, designs):
+def test_on_ties_share_the_pass_devices_wells(case, designs):
     dsn, _, devices = designs(case)
     (dnwell,) = shapes(dsn, "dnwell")
+    (pwell,) = shapes(dsn, "pwell")
     nwells = shapes(dsn, "nwell")
-    for part in device_boxes(dsn, devices, "mvndiff")["XTN"]:
-        assert inside(part, dnwell)
-        assert all(gap(part, well) >= 340 for well in nwells)
+    diffusion = device_boxes(dsn, devices, "mvndiff")
+    for tie in ("XTN", "XTPN"):
+        assert diffusion[tie]
+        for part in diffusion[tie]:
+            assert inside(part, dnwell) and inside(part, pwell), tie
+            assert all(gap(part, well) >= 340 for well in nwells), tie
     switched = switched_nwell(dsn, devices)
-    for part in device_boxes(dsn, devices, "mvpdiff")["XTP"]:
-        assert any(inside(part, well) for well in switched)
+    diffusion = device_boxes(dsn, devices, "mvpdiff")
+    for tie in ("XTP", "XTNP"):
+        assert diffusion[tie]
+        for part in diffusion[tie]:
+            assert any(inside(part, well) for well in switched), tie
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -140,15 +147,15 @@ def test_gate_count_follows_the_fingers(case, designs):
     size = SIZES[case]
     gates_n = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvnmos").values())
     gates_p = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvpmos").values())
-    assert gates_n == size.n_fingers + 2
-    assert gates_p == size.p_fingers + 2
+    assert gates_n == size.n_fingers + 3
+    assert gates_p == size.p_fingers + 3
 
 
 def test_generators_follow_the_size():
     size = SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet")
     for inst, (_, generator, kind, _) in switch.device_params(size).items():
         assert generator == {"n": "nokit_nfet", "p": "nokit_pfet"}[kind], inst
-        assert kind == inst[2].lower(), inst
+        assert kind == inst[-1].lower(), inst
 
 
 def test_shunt_is_written_under_its_own_name(default, tmp_path):
@@ -255,14 +262,17 @@ def touches(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
-def reached(dsn, devices, net):
-    """(layer, box, owner) of every shape joined to the net's pin; the owner is a net or a device."""
+def reached(dsn, devices, net, start=None):
+    """(layer, box, owner) of every shape joined to the net's pin, or to start (layer, box); the owner is a net
+    or a device."""
     nodes = [(o.layer[0], box_of(o), o.netname) for o in objects(dsn)
              if isinstance(o, Rect) and o.layer[0] in JOINS]
     for layer in ("viali", "metal1"):
         nodes += [(layer, b, inst) for inst, boxes in device_boxes(dsn, devices, layer).items() for b in boxes]
-    (pin,) = [o for o in objects(dsn) if isinstance(o, Pin) and o.netname == net]
-    queue = [k for k, (layer, b, _) in enumerate(nodes) if layer == pin.layer[0] and overlaps(b, box_of(pin))]
+    if start is None:
+        (pin,) = [o for o in objects(dsn) if isinstance(o, Pin) and o.netname == net]
+        start = (pin.layer[0], box_of(pin))
+    queue = [k for k, (layer, b, _) in enumerate(nodes) if layer == start[0] and overlaps(b, start[1])]
     seen = set(queue)
     while queue:
         layer, b, _ = nodes[queue.pop()]
@@ -278,7 +288,7 @@ def metal1_of(found):
 
 
 @pytest.mark.parametrize("case", CASES)
-@pytest.mark.parametrize("net, insts", [("ON", ("XMN", "XTN")), ("ONB", ("XMP", "XTP"))])
+@pytest.mark.parametrize("net, insts", [("ON", ("XMN", "XTN", "XTPN")), ("ONB", ("XMP", "XTP", "XTNP"))])
 def test_on_nets_reach_every_gate_and_nothing_else(case, net, insts, designs):
     dsn, _, devices = designs(case)
     found = reached(dsn, devices, net)
@@ -303,8 +313,23 @@ def test_fishbone_reaches_every_finger_of_its_net(case, net, designs):
     metal1 = metal1_of(found)
     targets = [contact for contact, owner in pass_contacts(dsn, devices) if owner == net]
     if net == "A":
-        for tie, layer in (("XTN", "mvndiffc"), ("XTP", "mvpdiffc")):
-            targets.append(max(device_boxes(dsn, devices, layer)[tie]))
+        for tie, layer, side in (("XTN", "mvndiffc", max), ("XTP", "mvpdiffc", max), ("XTPN", "mvndiffc", min),
+                                 ("XTNP", "mvpdiffc", max)):
+            targets.append(side(device_boxes(dsn, devices, layer)[tie]))
     for contact in targets:
         assert any(overlaps(contact, b) for b in metal1), contact
+    assert {owner for _, _, owner in found if owner not in devices} == {net}
+
+
+@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("net, tie, layer, side, device, ring", [
+    ("BN", "XTNP", "mvpdiffc", min, "XMN", "mvpsubdiffcont"),
+    ("BP", "XTPN", "mvndiffc", max, "XMP", "mvnsubdiffcont"),
+])
+def test_second_on_ties_reach_the_other_well(case, net, tie, layer, side, device, ring, designs):
+    dsn, _, devices = designs(case)
+    contact = side(device_boxes(dsn, devices, layer)[tie])
+    found = reached(dsn, devices, net, ("viali", contact))
+    metal1 = metal1_of(found)
+    assert any(overlaps(part, b) for part in device_boxes(dsn, devices, ring)[device] for b in metal1)
     assert {owner for _, _, owner in found if owner not in devices} == {net}

@@ -27,7 +27,8 @@ def test_switch_netlist_follows_size():
 def test_switch_devices_follow_the_size():
     text = netlist.render("dpp_switch", size=SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet"))
     models = {part[0]: part[5] for part in devices(text)}
-    assert len(models) == 3 + 3 + 4
+    # three n and three p fingers, two on-state ties for each well and one off-state tie for each
+    assert len(models) == 3 + 3 + 6
     for name, model in models.items():
         assert model == {"N": "nokit_nfet", "P": "nokit_pfet"}[name[2]], name
 

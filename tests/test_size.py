@@ -234,12 +234,12 @@ def test_switch_follows_length_and_ratio():
 
 def test_switch_fingers_round_up():
     default = spec.load(DEFAULT).switch
-    assert size.switch_for_width(72.0, default).n_fingers == 3
-    assert size.switch_for_width(72.01, default).n_fingers == 4
-    assert size.switch_for_width(71.99, default).n_fingers == 3
-    chosen = size.switch_for_width(72.0, default)
-    assert (chosen.p_fingers, chosen.p_width) == (3, 72.0)
-    assert size.instances(chosen) == 3 + 3 + 4
+    assert size.switch_for_width(96.0, default).n_fingers == 3
+    assert size.switch_for_width(96.01, default).n_fingers == 4
+    assert size.switch_for_width(95.99, default).n_fingers == 3
+    chosen = size.switch_for_width(96.0, default)
+    assert (chosen.n_width, chosen.p_fingers, chosen.p_width) == (32.0, 3, 96.0)
+    assert size.instances(chosen) == 3 + 3 + 6
 
 
 def test_odd_ratio_keeps_the_p_width():
@@ -255,8 +255,8 @@ def test_p_finger_splits_just_past_the_widest():
     past = size.switch_for_width(24, edited(switch__wp_wn_ratio=widest * 1.01).switch)
     assert past.p_fingers == 2
     assert past.p_width == pytest.approx(size.MAX_P_FINGER_WIDTH * 1.01 / 2, abs=0.01)
-    split = size.switch_for_width(72, edited(switch__wp_wn_ratio=5).switch)
-    assert (split.n_fingers, split.p_fingers, split.p_width) == (3, 4, 90.0)
+    split = size.switch_for_width(96, edited(switch__wp_wn_ratio=4.5).switch)
+    assert (split.n_fingers, split.p_fingers, split.p_width) == (3, 5, 86.4)
 
 
 def fake_characterise(table):
@@ -443,12 +443,12 @@ def switch_of(n, p):
 
 
 def test_string_instances_just_inside_and_past():
-    # 16 x (4 + 5 + 4) + 8 x (22 + 23 + 4) = 208 + 392 = 600, and one p finger more on each shunt is 608
+    # 16 x (4 + 5 + 6) + 8 x (19 + 20 + 6) = 240 + 360 = 600, and one p finger more on each shunt is 608
     loaded = spec.load(DEFAULT)
     allowance = size.budget(loaded)
-    assert size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(22, 23)) == 600
+    assert size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(19, 20)) == 600
     with pytest.raises(spec.SpecError) as caught:
-        size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(22, 24))
+        size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(19, 21))
     assert caught.value.field == "targets.zse_lsb"
     assert "608" in str(caught.value)
 

@@ -23,6 +23,8 @@ NDIFF_TO_NWELL = 350
 NWELL_OVER_PDIFF = 335
 # poly contact of a tie to the bulk ring's diffusion (licon.14 asks 0.19 um)
 GATE_TO_RING = 240
+# a stacked on tie's gate pad to the poly end of the tie below it (poly.2)
+POLY_SPACE = 210
 VIA_INSET = 100
 # via1's metal2 pad, half across
 STRAP_HALF = 160
@@ -117,22 +119,26 @@ def device_params(size):
     tag_n = f"w{fmt(size.n_width)}_l{fmt(size.length)}_nf{size.n_fingers}"
     tag_p = f"w{fmt(size.p_width)}_l{fmt(size.length)}_nf{size.p_fingers}"
     tag_t = f"w{fmt(size.tie_width)}_l{fmt(size.tie_length)}"
-    # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap
+    # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap; XTNP and XTPN
+    # share the cells of XTP and XTN
     return {
         "XMN": (f"{LIBNAME}_sw_mn_{tag_n}", size.nfet, "n", dict(pass_n, guard=1, topc=1, botc=0, viagr=100)),
         "XMP": (f"{LIBNAME}_sw_mp_{tag_p}", size.pfet, "p", dict(pass_p, guard=1, topc=1, botc=0, viagl=100)),
         "XTN": (f"{LIBNAME}_sw_tn_{tag_t}", size.nfet, "n", dict(tie, guard=0, topc=0, botc=1)),
         "XTP": (f"{LIBNAME}_sw_tp_{tag_t}", size.pfet, "p", dict(tie, guard=0, topc=0, botc=1)),
+        "XTNP": (f"{LIBNAME}_sw_tp_{tag_t}", size.pfet, "p", dict(tie, guard=0, topc=0, botc=1)),
+        "XTPN": (f"{LIBNAME}_sw_tn_{tag_t}", size.nfet, "n", dict(tie, guard=0, topc=0, botc=1)),
         "XGN": (f"{LIBNAME}_sw_gn_{tag_t}", size.nfet, "n", dict(tie, guard=1, topc=0, botc=1, viagr=100)),
         "XGP": (f"{LIBNAME}_sw_gp_{tag_t}", size.pfet, "p", dict(tie, guard=0, topc=1, botc=0)),
     }
 
 
 def draw_devices(size, libdir, workdir):
-    devices = {}
+    devices, cells = {}, {}
     for inst, (name, generator, kind, params) in device_params(size).items():
-        cell = magic.draw_device(name, generator, params, libdir, [], workdir=Path(workdir) / name)
-        devices[inst] = (cell, kind)
+        if name not in cells:
+            cells[name] = magic.draw_device(name, generator, params, libdir, [], workdir=Path(workdir) / name)
+        devices[inst] = (cells[name], kind)
     return devices
 
 
@@ -140,13 +146,15 @@ def floorplan(devices, origin=(0, 0)):
     """Place the device cells, the n pass device's bbox at origin; returns them and the well boxes, in nm."""
     placed = {inst: Placed(inst, cell, kind) for inst, (cell, kind) in devices.items()}
     mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
+    tnp, tpn = placed["XTNP"], placed["XTPN"]
     wells = {}
 
-    # isolated p-well: pass device, on tie above it, off tie in the VCC well above that
+    # isolated p-well: pass device, the on ties stacked above it, off tie in the VCC well above those
     mn.move_to(*origin)
     ring = mn.ring
     tn.move_to(tech.snap(mn.centre_x() - tn.centre_x() + tn.x), ring[3] + GATE_TO_RING - tn.gate[1])
-    well_floor = tn.diff[3] + NDIFF_TO_NWELL
+    tpn.move_to(tn.x, tn.box("poly")[3] + POLY_SPACE - tpn.box("poly")[1])
+    well_floor = tpn.diff[3] + NDIFF_TO_NWELL
     gp.move_to(tech.snap(mn.centre_x() + OFF_TIE_SHIFT - gp.centre_x()),
                well_floor + NWELL_OVER_PDIFF - gp.diff[1])
     left, bottom, right = ring[0] - DNWELL_MARGIN, ring[1] - DNWELL_MARGIN, ring[2] + DNWELL_MARGIN
@@ -167,8 +175,9 @@ def floorplan(devices, origin=(0, 0)):
     mp.move_to(right + DNWELL_TO_NWELL - nwell[0], tech.snap(mn.strips[0][3] - mp.strips[0][3]))
     ring_p = mp.ring
     tp.move_to(tech.snap(mp.centre_x() - tp.centre_x() + tp.x), ring_p[3] + GATE_TO_RING - tp.gate[1])
+    tnp.move_to(tp.x, tp.box("poly")[3] + POLY_SPACE - tnp.box("poly")[1])
     nwell = mp.box("nwell")
-    wells["bp_nwell"] = (nwell[0], ring_p[3], nwell[2], tp.diff[3] + NWELL_OVER_PDIFF)
+    wells["bp_nwell"] = (nwell[0], ring_p[3], nwell[2], tnp.diff[3] + NWELL_OVER_PDIFF)
 
     # ground tie in the substrate between the deep n-well and the switched n-well
     lo = max(wells["vcc_tap"][2] + MV_NTAP_TO_PTAP, right + NWELL_OUTSIDE + PTAP_TO_NWELL)
@@ -247,6 +256,44 @@ def tie_strap(tie, device, top):
     return shapes, (min(sx - STRAP_HALF, ax - half), max(sx + STRAP_HALF, ax + half))
 
 
+def stacked_ties(mn, mp, tn, tp, tnp, tpn):
+    """A and well wiring of the second device of each on tie, which stands above the first one.
+
+    XTPN takes A on its left contact, joined by metal2 to XTN's source, and BP on its right contact, by metal1
+    to the riser on XMP's ring. XTNP takes A on its right contact, over XTP's source, and BN on its left one,
+    by metal2 across the BP metal1 to the top of XMN's ring.
+    """
+    half = STRAP_HALF
+    shapes = []
+
+    # XTPN
+    source, a, bp = tn.strips[-1], tpn.strips[0], tpn.strips[-1]
+    bridge = source[3] - VIA_INSET
+    shapes += strip_via(a, a[1] + VIA_INSET, a[3] - VIA_INSET, "A")
+    shapes += [
+        tech.rect("metal2", centre(a) - half, bridge - 2 * half, centre(source) + half, bridge, "A"),
+        tech.rect("metal2", centre(a) - half, bridge - 2 * half, centre(a) + half, a[3] - VIA_INSET, "A"),
+    ]
+    column = mp.ring_side("left")
+    shapes.append(tech.rect("metal1", bp[0] - 30, bp[3] - 240, column[2] + 30, bp[3] + 60, "BP"))
+
+    # XTNP
+    source, a, bn = tp.strips[-1], tnp.strips[-1], tnp.strips[0]
+    shapes += strip_via(a, a[1] + VIA_INSET, a[3] - VIA_INSET, "A")
+    shapes.append(tech.rect("metal2", centre(a) - half, source[3] - VIA_INSET, centre(a) + half, a[3] - VIA_INSET,
+                            "A"))
+    shapes += strip_via(bn, bn[1] + VIA_INSET, bn[3] - VIA_INSET, "BN")
+    column = mn.ring_side("right")
+    x, y = centre(column), column[3] - 300
+    middle = tech.snap((bn[1] + bn[3]) // 2)
+    shapes += via_stack(x, y, ("via1",), "BN")
+    shapes += [
+        tech.rect("metal2", x - half, middle - half, centre(bn) + half, middle + half, "BN"),
+        tech.rect("metal2", x - half, y, x + half, middle + half, "BN"),
+    ]
+    return shapes
+
+
 def strap_rows(spans, ceiling):
     """(net, bottom, top) of every metal3 strap, from the bottom, over the contact spans of both pass devices.
 
@@ -295,6 +342,7 @@ def design(size, devices, cell=CELL):
     x0, y0, _, _ = outline(placed, wells)
     placed, wells = floorplan(devices, (-x0, -y0))
     mn, mp, tn, tp, gn, gp = (placed[k] for k in ("XMN", "XMP", "XTN", "XTP", "XGN", "XGP"))
+    tnp, tpn = placed["XTNP"], placed["XTPN"]
     left, bottom, right, top = wells["dnwell"]
     x0, y0, x1, y1 = outline(placed, wells)
     shapes, pins = [], []
@@ -328,13 +376,15 @@ def design(size, devices, cell=CELL):
         strap, tie_span[tie.name] = tie_strap(tie, device, finger_top)
         shapes += strap
         shapes += tie_to_ring(tie, device.ring_top(), net)
+    shapes += stacked_ties(mn, mp, tn, tp, tnp, tpn)
 
-    # gates, each pass device's bar joined to its on tie's gate
+    # gates, each pass device's bar joined to the gates of both on ties above it, the wire passing between
+    # the lower tie's contacts
     gate_floor = y1
-    for device, tie, net in ((mn, tn, "ON"), (mp, tp, "ONB")):
+    for device, tie, upper, net in ((mn, tn, tpn, "ON"), (mp, tp, tnp, "ONB")):
         bar = gate_bar(device)
         gx = (tie.gate[0] + tie.gate[2]) // 2
-        shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, tie.gate[3] + 30, net))
+        shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, upper.gate[3] + 30, net))
         # via stack at the bar's end away from the ring's metal1 side, clear of the tie's A strap
         space = tech.METALS["metal2"].space + tech.VIAS["via2"].bottom_pad[0] // 2
         strap_left, strap_right = tie_span[tie.name]

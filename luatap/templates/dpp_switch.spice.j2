@@ -7,9 +7,13 @@ XMN{{ i }} A ON B BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
 {% for i in range(size.p_fingers) -%}
 XMP{{ i }} A ONB B BP {{ size.pfet }} w={{ size.p_width }} l={{ size.length }}
 {% endfor %}
-* on-state ties to terminal A
+* on-state ties to terminal A, a transmission gate for each well, so that each well follows A
+* from GND to VCC: the n device of BN's tie conducts near GND and its p device, in the BP well,
+* near VCC; the p device of BP's tie conducts near VCC and its n device, in the BN well, near GND
 XTN BN ON A BN {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}
+XTNP BN ONB A BP {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 XTP BP ONB A BP {{ size.pfet }} w={{ size.tie_width }} l={{ size.tie_length }}
+XTPN BP ON A BN {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}
 
 * off-state ties, in the substrate and in the VCC n-well
 XGN BN OFF GND GND {{ size.nfet }} w={{ size.tie_width }} l={{ size.tie_length }}

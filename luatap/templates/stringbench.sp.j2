@@ -41,6 +41,7 @@ vsense dsrc drive dc 0
 {% for tap in string.taps -%}
 bhold{{ loop.index0 }} drive {{ tap }} i = v(hold) * (abs(v(fine) - {{ loop.index0 }}) < 0.5) * {{ hold_siemens }} * (v(drive) - v({{ tap }}))
 {% endfor %}
+{% block control %}
 .control
 set numdgt=12
 set wr_singlescale
@@ -91,3 +92,4 @@ rusage totalcputime
 rusage all
 .endc
 .end
+{% endblock %}

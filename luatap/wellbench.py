@@ -1,0 +1,152 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice, size, spec as specification
+from .cells import SHUNT_CELL, SWITCH_CELL
+from .characterise import BENCH_CELL, ROOT, bench_deck, spec_conditions
+from .netlist import render
+
+BENCH = ROOT / "benches" / "switch_wells.sp"
+# the furthest a switched well may sit from the potential that holds it
+WELL_LIMIT_V = 0.01
+# columns of a 'wells' row: V(A), R_on, then the closed copies (start low, start high) and the open copies
+# with B at GND and at VCC (start low, start high), each as BN then BP
+COLUMNS = 14
+POINTS = 26
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class WellResult:
+    cell: str
+    corner: ngspice.Corner
+    ron_max_ohm: float
+    on_bn_v: float
+    on_bp_v: float
+    off_bn_v: float
+    off_bp_v: float
+    start_bn_v: float
+    start_bp_v: float
+
+    # the distances that the limit holds, in report order
+    DISTANCES = ("on_bn_v", "on_bp_v", "off_bn_v", "off_bp_v", "start_bn_v", "start_bp_v")
+
+
+def label(result):
+    corner = result.corner
+    return f"{result.cell} at {corner.name} {corner.temp:g} C {corner.vdd:g} V"
+
+
+def parse(text, cell, corner):
+    """The largest well distances of one run from its 'wells' rows."""
+    try:
+        rows = ngspice.table(text, "wells")
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{cell} at {corner.name}: {error}") from None
+    if len(rows) != POINTS:
+        raise BenchError(f"{cell} at {corner.name}: {len(rows)} terminal voltages, expected {POINTS}")
+    for row in rows:
+        if len(row) != COLUMNS or not all(math.isfinite(number) for number in row):
+            raise BenchError(f"{cell} at {corner.name}: garbled row {row}")
+    on = [row[2:6] for row in rows]
+    off = [row[6:14] for row in rows]
+    # each copy pair as (start low, start high) for BN and for BP
+    bn_pairs = [(r[0], r[2]) for r in on] + [(r[i], r[i + 2]) for r in off for i in (0, 4)]
+    bp_pairs = [(r[1], r[3]) for r in on] + [(r[i], r[i + 2]) for r in off for i in (1, 5)]
+    return WellResult(
+        cell, corner,
+        ron_max_ohm=max(abs(row[1]) for row in rows),
+        on_bn_v=max(abs(v) for r in on for v in (r[0], r[2])),
+        on_bp_v=max(abs(v) for r in on for v in (r[1], r[3])),
+        off_bn_v=max(abs(v) for r in off for v in (r[0], r[2], r[4], r[6])),
+        off_bp_v=max(abs(v) for r in off for v in (r[1], r[3], r[5], r[7])),
+        start_bn_v=max(abs(low - high) for low, high in bn_pairs),
+        start_bp_v=max(abs(low - high) for low, high in bp_pairs))
+
+
+def run_one(netlist, cell, corner, workdir):
+    folder = Path(workdir) / cell / f"{corner.name}_t{corner.temp:g}_v{corner.vdd:g}"
+    text = ngspice.run(bench_deck(netlist, corner, bench=BENCH), folder)
+    return parse(text, cell, corner)
+
+
+def check(results, limit=WELL_LIMIT_V):
+    """Refuse any well further than the limit from its holding potential, or apart by more between the two
+    starts; returns the run of the largest figure of each kind."""
+    if not results:
+        raise BenchError("no well bench runs to judge")
+    worst = {}
+    for result in results:
+        for name in WellResult.DISTANCES:
+            figure = getattr(result, name)
+            if not math.isfinite(figure):
+                raise BenchError(f"{name} is not a number for {label(result)}")
+            if name not in worst or figure > getattr(worst[name], name):
+                worst[name] = result
+    over = [f"{name} {getattr(result, name) * 1e3:.3g} mV for {label(result)}" for name, result in worst.items()
+            if getattr(result, name) > limit]
+    if over:
+        raise BenchError(f"wells further than {limit * 1e3:g} mV: " + "; ".join(over))
+    return worst
+
+
+def report(results, worst, limit=WELL_LIMIT_V):
+    lines = ["# Switch wells", "", "benches/switch_wells.sp on the schematic cells, V_A from GND to VCC in 25 steps, "
+             "each well started at GND and at VCC.", "",
+             "| Cell and condition | R_on max (Ohm) | closed BN-A (mV) | closed BP-A (mV) | open BN-GND (mV) | "
+             "open BP-VCC (mV) | two starts BN (mV) | two starts BP (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        figures = " | ".join(f"{getattr(r, name) * 1e3:.3g}" for name in WellResult.DISTANCES)
+        lines.append(f"| {label(r)} | {r.ron_max_ohm:.2f} | {figures} |")
+    lines += ["", f"Limit {limit * 1e3:g} mV on every figure. Largest:", ""]
+    lines += [f"- {name}: {getattr(result, name) * 1e3:.3g} mV, {label(result)}" for name, result in worst.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run(spec, build, jobs):
+    build = Path(build)
+    workdir = build / "wells"
+    (workdir / "report.md").unlink(missing_ok=True)
+    switch, shunt, _ = size.read_report(build / "size" / f"{spec.block.name}.json")
+    # each cell's schematic under the bench's subcircuit name, so that the bench reaches its wells by name
+    netlists = {SWITCH_CELL: render(BENCH_CELL, size=switch), SHUNT_CELL: render(BENCH_CELL, size=shunt)}
+    jobs_list = [(cell, corner) for cell in netlists for corner in spec_conditions(spec)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda job: run_one(netlists[job[0]], job[0], job[1], workdir), jobs_list))
+    worst = check(results)
+    text = report(results, worst)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "report.md").write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="luatap.wellbench")
+    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print(f"luatap.wellbench: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
+        return 2
+    try:
+        text = run(specification.load(args.spec), args.build, args.jobs)
+    except specification.SpecError as error:
+        print(f"luatap.wellbench: {error}", file=sys.stderr)
+        return 2
+    except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
+        print(f"luatap.wellbench: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
