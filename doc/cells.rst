@@ -28,8 +28,8 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - the 2^fine_bits wiper switches and 2c shunt switches, each at its own worst VCC current, at most half of ``iq_a``
      - 0.090 uA
    * - kit MOSFET instances of the string's switches
-     - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers and 4 ties, at most 600, which leaves 200 of the block's 800 for the decoder
-     - 560
+     - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers and 6 ties, at most 600, which leaves 200 of the block's 800 for the decoder
+     - 544
 
 R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on. They stay as budgets, and the wiper-voltage model (doc/model.rst) then predicts the figures with each shunt at its own voltage, so ``luatap size`` refuses a block whose predicted INL, DNL, ZSE, FSE, R_W or R_HL misses its limit. The shunt budget enters the centring of R0 and sizes the shunt switch.
 
@@ -38,7 +38,7 @@ String switches of more than 600 instances are refused with an error that names 
 Switch (dpp_switch) and shunt switch (dpp_shunt)
 ------------------------------------------------
 
-The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (72 um p fingers beside 24 um n fingers at the default ratio of 3). The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a 24 um one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, each well is tied to terminal A by a transmission gate of two small transistors, so V_BS stays near zero at every terminal voltage. BN's tie is an n device in BN's own p-well, gated by ON, beside a p device gated by ONB. BP's tie is a p device in BP's n-well, gated by ONB, beside an n device gated by ON. The second device of each gate sits in the other switched well (the p device of BN's tie in BP's n-well, the n device of BP's tie in BN's p-well), which stands at A whenever the switch is on, so it sees no body bias either. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. In that state the two borrowed devices are reverse biased, with their diffusions at GND to VCC in an n-well at VCC and in a p-well at GND. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (96 um p fingers beside 32 um n fingers at the default ratio of 3). The n finger is 32 um wide, so that the p finger at the default ratio is the widest drawn clean, and the fewer fingers leave room in the block's 800 instances for the two extra well ties of every switch. The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a narrower one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, each well is tied to terminal A by a transmission gate of two small transistors, so V_BS stays near zero at every terminal voltage. BN's tie is an n device in BN's own p-well, gated by ON, beside a p device gated by ONB. BP's tie is a p device in BP's n-well, gated by ONB, beside an n device gated by ON. The second device of each gate sits in the other switched well (the p device of BN's tie in BP's n-well, the n device of BP's tie in BN's p-well), which stands at A whenever the switch is on, so it sees no body bias either. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. In that state the two borrowed devices are reverse biased, with their diffusions at GND to VCC in an n-well at VCC and in a p-well at GND. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
 
 A single device of the well's own type, as the first switch had, stops conducting where A comes within a threshold of the rail that drives its gate (the n tie near VCC, the p tie near GND). That well then floats, held only by junction leakage, up to 115 mV below A (BN at V_A = VCC) and 173 mV above A (BP at V_A = GND) at ss_res_high, 85 C, 2.7 V, and the string's DC solution depended on the order in which the codes were solved. The well bench below measures both cases.
 
@@ -69,12 +69,59 @@ The shunt switch ``dpp_shunt`` is the same circuit under its own subcircuit name
 
 In steady state OFF equals ONB and OFFB equals ON. In the block the bulk-tie phases are wired to the gate phases (OFF to ONB, OFFB to ON), so that the decoder drives two phases a switch. The decoder section below gives the reason.
 
+Well bench
+~~~~~~~~~~
+
+benches/switch_wells.sp checks that both wells are held in every state. ``make wells`` runs it with ``luatap.wellbench`` on the schematic of the sized switch and of the sized shunt, each at the 30 characterisation conditions, and writes BUILD/wells/report.md. The bench steps V_A from GND to VCC in 25 steps and solves a fresh operating point at every step. It holds two closed copies with 10 uA forced from B to A and four open copies, two with B at GND and two with B at VCC, with the ties on the gate phases as the decoder drives them. One copy of each pair starts with both wells at GND and the other with both at VCC (``.nodeset``), and the bench runs at reltol 1e-6, so that the Newton tolerance stays well under the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``on_bn_v``, ``on_bp_v``
+     - largest abs(V(BN) - V(A)) and abs(V(BP) - V(A)) of the closed copies
+   * - ``off_bn_v``, ``off_bp_v``
+     - largest distance of BN from GND and of BP from VCC in the open copies
+   * - ``start_bn_v``, ``start_bp_v``
+     - largest difference of each well between the two starts, closed and open
+
+The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, and a missing run. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check.
+
+.. list-table:: Well bench (``make wells`` of this release, sized switch and shunt, 60 runs)
+   :header-rows: 1
+
+   * - Figure
+     - Largest
+     - Where
+   * - closed, BN from A
+     - 0.0069 mV
+     - dpp_shunt at sf, 85 C, 5.5 V
+   * - closed, BP from A
+     - 0.0022 mV
+     - dpp_switch at tt, 85 C, 2.7 V
+   * - open, BN from GND
+     - 0.053 mV
+     - dpp_shunt at sf, 85 C, 5.5 V
+   * - open, BP from VCC
+     - 0.054 mV
+     - dpp_shunt at sf, 85 C, 5.5 V
+   * - two starts, BN
+     - 0.0009 mV
+     - dpp_switch at sf, 85 C, 2.7 V
+   * - two starts, BP
+     - 0.0034 mV
+     - dpp_switch at fs, 85 C, 2.7 V
+   * - single-device ties (planted), closed, BN from A and BP from A
+     - 115 mV and 173 mV
+     - 3 x 32 um switch at ss_res_high, 85 C, 2.7 V (``tests/test_wells.py``)
+
 Wiper switch sizing
 ~~~~~~~~~~~~~~~~~~~
 
 The characterisation runs benches/switch.sp on the schematic at every process and resistor corner that the locked corners use (tt, ss with high resistors, ff with low resistors, sf and fs), each at ``supply.vcc_min`` and ``supply.vcc_max`` and at ``temperature.min_c``, 27 C and ``temperature.max_c`` (27 C only where the range holds it). That is 30 conditions for the default specification, and tests/test_size.py holds every condition of the locked switch and linearity rows to this set. The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 250 steps of 0.4 % of VCC (10.8 mV at 2.7 V), with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current, and it prints the largest current that one switch draws from its own VCC source.
 
-The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch (2 x 20 um n, 2 x 60 um p), scales R_on as 1/W to the wiper budget, rounds up to whole 24 um n fingers with as many p fingers, and characterises the result again. Where it misses the budget, the tool adds fingers in proportion to the excess, at least one a pass and at most four passes. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` otherwise. At 1.8 V the reference switch reaches 14.5 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 345 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
+The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch (2 x 20 um n, 2 x 60 um p), scales R_on as 1/W to the wiper budget, rounds up to whole 32 um n fingers with as many p fingers, and characterises the result again. Where it misses the budget, the tool adds fingers in proportion to the excess, at least one a pass and at most four passes. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` otherwise. At 1.8 V the reference switch reaches 14.5 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 345 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
 
 The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool adds fingers in the same way, at most four passes, until the extracted switch meets the budget. The layout reference explains the extracted loss of the first size.
 
@@ -85,22 +132,22 @@ The schematic size is then laid out, extracted with ``signoff extract`` (``paras
      - Value
    * - reference switch, W_n = 40 um, worst R_on, schematic
      - 123.1 Ohm at ss_res_high, 85 C, 2.7 V
-   * - first size, W_n = 3 x 24 um, W_p = 3 x 72 um, worst R_on
-     - 68.4 Ohm schematic, 85.1 Ohm extracted
+   * - first size, W_n = 3 x 32 um, W_p = 3 x 96 um, worst R_on
+     - 51.3 Ohm schematic, 81.3 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
    * - chosen size
-     - W_n = 4 x 24 um, W_p = 4 x 72 um, L = 0.5 um, 12 kit MOSFET instances
+     - W_n = 4 x 32 um, W_p = 4 x 96 um, L = 0.5 um, 14 kit MOSFET instances
    * - worst R_on of the chosen size, schematic
-     - 51.3 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 51.3 Ohm)
+     - 38.5 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 38.5 Ohm)
    * - worst R_on of the chosen size, extracted
-     - 61.2 Ohm at ss_res_high, 85 C, 2.7 V (also ``signoff run``, ``switch_ron``)
+     - 54.3 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.91 V (also ``signoff run``, ``switch_ron``)
    * - worst off-leakage of the chosen size, schematic
-     - 23.5 nA at sf, 85 C, 5.5 V (``signoff run`` on the extracted switch, stretch row ``switch_ioff``, also 23.5 nA)
+     - 30.8 nA at sf, 85 C, 5.5 V (``signoff run`` on the extracted switch, stretch row ``switch_ioff``, also 30.8 nA)
    * - worst VCC current of one switch, schematic
-     - 1.57 nA at ff_res_low, 85 C, 5.5 V
+     - 3.04 nA at sf, 85 C, 5.5 V
    * - cell area
      - see the size table of the layout reference
 
-The wider switch misses the 22 nA off-leakage stretch row, which an earlier 3-finger switch of nine 24 um p fingers met (17.9 nA). The leakage grows with the drawn width, so the binding R_W budget was given priority. A dummy gate at the outer fingers would let the 3-finger switch meet both.
+The sized switch misses the 22 nA off-leakage stretch row, which an earlier 3-finger switch of nine 24 um p fingers met (17.9 nA). The leakage grows with the drawn width (384 um of p device against 288 um in the earlier release, which gave 23.5 nA), so the binding R_W budget was given priority. The extracted switch is 41 % above its schematic, which the layout issue that follows traces. A dummy gate at the outer fingers would let a narrower switch meet both.
 
 The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor and resistor corners that the locked corners do not combine. The schematic switch holds no resistor, so its figures equal those of the characterisation at the same process, supply and temperature, and none exceeds the worst case above.
 
@@ -146,7 +193,7 @@ The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor 
 Shunt switch sizing
 ~~~~~~~~~~~~~~~~~~~
 
-The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again, and fingers are added in the same way until the extracted shunt meets the budget. The extracted shunt takes about 30 s a run, so its passes run at every condition of the supply where the schematic worst lies (2.7 V for the default block, where the schematic R_on is 9.77 Ohm against 4.32 Ohm at 5.5 V). The other supply leaves a margin of about two that the wiring cannot close. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
+The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again, and fingers are added in the same way until the extracted shunt meets the budget. The extracted shunt takes about 30 s a run, so its passes run at every condition of the supply where the schematic worst lies (2.7 V for the default block, where the schematic R_on is 9.05 Ohm against 4.00 Ohm at 5.5 V). The other supply leaves a margin of about two that the wiring cannot close. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
 
 The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extracted netlists the tool adds a ``dpp_switch`` subcircuit that holds one ``dpp_shunt`` (``characterise.bench_alias``), so the same bench runs on the shunt unchanged.
 
@@ -157,22 +204,22 @@ The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extr
      - Value
    * - budget
      - 10.95 Ohm, set by ``zse_lsb``
-   * - first size, W_n = 19 x 24 um, W_p = 19 x 72 um, worst R_on
-     - 10.80 Ohm schematic, 11.83 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
+   * - first size, W_n = 15 x 32 um, W_p = 15 x 96 um, worst R_on
+     - 10.26 Ohm schematic, 11.76 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
    * - chosen size
-     - W_n = 21 x 24 um, W_p = 21 x 72 um, L = 0.5 um, 46 kit MOSFET instances
+     - W_n = 17 x 32 um, W_p = 17 x 96 um, L = 0.5 um, 40 kit MOSFET instances
    * - worst R_on of the chosen size, schematic
-     - 9.77 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the wiper switch, 9.77 Ohm), 4.32 Ohm at 5.5 V
+     - 9.05 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the wiper switch, 9.05 Ohm), 4.00 Ohm at 5.5 V
    * - worst R_on of the chosen size, extracted
-     - 10.72 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 0.94 V, 5.63 Ohm at 5.5 V, after two layout passes
+     - 10.32 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.87 V, after two layout passes
    * - worst off-leakage and VCC current, schematic
-     - 118 nA at sf, 85 C, 5.5 V and 8.17 nA at ff_res_low, 85 C, 5.5 V
+     - 127 nA at sf, 85 C, 5.5 V and 9.27 nA at ff_res_low, 85 C, 5.5 V
    * - kit MOSFET instances of the string's switches
-     - 560 of 600 (16 wiper switches of 12 and 8 shunt switches of 46)
+     - 544 of 600 (16 wiper switches of 14 and 8 shunt switches of 40)
    * - ``signoff run``
-     - DRC clean, LVS 46 devices and 8 ports match, extraction of 1105 fF and 2574 wiring resistors
+     - DRC clean, LVS 40 devices and 8 ports match, extraction of 1210 fF and 2099 wiring resistors
    * - cell area
-     - 3520.3 um2, see the size table of the layout reference
+     - 4008.3 um2, see the size table of the layout reference
 
 Unit resistor (dpp_unit)
 ------------------------
@@ -321,7 +368,7 @@ Every code bit has an input inverter. The wiper phases come from two 2-to-4 pred
 
 A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 768 of its 800 with the string's 560.
 
-The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge. A closing shunt joins its n-well to terminal A through its on-state tie while terminal B still stands its block's voltage above A, so the p+ diffusion at B goes about 0.6 V forward until the channel has drawn A and B together. An opening upper shunt couples its rising ONB through the gate capacitance of its p device into the string nodes on both sides, which rise about 0.9 V over VCC (tt, 5.5 V, -40 C, upper shunt 2), and its n-well follows them, so the drain of the VCC tie goes up to 0.83 V forward. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gives 0.813 V against 0.827 V at tt, 5.5 V, -40 C and 0.881 V against 0.833 V at sf, 5.5 V, 85 C (doc/studies/tie_phases.py, schematic decoder). The forward bias therefore comes from the switches and the string, not from the shared phases. It stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V) for the redesign of the switch wells and the edge rates of the block.
+The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.83 V at sf, 85 C, 5.5 V (``make decoder`` of this release). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um, about 2.5 pF, into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to 6.35 V, 0.85 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.82 V, and shunt output stages 4, 16 and 64 times narrower gave 0.75 V, 0.93 V and 0.84 V at that condition while the gap of the pairs fell to 0.1 ns and then turned into an overlap. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
 
 Sizing
 ~~~~~~

@@ -58,75 +58,55 @@ The readers refuse a missing file, a wrong column or row count, a value that is 
 Accuracy
 --------
 
-The bench sets ``reltol=1e-4``, ``itl1=1000`` and ``itl2=1000`` and keeps the other tolerances and the default sparse solver. KLU is not used, because it returned wrong figures on this string. The table compares runs of the b44 string at tt, 2.7 V and 27 C (4 x 24 um n and 4 x 72 um p wiper fingers, 21 x 24 um n and 21 x 72 um p shunt fingers, 2 x 5.73 um x 5.59 um res_high_po units) with the chosen options.
+The bench sets ``reltol=1e-7``, ``vntol=1e-9``, ``itl1=1000`` and ``itl2=1000``, keeps the other tolerances and the default sparse solver, and runs under ``ngbehavior=spe`` (below). No rshunt or gshunt is used. KLU is not used, because it returned wrong figures on this string.
 
-.. list-table:: Largest change against the chosen options
+Newton stops once every node moves by less than reltol of its voltage plus vntol, so the V(W) of a code depends on the code that was solved before it by up to about half that tolerance. ``luatap.stringbench.directions`` sweeps normal operation up through every code and then down (luatap/templates/stringbench_updown.sp.j2) and compares V(W) code by code. ``tests/test_string.py::test_up_and_down_sweeps_agree`` holds the two sweeps within 1e-4 LSB at the three compared conditions.
+
+.. list-table:: Upward against downward sweep, sized b44 string (4 x 32 um n, 4 x 96 um p wiper fingers, 17 x 32 um n, 17 x 96 um p shunt fingers)
    :header-rows: 1
 
-   * - Options
-     - V(W)
-     - R_W
-     - R_HL
-     - R_WL, R_HW
-     - worst (R_WL + R_HW - R_HL)/R_HL
-   * - chosen
-     - 0
-     - 0
-     - 0
-     - 0
-     - 5.2e-6
-   * - abstol 1e-14
-     - 0
-     - 0
-     - 0
-     - 0
-     - 5.2e-6
-   * - reltol 1e-3
-     - 0.33 uV
-     - 14 mOhm
-     - 3.4 mOhm
-     - 1.2 mOhm
-     - 5.2e-6
-   * - reltol 1e-5
-     - 2.4 nV
-     - 1.4 mOhm
-     - 6.7 mOhm
-     - 5.5 Ohm
-     - 1.1e-4
-   * - reltol 3e-5
-     - 1.7 nV
-     - 1.4 uOhm
-     - 5.9 mOhm
-     - 6.4 Ohm
-     - 1.3e-4
+   * - Condition
+     - reltol 1e-7, vntol 1e-9 (bench)
+     - reltol 1e-5, vntol 1e-6
+   * - tt, 27 C, 2.7 V
+     - 8.6e-6 LSB at code 203
+     - 1.4e-3 LSB at code 242
+   * - ss_res_high, 85 C, 2.7 V
+     - 1.1e-5 LSB at code 245
+     - 1.1e-3 LSB at code 229
+   * - ff_res_low, -40 C, 5.5 V
+     - 1.1e-5 LSB at code 166
+     - 1.1e-3 LSB at code 154
 
-Run 1 does not move under the tighter options, but run 2 broke the sum at 96 codes (reltol 1e-5) and 162 codes (reltol 3e-5) of 256. The likely cause is the wells of closed switches. The on-state tie of a closed switch has no gate drive where terminal A lies near the rail that drives its gate (the n tie near H, the p tie near L), so that well floats and is held only by junction leakage and gmin. Newton converges slowly on those nodes, and at tight tolerances a sweep can settle in a state that is not a solution. In a sweep of run 1 at reltol 1e-6 such a state drew up to 6.7 nA more from H than reached L (0.4 nA otherwise). An operating point given that state as its node set returned to the normal one.
+The figures come from ``luatap.stringbench.directions`` at each condition with the bench's options and with reltol 1e-5, two runs at a time. At reltol 1e-5 the two sweeps differ by up to 15 uV, within the 28 uV that Newton allows at 2.7 V, and by under 1e-6 LSB at most codes. The difference falls as reltol and vntol are tightened together, and the bench's options cost about 4 % more iterations than reltol 1e-5 (10.0 against 9.6 a code at tt, 2.7 V). The wells of the closed switches, which floated with the single-device ties and let run 2 settle in states that broke R_WL + R_HW = R_HL below reltol 1e-4 in the earlier release, are now held (cell reference), and the sum holds within 1e-5 at tt and ss_res_high at the bench's options. The reltol 1e-5 case stands as a listed miss in tests/test_string.py, because the review asked for the agreement at that tolerance.
 
-The sum leaves a larger residue at the high supply. At ff_res_low, 5.5 V and -40 C it misses 1e-4 at code 0 (1.48e-4, ``make compare``), and tighter or looser reltol and a gmin of 1e-15 leave it within 5 % of that. An operating point at code 0 shows the cause. About 20 nA flows from the VCC source into the lower shunt zone at -40 C and at 27 C alike, which in normal operation leaves through L. With L open it leaves through the held tap instead, so the current read at the drive is that much larger and R_HW comes out about 6 Ohm low. The sum is therefore held at tt only, and the ff_res_low case stands as a listed miss in tests/test_string.py.
+The sum leaves a larger residue at the high supply. At ff_res_low, 5.5 V and -40 C it misses 1e-4 at code 0 (1.96e-4, ``make compare`` of this release, 1.48e-4 in the earlier release with 4 x 72 um of wiper p fingers). An operating point of the same deck at code 0 draws 26.7 nA from VCC, and the current into L exceeds the current from H by 25.8 nA. The review's probe put about 92 % of that current in the gate-induced drain leakage of the p devices of the 15 open wiper switches, whose n-wells and gates sit at VCC while their terminals lie near 0 V. In normal operation the current leaves through L. With L open it leaves through the held tap instead, so the current read at the drive is that much larger and R_HW comes out low. The current grew from about 20 nA to 26.7 nA as the wiper switch's p width went from 288 um to 384 um. The transmission-gate ties do not change the mechanism, because the p device that they add to each open switch is 1 um wide and shares its gate and n-well with the pass devices. The sum is therefore held at tt only, and the ff_res_low case stands as a listed miss in tests/test_string.py.
 
 Run time
 --------
 
-.. list-table:: b44 string at tt, 2.7 V, 27 C, 560 kit MOSFET instances and 992 resistors, one thread
+.. list-table:: Sized b44 string, both runs in one ngspice process, one thread (``make compare`` of this release, two runs at a time)
    :header-rows: 1
 
-   * - Step
-     - Time
-   * - loading, subcircuit expansion and parsing
-     - 0.28 s, 1.36 s and 0.48 s
-   * - run 1, two sweeps of 256 codes
-     - 38.8 s
-   * - run 2, two sweeps of 256 codes
-     - 30.5 s
-   * - whole ngspice run
-     - 71.0 s
+   * - Condition
+     - Newton iterations a code over the four sweeps
+     - Whole ngspice run
+   * - tt, 27 C, 2.7 V
+     - 10.9
+     - 20 s
+   * - ss_res_high, 85 C, 2.7 V
+     - 9.9
+     - 19 s
+   * - ff_res_low, -40 C, 5.5 V
+     - 32.3
+     - 56 s
 
-The sweeps take about 21 Newton iterations a code at 3.1 ms each, 70 % of it in loading the kit MOSFET models. A second ngspice process for run 2 would add its own loading, expansion and parsing, about 2.1 s.
+The earlier release took about 21 Newton iterations a code and 71 s at tt, 2.7 V, 27 C (two sweeps of run 1 in 38.8 s, two of run 2 in 30.5 s, 1.4 s of expansion) with the single-device ties under ``ngbehavior=hs``. Expansion now takes 1.2 s to 1.5 s. The iterations at 5.5 V stay high, which the last section examines.
 
 Simulator compatibility mode
 ----------------------------
 
-luatap/ngspice.py starts every run with ``set ngbehavior=hs``. In HSPICE mode a ``.dc`` sweep solves a full operating point at every sweep point instead of starting Newton from the previous point, which doubles the iterations of the string sweeps. hs also reduces the model bins of subcircuit MOSFETs to those that fit the instance, sets wnflag (W per finger where nf is given), rounds the exponent of the power operator on a negative base and changes how ``.lib`` and ``.param`` are read. The Spectre mode ``spe`` shares the reduction of bins and the wnflag default with hs but keeps the normal sweep. doc/studies/ngbehavior.py runs the same decks under hs, hsa (hs applied to the whole netlist, as sign-off sets it for sky130), spe and no mode at all (ngbehavior unset), each on one thread, and compares every figure with hs. The decks are the switch bench (benches/switch.sp) on the schematic wiper switch (4 x 24 um n, 4 x 72 um p) at tt 27 C 2.7 V, ss 85 C 2.7 V, ff -40 C 5.5 V and sf 85 C 5.5 V, the unit resistor (2 x 5.73 um x 5.59 um res_high_po) at -40, 27 and 85 C at tt and at res high, one mismatch sample (``.option seed=1234``) of 4 instances each of the 5 V nfet (24 um and 1 um wide) and pfet (72 um and 1 um wide) at two biases and of res_high_po_5p73, the statistics of 1000 instances of the small devices, and the full b44 string bench at tt 27 C 2.7 V. The figures below come from ``taskset -c 6,7 .venv/bin/python doc/studies/ngbehavior.py OUTDIR``, which prints both tables and writes them to OUTDIR/differences.csv and OUTDIR/sweep.csv in about 6 minutes.
+luatap/ngspice.py started every run with ``set ngbehavior=hs`` before this release, and starts it with ``set ngbehavior=spe`` now. In HSPICE mode a ``.dc`` sweep solves a full operating point at every sweep point instead of starting Newton from the previous point, which doubles the iterations of the string sweeps. hs also reduces the model bins of subcircuit MOSFETs to those that fit the instance, sets wnflag (W per finger where nf is given), rounds the exponent of the power operator on a negative base and changes how ``.lib`` and ``.param`` are read. The Spectre mode ``spe`` shares the reduction of bins and the wnflag default with hs but keeps the normal sweep. doc/studies/ngbehavior.py runs the same decks under hs, hsa (hs applied to the whole netlist, as sign-off sets it for sky130), spe and no mode at all (ngbehavior unset), each on one thread, and compares every figure with hs. The decks are the switch bench (benches/switch.sp) on the schematic wiper switch (4 x 24 um n, 4 x 72 um p) at tt 27 C 2.7 V, ss 85 C 2.7 V, ff -40 C 5.5 V and sf 85 C 5.5 V, the unit resistor (2 x 5.73 um x 5.59 um res_high_po) at -40, 27 and 85 C at tt and at res high, one mismatch sample (``.option seed=1234``) of 4 instances each of the 5 V nfet (24 um and 1 um wide) and pfet (72 um and 1 um wide) at two biases and of res_high_po_5p73, the statistics of 1000 instances of the small devices, and the full b44 string bench at tt 27 C 2.7 V. The figures below come from ``taskset -c 6,7 .venv/bin/python doc/studies/ngbehavior.py OUTDIR``, which prints both tables and writes them to OUTDIR/differences.csv and OUTDIR/sweep.csv in about 6 minutes.
 
 The switch bench leaves R_on, a difference of about 0.4 mV between two node voltages, to where each Newton run stops, so the bench is also run at a tight reltol (1e-9 at tt and ss, 1e-8 at sf and 1e-7 at ff, where the tighter ones do not converge). The whole string bench is run again at reltol 1e-6, and only run 1 is compared. The differences of V(W) are taken as a fraction of V(H) - V(L) and those of R_WL and R_HW as a fraction of R_HL. Every other difference is relative.
 
@@ -198,7 +178,7 @@ The switch bench leaves R_on, a difference of about 0.4 mV between two node volt
      - 2.1e-3
      - 2.1e-3
 
-A zero means equal in every printed digit (12 for the resistor and the mismatch decks). hsa equals hs everywhere. Under spe every figure of the kit models is unchanged, and so is the mismatch sample of the same seed. What spe moves is where a sweep stops. At the tight tolerances the switch curves agree to 2.6e-6 at tt, 8e-7 at ss and 6e-9 at sf, and the 2.1e-4 left is at ff, where the sweep runs at reltol 1e-7. In the string at the bench's reltol of 1e-4, V(W) agrees to 1 nV at most codes, but at a few carry codes the sweep ends in another state of the closed switches' floating wells. The largest move is 126 uV (0.012 LSB) at code 192, and R_W moves by 3.7 % at code 33 (1.1 Ohm of 29.9 Ohm), which is most of the 5 % that the model is held to. At reltol 1e-6 the two modes agree to 2.2 uV and 0.2 % of R_W, and under spe run 2 still holds R_WL + R_HW = R_HL to 5.4e-6 at every code.
+A zero means equal in every printed digit (12 for the resistor and the mismatch decks). hsa equals hs everywhere. Under spe every figure of the kit models is unchanged, and so is the mismatch sample of the same seed. What spe moves is where a sweep stops. At the tight tolerances the switch curves agree to 2.6e-6 at tt, 8e-7 at ss and 6e-9 at sf, and the 2.1e-4 left is at ff, where the sweep runs at reltol 1e-7. In the string at the bench's reltol of 1e-4, V(W) agrees to 1 nV at most codes, but at a few carry codes the two modes stop Newton at different points within its tolerance. The largest move is 126 uV (0.012 LSB) at code 192, and R_W moves by 3.7 % at code 33 (1.1 Ohm of 29.9 Ohm), which is most of the 5 % that the model is held to. At reltol 1e-6 the two modes agree to 2.2 uV and 0.2 % of R_W, and under spe run 2 still holds R_WL + R_HW = R_HL to 5.4e-6 at every code.
 
 With ngbehavior unset, the nominal figures are also unchanged, but two figures of the kit are not. The VCC current of the switch at ss 85 C (62 pA) is 1.5 % higher and its off leakage 0.1 % higher at any tolerance, and the mismatch sample differs from the first instance on, because the random draws are taken in another order. Every mean and sigma of the 1000 instances stays within 1.8 standard errors of the hs sample, so the distributions are likely the same, but a fixed seed no longer gives the sample that sign-off draws.
 
@@ -228,7 +208,7 @@ With ngbehavior unset, the nominal figures are also unchanged, but two figures o
 
 The iteration counts (``rusage totiter`` after each sweep) are the same in every run. The times vary between runs, because other jobs share the machine. Over three runs the sweep took 8.5 s to 9.2 s under hs, 9.1 s to 13.5 s under hsa and 4.1 s to 4.6 s under spe. Without any mode the model bins are not reduced, so expanding and parsing the string took 10.4 s against 2.6 s under spe and 1.8 s under hs. Over all four sweeps of the bench, hs took 17255 iterations, and spe 10612 at reltol 1e-4 and 10776 at reltol 1e-6.
 
-The recommended mode is ``spe``. It changes no figure of the kit models, keeps the mismatch sample of hs and sign-off, and halves the iterations of every sweep. The sweep's own tolerance then decides V(W) and R_W at a few carry codes, so the string bench should run at reltol 1e-6 under spe, which costs about 2 % more iterations. Sign-off reads the same mode if signoff/dpp.toml lists ``set ngbehavior=spe`` in its ``[spice] init``, which is written after its own hsa line.
+The project runs under ``spe`` (``luatap.ngspice.SPICEINIT``). It changes no figure of the kit models, keeps the mismatch sample of hs and sign-off, and halves the iterations of every sweep. The sweep's own tolerance then decides V(W) and R_W at a few carry codes, so the string bench runs at the tight tolerances of the accuracy section. Sign-off runs in the same mode, because signoff/dpp.toml lists ``set ngbehavior=spe`` in its ``[spice] init``, which sign-off writes after its own hsa line.
 
 Newton iterations of the code sweep
 -----------------------------------
@@ -317,4 +297,4 @@ The count belongs to the kit MOSFETs. With every switch ideal the string converg
 
 The MODEINITPRED predictor of the sweep is not what makes a code step expensive. It extrapolates every device voltage from the last two points, which is wrong after a code step, but a sweep that visits every code twice (so that every code step starts from two equal points) costs 59.4 iterations a code, 22 more than the bench.
 
-None of the options tried meets 8 iterations a code at 5.5 V. Of those that keep V(W) within 1e-5 LSB, pivrel 0.5 saves 10 % of the code sweep but costs 30 % more at a held point, and the bench should keep its options. The tap probes and the hold network are needed by run 2 of stringbench.sp.j2, but a sweep that reads V(W) only can do without them, which saved 18 % here with V(W) within 1.4e-6 LSB. The remaining iterations can only be located in a build of ngspice that reports the non-converged node and the device that raised noncon at each iteration.
+None of the options tried meets 8 iterations a code at 5.5 V. Of those that keep V(W) within 1e-5 LSB, pivrel 0.5 saves 10 % of the code sweep but costs 30 % more at a held point, so the bench keeps its options. The tap probes and the hold network are needed by run 2 of stringbench.sp.j2, but a sweep that reads V(W) only can do without them, which saved 18 % here with V(W) within 1.4e-6 LSB. The remaining iterations can only be located in a build of ngspice that reports the non-converged node and the device that raised noncon at each iteration.

@@ -33,6 +33,15 @@ The table gives the measured wall time of each run of this release. The run budg
    * - the same string bench at tt, -40 C, 2.7 V, with two other string runs on the machine
      - 149.7 s (run 1 73.3 s, run 2 74.4 s)
      - ``make bench-model`` of this release, limited by taskset to two cores
+   * - string bench of this release, sized b44 string (544 kit MOSFET instances, 992 resistors, transmission-gate ties, ``ngbehavior=spe``, reltol 1e-7, vntol 1e-9), both runs in one process
+     - 20 s at tt, 27 C, 2.7 V (10.9 Newton iterations a code over the four sweeps), 19 s at ss_res_high, 85 C, 2.7 V (9.9), 56 s at ff_res_low, -40 C, 5.5 V (32.3)
+     - ``make compare`` of this release, two runs at a time on 4 cores
+   * - one upward and one downward sweep of normal operation on the same string
+     - 9.7 s at tt, 27 C, 2.7 V (10.0 a code), 9.4 s at ss_res_high, 85 C, 2.7 V (9.0), 30.5 s at ff_res_low, -40 C, 5.5 V (34.5)
+     - ``luatap.stringbench.directions``, two runs at a time
+   * - well bench, sized switch and shunt at 30 conditions each (60 runs, 26 operating points of six copies a run)
+     - 1 min 52 s, about 1 s a switch run and 5 s to 30 s a shunt run
+     - ``make wells`` of this release, ``JOBS=4``
    * - wiper-voltage model, 256 codes at all 30 conditions, all four solutions
      - 1.30 s (43.2 ms a condition), 3.1 s (104 ms) before the per-code folding
      - ``make bench-model`` of this release and of the one before
@@ -59,7 +68,10 @@ The table gives the measured wall time of each run of this release. The run budg
      - the CI run below, from the file times of its build folder
    * - b44 string driven by the schematic decoder (768 kit MOSFET instances), one ``.dc`` sweep of 256 codes, tt, 27 C, 2.7 V
      - 22.9 s and 35.1 s in two runs (9366 Newton iterations, 36.6 a code)
-     - ``make string-decoder``, with other runs on the machine
+     - ``make string-decoder`` of the earlier release, with other runs on the machine
+   * - the same with the transmission-gate ties (752 kit MOSFET instances) under ``ngbehavior=spe``
+     - 19.0 s and 21.7 s in two runs (9057 Newton iterations, 35.4 a code) at 2.7 V, 32.6 s (57.3 a code) at tt, 27 C, 5.5 V
+     - ``make string-decoder`` of this release, and ``luatap.decoderbench.SWEEP_BENCH`` at 5.5 V with the same cells
    * - ``luatap rank`` of the default specification, 12 candidates at 30 conditions and 1000 mismatch samples each
      - 36 s to 55 s (five runs), 44.7 s on 2 cores
      - the development checkout, 8 cores, while other runs shared the machine, and ``make rank`` in the CI run below
@@ -81,8 +93,25 @@ The table gives the measured wall time of each run of this release. The run budg
 
 Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench on the extracted shunt at the supply where its schematic R_on is worst (2.7 V for the default block, where the schematic gives 9.77 Ohm against 4.32 Ohm at 5.5 V). The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
 
-One linearity run of the block must fit 15 s on the extracted netlist. The normal and loaded sweeps of the string schematic alone take 39 s to 48 s, about 21 Newton iterations a code, so the block's bench and instance count will be revisited with the decoder and the block.
+CI budget of the block
+----------------------
 
-The linearity bench of the block is not built yet, so its first extracted run is still to be timed (``luatap:extract:model_vs_extracted``).
+The figures above set the budget that the block's benches start from. Every CI run will hold about 165 sweeps of 256 codes of the block (linearity at 30 conditions with a second sweep for R_W at 2.7 V, 30 mismatch samples, two R_W faults of 15 runs each, two sweeps wherever R_W is judged), about 150 of them at 2.7 V. The block drives its string through the decoder, so a sweep costs what the string with the decoder costs, not the string alone.
 
-The string with the decoder takes 36.6 Newton iterations a code against about 21 for the string driven by ideal phase sources, so the decoder's feedback loops and thresholds add iterations as well as instances. The block's linearity bench inherits that count.
+.. list-table:: One sweep of 256 codes on one core, schematic cells
+   :header-rows: 1
+
+   * - Netlist
+     - 2.7 V
+     - 5.5 V
+   * - string with ideal phase sources, earlier release (single-device ties, hs)
+     - 19.4 s (about 21 iterations a code)
+     - not measured
+   * - string with ideal phase sources, this release
+     - about 4.8 s (10.0 a code)
+     - about 15 s (32 to 38 a code)
+   * - string driven by the decoder, this release
+     - 19 s to 22 s (35.4 a code)
+     - 32.6 s (57.3 a code)
+
+On schematic cells the block's 165 sweeps come to about 150 x 20 s + 15 x 33 s, 58 core-minutes, or 29 minutes on the two cores of CI, against about 18 minutes for the rest of .ci/run. The extracted block adds its wiring, which made each Newton iteration of the decoder ten times slower with a full resistance and capacitance extraction (table above). The string alone takes 10 iterations a code at 2.7 V, 25 % over the aim of 8, and about four times the aim at 5.5 V. The decoder adds about 25 iterations a code at 2.7 V, so the block issue must time its bench on the extracted block before it adds the mismatch and fault runs, and bring the decoder's share down (its feedback loops and thresholds) where the total passes 60 minutes. The string bench's own analysis of the iterations is in the string bench reference.

@@ -192,8 +192,10 @@ def _width(value):
 def gate_loads(switch):
     """Gate width on the ON and the ONB phase of one switch, its ties sharing the gate phases (OFF = ONB,
     OFFB = ON)."""
-    on = switch.wn + 2 * switch.tie_width
-    onb = switch.wp + 2 * switch.tie_width
+    # ON takes the n device of each on-state tie and, as OFFB, the VCC tie; ONB the p device of each
+    # on-state tie and, as OFF, the GND tie
+    on = switch.wn + 3 * switch.tie_width
+    onb = switch.wp + 3 * switch.tie_width
     return on, onb
 
 

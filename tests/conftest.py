@@ -8,8 +8,8 @@ from luatap import arch, bulk, compare, rank, size, spec as specification, strin
 from luatap.cells import SwitchSize, UnitSize
 
 # the b44 string at the default sizes, with p fingers three times as wide as the n fingers
-WIPER = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
+SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 WIRE_OHM = 3.4
 WIRE_SEGMENT = 5
@@ -27,6 +27,8 @@ GENERATORS = {
 
 
 # tt at 2.7 V and 27 C, ss_res_high at 2.7 V and 85 C, ff_res_low at 5.5 V and -40 C
+# the tolerances that the review asked the upward and downward sweeps to agree at
+LOOSER = {"reltol": 1e-5, "vntol": 1e-6}
 COMPARED = {corner.name: corner for corner in compare.conditions(specification.load("specs/dpp_50k.toml"))}
 
 
@@ -48,6 +50,11 @@ def string_runs(tmp_path_factory):
                        folder / "tt_wire")
     jobs["tt_probe_w"] = (bench_with, "stringbench_probe_w.patch", folder / "probe_w", WIPER, SHUNT, UNIT,
                           COMPARED["tt"])
+    for name, corner in COMPARED.items():
+        jobs[f"{name}_directions"] = (stringbench.directions, bulk.b_string(4, 4), WIPER, SHUNT, UNIT, corner,
+                                      folder / f"{name}_directions")
+    jobs["tt_directions_reltol_1e-5"] = (partial(stringbench.directions, options=LOOSER), bulk.b_string(4, 4), WIPER,
+                                         SHUNT, UNIT, COMPARED["tt"], folder / "tt_directions_reltol_1e-5")
     for name, (string, shunt, long) in GENERATORS.items():
         jobs[name] = (partial(stringbench.run, long=long), string, WIPER, shunt, UNIT, COMPARED["tt"], folder / name)
     with ThreadPoolExecutor(max_workers=2) as pool:

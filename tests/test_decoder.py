@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -61,9 +62,9 @@ def test_block_instances_just_inside_and_just_past():
     string = 16 * size.instances(WIPER) + 8 * size.instances(SHUNT)
     spare = size.BLOCK_INSTANCES - string - len(B44.devices())
     assert spare >= 0
-    inside = SwitchSize(n_width=24.0, n_fingers=21 + spare // 8, p_width=72.0, p_fingers=21)
+    inside = replace(SHUNT, n_fingers=SHUNT.n_fingers + spare // 8)
     assert size.check_block_instances(SPEC, WIPER, inside, B44) == size.BLOCK_INSTANCES - spare % 8
-    past = SwitchSize(n_width=24.0, n_fingers=21 + spare // 8 + 1, p_width=72.0, p_fingers=21)
+    past = replace(SHUNT, n_fingers=SHUNT.n_fingers + spare // 8 + 1)
     with pytest.raises(SpecError, match="block.fine_bits"):
         size.check_block_instances(SPEC, WIPER, past, B44)
 
@@ -79,16 +80,16 @@ def test_refuses_a_split_without_bits():
 
 def test_output_stages_follow_the_hand_rule():
     sized = decoder.size_for(WIPER, SHUNT)
-    # the shunt's ONB carries 21 x 72 um of p gates and the two 1 um ties
-    assert sized.shunt_onb_wp == pytest.approx(math.ceil((21 * 72 + 2) / 75 * 100) / 100)
-    assert sized.shunt_onb_wn == pytest.approx(math.ceil((21 * 72 + 2) / 150 * 100) / 100)
-    assert sized.shunt_on_wp == pytest.approx(math.ceil(2 * (21 * 24 + 2) / 75 * 100) / 100)
+    # the shunt's ONB carries 17 x 96 um of p gates and three 1 um ties
+    assert sized.shunt_onb_wp == pytest.approx(math.ceil((17 * 96 + 3) / 75 * 100) / 100)
+    assert sized.shunt_onb_wn == pytest.approx(math.ceil((17 * 96 + 3) / 150 * 100) / 100)
+    assert sized.shunt_on_wp == pytest.approx(math.ceil(2 * (17 * 32 + 3) / 75 * 100) / 100)
     assert sized.wiper_on_wn == sized.logic_wn
 
 
 def test_output_stages_grow_with_the_load_and_stop_at_the_widest_bin():
     small = decoder.size_for(WIPER, SHUNT)
-    large = decoder.size_for(WIPER, SwitchSize(n_width=24.0, n_fingers=40, p_width=72.0, p_fingers=40))
+    large = decoder.size_for(WIPER, SwitchSize(n_width=32.0, n_fingers=40, p_width=96.0, p_fingers=40))
     assert large.shunt_onb_wp > small.shunt_onb_wp
     huge = decoder.size_for(WIPER, SwitchSize(n_width=24.0, n_fingers=400, p_width=96.0, p_fingers=400))
     assert huge.shunt_onb_wp == decoder.MAX_WIDTH
@@ -401,9 +402,11 @@ def test_junction_read_again_from_the_waveforms(step_runs):
     assert result.junctions["sl3"] == pytest.approx(forward, abs=1e-3)
 
 
-@pytest.mark.xfail(reason="listed miss: for a few ns after an edge the switch wells go up to about 0.8 V forward, "
-                          "from a closing shunt's on-state tie and from an opening shunt's gate coupling into the "
-                          "string, with shared or with separate tie phases", strict=False)
+@pytest.mark.xfail(reason="listed miss: the rising ONB of an opening upper shunt lifts its n-well and the string "
+                          "nodes beside it up to about 0.85 V over VCC for a few ns, which forward-biases the drain "
+                          "of its VCC tie and the diffusions of the next open shunt; shared or separate tie phases, "
+                          "single or transmission-gate ties and 4 to 64 times slower shunt drivers all leave it",
+                   strict=False)
 def test_well_junctions_stay_out_of_conduction(step_runs):
     (result, _), _ = step_runs
     assert result.junction_v < decoderbench.FORWARD_V

@@ -12,8 +12,8 @@ from luatap.cells import SwitchSize
 from luatap.layout import decoder as layout
 from luatap.layout import magic, tech
 
-WIPER = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
+SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
 DECODER = decoders.default(WIPER, SHUNT)
 # the latch-up reach of a tap contact (LU.2, LU.3)
 LATCHUP = 15000

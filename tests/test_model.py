@@ -6,7 +6,7 @@ from luatap.cells import SwitchSize, UnitSize
 from luatap.ngspice import Corner
 
 SWITCH = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 
@@ -189,7 +189,7 @@ from luatap.cells import SwitchSize, UnitSize
 from luatap.ngspice import Corner
 assert model.__file__.startswith({folder!r})
 switch = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-shunt = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+shunt = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
 network = model.Network(bulk.b_string(4, 4), UnitSize(width=5.73, length=5.59, parallel=2),
                         dict(dpp_switch=switch, dpp_shunt=shunt))
 result = model.solve(network, Corner("tt", "tt", 2.7, 27.0), model.Curve((0.0, 5.5), (40.0, 40.0), switch.wn))

@@ -30,7 +30,9 @@ def test_switch_devices_follow_the_size():
     # three n and three p fingers, two on-state ties for each well and one off-state tie for each
     assert len(models) == 3 + 3 + 6
     for name, model in models.items():
-        assert model == {"N": "nokit_nfet", "P": "nokit_pfet"}[name[2]], name
+        # the second device of each on-state tie is of the other type (XTNP a p device, XTPN an n device)
+        kind = name[3] if name in ("XTNP", "XTPN") else name[2]
+        assert model == {"N": "nokit_nfet", "P": "nokit_pfet"}[kind], name
 
 
 def test_shunt_is_the_switch_under_its_own_name():

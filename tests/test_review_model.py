@@ -11,8 +11,8 @@ from luatap.ngspice import Corner
 from luatap.spec import SpecError
 
 SPEC = specification.load("specs/dpp_50k.toml")
-WIPER = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=24.0, n_fingers=21, p_width=72.0, p_fingers=21)
+WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
+SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 SLOW = Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")

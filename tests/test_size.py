@@ -226,10 +226,10 @@ def test_xhigh_spread_is_refused_by_a_narrow_row():
 def test_switch_follows_length_and_ratio():
     loaded = edited(switch__length_um=1.0, switch__wp_wn_ratio=1)
     chosen = size.switch_for_width(96, loaded.switch)
-    assert (chosen.n_fingers, chosen.p_fingers, chosen.p_width, chosen.length) == (4, 4, 24.0, 1.0)
+    assert (chosen.n_fingers, chosen.p_fingers, chosen.p_width, chosen.length) == (3, 3, 32.0, 1.0)
     assert chosen.tie_length == 0.5
     text = netlist.render("dpp_switch", size=chosen)
-    assert text.count("l=1.0") == 8
+    assert text.count("l=1.0") == 6
 
 
 def test_switch_fingers_round_up():
@@ -243,9 +243,9 @@ def test_switch_fingers_round_up():
 
 
 def test_odd_ratio_keeps_the_p_width():
-    chosen = size.switch_for_width(72, edited(switch__wp_wn_ratio=2.5).switch)
-    assert (chosen.p_fingers, chosen.p_width) == (3, 60.0)
-    assert chosen.wp == pytest.approx(2.5 * 72)
+    chosen = size.switch_for_width(96, edited(switch__wp_wn_ratio=2.5).switch)
+    assert (chosen.p_fingers, chosen.p_width) == (3, 80.0)
+    assert chosen.wp == pytest.approx(2.5 * 96)
 
 
 def test_p_finger_splits_just_past_the_widest():
@@ -281,25 +281,25 @@ def test_switch_is_sized_at_the_lowest_supply_in_both_orders(monkeypatch, tmp_pa
 
 
 def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_path):
-    # 400 instances over 16 wiper switches leave 25 each, so 10 n and 10 p fingers at most.
-    # Over that, 2 fine bits would leave 100 each (48 n fingers), and over that the length or the supply.
+    # 400 instances over 16 wiper switches leave 25 each, so 9 n and 9 p fingers of 32 um beside the 6 ties.
+    # Over that, 2 fine bits would leave 100 each (47 n fingers), and over that the length or the supply.
     def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
         return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
 
     monkeypatch.setattr(size, "characterise_switch", run)
-    cases = [(240, DEFAULT, None), (241, DEFAULT, "block.fine_bits"), (1152, DEFAULT, "block.fine_bits"),
-             (1153, DEFAULT, "supply.vcc_min")]
+    cases = [(288, DEFAULT, None), (289, DEFAULT, "block.fine_bits"), (1504, DEFAULT, "block.fine_bits"),
+             (1505, DEFAULT, "supply.vcc_min")]
     for width, source, field in cases:
         ron = 70.0 * width / 40.0
         loaded = spec.load(source)
         allowance = size.budget(loaded)
         if field is None:
-            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 10
+            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 9
             continue
         with pytest.raises(spec.SpecError) as caught:
             size.size_switch(loaded, allowance, tmp_path)
         assert caught.value.field == field, width
-    ron = 70.0 * 1153 / 40.0
+    ron = 70.0 * 1505 / 40.0
     loaded = edited(switch__length_um=1.0)
     with pytest.raises(spec.SpecError) as caught:
         size.size_switch(loaded, size.budget(loaded), tmp_path)
@@ -307,9 +307,10 @@ def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_pa
 
 
 def test_narrow_p_finger_is_refused():
-    assert size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0175).switch).p_width == 0.42
+    # one 32 um n finger: 0.42 um of p at the kit's least width, 0.41 um under it
+    assert size.switch_for_width(24, edited(switch__wp_wn_ratio=0.013125).switch).p_width == 0.42
     with pytest.raises(spec.SpecError) as caught:
-        size.switch_for_width(24, edited(switch__wp_wn_ratio=0.017).switch)
+        size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0129).switch)
     assert caught.value.field == "switch.wp_wn_ratio"
 
 
@@ -383,12 +384,13 @@ def test_shunt_fingers_follow_the_budget(monkeypatch, tmp_path):
     wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4)
     default = spec.load(DEFAULT)
     shunt = size.size_shunt(default, size.budget(default), wiper, tmp_path)
-    assert (shunt.size.n_fingers, shunt.size.p_fingers, shunt.size.p_width) == (19, 19, 72.0)
+    assert (shunt.size.n_fingers, shunt.size.p_fingers, shunt.size.p_width) == (15, 15, 96.0)
     assert shunt.measured_worst_ohm <= shunt.target_ohm == size.budget(default).shunt_ron_ohm
     assert shunt.cell == "dpp_shunt" and set(cells) == {"dpp_shunt"}
-    assert shunt.predicted_worst_ohm == pytest.approx(51.4 * 96 / (19 * 24))
+    assert shunt.predicted_worst_ohm == pytest.approx(51.4 * 96 / (15 * 32))
+    # a 9.89 Ohm budget needs 493 um, one finger more
     tight = edited(targets__zse_lsb=0.45)
-    assert size.size_shunt(tight, size.budget(tight), wiper, tmp_path).size.n_fingers == 21
+    assert size.size_shunt(tight, size.budget(tight), wiper, tmp_path).size.n_fingers == 16
 
 
 def test_shunt_adds_fingers_where_the_prediction_misses(monkeypatch, tmp_path):
@@ -397,7 +399,7 @@ def test_shunt_adds_fingers_where_the_prediction_misses(monkeypatch, tmp_path):
     shunt = size.size_shunt(default, size.budget(default), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
                             tmp_path)
     assert shunt.passes == 2
-    assert shunt.size.n_fingers == 21
+    assert shunt.size.n_fingers == 16
 
 
 @pytest.mark.parametrize("low, high", [(1.0, 1.2), (1.2, 1.0)])
@@ -408,7 +410,7 @@ def test_shunt_is_judged_at_both_supplies_in_both_orders(monkeypatch, tmp_path, 
                             tmp_path)
     assert shunt.worst_vdd == (2.7 if low > high else 5.5)
     assert shunt.worst_temp == 85
-    assert shunt.measured_worst_ohm == pytest.approx(180 / shunt.size.n_fingers * 1.2)
+    assert shunt.measured_worst_ohm == pytest.approx(180 * 24 / shunt.size.wn * 1.2)
 
 
 def test_shunt_refusal_names_the_binding_field(monkeypatch, tmp_path):
@@ -518,13 +520,18 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
 
 # size report
 
+# the sizes of the default specification
+REPORT_WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
+REPORT_SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+
+
 def write_default_report(path):
     loaded = spec.load(DEFAULT)
     allowance, unit = size.size_unit(loaded)
-    wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4))
-    shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), 2e-9, "dpp_shunt", allowance.shunt_ron_ohm, 10.3)
+    wiper = sizing_of(REPORT_WIPER)
+    shunt = sizing_of(REPORT_SHUNT, 2e-9, "dpp_shunt", allowance.shunt_ron_ohm, 10.3)
     shunt.extracted_worst_ohm, shunt.extracted_corner, shunt.extracted_passes = 10.7, "ss_res_high 85 C 2.7 V", 2
-    return size.write_report(path, allowance, wiper, shunt, unit, 3e-8, 560)
+    return size.write_report(path, allowance, wiper, shunt, unit, 3e-8, 544)
 
 
 def test_report_round_trips_the_shunt(tmp_path):
@@ -532,8 +539,8 @@ def test_report_round_trips_the_shunt(tmp_path):
     assert set(data["shunt"]) == set(data["switch"])
     assert data["shunt"]["cell"] == "dpp_shunt" and data["shunt"]["extracted_worst_ohm"] == 10.7
     switch, shunt, unit = size.read_report(tmp_path / "size" / "dpp_b44.json")
-    assert switch == SwitchSize(n_fingers=4, p_fingers=4)
-    assert shunt == SwitchSize(n_fingers=21, p_fingers=21)
+    assert switch == REPORT_WIPER
+    assert shunt == REPORT_SHUNT
     assert unit.parallel == 2
 
 
@@ -558,7 +565,7 @@ def test_netlists_follow_the_report(tmp_path, capsys):
     write_default_report(tmp_path / "size" / "dpp_b44.json")
     assert cli.main(["--build", str(tmp_path), "netlist"]) == 0
     text = (tmp_path / "netlist" / "dpp_shunt.spice").read_text()
-    assert text.count("XMN") == 21 and text.count("XMP") == 21 and "w=72.0" in text
+    assert text.count("XMN") == 17 and text.count("XMP") == 17 and "w=96.0" in text
     assert (tmp_path / "netlist" / "dpp_switch.spice").read_text().count("XMN") == 4
 
 

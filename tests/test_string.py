@@ -61,13 +61,32 @@ def test_ngspice_sum_holds_at_tt(string_runs):
     assert outcome.passed, str(outcome)
 
 
-@pytest.mark.xfail(reason="listed miss: at 5.5 V about 20 nA flows from VCC into the lower shunt zone, and with L "
-                          "open it leaves through the held tap, so R_HW at code 0 comes out 1.5e-4 low",
-                   strict=False)
+@pytest.mark.xfail(reason="listed miss: at 5.5 V about 27 nA flows from VCC into the string at code 0, most of it "
+                          "gate-induced drain leakage of the p devices of the 15 open wiper switches (n-well and gate "
+                          "at VCC, terminals near GND), and with L open it leaves through the held tap, so R_HW comes "
+                          "out 2.0e-4 low; the transmission-gate ties do not change it", strict=False)
 def test_ngspice_sum_holds_at_ff_res_low(string_runs):
     run = string_runs["ff_res_low"]
     outcome = invariants.resistance_sum(run.rwl, run.rhw, run.rhl, invariants.SUM_NGSPICE)
     assert outcome.passed, str(outcome)
+
+
+# an upward and a downward sweep of every code
+DIRECTIONS_LSB = 1e-4
+
+
+@pytest.mark.parametrize("name", list(COMPARED))
+def test_up_and_down_sweeps_agree(string_runs, name):
+    run = string_runs[f"{name}_directions"]
+    assert run.apart_lsb.max() <= DIRECTIONS_LSB, f"{run.apart_lsb.max():.3g} LSB at code {run.worst_code}"
+
+
+@pytest.mark.xfail(reason="listed miss: at reltol 1e-5 Newton stops within about 25 uV of V(W), and the two sweeps "
+                          "differ by up to 5.3e-4 LSB (5.5 uV) at a few codes; the bench runs at reltol 1e-7 and "
+                          "vntol 1e-9", strict=False)
+def test_up_and_down_sweeps_agree_at_reltol_1e5(string_runs):
+    run = string_runs["tt_directions_reltol_1e-5"]
+    assert run.apart_lsb.max() <= DIRECTIONS_LSB, f"{run.apart_lsb.max():.3g} LSB at code {run.worst_code}"
 
 
 @pytest.mark.parametrize("name", list(COMPARED))

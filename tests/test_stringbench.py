@@ -55,15 +55,19 @@ def test_figures_from_the_columns():
 
 def test_times_need_every_figure():
     text = ("Netlist loading time = 0.5\nSubckt and Param expansion time = 2.1\nNetlist parsing time = 0.8\n"
-            "Total elapsed time (seconds) = 3.000 \nTotal elapsed time (seconds) = 40.000 \n")
+            "Total elapsed time (seconds) = 3.000 \nTotal elapsed time (seconds) = 40.000 \n"
+            "Total iterations = 10612\n")
     with pytest.raises(ngspice.SimulationError, match="elapsed"):
         stringbench.read_times(text)
     times = stringbench.read_times(text + "Total elapsed time (seconds) = 70.500 \n")
     assert times["expansion"] == 2.1
     assert times["run 1"] == pytest.approx(37.0)
     assert times["run 2"] == pytest.approx(30.5)
+    assert times["iterations"] == 10612
     with pytest.raises(ngspice.SimulationError, match="expansion"):
         stringbench.read_times(text.replace("Subckt and Param", "Param"))
+    with pytest.raises(ngspice.SimulationError, match="iteration"):
+        stringbench.read_times(text.replace("Total iterations", "iterations") + "Total elapsed time (seconds) = 7 \n")
 
 
 # deck
@@ -73,15 +77,38 @@ def test_shunt_is_the_switch_at_the_shunt_size():
     assert ".subckt dpp_shunt A B ON ONB OFF OFFB VCC GND" in text
     assert ".ends dpp_shunt" in text
     assert "dpp_switch" not in "\n".join(line for line in text.splitlines() if line.startswith("."))
-    assert sum(1 for line in text.splitlines() if line.startswith("XMN")) == 21
-    assert sum(1 for line in text.splitlines() if line.startswith("XMP")) == 21
+    assert sum(1 for line in text.splitlines() if line.startswith("XMN")) == SHUNT.n_fingers
+    assert sum(1 for line in text.splitlines() if line.startswith("XMP")) == SHUNT.p_fingers
 
 
 def test_deck_keeps_to_one_solver_and_tight_tolerances():
     text = stringbench.deck(bulk.b_string(2, 2), WIPER, SHUNT, UNIT, TT)
     options = next(line for line in text.splitlines() if line.startswith(".options"))
     assert "klu" not in text.lower()
-    assert "reltol=0.0001" in options
+    assert "reltol=1e-07" in options and "vntol=1e-09" in options
+
+
+def test_up_and_down_sweeps_are_read_in_code_order(tmp_path):
+    (tmp_path / "up.txt").write_text("0 0.1\n1 0.2\n2 0.3\n")
+    (tmp_path / "down.txt").write_text("2 0.31\n1 0.2\n0 0.1\n")
+    up = stringbench.read_vw(tmp_path / "up.txt", 3)
+    down = stringbench.read_vw(tmp_path / "down.txt", 3, descending=True)
+    found = stringbench.Directions(up, down, 0.01, 30, 20, 1.0)
+    assert found.apart_lsb.tolist() == pytest.approx([0, 0, 1.0])
+    assert found.worst_code == 2
+    # the larger difference found in either order of the two sweeps
+    assert stringbench.Directions(down, up, 0.01, 30, 20, 1.0).worst_code == 2
+
+
+@pytest.mark.parametrize("text, descending", [("0 0.1\n1 0.2\n2 0.3\n", True), ("2 0.3\n1 0.2\n0 0.1\n", False),
+                                              ("0 0.1\n1 0.2\n", False), ("0 0.1\n1 nan\n2 0.3\n", False),
+                                              ("0 0.1\n1 0.2 7\n2 0.3\n", False), ("", False)])
+def test_garbled_sweeps_fail(tmp_path, text, descending):
+    (tmp_path / "up.txt").write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        stringbench.read_vw(tmp_path / "up.txt", 3, descending)
+    with pytest.raises(ngspice.SimulationError, match="not written"):
+        stringbench.read_vw(tmp_path / "missing.txt", 3)
 
 
 def ideal_run(monkeypatch, tmp_path, string):

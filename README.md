@@ -27,6 +27,7 @@ make test
 | netlist | BUILD/netlist/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from the Jinja2 templates in luatap/templates/ |
 | layout | BUILD/mag/ and BUILD/gds/, placed with laygo2 and written by Magic |
 | extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
+| wells | the well bench of the sized switch and shunt at 30 conditions, with its own check; report in BUILD/wells/report.md, and a non-zero exit where a well lies more than 10 mV from the potential that holds it (doc/cells.rst) |
 | decoder | the decoder's static bench at 30 conditions and its step bench on the b44 string at 20 conditions, on the extracted decoder, with their own check; report in BUILD/decoder/report.md, and a non-zero exit on a wrong output, a quiescent current over half of `targets.iq_a` or a shunt pair whose phases overlap (doc/cells.rst) |
 | string-decoder | the schematic b44 string driven by the schematic decoder through one 256-code sweep at tt, timed (outside CI) |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
@@ -46,22 +47,22 @@ signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
-switch: 4 x 24 um n, 4 x 72 um p, L 0.5 um, worst R_on 51.3 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 51.3)
-switch, off: leakage 2.35e-08 A at sf 85 C 5.5 V, VCC current 1.57e-09 A at ff_res_low 85 C 5.5 V, string switches 9.05e-08 A
-switch, extracted: worst R_on 61.2 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
-shunt: 21 x 24 um n, 21 x 72 um p, L 0.5 um, worst R_on 9.77 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 9.77)
-shunt, extracted: worst R_on 10.72 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
-instances: 560 kit MOSFET instances in the string's switches, at most 600
-decoder: 208 kit MOSFET instances, the block 768 of 800
+switch: 4 x 32 um n, 4 x 96 um p, L 0.5 um, worst R_on 38.5 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 38.5)
+switch, off: leakage 3.08e-08 A at sf 85 C 5.5 V, VCC current 3.04e-09 A at sf 85 C 5.5 V, string switches 1.23e-07 A
+switch, extracted: worst R_on 54.3 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+shunt: 17 x 32 um n, 17 x 96 um p, L 0.5 um, worst R_on 9.05 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 9.05)
+shunt, extracted: worst R_on 10.32 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
+instances: 544 kit MOSFET instances in the string's switches, at most 600
 unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
 R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
-predicted inl_lsb: 0.03772 at sf 85 C 2.7 V, code 143
-predicted dnl_lsb: 0.05851 at ff_res_low 85 C 2.7 V, code 128
-predicted zse_lsb: 0.1316 at ff_res_low 85 C 2.7 V
-predicted fse_lsb: 0.1333 at ff_res_low 85 C 2.7 V
-predicted rw_ohm: 51.29 at ss_res_high 85 C 2.7 V, code 161
-predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 112
-predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
+decoder: 208 kit MOSFET instances, the block 752 of 800
+predicted inl_lsb: 0.03494 at sf 85 C 2.7 V, code 143
+predicted dnl_lsb: 0.05421 at ff_res_low 85 C 2.7 V, code 128
+predicted zse_lsb: 0.122 at ff_res_low 85 C 2.7 V
+predicted fse_lsb: 0.1235 at ff_res_low 85 C 2.7 V
+predicted rw_ohm: 38.47 at ss_res_high 85 C 2.7 V, code 161
+predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 118
+predicted rhl_max_ohm: 5.817e+04 at ss_res_high 85 C 2.7 V, code 160
 ```
 
 | Line | Meaning |
