@@ -366,7 +366,7 @@ The decoder is static CMOS of the switches' 5 V devices (``switch.nfet``, ``swit
 
 Every code bit has an input inverter. The wiper phases come from two 2-to-4 predecoders of NAND2 gates (D[1:0] and D[3:2], each line low at its own value), a NOR2 for each of the 16 won outputs and an inverter for each wonb. An odd number of fine bits leaves a group of one bit, whose two lines are the bit and its complement, and three groups take NOR3 gates. Two neighbouring wiper switches closed together for a gate delay short only the units between their taps through two wiper switches, so the wiper phases need no non-overlap.
 
-A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 768 of its 800 with the string's 560.
+A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 752 of its 800 with the string's 544.
 
 The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.83 V at sf, 85 C, 5.5 V (``make decoder`` of this release). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um, about 2.5 pF, into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to 6.35 V, 0.85 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.82 V, and shunt output stages 4, 16 and 64 times narrower gave 0.75 V, 0.93 V and 0.84 V at that condition while the gap of the pairs fell to 0.1 ns and then turned into an overlap. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
 
@@ -416,19 +416,19 @@ benches/decoder_tran.sp drives the b44 string (``dpp_string`` of schematic switc
    * - Figure
      - Value
    * - kit MOSFET instances, decoder and block
-     - 208, and 768 of 800 with the string's switches
+     - 208, and 752 of 800 with the string's switches
    * - area
-     - 8875.4 um2 (``dpp_decoder.area_um2``)
+     - 9682.4 um2 (``dpp_decoder.area_um2``), larger than the 8875.4 um2 of the earlier release because its output stages drive 96 um p fingers and three ties on each phase
    * - wrong outputs
      - 0 at every one of the 30 conditions
    * - quiescent current, 85 C, 5.5 V
-     - 59.2 nA at sf (27.2 nA at ff_res_low), against a share of 500 nA
+     - 62.5 nA at sf (30.3 nA at ff_res_low), against a share of 500 nA
    * - least non-overlap
-     - 2.76 ns at ff_res_low, -40 C, 5.5 V (pair 1); 9.2 ns to 19.0 ns at 2.7 V
+     - 2.91 ns at ff_res_low, -40 C, 5.5 V (pair 1); 9.5 ns to 20.4 ns at 2.7 V
    * - largest junction forward voltage
-     - 0.829 V at sf, 85 C, 5.5 V (upper shunt 2), over 0.3 V at all 20 conditions (listed miss above)
+     - 0.831 V at sf, 85 C, 5.5 V (upper shunt 2), over 0.3 V at all 20 conditions (listed miss above)
    * - ``signoff run``
-     - DRC clean, LVS 208 devices and 58 ports match, extraction of 1105.5 fF
+     - DRC clean, LVS 208 devices and 58 ports match, extraction of 1196 fF
 
 ``make crossings`` runs both decoder benches once more outside CI at the six crossing conditions of the switch (slow transistors with low resistors at 85 C and -40 C, fast transistors with high resistors at -40 C and 2.7 V and at 85 C and 5.5 V, sf with high resistors at -40 C and 2.7 V, fs with low resistors at 85 C and 5.5 V). In the run of this release every output was right at every code, the largest quiescent current was 27.2 nA (ff, high resistors, 85 C, 5.5 V), the least gap 4.20 ns at the same condition, and the largest junction forward voltage 0.791 V (fs, low resistors, 85 C, 5.5 V).
 

@@ -113,7 +113,7 @@ The third review read the requirements, the design description and the work that
    * - 14
      - Four phase nets for each of 24 switches need about 192 driver instances and a 4 to 16 decoder about 104 more, so the block reaches about 856 kit MOSFET instances, which does not fit the CI budget.
      - serious
-     - The wiper switches get no non-overlap, and the bulk ties share the gate phases (OFF on ONB, OFFB on ON), so the decoder drives two phases a switch. The b44 decoder holds 208 instances and the block 768, and ``luatap size`` refuses a block over 800 naming ``block.fine_bits``. The string with the decoder sweeps 256 codes in 22.9 s to 35.1 s at tt (doc/timing.rst). Sharing was checked against separate tie phases 20 ns late, which leave the switches' largest junction forward voltage within 0.05 V (doc/studies/tie_phases.py). The step bench shows well junctions up to 0.83 V forward for a few ns on the edges with either drive, from the closing shunt's on-state tie and from the coupling of an opening shunt's gate into the string, which stands as a listed miss for the switch wells.
+     - The wiper switches get no non-overlap, and the bulk ties share the gate phases (OFF on ONB, OFFB on ON), so the decoder drives two phases a switch. The b44 decoder holds 208 instances and the block 768 (752 since the wells issue), and ``luatap size`` refuses a block over 800 naming ``block.fine_bits``. The string with the decoder sweeps 256 codes in 22.9 s to 35.1 s at tt (doc/timing.rst). Sharing was checked against separate tie phases 20 ns late, which leave the switches' largest junction forward voltage within 0.05 V (doc/studies/tie_phases.py). The step bench shows well junctions up to 0.83 V forward for a few ns on the edges with either drive, from the closing shunt's on-state tie and from the coupling of an opening shunt's gate into the string, which stands as a listed miss for the switch wells.
      - ``tests/test_decoder.py::test_b44_fits_the_block_budget``, ``test_block_instances_just_inside_and_just_past``, ``make string-decoder``, and the listed miss ``test_well_junctions_stay_out_of_conduction``.
    * - 15
      - A shunt's p gates are about 2.3 pF, so a gap of a few gate delays measured on an unloaded decoder becomes nanoseconds of overlap under load, and a gap between 50 % crossings says nothing about conduction, which starts within a threshold of the rail. sf and fs, where ON and ONB skew most, were not run.
@@ -148,7 +148,7 @@ A fault hunt on the sizing rules that drive every specification field (character
    * - 18
      - The 400-instance share of the wiper stage does not hold the block to 800 kit MOSFET instances. With three p fingers to every n finger the eight shunts of b44 alone need 640 to 704 instances.
      - serious
-     - The p device has as many fingers as the n device, each three times as wide (72 um at the default ratio), so a switch takes n fingers, p fingers and 4 ties. The shunt switch is sized to its budget (21 n fingers for b44, 46 instances), and the string's switches are held to 600 instances, which leaves 200 of the 800 for the decoder. b44 needs 560 (16 x 12 and 8 x 46).
+     - The p device has as many fingers as the n device, each three times as wide (72 um at the default ratio), so a switch takes n fingers, p fingers and 4 ties. The shunt switch is sized to its budget (21 n fingers for b44, 46 instances), and the string's switches are held to 600 instances, which leaves 200 of the 800 for the decoder. b44 needed 560 (16 x 12 and 8 x 46), and needs 544 (16 x 14 and 8 x 40) with the transmission-gate ties of finding 46 and 32 um n fingers.
      - ``tests/test_size.py::test_string_instances_just_inside_and_past``, ``test_string_instances_name_the_larger_part_in_both_orders``, ``test_string_instances_fall_back_to_length_and_supply``, ``test_shunt_over_the_string_share_is_refused_before_simulation``, and the ``instances`` line of ``luatap size``. The decoder's share is checked with the decoder (``luatap:cell:decoder``).
    * - 19
      - The instance refusal always named ``supply.vcc_min``, also where five fine bits or a 20 um gate length caused it.
@@ -353,3 +353,65 @@ A fault hunt on the decoder, its benches and their own check had only the requir
      - ``test_spice_values_with_a_unit_after_the_scale``
 
 The hunt also noted that two tests compared femtofarad values with pytest's default absolute tolerance of 1e-12, which passes almost any value; they now give their own tolerance. Checks that held: the gate stacks and predecoder lines for odd and even fine bits, one settled state of each shunt loop at every code, the gate loads of the ties, the instance count of the extracted decoder (208), the stepped codes, the crossing senses and the choice of opening and closing shunt, the junction node lists of all 24 switches, a failed measurement voiding the run, and the 10 ns time step limit (a 200 ps limit moved the gaps by about 40 ps and the junction voltage by 5 mV).
+
+Fourth review
+-------------
+
+The fourth review read the requirements, the design description and the issues that follow the decoder, by reading, short calculations and three probes of the schematic switch. The findings on the switch wells and the run budget are entered here with the work that answers them. Finding 45 (one model held to schematic and extracted netlists) is entered with the extracted switch curves, and findings 47 and 48 with the block and its linearity bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 40
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The run table allowed 15 s a linearity run, while the string alone took 38.8 s to 48.1 s for its two sweeps at about 21 Newton iterations a code, so the block's 165 sweeps in every CI would take 52 to 75 minutes on two cores.
+     - serious
+     - The on-state ties hold both wells over the whole range, and the project's runs use ``ngbehavior=spe``, whose ``.dc`` sweep starts each point from the last solution. The string now takes about 10 iterations a code at 2.7 V and 32 at 5.5 V, and the string driven by the decoder 35 and 57. The 8-iteration aim is not met. The causes found and the options tried are in the string bench reference, and the run budget is recomputed from measured figures in the run time reference (about 29 minutes of block sweeps on schematic cells).
+     - doc/timing.rst (CI budget of the block), doc/stringbench.rst (Newton iterations of the code sweep), doc/studies/newton.py and doc/studies/ngbehavior.py, and the up and down sweeps of ``tests/test_string.py::test_up_and_down_sweeps_agree``.
+   * - 46
+     - A well check that held the junction forward bias to 0.2 V and the two-start difference to 1 mV passed the single-device ties, whose closed wells sat 114 mV below and 161 mV above A (ss, 85 C, 2.7 V), reverse biased, with a two-start difference of microvolts.
+     - serious
+     - The well bench holds the distance of each closed well from A and of each open well from its rail to 10 mV at every V_A, at 30 conditions on both cells, and prints the two-start difference beside them (also held to 10 mV).
+     - ``make wells`` (largest 0.054 mV), ``luatap.wellbench.check`` with tests/test_wells.py, and the planted patch tests/faults/single_device_ties.patch (115 mV and 173 mV).
+
+Review of the switch wells
+--------------------------
+
+A fault hunt on the transmission-gate ties, the well bench, its own check, the upward and downward sweeps and the change of compatibility mode had only the requirements of the wells issue and the design. It worked by reading, by short probes against the package and by well bench runs on the schematic switch, and wrote each finding as a failing case in tests/test_review_wells.py, which passes since the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 40
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The two starts of the well bench were set by ``.nodeset`` alone. At 16 of the 26 steps (V_A from 0 to 0.97 V and from 2.16 V to 2.7 V at ss_res_high, 85 C, 2.7 V) the operating point fell back to gmin stepping, which starts every node from 0 V, so a latch given opposite node sets beside the copies ended in the same state in both halves.
+     - serious
+     - Each copy's wells are held at their start rail through a conductance of 1e3 S times rel^8, and a ``.dc`` sweep of rel from 1 to 0 at every step releases it, so that the start holds whatever the solver does. The bench prints the released value of every step, and the parser refuses a step that was not released. A run takes about twice as long.
+     - ``test_opposite_starts_reach_every_operating_point`` (the latch started the same way), ``tests/test_wells.py::test_start_conductances_must_be_released_at_every_step``.
+   * - 55
+     - The parser never read the V(A) column, so 26 rows at V_A = 0, rows that stopped at half the supply or a sweep at another supply passed, and the single-device ties fail only near the rails.
+     - moderate
+     - Step k must lie at k/25 of the condition's supply within 1 mV.
+     - ``test_parse_refuses_terminal_voltages_that_miss_the_sweep``
+   * - 56
+     - R_on was read as its magnitude, so B below A under the current forced from B to A, which means a wrong node or sense, passed.
+     - minor
+     - An R_on that is not positive is refused.
+     - ``test_parse_refuses_a_negative_on_resistance``
+   * - 57
+     - ``ngspice.run`` accepted a run in which ngspice selected no compatibility mode, for example an ngspice without spe or another start-up file, which reads the kit differently and draws another mismatch sample.
+     - minor
+     - Every run must report that it selected spe.
+     - ``test_run_refuses_a_run_in_another_compatibility_mode``
+
+Checks that held: the drain, gate, source and body of every tie and pass device, the gate loads of the decoder's output stages (the pass gates and three ties on each phase), the tie phases and the open copies' terminal B, one start of each copy at each rail, the pairing of every column and the worst picks in both orders, the limit itself, rows of other tags, cross starts (BN at GND with BP at VCC) giving the same solution within 15 pV, the switch and shunt at four more crossings of corner and temperature (largest 0.054 mV), the start-up files of the project and of sign-off both ending in spe, no rshunt or gshunt in either string deck, the up and down sweeps at tt (8.6e-6 LSB), the running total of the iteration counts, and the LSB of the sweeps (VCC/256 differs from V(H,L)/256 only by the 1 mOhm leads).

@@ -133,12 +133,12 @@ The wire effect is checked against the hand calculation of section 6.5 of the th
 Listed miss
 -----------
 
-The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.48e-4 in the ``make compare`` run below). At 5.5 V about 20 nA flows from VCC into the lower shunt zone (an operating point at code 0 gives 20.3 nA at -40 C and 20.3 nA at 27 C), which in normal operation leaves through L. With L open it leaves through the held tap, so R_HW comes out about 6 Ohm low at code 0, where the model and the normal-operation R_HL agree with ngspice to 2e-6. The case stays in tests/test_string.py as an expected failure (``test_ngspice_sum_holds_at_ff_res_low``) and does not fail CI. The model leaves this leakage out.
+The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.96e-4 in the ``make compare`` run below, 1.48e-4 in the earlier release). At 5.5 V about 27 nA flows from VCC into the string at code 0 (26.7 nA in an operating point of the same deck), most of it gate-induced drain leakage of the p devices of the 15 open wiper switches, whose n-wells and gates sit at VCC while their terminals lie near 0 V. In normal operation it leaves through L. With L open it leaves through the held tap, so R_HW comes out low at code 0, where the model and the normal-operation R_HL agree with ngspice to 2e-6. The current grew with the wiper switch's p width (288 um to 384 um), and the transmission-gate ties, which add a 1 um p device to each open switch, do not change the mechanism (string bench reference). The case stays in tests/test_string.py as an expected failure (``test_ngspice_sum_holds_at_ff_res_low``) and does not fail CI. The model leaves this leakage out.
 
 Predicted figures of the default block
 --------------------------------------
 
-The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on this release (the size step of ``make bench-model``) (wiper switch of 4 x 24 um n and 4 x 72 um p fingers, shunt of 21 x 24 um n and 21 x 72 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
+The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on this release (the size step of ``make compare``) (wiper switch of 4 x 32 um n and 4 x 96 um p fingers, shunt of 17 x 32 um n and 17 x 96 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -148,30 +148,30 @@ The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on
      - Predicted worst
      - Condition and code
    * - INL
-     - 0.038 LSB
+     - 0.035 LSB
      - sf, 85 C, 2.7 V, code 143
    * - DNL
-     - 0.059 LSB
+     - 0.054 LSB
      - ff_res_low, 85 C, 2.7 V, code 128 (the 127 to 128 carry)
    * - ZSE
-     - 0.132 LSB
+     - 0.122 LSB
      - ff_res_low, 85 C, 2.7 V
    * - FSE
-     - 0.133 LSB
+     - 0.124 LSB
      - ff_res_low, 85 C, 2.7 V
    * - R_W
-     - 51.3 Ohm
+     - 38.5 Ohm
      - ss_res_high, 85 C, 2.7 V, code 161
    * - R_HL
-     - 41.71 kOhm to 58.18 kOhm
-     - ff_res_low, -40 C, 5.5 V, code 112, and ss_res_high, 85 C, 2.7 V, code 160
+     - 41.71 kOhm to 58.17 kOhm
+     - ff_res_low, -40 C, 5.5 V, code 118, and ss_res_high, 85 C, 2.7 V, code 160
 
-ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The extracted switches are about 10 % above their schematic R_on (61.2 Ohm and 10.72 Ohm against 51.3 Ohm and 9.77 Ohm), which the model will take up with the extracted block.
+ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The extracted switches are above their schematic R_on (54.3 Ohm and 10.32 Ohm against 38.5 Ohm and 9.05 Ohm), which the model will take up with the extracted curves of the issue that follows.
 
 The model against ngspice
 -------------------------
 
-``make compare`` on the same build ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The R_HL column was computed afterwards from the same ngspice output files with the model of this release, which settles to 1 nV. The model's own sum stays under 1.1e-11 at the three conditions. The string holds 560 kit MOSFET instances (16 wiper switches of 12 and 8 shunts of 46) and 992 resistors.
+``make compare`` of this release ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The model's own sum stays under 1.1e-11 at the three conditions. The string holds 544 kit MOSFET instances (16 wiper switches of 14 and 8 shunts of 40, each with the transmission-gate ties of the cell reference) and 992 resistors.
 
 .. list-table::
    :header-rows: 1
@@ -184,24 +184,24 @@ The model against ngspice
      - worst (R_WL + R_HW - R_HL)/R_HL in ngspice
    * - tt, 27 C, 2.7 V
      - 0.0003 LSB at code 195
-     - 0.008 % at code 167
+     - 0.031 % at code 163
      - 9e-6 at code 239
-     - 0.973 LSB
-     - 5.2e-6 at code 128
+     - 0.975 LSB
+     - 4.8e-6 at code 16
    * - ss_res_high, 85 C, 2.7 V
-     - 0.0036 LSB at code 128
-     - 0.020 % at code 0
-     - 3.4e-5 at code 143
-     - 0.973 LSB
-     - 1.1e-5 at code 128
+     - 0.0039 LSB at code 128
+     - 0.044 % at code 228
+     - 3.5e-5 at code 143
+     - 0.975 LSB
+     - 9.9e-6 at code 128
    * - ff_res_low, -40 C, 5.5 V
-     - 0.0009 LSB at code 21
-     - 0.116 % at code 0
-     - 7e-6 at code 239
-     - 0.982 LSB
-     - 1.48e-4 at code 0 (listed miss above)
+     - 0.0012 LSB at code 20
+     - 0.153 % at code 0
+     - 7.5e-6 at code 255
+     - 0.984 LSB
+     - 1.96e-4 at code 0 (listed miss above)
 
-``make bench-model`` on this release, limited by taskset to two cores while two other string runs shared the machine, timed the model over 256 codes at all 30 conditions in 1.30 s (43.2 ms a condition) against 149.7 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (73.3 s for the normal and loaded sweeps, 74.4 s for the two part sweeps). The model is therefore about 3460 times faster for each condition. The release before the per-code folding took 104 ms a condition on the same bench, against 91.4 s for an ngspice run on a quieter machine.
+``make bench-model`` on the earlier release (single-device ties under ``ngbehavior=hs``), limited by taskset to two cores while two other string runs shared the machine, timed the model over 256 codes at all 30 conditions in 1.30 s (43.2 ms a condition) against 149.7 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (73.3 s for the normal and loaded sweeps, 74.4 s for the two part sweeps). The model is therefore about 3460 times faster for each condition. The release before the per-code folding took 104 ms a condition on the same bench, against 91.4 s for an ngspice run on a quieter machine.
 
 The other generators
 --------------------
@@ -218,27 +218,27 @@ The three invariants hold on every generator at tt, 2.7 V and 27 C. In the model
      - R_HL, largest difference
      - smallest V(W) step
      - worst sum residue, ngspice and model
-   * - ss6 (64 switches, 768 instances)
-     - 39 s
+   * - ss6 (64 switches, 896 instances)
+     - 11 s
      - 3e-5 LSB at code 50
-     - 0.025 % at code 0
-     - 6e-6 at code 0
+     - 0.031 % at code 44
+     - 8e-6 at code 0
      - 1.000 LSB
-     - 2.5e-6 and 3e-14
-   * - bw8 (16 shunts, 736 instances)
-     - 158 s
+     - 2.5e-6 and 1e-13
+   * - bw8 (16 shunts, 640 instances)
+     - 31 s
      - 0.0003 LSB at code 128
-     - 1e-8 at code 235
-     - 1.3e-5 at code 128
-     - 0.973 LSB
-     - 1.3e-5 and 1e-11
-   * - b44 long (560 instances)
-     - 106 s
-     - 0.0003 LSB at code 196
-     - 0.008 % at code 167
+     - 1e-8 at code 243
+     - 1.1e-5 at code 128
+     - 0.975 LSB
+     - 1.1e-5 and 9e-12
+   * - b44 long (544 instances)
+     - 20 s
+     - 0.0003 LSB at code 195
+     - 0.031 % at code 163
      - 9e-6 at code 239
-     - 0.974 LSB
-     - 5.2e-6 and 7e-12
+     - 0.976 LSB
+     - 4.7e-6 and 6e-12
 
 The long bulk blocks agree with ngspice as closely as the units do, so the resistor model carries the heads of a long device as the kit does. The CI tests repeat these runs with smaller shunts in the binary-weighted string (4 fingers) to keep the run short (``tests/test_arch.py``).
 

@@ -83,6 +83,8 @@ def header(corner, mismatch=False, seed=None):
 # the last solution instead of a fresh operating point, which halves the string's Newton iterations.
 # signoff/dpp.toml sets the same mode for sign-off's runs.
 SPICEINIT = "set num_threads=1\nset ngbehavior=spe\n"
+# what ngspice prints once it has read SPICEINIT
+MODE_NOTE = "Compatibility modes selected: spe"
 
 
 def run(deck, workdir):
@@ -100,6 +102,8 @@ def run(deck, workdir):
     (workdir / "run.out").write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} in {workdir}")
+    if MODE_NOTE not in text:
+        raise SimulationError(f"ngspice did not report the compatibility mode spe in {workdir}")
     for line in text.splitlines():
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "could not find a valid modelname" in line:
             raise SimulationError(f"ngspice reported '{line.strip()}' in {workdir}")

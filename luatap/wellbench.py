@@ -17,6 +17,9 @@ WELL_LIMIT_V = 0.01
 # with B at GND and at VCC (start low, start high), each as BN then BP
 COLUMNS = 14
 POINTS = 26
+VA_TOLERANCE = 1e-3
+# the start conductance is 1e3 S x rel^8, nothing at this rel
+RELEASED = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -52,9 +55,20 @@ def parse(text, cell, corner):
         raise BenchError(f"{cell} at {corner.name}: {error}") from None
     if len(rows) != POINTS:
         raise BenchError(f"{cell} at {corner.name}: {len(rows)} terminal voltages, expected {POINTS}")
-    for row in rows:
+    for k, row in enumerate(rows):
         if len(row) != COLUMNS or not all(math.isfinite(number) for number in row):
             raise BenchError(f"{cell} at {corner.name}: garbled row {row}")
+        expected = k / (POINTS - 1) * corner.vdd
+        if abs(row[0] - expected) > VA_TOLERANCE:
+            raise BenchError(f"{cell} at {corner.name}: V(A) of step {k} is {row[0]:g} V, not {expected:g} V")
+        if row[1] <= 0:
+            raise BenchError(f"{cell} at {corner.name}: R_on {row[1]:g} Ohm at V(A) {row[0]:g} V is not positive")
+    try:
+        released = ngspice.table(text, "released")
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{cell} at {corner.name}: {error}") from None
+    if len(released) != POINTS or any(len(row) != 1 or not abs(row[0]) <= RELEASED for row in released):
+        raise BenchError(f"{cell} at {corner.name}: the start conductances were not released at every step")
     on = [row[2:6] for row in rows]
     off = [row[6:14] for row in rows]
     # each copy pair as (start low, start high) for BN and for BP
@@ -99,7 +113,7 @@ def check(results, limit=WELL_LIMIT_V):
 
 def report(results, worst, limit=WELL_LIMIT_V):
     lines = ["# Switch wells", "", "benches/switch_wells.sp on the schematic cells, V_A from GND to VCC in 25 steps, "
-             "each well started at GND and at VCC.", "",
+             "each well started at GND and at VCC through a conductance released in a sweep.", "",
              "| Cell and condition | R_on max (Ohm) | closed BN-A (mV) | closed BP-A (mV) | open BN-GND (mV) | "
              "open BP-VCC (mV) | two starts BN (mV) | two starts BP (mV) |", "|---|---|---|---|---|---|---|---|"]
     for r in results:

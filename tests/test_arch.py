@@ -60,10 +60,11 @@ def test_ideal_binary_weighted_string_is_256_units_and_the_last_code_sits_one_ls
 
 def test_binary_weighted_dnl_at_the_carry_from_the_closed_shunt_change():
     """DNL at 127 to 128 in closed form, where the lower chain goes from one closed shunt to seven."""
-    ron = 40.0
+    # a 40 Ohm shunt, small against the unit, where the first-order form holds
+    shunt = 40.0
+    ron = shunt * BW_SHUNT.wn / WIPER.wn
     string = arch.bw_string(8, 1.0)
     result = model.solve(network(string, BW_SHUNT), TT, flat(ron))
-    shunt = ron * WIPER.wn / BW_SHUNT.wn
     unit = r0(resistor.Condition(TT.res, TT.process, TT.temp))
 
     def chain(code):

@@ -42,12 +42,12 @@ def test_decoder_estimate_against_its_gate_count():
 
 
 def test_switch_area_runs_through_both_drawn_cells(areas):
-    assert areas.switch(WIPER) == pytest.approx(1400.2182)
-    assert areas.switch(SHUNT) == pytest.approx(3520.278)
-    middle = SwitchSize(n_width=24.0, n_fingers=12, p_width=72.0, p_fingers=12)
-    assert areas.switch(middle) == pytest.approx(1400.2182 + 8 * (3520.278 - 1400.2182) / 17)
+    assert areas.switch(WIPER) == pytest.approx(1857.5554)
+    assert areas.switch(SHUNT) == pytest.approx(4008.2988)
+    middle = SwitchSize(n_width=32.0, n_fingers=10, p_width=96.0, p_fingers=10)
+    assert areas.switch(middle) == pytest.approx(1857.5554 + 6 * (4008.2988 - 1857.5554) / 13)
     # the same total width in other fingers gives the same estimate
-    other = SwitchSize(n_width=24.0, n_fingers=12, p_width=96.0, p_fingers=9)
+    other = SwitchSize(n_width=24.0, n_fingers=10, p_width=80.0, p_fingers=13)
     assert areas.switch(other) == pytest.approx(areas.switch(middle))
 
 
@@ -181,7 +181,7 @@ def test_each_candidate_takes_the_shunt_of_its_own_budget(budget):
     bw = rank.candidate(SPEC, "BW", "BW", 0, False, WIPER, SHUNT, UNIT, r0, shunt_budget)
     target = size.budget(SPEC, r0, 8).shunt_ron_ohm
     assert bw.shunt_target_ohm == target
-    assert bw.shunt.n_fingers == math.ceil(SHUNT.wn * shunt_budget / target / 24.0)
+    assert bw.shunt.n_fingers == math.ceil(SHUNT.wn * shunt_budget / target / size.FINGER_WIDTH)
     assert bw.wiper is None
     ss = rank.candidate(SPEC, "SS", "SS", 8, False, WIPER, SHUNT, UNIT, r0, shunt_budget)
     assert ss.shunt is None and ss.wiper == WIPER

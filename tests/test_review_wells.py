@@ -33,7 +33,9 @@ x2 qb q vcc rvinv
 .ends rvlatch
 xrvlo vcc rvlatch
 xrvhi vcc rvlatch
-.nodeset v(xrvlo.q)=0 v(xrvlo.qb)={vdd} v(xrvhi.q)={vdd} v(xrvhi.qb)=0
+* started as the bench starts the wells
+bstart_rvlo xrvlo.q 0 i = 1e3 * pwr(v(rel), 8) * v(xrvlo.q)
+bstart_rvhi xrvhi.q 0 i = 1e3 * pwr(v(rel), 8) * (v(xrvhi.q) - {vdd})
 """
 
 
@@ -42,7 +44,9 @@ def rows_of(vdd=2.7, count=wellbench.POINTS):
 
 
 def row_text(rows):
-    return "\n".join("wells " + " ".join(f"{number:.6g}" for number in row) for row in rows) + "\n"
+    """The rows of a run, each step with its released start conductance."""
+    wells = "\n".join("wells " + " ".join(f"{number:.6g}" for number in row) for row in rows)
+    return wells + "\n" + "released 0\n" * len(rows)
 
 
 def fake_ngspice(folder, printed):
@@ -61,7 +65,7 @@ def test_opposite_starts_reach_every_operating_point(tmp_path):
     bench = wellbench.BENCH.read_text()
     assert bench.count("\n.control") == 1 and bench.count('  echo "wells') == 1
     bench = bench.replace("\n.control", LATCH + "\n.control")
-    bench = bench.replace('  echo "wells', '  let rvlo = v(xrvlo.q)\n  let rvhi = v(xrvhi.q)\n'
+    bench = bench.replace('  echo "wells', '  let rvlo = v(xrvlo.q)[last]\n  let rvhi = v(xrvhi.q)[last]\n'
                                            '  echo "latch $&rvlo $&rvhi"\n  echo "wells')
     deck = tmp_path / "bench.sp"
     deck.write_text(bench)
@@ -75,11 +79,12 @@ def test_opposite_starts_reach_every_operating_point(tmp_path):
                       f"({text.count('Starting dynamic gmin stepping')} dynamic gmin steppings)")
 
 
-def test_bench_gives_each_copy_opposite_node_sets():
+def test_bench_gives_each_copy_opposite_starts():
     """Held: each copy starts both wells at GND (lo) or at VCC (hi), every copy once."""
     text = wellbench.BENCH.read_text()
-    starts = dict(re.findall(r"v\((\w+\.b[np])\)=(\S+)", " ".join(line for line in text.splitlines()
-                                                                   if line.startswith(".nodeset"))))
+    lines = [line.split() for line in text.splitlines() if line.startswith("bstart_")]
+    starts = {words[1]: ("{vdd}" if "{vdd})" in words else "0") for words in lines}
+    assert len(starts) == len(lines)
     copies = ("xonlo", "xonhi", "xofflo0", "xoffhi0", "xofflo1", "xoffhi1")
     assert sorted(starts) == sorted(f"{copy}.{well}" for copy in copies for well in ("bn", "bp"))
     for node, value in starts.items():

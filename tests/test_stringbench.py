@@ -192,7 +192,8 @@ def test_wiper_ends_within_half_an_lsb(string_runs):
 def test_string_and_wiper_resistance_in_range(string_runs):
     figures = string_runs["tt"]
     assert np.all((figures.rhl > 40e3) & (figures.rhl < 60e3))
-    assert np.all((figures.rw > 20.0) & (figures.rw < 100.0))
+    # the 4 x 32 um wiper switch spans 19 Ohm to 33 Ohm at tt, 2.7 V
+    assert np.all((figures.rw > 15.0) & (figures.rw < 50.0))
 
 
 def test_parts_add_up_to_the_string(string_runs):

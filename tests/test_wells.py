@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases" / "wells"
 SWITCH = SwitchSize(n_width=32.0, n_fingers=3, p_width=96.0, p_fingers=3)
 # where the review found the single-device ties let both wells of a closed switch float
 HOT_SLOW = ngspice.Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
+TT = ngspice.Corner("tt", "tt", 2.7, 27.0)
 
 
 def result(**figures):
@@ -24,7 +25,9 @@ def result(**figures):
 
 
 def row_text(rows):
-    return "\n".join("wells " + " ".join(f"{number:g}" for number in row) for row in rows) + "\n"
+    """The rows of a run, each step with its released start conductance."""
+    wells = "\n".join("wells " + " ".join(f"{number:g}" for number in row) for row in rows)
+    return wells + "\n" + "released 0\n" * len(rows)
 
 
 def rows_of(count=wellbench.POINTS):
@@ -52,7 +55,7 @@ def test_check_refuses_nothing_and_not_a_number():
 
 
 def test_parse_reads_a_recorded_run():
-    found = wellbench.parse((CASES / "switch_tt_27_2v7.out").read_text(), "dpp_switch", HOT_SLOW)
+    found = wellbench.parse((CASES / "switch_tt_27_2v7.out").read_text(), "dpp_switch", TT)
     assert 30 < found.ron_max_ohm < 60
     assert all(0 <= getattr(found, name) < wellbench.WELL_LIMIT_V for name in wellbench.WellResult.DISTANCES)
 
@@ -77,6 +80,17 @@ def test_parse_pairs_the_two_starts():
 def test_garbled_output_fails(broken):
     with pytest.raises((wellbench.BenchError, ngspice.SimulationError)):
         wellbench.parse(broken, "dpp_switch", HOT_SLOW)
+
+
+def test_start_conductances_must_be_released_at_every_step():
+    text = row_text(rows_of())
+    wellbench.parse(text, "dpp_switch", HOT_SLOW)
+    with pytest.raises(wellbench.BenchError, match="released"):
+        wellbench.parse(text.replace("released 0\n", "released 0.25\n", 1), "dpp_switch", HOT_SLOW)
+    with pytest.raises(wellbench.BenchError, match="released"):
+        wellbench.parse(text.replace("released 0\n", "", 1), "dpp_switch", HOT_SLOW)
+    with pytest.raises(wellbench.BenchError, match="released"):
+        wellbench.parse(text.replace("released 0\n", ""), "dpp_switch", HOT_SLOW)
 
 
 def test_run_without_a_size_report_fails(tmp_path):
