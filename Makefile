@@ -59,6 +59,7 @@ signoff: layout
 crossings: extract
 	$(PYTHON) -m luatap.crossings $(SPEC) --build $(BUILD) --jobs $(JOBS)
 	$(PYTHON) -m luatap.decoderbench $(SPEC) --build $(BUILD) --jobs $(JOBS) --crossings
+	$(PYTHON) -m luatap.wellbench $(SPEC) --build $(BUILD) --jobs $(JOBS) --crossings
 
 predict: size
 	$(LUATAP) predict $(SPEC) --jobs $(JOBS)

@@ -31,18 +31,18 @@ voff_offb off_offb 0 dc 0
 * opposite starting states of the wells: each well held at its start rail through a conductance that
 * the .dc sweep of rel releases, so that the start holds also where an operating point steps gmin
 vrel rel 0 dc 1
-bstart_onlo_bn xonlo.bn 0 i = 1e3 * pwr(v(rel), 8) * v(xonlo.bn)
-bstart_onlo_bp xonlo.bp 0 i = 1e3 * pwr(v(rel), 8) * v(xonlo.bp)
-bstart_onhi_bn xonhi.bn 0 i = 1e3 * pwr(v(rel), 8) * (v(xonhi.bn) - {vdd})
-bstart_onhi_bp xonhi.bp 0 i = 1e3 * pwr(v(rel), 8) * (v(xonhi.bp) - {vdd})
-bstart_offlo0_bn xofflo0.bn 0 i = 1e3 * pwr(v(rel), 8) * v(xofflo0.bn)
-bstart_offlo0_bp xofflo0.bp 0 i = 1e3 * pwr(v(rel), 8) * v(xofflo0.bp)
-bstart_offhi0_bn xoffhi0.bn 0 i = 1e3 * pwr(v(rel), 8) * (v(xoffhi0.bn) - {vdd})
-bstart_offhi0_bp xoffhi0.bp 0 i = 1e3 * pwr(v(rel), 8) * (v(xoffhi0.bp) - {vdd})
-bstart_offlo1_bn xofflo1.bn 0 i = 1e3 * pwr(v(rel), 8) * v(xofflo1.bn)
-bstart_offlo1_bp xofflo1.bp 0 i = 1e3 * pwr(v(rel), 8) * v(xofflo1.bp)
-bstart_offhi1_bn xoffhi1.bn 0 i = 1e3 * pwr(v(rel), 8) * (v(xoffhi1.bn) - {vdd})
-bstart_offhi1_bp xoffhi1.bp 0 i = 1e3 * pwr(v(rel), 8) * (v(xoffhi1.bp) - {vdd})
+bstart_onlo_bn xonlo.bn 0 i = pwr(v(rel), 8) * v(xonlo.bn)
+bstart_onlo_bp xonlo.bp 0 i = pwr(v(rel), 8) * v(xonlo.bp)
+bstart_onhi_bn xonhi.bn 0 i = pwr(v(rel), 8) * (v(xonhi.bn) - {vdd})
+bstart_onhi_bp xonhi.bp 0 i = pwr(v(rel), 8) * (v(xonhi.bp) - {vdd})
+bstart_offlo0_bn xofflo0.bn 0 i = pwr(v(rel), 8) * v(xofflo0.bn)
+bstart_offlo0_bp xofflo0.bp 0 i = pwr(v(rel), 8) * v(xofflo0.bp)
+bstart_offhi0_bn xoffhi0.bn 0 i = pwr(v(rel), 8) * (v(xoffhi0.bn) - {vdd})
+bstart_offhi0_bp xoffhi0.bp 0 i = pwr(v(rel), 8) * (v(xoffhi0.bp) - {vdd})
+bstart_offlo1_bn xofflo1.bn 0 i = pwr(v(rel), 8) * v(xofflo1.bn)
+bstart_offlo1_bp xofflo1.bp 0 i = pwr(v(rel), 8) * v(xofflo1.bp)
+bstart_offhi1_bn xoffhi1.bn 0 i = pwr(v(rel), 8) * (v(xoffhi1.bn) - {vdd})
+bstart_offhi1_bp xoffhi1.bp 0 i = pwr(v(rel), 8) * (v(xoffhi1.bp) - {vdd})
 
 .option reltol=1e-6
 

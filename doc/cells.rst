@@ -72,7 +72,7 @@ In steady state OFF equals ONB and OFFB equals ON. In the block the bulk-tie pha
 Well bench
 ~~~~~~~~~~
 
-benches/switch_wells.sp checks that both wells are held in every state. ``make wells`` runs it with ``luatap.wellbench`` on the schematic of the sized switch and of the sized shunt, each at the 30 characterisation conditions, and writes BUILD/wells/report.md. The bench steps V_A from GND to VCC in 25 steps and solves a fresh operating point at every step. It holds two closed copies with 10 uA forced from B to A and four open copies, two with B at GND and two with B at VCC, with the ties on the gate phases as the decoder drives them. One copy of each pair starts with both wells at GND and the other with both at VCC (``.nodeset``), and the bench runs at reltol 1e-6, so that the Newton tolerance stays well under the figures.
+benches/switch_wells.sp checks that both wells are held in every state. ``make wells`` runs it with ``luatap.wellbench`` on the schematic of the sized switch and of the sized shunt, each at the 30 characterisation conditions, and writes BUILD/wells/report.md. The bench steps V_A from GND to VCC in 25 steps. It holds two closed copies with 10 uA forced from B to A and four open copies, two with B at GND and two with B at VCC, with the ties on the gate phases as the decoder drives them. One copy of each pair starts with both wells at GND and the other with both at VCC. Each well is tied to its start rail through a conductance of 1 S times rel^8, and at every step a ``.dc`` sweep of rel from 1 to 0 releases it, so that the start holds even where an operating point falls back to gmin stepping, which starts every node from 0 V. The bench runs at reltol 1e-6, so that the Newton tolerance stays well under the figures.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ benches/switch_wells.sp checks that both wells are held in every state. ``make w
    * - ``start_bn_v``, ``start_bp_v``
      - largest difference of each well between the two starts, closed and open
 
-The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, and a missing run. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check.
+The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, a step whose V_A is not k/25 of the supply, an R_on that is not positive, a step whose start conductance was not released, and a call without runs. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check. ``make crossings`` runs the same bench outside CI at the six crossings of transistor and resistor corners of the switch, where the largest figure was 0.050 mV (open BP of the shunt at ff with high resistors, 85 C, 5.5 V, ``make crossings`` of this release).
 
 .. list-table:: Well bench (``make wells`` of this release, sized switch and shunt, 60 runs)
    :header-rows: 1
@@ -98,8 +98,8 @@ The check refuses any of these figures over 10 mV, a run with a row missing, gar
      - 0.0069 mV
      - dpp_shunt at sf, 85 C, 5.5 V
    * - closed, BP from A
-     - 0.0022 mV
-     - dpp_switch at tt, 85 C, 2.7 V
+     - 0.0035 mV
+     - dpp_shunt at sf, 27 C, 5.5 V
    * - open, BN from GND
      - 0.053 mV
      - dpp_shunt at sf, 85 C, 5.5 V
@@ -107,11 +107,11 @@ The check refuses any of these figures over 10 mV, a run with a row missing, gar
      - 0.054 mV
      - dpp_shunt at sf, 85 C, 5.5 V
    * - two starts, BN
-     - 0.0009 mV
-     - dpp_switch at sf, 85 C, 2.7 V
+     - 0.0032 mV
+     - dpp_switch at fs, 27 C, 5.5 V
    * - two starts, BP
-     - 0.0034 mV
-     - dpp_switch at fs, 85 C, 2.7 V
+     - 0.0035 mV
+     - dpp_shunt at sf, 27 C, 5.5 V
    * - single-device ties (planted), closed, BN from A and BP from A
      - 115 mV and 173 mV
      - 3 x 32 um switch at ss_res_high, 85 C, 2.7 V (``tests/test_wells.py``)
@@ -368,7 +368,7 @@ Every code bit has an input inverter. The wiper phases come from two 2-to-4 pred
 
 A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 752 of its 800 with the string's 544.
 
-The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.83 V at sf, 85 C, 5.5 V (``make decoder`` of this release). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um, about 2.5 pF, into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to 6.35 V, 0.85 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.82 V, and shunt output stages 4, 16 and 64 times narrower gave 0.75 V, 0.93 V and 0.84 V at that condition while the gap of the pairs fell to 0.1 ns and then turned into an overlap. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
+The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.83 V at sf, 85 C, 5.5 V (``make decoder`` of this release). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um, about 2.5 pF, into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to as much as 6.42 V, 0.92 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.83 V, and shunt output stages 4, 16 and 64 times narrower gave 0.74 V, 0.85 V and 0.83 V at that condition while the gap of the pairs fell to 0.02 ns and then turned into an overlap (doc/studies/opening_shunt.py, schematic decoder without wiring capacitance for the narrower stages). Every tie of the shunt 4 um, 16 um and 64 um wide gave 0.60 V, 0.59 V and 0.68 V (same study), so a stronger VCC tie lowers the well's own junction but leaves the string nodes over VCC. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
 
 Sizing
 ~~~~~~

@@ -396,7 +396,7 @@ A fault hunt on the transmission-gate ties, the well bench, its own check, the u
    * - 54
      - The two starts of the well bench were set by ``.nodeset`` alone. At 16 of the 26 steps (V_A from 0 to 0.97 V and from 2.16 V to 2.7 V at ss_res_high, 85 C, 2.7 V) the operating point fell back to gmin stepping, which starts every node from 0 V, so a latch given opposite node sets beside the copies ended in the same state in both halves.
      - serious
-     - Each copy's wells are held at their start rail through a conductance of 1e3 S times rel^8, and a ``.dc`` sweep of rel from 1 to 0 at every step releases it, so that the start holds whatever the solver does. The bench prints the released value of every step, and the parser refuses a step that was not released. A run takes about twice as long.
+     - Each copy's wells are held at their start rail through a conductance of 1 S times rel^8, and a ``.dc`` sweep of rel from 1 to 0 at every step releases it, so that the start holds whatever the solver does. The bench prints the released value of every step, and the parser refuses a step that was not released. A run takes 2 s to 10 s.
      - ``test_opposite_starts_reach_every_operating_point`` (the latch started the same way), ``tests/test_wells.py::test_start_conductances_must_be_released_at_every_step``.
    * - 55
      - The parser never read the V(A) column, so 26 rows at V_A = 0, rows that stopped at half the supply or a sweep at another supply passed, and the single-device ties fail only near the rails.

@@ -39,9 +39,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - one upward and one downward sweep of normal operation on the same string
      - 9.7 s at tt, 27 C, 2.7 V (10.0 a code), 9.4 s at ss_res_high, 85 C, 2.7 V (9.0), 30.5 s at ff_res_low, -40 C, 5.5 V (34.5)
      - ``luatap.stringbench.directions``, two runs at a time
-   * - well bench, sized switch and shunt at 30 conditions each (60 runs, 26 operating points of six copies a run)
-     - 1 min 52 s, about 1 s a switch run and 5 s to 30 s a shunt run
-     - ``make wells`` of this release, ``JOBS=4``
+   * - well bench, sized switch and shunt at 30 conditions each (60 runs, 26 steps of six copies a run, each step a sweep of five points)
+     - 1 min 28 s (5 min 25 s of processor time), 2 s to 4 s a switch run and 4 s to 10 s a shunt run
+     - ``luatap.wellbench`` as ``make wells`` runs it, ``JOBS=4`` on 4 cores
    * - wiper-voltage model, 256 codes at all 30 conditions, all four solutions
      - 1.30 s (43.2 ms a condition), 3.1 s (104 ms) before the per-code folding
      - ``make bench-model`` of this release and of the one before

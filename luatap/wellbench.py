@@ -18,7 +18,7 @@ WELL_LIMIT_V = 0.01
 COLUMNS = 14
 POINTS = 26
 VA_TOLERANCE = 1e-3
-# the start conductance is 1e3 S x rel^8, nothing at this rel
+# the start conductance is 1 S x rel^8, nothing at this rel
 RELEASED = 1e-3
 
 
@@ -124,20 +124,28 @@ def report(results, worst, limit=WELL_LIMIT_V):
     return "\n".join(lines) + "\n"
 
 
-def run(spec, build, jobs):
+def run(spec, build, jobs, crossings=False):
+    """Both cells at every condition of the specification, or with crossings at the crossing conditions of the
+    switch."""
     build = Path(build)
-    workdir = build / "wells"
-    (workdir / "report.md").unlink(missing_ok=True)
+    workdir, name = build / "wells", "report.md"
+    conditions = spec_conditions(spec)
+    if crossings:
+        from .crossings import switch_crossings
+
+        workdir, name, conditions = workdir / "crossings", "crossings.md", switch_crossings(spec)
+    # a run that stops anywhere must leave no report of an earlier pass
+    (workdir / name).unlink(missing_ok=True)
     switch, shunt, _ = size.read_report(build / "size" / f"{spec.block.name}.json")
     # each cell's schematic under the bench's subcircuit name, so that the bench reaches its wells by name
     netlists = {SWITCH_CELL: render(BENCH_CELL, size=switch), SHUNT_CELL: render(BENCH_CELL, size=shunt)}
-    jobs_list = [(cell, corner) for cell in netlists for corner in spec_conditions(spec)]
+    jobs_list = [(cell, corner) for cell in netlists for corner in conditions]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda job: run_one(netlists[job[0]], job[0], job[1], workdir), jobs_list))
     worst = check(results)
     text = report(results, worst)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "report.md").write_text(text)
+    (workdir / name).write_text(text)
     return text
 
 
@@ -146,12 +154,14 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--crossings", action="store_true",
+                        help="run the bench at the crossing conditions of the switch, outside CI")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         print(f"luatap.wellbench: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
         return 2
     try:
-        text = run(specification.load(args.spec), args.build, args.jobs)
+        text = run(specification.load(args.spec), args.build, args.jobs, args.crossings)
     except specification.SpecError as error:
         print(f"luatap.wellbench: {error}", file=sys.stderr)
         return 2

@@ -34,8 +34,8 @@ x2 qb q vcc rvinv
 xrvlo vcc rvlatch
 xrvhi vcc rvlatch
 * started as the bench starts the wells
-bstart_rvlo xrvlo.q 0 i = 1e3 * pwr(v(rel), 8) * v(xrvlo.q)
-bstart_rvhi xrvhi.q 0 i = 1e3 * pwr(v(rel), 8) * (v(xrvhi.q) - {vdd})
+bstart_rvlo xrvlo.q 0 i = pwr(v(rel), 8) * v(xrvlo.q)
+bstart_rvhi xrvhi.q 0 i = pwr(v(rel), 8) * (v(xrvhi.q) - {vdd})
 """
 
 

@@ -166,3 +166,21 @@ def test_floating_well_read_again_from_one_operating_point(tmp_path):
     assert found[3] == pytest.approx(figures["bp_minus_a"][-1], abs=1e-3)
     # the n tie is off with A at VCC, so BN sits below A, and BP, tied through the p device, at A
     assert found[2] < -0.05 and abs(found[3]) < 1e-3
+
+
+def test_crossings_run_at_the_crossing_conditions_and_report_apart(tmp_path, monkeypatch):
+    from luatap import crossings, size as sizing, spec as specification
+
+    loaded = specification.load(ROOT / "specs" / "dpp_50k.toml")
+    monkeypatch.setattr(sizing, "read_report", lambda path: (SWITCH, SWITCH, None))
+    seen = []
+
+    def fake(netlist, cell, corner, workdir):
+        seen.append(corner)
+        return wellbench.WellResult(cell, corner, 40.0, *[1e-6] * len(wellbench.WellResult.DISTANCES))
+
+    monkeypatch.setattr(wellbench, "run_one", fake)
+    wellbench.run(loaded, tmp_path, 1, crossings=True)
+    assert set(seen) == set(crossings.switch_crossings(loaded)) and len(seen) == 2 * len(set(seen))
+    assert (tmp_path / "wells" / "crossings" / "crossings.md").is_file()
+    assert not (tmp_path / "wells" / "report.md").exists()

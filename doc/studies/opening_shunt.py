@@ -54,6 +54,18 @@ def narrower(outdir, switch, shunt, unit, scale):
             f"({max(result.junctions, key=result.junctions.get)})")
 
 
+def wider_ties(outdir, switch, shunt, unit, width):
+    """The step bench on the schematic decoder without wiring, every tie of the shunt width um wide."""
+    wide = dataclasses.replace(shunt, tie_width=width)
+    cells = [netlist.render_decoder(decoder.for_spec(SPEC, switch, wide))] + decoderbench.string_cells(
+        SPEC, switch, wide, unit)
+    text = ngspice.run(decoderbench.deck(decoderbench.STEP_BENCH, COLD_HIGH, cells, NO_WIRING),
+                       Path(outdir) / f"ties_{width:g}")
+    result = decoderbench.parse_step(text, COLD_HIGH)
+    return (f"shunt ties {width:g} um wide: least gap {result.nonoverlap_min_s * 1e9:.2f} ns, junction "
+            f"{result.junction_v:.3f} V ({max(result.junctions, key=result.junctions.get)})")
+
+
 def main(outdir):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
@@ -61,6 +73,7 @@ def main(outdir):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(trace, outdir, switch, shunt, unit)]
         jobs += [pool.submit(narrower, outdir, switch, shunt, unit, scale) for scale in (1, 4, 16, 64)]
+        jobs += [pool.submit(wider_ties, outdir, switch, shunt, unit, width) for width in (4.0, 16.0, 64.0)]
         lines = [job.result() for job in jobs]
     (outdir / "opening_shunt.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s, most of it five ngspice runs of the string schematic, and a second `make` returned at once. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 21 s on two cores. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -31,7 +31,7 @@ make test
 | decoder | the decoder's static bench at 30 conditions and its step bench on the b44 string at 20 conditions, on the extracted decoder, with their own check; report in BUILD/decoder/report.md, and a non-zero exit on a wrong output, a quiescent current over half of `targets.iq_a` or a shunt pair whose phases overlap (doc/cells.rst) |
 | string-decoder | the schematic b44 string driven by the schematic decoder through one 256-code sweep at tt, timed (outside CI) |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
-| crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners, and BUILD/decoder/crossings/crossings.md, both decoder benches at the same crossings (outside CI) |
+| crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners, BUILD/decoder/crossings/crossings.md, both decoder benches at the same crossings, and BUILD/wells/crossings/crossings.md, the well bench there (outside CI) |
 | predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv |
 | rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst; about 40 s after `make` (8 cores). `luatap rank SPEC` without `--out` writes doc/ranking.rst, the committed ranking of the default specification. It gates nothing |
 | compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
@@ -44,6 +44,8 @@ Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli
 signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build=FOLDER` is given. The make targets pass BUILD this way.
 
 ## What `luatap size` prints
+
+The size step of `make` on the default specification printed the lines below on this release. Each switch is 4 x 32 um or 17 x 32 um of n fingers beside as many 96 um p fingers, with the transmission-gate well ties of the cell reference.
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
