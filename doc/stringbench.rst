@@ -78,7 +78,7 @@ Newton stops once every node moves by less than reltol of its voltage plus vntol
      - 1.1e-5 LSB at code 166
      - 1.1e-3 LSB at code 154
 
-The figures come from ``luatap.stringbench.directions`` at each condition with the bench's options and with reltol 1e-5, two runs at a time. At reltol 1e-5 the two sweeps differ by up to 15 uV, within the 28 uV that Newton allows at 2.7 V, and by under 1e-6 LSB at most codes. The difference falls as reltol and vntol are tightened together, and the bench's options cost about 4 % more iterations than reltol 1e-5 (10.0 against 9.6 a code at tt, 2.7 V). The wells of the closed switches, which floated with the single-device ties and let run 2 settle in states that broke R_WL + R_HW = R_HL below reltol 1e-4 in the earlier release, are now held (cell reference), and the sum holds within 1e-5 at tt and ss_res_high at the bench's options. The reltol 1e-5 case stands as a listed miss in tests/test_string.py, because the review asked for the agreement at that tolerance.
+The figures come from ``.venv/bin/python doc/studies/sweep_directions.py OUTDIR``, which runs ``luatap.stringbench.directions`` at each condition with the bench's options and with reltol 1e-5, two runs at a time, in about a minute. At reltol 1e-5 the two sweeps differ by up to 15 uV, within the 28 uV that Newton allows at 2.7 V, and by under 1e-6 LSB at most codes. The difference falls as reltol and vntol are tightened together, and the bench's options cost about 4 % more iterations than reltol 1e-5 (10.0 against 9.6 a code at tt, 2.7 V). The wells of the closed switches, which floated with the single-device ties and let run 2 settle in states that broke R_WL + R_HW = R_HL below reltol 1e-4 in the earlier release, are now held (cell reference), and the sum holds within 1e-5 at tt and ss_res_high at the bench's options. The reltol 1e-5 case stands as a listed miss in tests/test_string.py, because the review asked for the agreement at that tolerance.
 
 The sum leaves a larger residue at the high supply. At ff_res_low, 5.5 V and -40 C it misses 1e-4 at code 0 (1.96e-4, ``make compare`` of this release, 1.48e-4 in the earlier release with 4 x 72 um of wiper p fingers). An operating point of the same deck at code 0 draws 26.7 nA from VCC, and the current into L exceeds the current from H by 25.8 nA. The review's probe put about 92 % of that current in the gate-induced drain leakage of the p devices of the 15 open wiper switches, whose n-wells and gates sit at VCC while their terminals lie near 0 V. In normal operation the current leaves through L. With L open it leaves through the held tap instead, so the current read at the drive is that much larger and R_HW comes out low. The current grew from about 20 nA to 26.7 nA as the wiper switch's p width went from 288 um to 384 um. The transmission-gate ties do not change the mechanism, because the p device that they add to each open switch is 1 um wide and shares its gate and n-well with the pass devices. The sum is therefore held at tt only, and the ff_res_low case stands as a listed miss in tests/test_string.py.
 

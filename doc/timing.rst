@@ -37,8 +37,8 @@ The table gives the measured wall time of each run of this release. The run budg
      - 20 s at tt, 27 C, 2.7 V (10.9 Newton iterations a code over the four sweeps), 19 s at ss_res_high, 85 C, 2.7 V (9.9), 56 s at ff_res_low, -40 C, 5.5 V (32.3)
      - ``make compare`` of this release, two runs at a time on 4 cores
    * - one upward and one downward sweep of normal operation on the same string
-     - 9.7 s at tt, 27 C, 2.7 V (10.0 a code), 9.4 s at ss_res_high, 85 C, 2.7 V (9.0), 30.5 s at ff_res_low, -40 C, 5.5 V (34.5)
-     - ``luatap.stringbench.directions``, two runs at a time
+     - 14.9 s at tt, 27 C, 2.7 V (10.0 a code), 9.8 s at ss_res_high, 85 C, 2.7 V (9.0), 27.3 s at ff_res_low, -40 C, 5.5 V (34.5)
+     - doc/studies/sweep_directions.py, two runs at a time on 2 cores beside a CI run
    * - well bench, sized switch and shunt at 30 conditions each (60 runs, 26 steps of six copies a run, each step a sweep of five points)
      - 1 min 28 s (5 min 25 s of processor time), 2 s to 4 s a switch run and 4 s to 10 s a shunt run
      - ``luatap.wellbench`` as ``make wells`` runs it, ``JOBS=4`` on 4 cores
@@ -108,8 +108,8 @@ The figures above set the budget that the block's benches start from. Every CI r
      - 19.4 s (about 21 iterations a code)
      - not measured
    * - string with ideal phase sources, this release
-     - about 4.8 s (10.0 a code)
-     - about 15 s (32 to 38 a code)
+     - about 5 s to 7 s (10.0 a code)
+     - about 14 s (32 to 38 a code)
    * - string driven by the decoder, this release
      - 19 s to 22 s (35.4 a code)
      - 32.6 s (57.3 a code)
