@@ -84,6 +84,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
      - 66 s (2 cores)
      - the CI run below
+   * - the whole of .ci/run from a clean clone with the well bench (install, sizing with layout passes, layouts, ``make wells``, ``make decoder``, the tests, the ranking, ``signoff run``)
+     - 15 min 20 s, of which 2 min 28 s for ``make wells``, 4 min 9 s for ``make decoder`` with its extraction and 4 min 6 s for the tests (694 and three expected failures)
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the wells issue's last code commit
    * - the whole of .ci/run from a clean clone with the decoder (install, sizing with layout passes, layouts, ``make decoder``, the tests, the ranking, ``signoff run``)
      - 18 min 48 s, of which 5 min 18 s for the tests (611 and two expected failures)
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the decoder
@@ -114,4 +117,4 @@ The figures above set the budget that the block's benches start from. Every CI r
      - 19 s to 22 s (35.4 a code)
      - 32.6 s (57.3 a code)
 
-On schematic cells the block's 165 sweeps come to about 150 x 20 s + 15 x 33 s, 58 core-minutes, or 29 minutes on the two cores of CI, against about 18 minutes for the rest of .ci/run. The extracted block adds its wiring, which made each Newton iteration of the decoder ten times slower with a full resistance and capacitance extraction (table above). The string alone takes 10 iterations a code at 2.7 V, 25 % over the aim of 8, and about four times the aim at 5.5 V. The decoder adds about 25 iterations a code at 2.7 V, so the block issue must time its bench on the extracted block before it adds the mismatch and fault runs, and bring the decoder's share down (its feedback loops and thresholds) where the total passes 60 minutes. The string bench's own analysis of the iterations is in the string bench reference.
+On schematic cells the block's 165 sweeps come to about 150 x 20 s + 15 x 33 s, 58 core-minutes, or 29 minutes on the two cores of CI, against about 15 minutes for the rest of .ci/run. The extracted block adds its wiring, which made each Newton iteration of the decoder ten times slower with a full resistance and capacitance extraction (table above). The string alone takes 10 iterations a code at 2.7 V, 25 % over the aim of 8, and about four times the aim at 5.5 V. The decoder adds about 25 iterations a code at 2.7 V, so the block issue must time its bench on the extracted block before it adds the mismatch and fault runs, and bring the decoder's share down (its feedback loops and thresholds) where the total passes 60 minutes. The string bench's own analysis of the iterations is in the string bench reference.
