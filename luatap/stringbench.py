@@ -61,8 +61,9 @@ def deck(string, switch, shunt, unit, corner, options=None, long=None, template=
         hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=run1, run2=run2)
 
 
-def read_table(path, columns, codes):
-    """Columns of one output file by name, one row per code in code order."""
+def read_table(path, columns, codes, descending=False):
+    """Columns of one output file by name, one row per code in code order (from the last code down where the
+    sweep ran downward), returned in rising code order."""
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"{path} was not written")
@@ -83,7 +84,11 @@ def read_table(path, columns, codes):
     if len(rows) != codes:
         raise ngspice.SimulationError(f"{path} has {len(rows)} rows for {codes} codes")
     data = np.array(rows)
-    if not np.array_equal(data[:, 0], np.arange(codes)):
+    if descending:
+        if not np.array_equal(data[:, 0], np.arange(codes)[::-1]):
+            raise ngspice.SimulationError(f"{path} does not list the codes {codes - 1} down to 0 in order")
+        data = data[::-1]
+    elif not np.array_equal(data[:, 0], np.arange(codes)):
         raise ngspice.SimulationError(f"{path} does not list the codes 0 to {codes - 1} in order")
     return {name: data[:, index] for index, name in enumerate(columns)}
 
@@ -171,27 +176,8 @@ class Directions:
 
 
 def read_vw(path, codes, descending=False):
-    """V(W) by code from a two-column file of one sweep, in code order."""
-    data = read_table_rows(path, 2)
-    if len(data) != codes:
-        raise ngspice.SimulationError(f"{path} has {len(data)} rows for {codes} codes")
-    expected = np.arange(codes)[::-1] if descending else np.arange(codes)
-    if not np.array_equal(data[:, 0], expected):
-        raise ngspice.SimulationError(f"{path} does not list the codes {'down' if descending else 'up'} in order")
-    return data[::-1, 1] if descending else data[:, 1]
-
-
-def read_table_rows(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.SimulationError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise ngspice.SimulationError(f"{path} holds a value that is not a number") from None
-    if data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise ngspice.SimulationError(f"{path} is not {columns} columns of numbers")
-    return data
+    """V(W) by code from the file of one sweep, in rising code order."""
+    return read_table(path, ("code", "vw"), codes, descending)["vw"]
 
 
 def directions(string, switch, shunt, unit, corner, workdir, options=None, long=None):

@@ -184,3 +184,16 @@ def test_crossings_run_at_the_crossing_conditions_and_report_apart(tmp_path, mon
     assert set(seen) == set(crossings.switch_crossings(loaded)) and len(seen) == 2 * len(set(seen))
     assert (tmp_path / "wells" / "crossings" / "crossings.md").is_file()
     assert not (tmp_path / "wells" / "report.md").exists()
+
+
+@pytest.mark.parametrize("scale, passes", [(0.9, True), (1.1, False)])
+def test_terminal_voltage_and_release_just_inside_and_past(scale, passes):
+    shifted = rows_of()
+    shifted[7][0] += scale * wellbench.VA_TOLERANCE
+    released = row_text(rows_of()).replace("released 0\n", f"released {scale * wellbench.RELEASED:g}\n", 1)
+    for text in (row_text(shifted), released):
+        if passes:
+            wellbench.parse(text, "dpp_switch", HOT_SLOW)
+        else:
+            with pytest.raises(wellbench.BenchError):
+                wellbench.parse(text, "dpp_switch", HOT_SLOW)
