@@ -10,7 +10,8 @@ SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract wells decoder string-decoder signoff crossings predict rank compare bench-model test clean
+.PHONY: all venv size netlist layout extract wells decoder string-decoder signoff crossings predict rank compare \
+	compare-extracted bench-model test clean
 
 all: layout
 
@@ -73,6 +74,11 @@ rank: layout
 # about a minute a run
 compare: size
 	$(PYTHON) -m luatap.compare $(SPEC) --build $(BUILD) --jobs 2
+
+# the model on the extracted switch curves against the string of extracted cells at ss_res_high 85 C 2.7 V and
+# tt 27 C 2.7 V, with its own check, a few minutes a run
+compare-extracted: extract
+	$(PYTHON) -m luatap.compare $(SPEC) --build $(BUILD) --jobs 2 --source extracted
 
 # a benchmark of the model against one ngspice run of the string, not a test
 bench-model: size

@@ -28,17 +28,19 @@ The sizing starts from what the specification's limits leave for each part. R0 i
      - the 2^fine_bits wiper switches and 2c shunt switches, each at its own worst VCC current, at most half of ``iq_a``
      - 0.090 uA
    * - kit MOSFET instances of the string's switches
-     - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers and 6 ties, at most 600, which leaves 200 of the block's 800 for the decoder
-     - 544
+     - the 2^fine_bits wiper switches and 2c shunt switches, each with its n fingers, p fingers, 4 dummy fingers and 6 ties, at most 600, which leaves 200 of the block's 800 for the decoder
+     - 464
 
 R0 in these rules is the centred unit's, so the budgets are taken again after centring until R0 changes by less than 0.1 %. The carry sigma of sigma_u times the square root of the units that change sides overstates the sigma of the ratio V(W) by about 1.4 at the b44 carry, so the unit budget is a deliberate bound. The counts of closed shunts assume that every closed shunt has the same R_on. They stay as budgets, and the wiper-voltage model (doc/model.rst) then predicts the figures with each shunt at its own voltage, so ``luatap size`` refuses a block whose predicted INL, DNL, ZSE, FSE, R_W or R_HL misses its limit. The shunt budget enters the centring of R0 and sizes the shunt switch.
 
-String switches of more than 600 instances are refused with an error that names the field that would mend the count. Where the larger part (the wiper stage or the shunts) at one finger a switch would bring the count within 600, the error names the field that sets that part's R_on budget. The smaller part is tried next in the same way. Otherwise the error names ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` where it is not.
+String switches of more than 600 instances are refused with one error that gives the instances that the sizes need and names every field that binds. For each limit of the shunt budget (ZSE or FSE, DNL, INL, ZSE and FSE both where they are equal) the tool sizes the shunt for that limit alone, and for the wiper budget (``wiper_ron_ohm`` or ``switch_ron_ohm``, both where equal) it takes the wiper switch, each with the other part at one finger a switch (12 instances). Every field whose part then still exceeds 600 is named with its R_on and instance count, and the error's field is the one that asks for the most. Where no field exceeds 600 alone, the limits that set a width (the tightest shunt limit and the wiper's, each pair of equal limits both) are named as binding together. Where even one finger a switch exceeds 600, the error names ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` where it is not.
+
+An 8-bit 10 kOhm part with the default limits (tests/cases/size/dpp_10k.toml, R0 39.0 Ohm, shunt budget 2.19 Ohm) needs at least 1032 instances and is refused with ``targets.zse_lsb``, ``targets.fse_lsb`` (1000 instances alone each) and ``targets.dnl_lsb`` (816) named in one message. Its INL budget of 9.38 Ohm would fit. A 30 kOhm part (tests/cases/size/dpp_30k.toml) fits in 552 instances with 8 n and 23 p fingers a shunt, where fingers of 32 um n and 96 um p would have taken 688 (``tests/test_size.py``, R_on scaled as 1/W from the default wiper switch).
 
 Switch (dpp_switch) and shunt switch (dpp_shunt)
 ------------------------------------------------
 
-The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. The p device has as many fingers as the n device, each ``wp_wn_ratio`` times as wide (96 um p fingers beside 32 um n fingers at the default ratio of 3). The n finger is 32 um wide, so that the p finger at the default ratio is the widest drawn clean, and the fewer fingers leave room in the block's 800 instances for the two extra well ties of every switch. The kit's pfet_g5v0d10v5 bin at L = 0.5 um covers 20 um to 1010 um, so the wide finger has the same per-width model as a narrower one. A p finger wider than 96 um, the widest that the layout generator has drawn clean (layout reference), is split into more fingers of equal width. A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, each well is tied to terminal A by a transmission gate of two small transistors, so V_BS stays near zero at every terminal voltage. BN's tie is an n device in BN's own p-well, gated by ON, beside a p device gated by ONB. BP's tie is a p device in BP's n-well, gated by ONB, beside an n device gated by ON. The second device of each gate sits in the other switched well (the p device of BN's tie in BP's n-well, the n device of BP's tie in BN's p-well), which stands at A whenever the switch is on, so it sees no body bias either. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. In that state the two borrowed devices are reverse biased, with their diffusions at GND to VCC in an n-well at VCC and in a p-well at GND. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
+The switch is a transmission gate of nfet_g5v0d10v5 and pfet_g5v0d10v5 (``switch.nfet``, ``switch.pfet``) at the gate length ``switch.length_um`` with W_p = ``switch.wp_wn_ratio`` x W_n. Fingers are widened up to 100 um, the widest bin of the kit's 5 V devices, before fingers are added, because ngspice's expansion time grows with the number of kit MOSFET instances and not with their width. The n device takes the fewest fingers of at most 100 um for its width, all of one width on the 0.01 um grid rounded up, and the p device the fewest fingers of at most 100 um for ``wp_wn_ratio`` times that. Each pass device has a dummy finger of its own width at each end, whose gate lies on its well and whose source and drain lie on the terminal of the outer pass finger, so that no pass finger has an outermost contact (layout reference, The outermost contact). A p finger under the kit's 0.42 um is refused with an error that names ``switch.wp_wn_ratio``. The n device sits in an isolated p-well (net BN) inside a deep n-well at VCC, and the p device in its own n-well (net BP). When the switch is on, each well is tied to terminal A by a transmission gate of two small transistors, so V_BS stays near zero at every terminal voltage. BN's tie is an n device in BN's own p-well, gated by ON, beside a p device gated by ONB. BP's tie is a p device in BP's n-well, gated by ONB, beside an n device gated by ON. The second device of each gate sits in the other switched well (the p device of BN's tie in BP's n-well, the n device of BP's tie in BN's p-well), which stands at A whenever the switch is on, so it sees no body bias either. When it is off, a GND tie in the substrate pulls BN to GND and a VCC tie in a separate VCC n-well pulls BP to VCC. In that state the two borrowed devices are reverse biased, with their diffusions at GND to VCC in an n-well at VCC and in a p-well at GND. Each off-state tie reaches its well tap only through its drain, because a tie placed inside a switched well would forward-bias its source against that well. The ties are 1 um wide at the shortest gate length of the kit.
 
 A single device of the well's own type, as the first switch had, stops conducting where A comes within a threshold of the rail that drives its gate (the n tie near VCC, the p tie near GND). That well then floats, held only by junction leakage, up to 115 mV below A (BN at V_A = VCC) and 173 mV above A (BP at V_A = GND) at ss_res_high, 85 C, 2.7 V, and the string's DC solution depended on the order in which the codes were solved. The well bench below measures both cases.
 
@@ -86,7 +88,7 @@ benches/switch_wells.sp checks that both wells are held in every state. ``make w
    * - ``start_bn_v``, ``start_bp_v``
      - largest difference of each well between the two starts, closed and open
 
-The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, a step whose V_A is not k/25 of the supply, an R_on that is not positive, a step whose start conductance was not released, and a call without runs. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check. ``make crossings`` runs the same bench outside CI at the six crossings of transistor and resistor corners of the switch, where the largest figure was 0.050 mV (open BP of the shunt at ff with high resistors, 85 C, 5.5 V, ``make crossings`` of this release).
+The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, a step whose V_A is not k/25 of the supply, an R_on that is not positive, a step whose start conductance was not released, and a call without runs. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check. ``make crossings`` runs the same bench outside CI at the six crossings of transistor and resistor corners of the switch, where the largest figure was 0.050 mV (open BP of the shunt at ff with high resistors, 85 C, 5.5 V, ``make crossings`` of the earlier release with 4 x 32 um and 17 x 32 um switches, not run again on the switches of this release).
 
 .. list-table:: Well bench (``make wells`` of this release, sized switch and shunt, 60 runs)
    :header-rows: 1
@@ -101,14 +103,14 @@ The check refuses any of these figures over 10 mV, a run with a row missing, gar
      - 0.0035 mV
      - dpp_shunt at sf, 27 C, 5.5 V
    * - open, BN from GND
-     - 0.053 mV
+     - 0.047 mV
      - dpp_shunt at sf, 85 C, 5.5 V
    * - open, BP from VCC
-     - 0.054 mV
+     - 0.055 mV
      - dpp_shunt at sf, 85 C, 5.5 V
    * - two starts, BN
-     - 0.0032 mV
-     - dpp_switch at fs, 27 C, 5.5 V
+     - 0.0034 mV
+     - dpp_switch at ss_res_high, -40 C, 5.5 V
    * - two starts, BP
      - 0.0035 mV
      - dpp_shunt at sf, 27 C, 5.5 V
@@ -121,9 +123,9 @@ Wiper switch sizing
 
 The characterisation runs benches/switch.sp on the schematic at every process and resistor corner that the locked corners use (tt, ss with high resistors, ff with low resistors, sf and fs), each at ``supply.vcc_min`` and ``supply.vcc_max`` and at ``temperature.min_c``, 27 C and ``temperature.max_c`` (27 C only where the range holds it). That is 30 conditions for the default specification, and tests/test_size.py holds every condition of the locked switch and linearity rows to this set. The bench forces 10 uA from B to A and sweeps V_A from GND to VCC in 250 steps of 0.4 % of VCC (10.8 mV at 2.7 V), with the ties in place. It then holds B at GND and at VCC with the switch open and prints the largest terminal current, and it prints the largest current that one switch draws from its own VCC source.
 
-The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch (2 x 20 um n, 2 x 60 um p), scales R_on as 1/W to the wiper budget, rounds up to whole 32 um n fingers with as many p fingers, and characterises the result again. Where it misses the budget, the tool adds fingers in proportion to the excess, at least one a pass and at most four passes. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` otherwise. At 1.8 V the reference switch reaches 14.5 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need 345 n fingers (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
+The R_on figures are judged at the lowest supply, where the switch and R_W rows hold, and the leakage and VCC current at the highest temperature. The tool first characterises a 40 um reference switch (2 x 20 um n, 2 x 60 um p), scales R_on as 1/W to the wiper budget, chooses the fingers for that width and characterises the result again. Where it misses the budget, the tool widens the switch in proportion to the excess and 2 % more and chooses the fingers again, at most four passes. A wiper stage of more than 400 kit MOSFET instances (half of the block's budget of 800) is refused with an error that names ``block.fine_bits`` where two fine bits would fit, ``switch.length_um`` where the gate is longer than the kit's shortest, and ``supply.vcc_min`` otherwise. At 1.8 V the reference switch reaches 14.5 kOhm at ss, -40 C (V_A near mid-supply, where neither device conducts well), which would need about 8300 um of n device (``tests/test_size.py::test_low_supply_is_refused_on_the_kit_models``).
 
-The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool adds fingers in the same way, at most four passes, until the extracted switch meets the budget. The layout reference explains the extracted loss of the first size.
+The schematic size is then laid out, extracted with ``signoff extract`` (``parasitics = "rc"``) and characterised again at the lowest supply. The tool widens it in the same way, at most four passes, until the extracted switch meets the budget. With the dummy fingers the extracted R_on lies about 5 % above the schematic, mostly in the licon cuts that the device models leave out (layout reference).
 
 .. list-table:: Sizing figures (``make`` on the default specification)
    :header-rows: 1
@@ -132,26 +134,26 @@ The schematic size is then laid out, extracted with ``signoff extract`` (``paras
      - Value
    * - reference switch, W_n = 40 um, worst R_on, schematic
      - 123.1 Ohm at ss_res_high, 85 C, 2.7 V
-   * - first size, W_n = 3 x 32 um, W_p = 3 x 96 um, worst R_on
-     - 51.3 Ohm schematic, 81.3 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
-   * - chosen size
-     - W_n = 4 x 32 um, W_p = 4 x 96 um, L = 0.5 um, 14 kit MOSFET instances
+   * - first size
+     - W_n = 1 x 70.38 um, W_p = 3 x 70.38 um, within 70 Ohm on the schematic, over it extracted
+   * - chosen size, after two layout passes
+     - W_n = 1 x 74.92 um, W_p = 3 x 74.92 um, L = 0.5 um, 14 kit MOSFET instances (4 of them dummies)
    * - worst R_on of the chosen size, schematic
-     - 38.5 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 38.5 Ohm)
+     - 65.7 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the reference, 65.8 Ohm)
    * - worst R_on of the chosen size, extracted
-     - 54.3 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.91 V (also ``signoff run``, ``switch_ron``)
+     - 68.8 Ohm at ss_res_high, 85 C, 2.7 V (+4.6 %)
    * - worst off-leakage of the chosen size, schematic
-     - 30.8 nA at sf, 85 C, 5.5 V (``signoff run`` on the extracted switch, stretch row ``switch_ioff``, also 30.8 nA)
+     - 18.4 nA at sf, 85 C, 5.5 V, within the 22 nA stretch row ``switch_ioff``
    * - worst VCC current of one switch, schematic
-     - 3.04 nA at sf, 85 C, 5.5 V
+     - 3.00 nA at sf, 85 C, 5.5 V
    * - cell area
      - see the size table of the layout reference
 
-The sized switch misses the 22 nA off-leakage stretch row, which an earlier 3-finger switch of nine 24 um p fingers met (17.9 nA). The leakage grows with the drawn width (384 um of p device against 288 um in the earlier release, which gave 23.5 nA), so the binding R_W budget was given priority. The extracted switch is 41 % above its schematic, which the layout issue that follows traces. A dummy gate at the outer fingers would let a narrower switch meet both.
+The earlier release's switch of 4 x 32 um n and 4 x 96 um p fingers missed the 22 nA stretch row (30.8 nA), because its extracted R_on lay 41 % above the schematic at one finger too few and the sizing widened it to close that gap. With the dummy fingers the switch is 300 um of pass width instead of 512 um, and it meets the row.
 
 The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor and resistor corners that the locked corners do not combine. The schematic switch holds no resistor, so its figures equal those of the characterisation at the same process, supply and temperature, and none exceeds the worst case above.
 
-.. list-table:: Crossing runs (``make crossings``, schematic, chosen size)
+.. list-table:: Crossing runs (``python -m luatap.crossings`` of this release, schematic, chosen size)
    :header-rows: 1
 
    * - Condition
@@ -162,38 +164,38 @@ The crossing runs of ``make crossings`` (schematic, outside CI) pair transistor 
    * - ss, res low
      - 2.7
      - 85
-     - 51.3
-     - 8.0e-10
+     - 65.7
+     - 6.4e-10
    * - ss, res low
      - 2.7
      - -40
-     - 48.7
-     - 1.4e-11
+     - 62.4
+     - 1.9e-11
    * - ff, res high
      - 2.7
      - -40
-     - 35.7
-     - 1.4e-11
+     - 45.7
+     - 1.9e-11
    * - ff, res high
      - 5.5
      - 85
-     - 21.3
-     - 9.9e-9
+     - 27.3
+     - 7.8e-9
    * - sf, res high
      - 2.7
      - -40
-     - 41.5
-     - 1.5e-11
+     - 53.2
+     - 2.0e-11
    * - fs, res low
      - 5.5
      - 85
-     - 22.4
-     - 2.0e-9
+     - 28.7
+     - 1.9e-9
 
 Shunt switch sizing
 ~~~~~~~~~~~~~~~~~~~
 
-The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n finger count scales the measured worst R_on of the chosen wiper switch as 1/W to the budget. That size is characterised at every condition, and fingers are added in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again, and fingers are added in the same way until the extracted shunt meets the budget. The extracted shunt takes about 30 s a run, so its passes run at every condition of the supply where the schematic worst lies (2.7 V for the default block, where the schematic R_on is 9.05 Ohm against 4.00 Ohm at 5.5 V). The other supply leaves a margin of about two that the wiring cannot close. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
+The shunt switch is sized to the shunt budget. The ZSE and FSE rows hold at both supplies, so its R_on is judged at all 30 characterisation conditions and not only at the lowest supply. The first n width scales the measured worst R_on of the chosen wiper switch as 1/W to the budget, and the fingers are chosen for it as for the wiper switch. That size is characterised at every condition, and it is widened in proportion to the excess until the worst R_on meets the budget. The schematic size is then laid out as ``dpp_shunt``, extracted with ``signoff extract`` and characterised again, and widened in the same way until the extracted shunt meets the budget. The extracted passes run at every condition of the supply where the schematic worst lies (2.7 V for the default block). The other supply leaves a margin of about two that the wiring cannot close. Each of the two loops stops after four passes, and a shunt that still misses its budget is refused with an error that names the field that set the budget (``targets.zse_lsb`` for the default block).
 
 The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extracted netlists the tool adds a ``dpp_switch`` subcircuit that holds one ``dpp_shunt`` (``characterise.bench_alias``), so the same bench runs on the shunt unchanged.
 
@@ -204,22 +206,20 @@ The switch bench instantiates ``dpp_switch``. For the shunt's schematic and extr
      - Value
    * - budget
      - 10.95 Ohm, set by ``zse_lsb``
-   * - first size, W_n = 15 x 32 um, W_p = 15 x 96 um, worst R_on
-     - 10.26 Ohm schematic, 11.76 Ohm extracted, both at ss_res_high, 85 C, 2.7 V
-   * - chosen size
-     - W_n = 17 x 32 um, W_p = 17 x 96 um, L = 0.5 um, 40 kit MOSFET instances
+   * - first size
+     - W_n = 5 x 89.93 um, W_p = 14 x 96.35 um, within the budget on the schematic, over it extracted
+   * - chosen size, after two layout passes
+     - W_n = 5 x 97.88 um, W_p = 15 x 97.88 um, L = 0.5 um, 30 kit MOSFET instances (4 of them dummies)
    * - worst R_on of the chosen size, schematic
-     - 9.05 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the wiper switch, 9.05 Ohm), 4.00 Ohm at 5.5 V
+     - 10.06 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.84 V (predicted from the wiper switch, 10.06 Ohm)
    * - worst R_on of the chosen size, extracted
-     - 10.32 Ohm at ss_res_high, 85 C, 2.7 V, V_A = 1.87 V, after two layout passes
+     - 10.69 Ohm at ss_res_high, 85 C, 2.7 V (+6.3 %)
    * - worst off-leakage and VCC current, schematic
-     - 127 nA at sf, 85 C, 5.5 V and 9.27 nA at ff_res_low, 85 C, 5.5 V
+     - 113 nA at sf, 85 C, 5.5 V and 9.43 nA at ff_res_low, 85 C, 5.5 V
    * - kit MOSFET instances of the string's switches
-     - 544 of 600 (16 wiper switches of 14 and 8 shunt switches of 40)
-   * - ``signoff run``
-     - DRC clean, LVS 40 devices and 8 ports match, extraction of 1210 fF and 2099 wiring resistors
+     - 464 of 600 (16 wiper switches of 14 and 8 shunt switches of 30)
    * - cell area
-     - 4008.3 um2, see the size table of the layout reference
+     - 3279.8 um2, see the size table of the layout reference
 
 Unit resistor (dpp_unit)
 ------------------------
@@ -366,9 +366,9 @@ The decoder is static CMOS of the switches' 5 V devices (``switch.nfet``, ``swit
 
 Every code bit has an input inverter. The wiper phases come from two 2-to-4 predecoders of NAND2 gates (D[1:0] and D[3:2], each line low at its own value), a NOR2 for each of the 16 won outputs and an inverter for each wonb. An odd number of fine bits leaves a group of one bit, whose two lines are the bit and its complement, and three groups take NOR3 gates. Two neighbouring wiper switches closed together for a gate delay short only the units between their taps through two wiper switches, so the wiper phases need no non-overlap.
 
-A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 752 of its 800 with the string's 544.
+A transmission gate closes when either of its devices conducts and opens only when both are off, so plain true and complement drive would close both shunts of a pair at every change of its bit, and at the 127 to 128 step all eight at once. Each shunt side therefore has a NOR2 that drives ON from its code literal (D for the lower shunt, its complement for the upper one) and the other side's feedback, an inverter that drives ONB from ON, and a feedback inverter that reads ONB. A side can close only once the other side's ONB has risen. The feedback inverter's n device is 0.42 um wide and 16 um long, which delays the closing edge by a few ns and trips it late on a rising ONB, while the opening edge goes through the NOR2's single n device at once. The b44 decoder holds 208 kit MOSFET instances (input inverters 16, predecoders 32, wiper phases 96, shunt phases 64), and the block 672 of its 800 with the string's 464.
 
-The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.83 V at sf, 85 C, 5.5 V (``make decoder`` of this release). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um, about 2.5 pF, into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to as much as 6.42 V, 0.92 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.83 V, and shunt output stages 4, 16 and 64 times narrower gave 0.74 V, 0.85 V and 0.83 V at that condition while the gap of the pairs fell to 0.02 ns and then turned into an overlap (doc/studies/opening_shunt.py, schematic decoder without wiring capacitance for the narrower stages). Every tie of the shunt 4 um, 16 um and 64 um wide gave 0.60 V, 0.59 V and 0.68 V (same study), so a stronger VCC tie lowers the well's own junction but leaves the string nodes over VCC. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
+The bulk ties share the gate phases, OFF with ONB and OFFB with ON, which halves the decoder's outputs and keeps the block under 800 instances. The step bench below measures the well junctions of every switch on the code steps, and they go forward at every condition for a few ns after an edge, up to 0.74 V at sf, -40 C, 5.5 V (``make decoder`` of this release, 0.83 V in the earlier release with 17 x 96 um of shunt p device). The cause is the opening edge of an upper shunt. As its p device turns off, the rising ONB couples through the gate oxide of 17 x 96 um (the earlier release's shunt, about 2.5 pF, 15 x 97.88 um in this release), into the n-well BP and, through the well's junctions, into terminals A and B. At tt, 5.5 V, -40 C the well and both string nodes of upper shunt 2 rise from 4.47 V to as much as 6.42 V, 0.92 V over VCC, within 2 ns, and they fall back only through the string's resistors and the 1 um VCC tie. The drain of the VCC tie, a p+ diffusion on BP in the VCC n-well, then goes 0.82 V forward, and the raised string node puts the terminal diffusion of the next open upper shunt 0.59 V forward of its well. The same bench with separate tie phases, each a copy of its gate phase 20 ns late, gave 0.813 V against 0.827 V at tt, 5.5 V, -40 C with the single-device ties (doc/studies/tie_phases.py, schematic decoder). The transmission-gate ties leave it at 0.83 V, and shunt output stages 4, 16 and 64 times narrower gave 0.74 V, 0.85 V and 0.83 V at that condition while the gap of the pairs fell to 0.02 ns and then turned into an overlap (doc/studies/opening_shunt.py, schematic decoder without wiring capacitance for the narrower stages). Every tie of the shunt 4 um, 16 um and 64 um wide gave 0.60 V, 0.59 V and 0.68 V (same study), so a stronger VCC tie lowers the well's own junction but leaves the string nodes over VCC. Holding BP within 0.3 V of VCC through a 1 ns edge would take about 10 mA in the VCC tie. The forward bias stands as a listed miss (``tests/test_decoder.py::test_well_junctions_stay_out_of_conduction``, 0.3 V).
 
 Sizing
 ~~~~~~
@@ -416,19 +416,19 @@ benches/decoder_tran.sp drives the b44 string (``dpp_string`` of schematic switc
    * - Figure
      - Value
    * - kit MOSFET instances, decoder and block
-     - 208, and 752 of 800 with the string's switches
+     - 208, and 672 of 800 with the string's switches
    * - area
-     - 9682.4 um2 (``dpp_decoder.area_um2``), larger than the 8875.4 um2 of the earlier release because its output stages drive 96 um p fingers and three ties on each phase
+     - 8483.0 um2 (``dpp_decoder.area_um2``), against 9682.4 um2 in the earlier release, whose output stages drove 17 x 96 um of shunt p device
    * - wrong outputs
      - 0 at every one of the 30 conditions
    * - quiescent current, 85 C, 5.5 V
-     - 62.5 nA at sf (30.3 nA at ff_res_low), against a share of 500 nA
+     - 57.9 nA at sf (26.3 nA at ff_res_low), against a share of 500 nA
    * - least non-overlap
-     - 2.91 ns at ff_res_low, -40 C, 5.5 V (pair 1); 9.5 ns to 20.4 ns at 2.7 V
+     - 2.70 ns at ff_res_low, -40 C, 5.5 V (pair 1), and 8.84 ns to 18.87 ns at 2.7 V
    * - largest junction forward voltage
-     - 0.831 V at sf, 85 C, 5.5 V (upper shunt 2), over 0.3 V at all 20 conditions (listed miss above)
+     - 0.739 V at sf, -40 C, 5.5 V (upper shunt 1), over 0.3 V at all 20 conditions (listed miss above)
    * - ``signoff run``
-     - DRC clean, LVS 208 devices and 58 ports match, extraction of 1196 fF
+     - DRC clean, LVS clean, extraction of 1062.6 fF
 
 ``make crossings`` runs both decoder benches once more outside CI at the six crossing conditions of the switch (slow transistors with low resistors at 85 C and -40 C, fast transistors with high resistors at -40 C and 2.7 V and at 85 C and 5.5 V, sf with high resistors at -40 C and 2.7 V, fs with low resistors at 85 C and 5.5 V). In the run of this release every output was right at every code, the largest quiescent current was 27.2 nA (ff, high resistors, 85 C, 5.5 V), the least gap 4.20 ns at the same condition, and the largest junction forward voltage 0.791 V (fs, low resistors, 85 C, 5.5 V).
 

@@ -357,7 +357,7 @@ The hunt also noted that two tests compared femtofarad values with pytest's defa
 Fourth review
 -------------
 
-The fourth review read the requirements, the design description and the issues that follow the decoder, by reading, short calculations and three probes of the schematic switch. The findings on the switch wells and the run budget are entered here with the work that answers them. Finding 45 (one model held to schematic and extracted netlists) is entered with the extracted switch curves, and findings 47 and 48 with the block and its linearity bench.
+The fourth review read the requirements, the design description and the issues that follow the decoder, by reading, short calculations and three probes of the schematic switch. The findings on the switch wells and the run budget are entered here with the work that answers them, and finding 45 (one model held to schematic and extracted netlists) with the extracted switch curves. Findings 47 and 48 are entered with the block and its linearity bench.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +373,11 @@ The fourth review read the requirements, the design description and the issues t
      - serious
      - The on-state ties hold both wells over the whole range, and the project's runs use ``ngbehavior=spe``, whose ``.dc`` sweep starts each point from the last solution. The string now takes about 10 iterations a code at 2.7 V and 32 at 5.5 V, and the string driven by the decoder 35 and 57. The 8-iteration aim is not met. The causes found and the options tried are in the string bench reference, and the run budget is recomputed from measured figures in the run time reference (about 29 minutes of block sweeps on schematic cells).
      - doc/timing.rst (CI budget of the block), doc/stringbench.rst (Newton iterations of the code sweep), doc/studies/newton.py and doc/studies/ngbehavior.py, and the up and down sweeps of ``tests/test_string.py::test_up_and_down_sweeps_agree``.
+   * - 45
+     - One model was to be held to two netlists. Once the model reads extracted switch curves, the block's comparison holds it to the block schematic within 5 % on R_W, while the extracted cells lay 35 % above the schematic at codes 0 to 16 and 5 % to 9 % elsewhere, so the comparison would fail at nearly every code.
+     - serious
+     - The curve source is an argument of the model (schematic or extracted, each extracted cell at its own width), every comparison pairs like with like, and ``luatap size`` and ``luatap predict`` print the source. The extracted cells themselves were brought to within 4.6 % and 6.3 % of the schematic by dummy fingers (layout reference, The outermost contact).
+     - ``make compare-extracted`` in CI (V(W) within 0.0042 LSB and R_W within 1.02 % at ss_res_high, 85 C, 2.7 V and tt, 27 C, 2.7 V), tests/test_curve_source.py, and for the block the schematic ``make compare`` that the block issue adds.
    * - 46
      - A well check that held the junction forward bias to 0.2 V and the two-start difference to 1 mV passed the single-device ties, whose closed wells sat 114 mV below and 161 mV above A (ss, 85 C, 2.7 V), reverse biased, with a two-start difference of microvolts.
      - serious
@@ -415,3 +420,40 @@ A fault hunt on the transmission-gate ties, the well bench, its own check, the u
      - ``test_run_refuses_a_run_in_another_compatibility_mode``
 
 Checks that held: the drain, gate, source and body of every tie and pass device, the gate loads of the decoder's output stages (the pass gates and three ties on each phase), the tie phases and the open copies' terminal B, one start of each copy at each rail, the pairing of every column and the worst picks in both orders, the limit itself, rows of other tags, cross starts (BN at GND with BP at VCC) giving the same solution within 15 pV, the switch and shunt at four more crossings of corner and temperature (largest 0.054 mV), the start-up files of the project and of sign-off both ending in spe, no rshunt or gshunt in either string deck, the up and down sweeps at tt (8.6e-6 LSB), the running total of the iteration counts, and the LSB of the sweeps (VCC/256 differs from V(H,L)/256 only by the 1 mOhm leads).
+
+Review of wide fingers and the curve source
+-------------------------------------------
+
+A fault hunt on the dummy fingers, the sizing of wide fingers and its refusal, and the source of the model's switch curves had only the requirements of the layout issue and the design. It worked by reading, by probes against the package with the characterisation replaced, and by two layouts drawn with the kit's generators at 100 um fingers, and wrote each finding as a failing case in tests/test_review_fingers.py, which passes since the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 40
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - Where no limit alone asked for more than 600 instances, the refusal named every limit that asked for more than one finger a switch, so the DNL and INL budgets (14.6 Ohm and 46.8 Ohm), which set no width beside the 10.95 Ohm end budget, were named as binding, in both orders of the larger part.
+     - moderate
+     - The joint refusal names only the limits that set a width, the tightest shunt limit (ZSE and FSE both where equal) and the wiper's.
+     - ``test_together_refusal_names_only_the_fields_that_bind`` (74.92 um with 900.01 um, 350 um with 450 um)
+   * - 59
+     - With ``targets.wiper_ron_ohm`` equal to ``targets.switch_ron_ohm`` the refusal named only the first, and relaxing it as told left the block refused.
+     - minor
+     - Both are named where they are equal, as ZSE and FSE are.
+     - ``test_equal_wiper_rows_are_both_named``
+   * - 60
+     - The size check of an extracted cell counted every device of the finger's width, so ties as wide as the fingers made a fresh cell fail and a stale one pass, it never read the gate length, and it took a cell without dummies whose extra fingers made up the count.
+     - moderate
+     - A device counts as a pass finger only with its gate on ON or ONB between A and B, and as a dummy only with its gate on its well and source and drain on one terminal, each at the size's width and length, and both counts must match.
+     - ``test_a_fresh_cell_whose_ties_are_as_wide_as_its_fingers_is_taken``, ``test_a_stale_cell_that_the_ties_make_up_is_refused``, ``test_a_stale_cell_of_another_length_is_refused``, ``test_a_stale_cell_without_dummies_is_refused``
+   * - 61
+     - A width between 1e-8 um and 1e-7 um over whole fingers (900.0000001 um) took one finger more than it needed, because the finger count and the snapped finger width had different tolerances.
+     - minor
+     - The width is put on the 0.01 um grid first, a width within 1e-6 um of a grid line staying on it, and the fingers are counted from that.
+     - ``test_a_width_a_hair_over_whole_fingers_takes_no_extra_finger``
+
+Checks that held: the widest finger and the next grid step past it in n and p with no finger over 100 um from 0.5 um to 2000 um, the instance count against the rendered cell and the dummies' nets for odd and even finger counts, growth at a measured R_on equal to the target, the refusals where one part binds alone in both orders and with FSE tighter than ZSE, ``luatap predict`` on each source asked and its refusal of a missing or stale extracted cell, the dummy nets and the contact cuts at 100 um fingers (geometry only), and the extracted comparison's refusal of a prediction with a NaN or a missing code. The requirement that the extracted R_on lies within a few percent of the schematic needs extraction and ngspice runs, which the hunt left to the layout reference.

@@ -80,6 +80,13 @@ for both, and any other cell name raises ``ValueError``. Each device is drawn by
 named after its sizes (``luatap_sw_{mn,mp,tn,tp,gn,gp}_...``). XTPN is drawn as XTN and XTNP as XTP, so they share
 those cells. laygo2 places the eight devices and draws the wells, the VCC tap, the straps and the pins.
 
+Each pass device is drawn with two fingers more than the schematic's pass fingers, a dummy finger at each end.
+A dummy's gate is tied to its own well (BN for the n device, BP for the p device), and its source and drain are
+both on the net of the contact that it shares with the outer pass finger. In both states of the switch the
+dummies are off, because their gate is at the potential of the well and their source and drain lie between A and
+the rail that the well is tied to. The schematic holds them as XDN0, XDN1, XDP0 and XDP1, so LVS compares them.
+The section on the outermost contact below gives the reason for them.
+
 In the on state each switched well is tied to A by a transmission gate of two tie devices, so that the well
 follows A over the whole range from GND to VCC. For BN the n device XTN conducts near GND and the p device XTNP
 near VCC, and for BP these are XTPN and XTP. The second device of each transmission gate is placed in the other
@@ -89,12 +96,12 @@ source, so the device sees no body bias.
 =====  ==================  ===============================  =============================================
 inst   device              where                            generator options
 =====  ==================  ===============================  =============================================
-XMN    nfet_g5v0d10v5      isolated p-well in deep n-well   ``nf`` fingers, guard ring (BN tap), gate
+XMN    nfet_g5v0d10v5      isolated p-well in deep n-well   ``nf`` + 2 fingers, guard ring (BN tap), gate
                                                             contacts on top, metal1 on the ring's right side
 XTN    nfet_g5v0d10v5      isolated p-well, above XMN       no guard ring, gate contact at the bottom
 XTPN   nfet_g5v0d10v5      isolated p-well, above XTN       as XTN
 XGP    pfet_g5v0d10v5      VCC n-well over the deep n-well  no guard ring, gate contact on top
-XMP    pfet_g5v0d10v5      switched n-well (BP)             ``nf`` fingers, guard ring (BP tap), gate
+XMP    pfet_g5v0d10v5      switched n-well (BP)             ``nf`` + 2 fingers, guard ring (BP tap), gate
                                                             contacts on top, metal1 on the ring's left side
 XTP    pfet_g5v0d10v5      switched n-well, above XMP       no guard ring, gate contact at the bottom
 XTNP   pfet_g5v0d10v5      switched n-well, above XTP       as XTP
@@ -113,8 +120,9 @@ top, which keeps both gate bars above the metal3 straps, so a p device taller th
 down. XGN is centred in the substrate left between the two wells, at least 0.76 um from both n-taps
 (diff/tap.20).
 
-A and B are wired as a fishbone. The even source and drain contacts of XMN and XMP, counted from the left,
-are A and the odd ones are B. Every contact carries via1 and a 0.32 um metal2 strap over its whole length,
+A and B are wired as a fishbone. Counted from the left from the outer contact of the left dummy, the pass
+fingers' contacts of XMN and XMP are A in odd places and B in even places, and the outer contact of each dummy
+takes the net of its other contact. Every contact carries via1 and a 0.32 um metal2 strap over its whole length,
 with the generator's metal1 widened to 0.26 um under the via (via.5a). Over the contacts of the shorter pass
 device lie ``STRAPS_PER_NET`` (3) metal3 straps of each net, B at the bottom and then A and B in turn, about
 3.5 um tall at 24 um fingers and 0.5 um apart. Straps at the same pitch go on in turn down the taller device as
@@ -130,7 +138,10 @@ bridge joins to XTN's source, and BP on its right contact, from which metal1 run
 wire on XMP's ring. XTNP takes A on its right contact, where XTP's metal2 goes on up to it, and BN on its left
 contact, from which metal2 crosses the BP metal1 to the left and comes down to a via1 at the top of the metal1 on
 XMN's ring. The BN and BP wires from XGN and XGP run on metal1 to the metal1
-that the generator draws on the rings. Routing is drawn as rects from the device geometry rather than on the
+that the generator draws on the rings. The gate bar covers the pads of the pass fingers only. Each dummy's gate
+pad is joined to the top side of its ring by li, and the cell's Tcl erases the li to metal1 contact on the
+dummy pads after flattening and paints their metal1 whole again, so that the gate bar may be drawn out over a
+dummy pad to its via stack without touching the dummy's gate. Routing is drawn as rects from the device geometry rather than on the
 routing grids, because the contact pitch of the thick-oxide devices (0.79 um at L = 0.5 um) is not a multiple
 of the track pitch.
 
@@ -158,67 +169,81 @@ name thick-oxide devices because the cell draws the mv layers. The ON via stack 
 XMN's gate bar and the ONB stack at the right end of XMP's, away from the metal1 on the rings and clear of the
 on tie's A strap. A one-finger bar lies wholly under that strap and is drawn out in metal1 to its stack.
 
-Every size below was written with ``luatap.layout.build_all``, one size as ``dpp_switch`` and one as
-``dpp_shunt`` in each run, and checked with ``signoff run signoff/dpp.toml --only drc,lvs``. The area is the
-``CELL.area_um2`` figure that this run prints, and the cell size is the one that ``switch.build`` returns. Fingers
-are given as count x width in um, and the ties' length is 0.5 um. Magic extracts one device per finger and tie,
-which is six more than the fingers (12 at 3 x 32 um n and 3 x 96 um p fingers, 38 at 16 x 32 um n and 16 x 96 um p).
-The sizing splits a p finger wider than 96 um (``size.MAX_P_FINGER_WIDTH``), the widest in the
-table, into more fingers of equal width.
+Every size below was written with ``luatap.layout.build_all`` in this release, one size as ``dpp_switch`` and
+one as ``dpp_shunt`` in each run, and checked with ``signoff run signoff/dpp.toml --only drc,lvs``. The last
+pair of rows is the one that ``make`` draws for the default specification, signed off by ``make signoff``. The area is the
+``CELL.area_um2`` figure that the run prints, and the cell size is the GDS bbox. Fingers are given as count x
+width in um, L is 0.5 um, and the ties are 1.0 um by 0.5 um. Magic extracts one device per finger, dummy and tie,
+which is ten more than the pass fingers. The sizing takes fingers up to 100 um wide (``size.MAX_FINGER_WIDTH``,
+the widest bin of the kit's 5 V devices), the widest in the table. Earlier releases drew sizes with gate lengths
+of 1.0 um and ties of 2.0 um, which this release has not drawn again.
 
-========  =========  =====  ======  ==============  ==========  ==========  ====  ====
-n pass    p pass     L      tie w   cell (um)       area (um2)  drawn as    DRC   LVS
-========  =========  =====  ======  ==============  ==========  ==========  ====  ====
-3 x 32    3 x 96     0.5    1.0     16.16 x 104.71  1692.1      dpp_switch  pass  pass
-16 x 32   16 x 96    0.5    1.0     36.70 x 104.71  3842.9      dpp_shunt   pass  pass
-1 x 32    1 x 96     0.5    1.0     13.00 x 104.71  1361.2      dpp_switch  pass  pass
-24 x 32   24 x 96    0.5    1.0     49.34 x 104.71  5166.4      dpp_shunt   pass  pass
-2 x 32    2 x 96     1.0    1.0     16.58 x 104.71  1736.1      dpp_shunt   pass  pass
-4 x 24    4 x 72     0.5    1.0     17.74 x 80.71   1431.8      dpp_switch  pass  pass
-21 x 24   21 x 72    0.5    1.0     44.60 x 80.71   3599.7      dpp_shunt   pass  pass
-23 x 24   23 x 72    0.5    1.0     47.76 x 80.71   3854.7      dpp_switch  pass  pass
-3 x 24    3 x 72     0.5    1.0     16.16 x 80.71   1304.3      dpp_shunt   pass  pass
-1 x 24    1 x 72     0.5    1.0     13.00 x 80.71   1049.2      dpp_switch  pass  pass
-2 x 24    2 x 72     0.5    2.0     14.58 x 83.71   1220.5      dpp_switch  pass  pass
-3 x 24    3 x 72     1.0    1.0     19.16 x 80.71   1546.4      dpp_shunt   pass  pass
-1 x 24    1 x 72     1.0    1.0     14.00 x 80.71   1129.9      dpp_switch  pass  pass
-4 x 24    4 x 72     1.0    1.0     21.74 x 80.71   1754.6      dpp_shunt   pass  pass
-2 x 20    2 x 60     0.5    1.0     14.58 x 68.71   1001.8      dpp_shunt   pass  pass
-1 x 24    1 x 96     0.5    1.0     13.00 x 104.71  1361.2      dpp_shunt   pass  pass
-1 x 24    2 x 60     0.5    1.0     13.79 x 68.71   947.51      dpp_switch  pass  pass
-4 x 24    5 x 96     0.5    1.0     18.53 x 104.71  1940.3      dpp_shunt   pass  pass
-4 x 24    4 x 24     0.5    1.0     17.74 x 34.08   604.58      dpp_switch  pass  pass
-1 x 24    1 x 24     0.5    1.0     13.00 x 34.08   443.04      dpp_shunt   pass  pass
-3 x 24    9 x 24     0.5    1.0     20.90 x 34.08   712.27      dpp_switch  pass  pass
-4 x 24    12 x 24    0.5    1.0     24.06 x 34.08   819.96      dpp_shunt   pass  pass
-1 x 24    3 x 24     0.5    1.0     14.58 x 34.08   496.89      dpp_switch  pass  pass
-1 x 24    2 x 24     0.5    1.0     13.79 x 34.08   469.96      dpp_shunt   pass  pass
-2 x 24    5 x 24     0.5    1.0     16.95 x 34.08   577.66      dpp_switch  pass  pass
-2 x 24    5 x 24     0.5    2.0     16.95 x 37.08   628.51      dpp_shunt   pass  pass
-3 x 24    8 x 22.5   0.5    1.0     20.11 x 34.08   685.35      dpp_shunt   pass  pass
-3 x 20    7 x 24     0.5    1.0     19.32 x 32.71   631.96      dpp_switch  pass  pass
-2 x 20    6 x 20     0.5    1.0     17.74 x 30.08   533.62      dpp_switch  pass  pass
-3 x 24    9 x 24     1.0    1.0     26.90 x 34.08   916.75      dpp_shunt   pass  pass
-1 x 24    3 x 24     1.0    1.0     16.58 x 34.08   565.05      dpp_switch  pass  pass
-3 x 24    8 x 22.5   1.0    1.0     25.61 x 34.08   872.79      dpp_switch  pass  pass
-========  =========  =====  ======  ==============  ==========  ==========  ====  ====
+=========  ============  ===============  ==========  ==========  ====  ====
+n pass     p pass        cell (um)        area (um2)  drawn as    DRC   LVS
+=========  ============  ===============  ==========  ==========  ====  ====
+4 x 32     4 x 96        20.90 x 104.71   2188.4      dpp_switch  pass  pass
+17 x 32    17 x 96       41.44 x 104.71   4339.2      dpp_shunt   pass  pass
+2 x 64     4 x 96        19.32 x 104.71   2023.0      dpp_switch  pass  pass
+6 x 90.67  17 x 96       32.75 x 104.71   3429.3      dpp_shunt   pass  pass
+1 x 70.3   3 x 70.3      17.74 x 80.38    1425.9      dpp_switch  pass  pass
+5 x 90     14 x 96.43    29.59 x 105.14   3111.1      dpp_shunt   pass  pass
+1 x 100    3 x 100       17.74 x 110.08   1952.8      dpp_switch  pass  pass
+2 x 100    6 x 100       20.90 x 110.08   2300.7      dpp_shunt   pass  pass
+1 x 74.92  3 x 74.92     17.74 x 85.00    1507.9      dpp_switch  pass  pass
+5 x 97.88  15 x 97.88    30.38 x 107.96   3279.8      dpp_shunt   pass  pass
+=========  ============  ===============  ==========  ==========  ====  ====
 
-The p device sets the height of the cell, so at W_p = 3 W_n the cell is 80.71 um tall with 72 um p fingers and
-104.71 um with 96 um p fingers, and below the deep n-well the cell holds little but the metal3 straps. The 4-finger
-switch of 24 um n fingers therefore takes 1431.8 um2, where twelve 24 um p fingers took 819.96 um2. With ties of
-1.0 um by 0.5 um the stacked second devices of the on ties add 1.78 um to the height of every cell and nothing to
-its width.
+The taller pass device sets the height of the cell, and below the deep n-well the cell holds little but the
+metal3 straps, so a 100 um p finger makes a cell 110.08 um tall whatever the n fingers. The stacked second
+devices of the on ties add 1.78 um to the height of every cell and nothing to its width.
 
-With ``parasitics = "rc"`` the extracted worst R_on of the 3-finger switch lies well above its schematic figure
-(the sizing table of the cell reference). The metal above the device cells accounts for less than 0.5 Ohm of the
-difference. The rest lies in the generator's contact region as Magic's resistance extraction
-models it. On the switch of 3 x 24 um n and 9 x 24 um p fingers the licon cuts cost 185 Ohm (n) and 585 Ohm (p)
-each. The outermost source or drain contact of each
-pass device borders a single gate, and Magic then runs its current along the 0.29 um diffusion strip to the
-cuts. The path from such a terminal to the metal is about 90 Ohm (n) and 190 Ohm (p), and these four contacts
-alone add about 12.7 Ohm to the worst R_on. Wider metal will not bring the figure down further. A dummy gate
-outside each outermost finger should remove most of this loss. Until then the sizing step adds fingers
-against the extracted figure (see the cell reference).
+The outermost contact
+---------------------
+
+Before this release the extracted switch of 4 x 32 um n and 4 x 96 um p fingers had a worst R_on of 54.3 Ohm
+against 38.5 Ohm on its schematic, and the string with extracted switches showed the excess at codes 0 to 16,
+where the n side carries the current. The resistance from each source and drain terminal of the extracted pass
+devices to its port (the rest of the network open) located it. Every inner contact measured 2.9 to 3.7 Ohm,
+while the outermost contact of each pass device measured 89.2 Ohm (n) and 191.6 Ohm (p). The four outermost
+contacts therefore carried two of the four n fingers and two of the four p fingers through an extra resistance
+larger than a quarter of the finger's own.
+
+The drawn geometry is not the cause. The generator draws the outermost diffusion region exactly as the inner
+ones (0.06 um of diffusion, the 0.17 um contact column and 0.06 um of diffusion, 0.29 um in all), with the
+same licon cuts. The figure comes from Magic's resistance extraction of a contact that borders a gate on one
+side only. ``doc/studies/outer_contact.py`` draws single devices with the kit's generator and extracts them with
+the settings that signoff uses (the label of each contact sits on its li at the centre, so the inner figures
+include the spread along the li).
+
+================  =======  ==================  ==================
+device            fingers  outermost contact   inner contact
+================  =======  ==================  ==================
+nfet, 8 um        2        11.06 Ohm           11.06 Ohm
+nfet, 16 um       2        5.99 Ohm            5.99 Ohm
+nfet, 20 um       2        88.41 Ohm           5.12 Ohm
+nfet, 32 um       4        88.41 Ohm           3.93 Ohm
+nfet, 64 um       2        88.41 Ohm           3.32 Ohm
+nfet, 100 um      2        88.41 Ohm           3.21 Ohm
+pfet, 32 um       4        191.80 Ohm          8.63 Ohm
+pfet, 96 um       2        191.07 Ohm          5.64 Ohm
+================  =======  ==================  ==================
+
+From 20 um upwards the outermost contact is joined to its terminal through a fixed 88.41 Ohm (n) or about
+191 Ohm (p), about half the resistance of one licon cut (185 Ohm and 585 Ohm in the kit's Magic technology
+file), whatever the width. Extending the outer diffusion lowers the figure only slowly (79.5, 66.1 and 55.0 Ohm
+for 0.06, 0.2 and 0.4 um more), and a notched extension removed it on one side of the device but not on the
+other, so no drawing of the outer region was found that the extraction treats reliably. Metal straps play no
+part, because the excess lies between the device terminal and its own contact.
+
+The layout was mended with a dummy finger at each end of both pass devices (see dpp_switch above), which makes
+every contact of a pass finger an inner one. The outermost contacts now belong to the dummies, which carry no
+current. With the dummies, the same 4 x 32 / 4 x 96 um switch extracts to 40.71 Ohm against 38.47 Ohm on its
+schematic at ss_res_high 85 C 2.7 V (+5.8 %), and the 17 x 32 / 17 x 96 um shunt to 9.68 Ohm against 9.05 Ohm
+(+7.0 %). What remains is mostly the licon cuts, which the schematic's device models leave out (about 2 Ohm a
+32 um n contact column and 2.1 Ohm a 96 um p column), so it shrinks as fingers widen. At the sizes of the default
+specification (one 74.92 um n and three 74.92 um p fingers, five 97.88 um n and fifteen 97.88 um p fingers)
+the extracted figures lie 4.7 % and 6.3 % above the schematic (the size report of this release, see the cell
+reference).
 
 Decoder (dpp_decoder)
 ---------------------

@@ -78,7 +78,7 @@ Network and solution
 
 Every unit resistor is its own branch. Its value at a condition comes from the resistor model of the kit (luatap/resistor.py) at the process, resistor corner and temperature of the condition, multiplied by one plus the deviation of its stage (stages ``lower0`` to ``lower3``, ``wiper`` and ``upper0`` to ``upper3`` for b44). With a seed the model also draws every physical device of every unit from the kit's mismatch coefficients, so a unit of two devices has the sigma_u of the cell reference. A long device of a bulk block is drawn the same way at its own length. The network is folded twice. First every chain between the nets that a switch, a terminal or a tap touches becomes one branch. Then each code keeps only the terminals, its selected tap and the two ends of each switch that is closed at that code, and the branches between them are summed again. This is exact, because an inner net of a chain joins nothing else at that code. b44 keeps at most 11 nodes at a code and the 8-bit single stage 4, so all codes of every generator are solved together in NumPy, and the ranking solves its 12 candidates at 30 conditions with 1000 mismatch samples each in under a minute (doc/timing.rst). ``model.Network(..., codes=...)`` keeps only some codes, which the ranking's mismatch samples use for the four codes that the carry step needs.
 
-Every closed switch is a conductance of 1/R_on, where R_on is read from the characterised R_on(V_A) curve of the wiper switch at the same condition, at the voltage of the switch's own terminal A, and scaled as 1/W_n. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 nV. A 1 uV limit would leave the two parts of the string up to the slope of R_on(V) times 1 uV apart, which a steep curve turns into 1e-8 of R_HL against the 1e-9 of the sum. The pass count is limited to 30, and a solution that does not settle raises an error. The three other solutions below start from the normal operating point. Four passes settle every condition of the default block. A curve is refused unless its V_A sweep reaches both rails and R_on is positive throughout.
+Every closed switch is a conductance of 1/R_on, where R_on is read from a characterised R_on(V_A) curve at the same condition, at the voltage of the switch's own terminal A. The curves come from one of two sources. On the schematic source the model reads the curve of the schematic wiper switch and scales it as 1/W_n to every switch. On the extracted source it reads the curve of each extracted cell (``dpp_switch`` for the wiper switches, ``dpp_shunt`` for the shunts), characterised from BUILD/extracted at the same 30 conditions, at that cell's own width, because the wiring and contacts of a cell do not scale with its width. An extracted cell whose pass fingers and dummies differ from the size report is refused, so a netlist left from another size cannot stand in. ``luatap size`` predicts on the extracted source, because its layout passes leave the extracted cells in the build, and on the schematic source with ``--schematic-only``. ``luatap predict --curves schematic|extracted|auto`` takes either (auto, the default, is the extracted source where the build holds both cells), and both commands print the source on a line of its own, which the size report keeps as ``prediction.source``. Open switches are left out. The node voltages of all codes are solved together by nodal analysis in NumPy. Because R_on depends on the node voltage, the solution is repeated with the R_on of the last pass until no node moves by more than 1 nV. A 1 uV limit would leave the two parts of the string up to the slope of R_on(V) times 1 uV apart, which a steep curve turns into 1e-8 of R_HL against the 1e-9 of the sum. The pass count is limited to 30, and a solution that does not settle raises an error. The three other solutions below start from the normal operating point. Four passes settle every condition of the default block. A curve is refused unless its V_A sweep reaches both rails and R_on is positive throughout.
 
 Four solutions are made at each condition.
 
@@ -138,7 +138,7 @@ The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.96e-4 in
 Predicted figures of the default block
 --------------------------------------
 
-The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on this release (the size step of ``make compare``) (wiper switch of 4 x 32 um n and 4 x 96 um p fingers, shunt of 17 x 32 um n and 17 x 96 um p fingers, unit of two 5.73 um x 5.59 um res_high_po devices), on the schematic switch curves at the 30 conditions of the specification.
+The figures below are from the ``luatap size`` run of specs/dpp_50k.toml on this release (the size step of ``make``), with the wiper switch of one 74.92 um n and three 74.92 um p fingers, the shunt of five 97.88 um n and fifteen 97.88 um p fingers and the unit of two 5.73 um x 5.59 um res_high_po devices. They are on the extracted switch curves at the 30 conditions of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -148,25 +148,25 @@ The figures below are from the last ``luatap size`` run of specs/dpp_50k.toml on
      - Predicted worst
      - Condition and code
    * - INL
-     - 0.035 LSB
-     - sf, 85 C, 2.7 V, code 143
+     - 0.045 LSB
+     - ff_res_low, 85 C, 2.7 V, code 143
    * - DNL
-     - 0.054 LSB
+     - 0.071 LSB
      - ff_res_low, 85 C, 2.7 V, code 128 (the 127 to 128 carry)
    * - ZSE
-     - 0.122 LSB
+     - 0.153 LSB
      - ff_res_low, 85 C, 2.7 V
    * - FSE
-     - 0.124 LSB
+     - 0.154 LSB
      - ff_res_low, 85 C, 2.7 V
    * - R_W
-     - 38.5 Ohm
-     - ss_res_high, 85 C, 2.7 V, code 161
+     - 68.8 Ohm
+     - ss_res_high, 85 C, 2.7 V, code 163
    * - R_HL
-     - 41.71 kOhm to 58.17 kOhm
-     - ff_res_low, -40 C, 5.5 V, code 118, and ss_res_high, 85 C, 2.7 V, code 160
+     - 41.71 kOhm to 58.18 kOhm
+     - ff_res_low, -40 C, 5.5 V, code 112, and ss_res_high, 85 C, 2.7 V, code 172
 
-ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. The extracted switches are above their schematic R_on (54.3 Ohm and 10.32 Ohm against 38.5 Ohm and 9.05 Ohm), which the model will take up with the extracted curves of the issue that follows.
+ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. On the schematic curves the same run would predict an R_W of 65.7 Ohm, the schematic wiper switch's worst R_on, against the 68.8 Ohm of the extracted one.
 
 The model against ngspice
 -------------------------
@@ -202,6 +202,29 @@ The model against ngspice
      - 1.96e-4 at code 0 (listed miss above)
 
 ``make bench-model`` on the earlier release (single-device ties under ``ngbehavior=hs``), limited by taskset to two cores while two other string runs shared the machine, timed the model over 256 codes at all 30 conditions in 1.30 s (43.2 ms a condition) against 149.7 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (73.3 s for the normal and loaded sweeps, 74.4 s for the two part sweeps). The model is therefore about 3460 times faster for each condition. The release before the per-code folding took 104 ms a condition on the same bench, against 91.4 s for an ngspice run on a quieter machine.
+
+The model against the extracted cells
+-------------------------------------
+
+Each comparison pairs like with like. ``make compare`` holds the model on schematic curves to the string of schematic cells, and ``make compare-extracted`` (``python -m luatap.compare --source extracted``, in CI) holds the model on extracted curves to a string deck of the extracted ``dpp_switch``, ``dpp_shunt`` and ``dpp_unit`` cells at ss_res_high, 85 C, 2.7 V and tt, 27 C, 2.7 V. V(W) must agree within 0.05 LSB and R_W within 5 % at every code. The string deck drops the extracted capacitors, which change no DC solution (V(W) moves by less than 1e-8 V without them), and keeps every wiring resistor. R_HL is printed but not judged, because the model's units are the kit resistor alone, without the contacts and straps of the extracted unit.
+
+.. list-table:: ``make compare-extracted`` of this release
+   :header-rows: 1
+
+   * - Condition
+     - V(W), largest difference
+     - R_W, largest difference
+     - R_HL, largest difference (not judged)
+   * - tt, 27 C, 2.7 V
+     - 0.0018 LSB at code 255
+     - 0.11 % at code 178
+     - 1.45 % at code 63
+   * - ss_res_high, 85 C, 2.7 V
+     - 0.0042 LSB at code 128
+     - 1.02 % at code 1
+     - 1.24 % at code 31
+
+The model on schematic curves misses the same extracted strings by 37 % to 40 % in R_W while V(W) still agrees within 0.03 LSB (the earlier release's extracted cells, 4 x 32 um and 17 x 32 um without dummies), so V(W) alone cannot tell the switch curves apart and R_W is the figure that holds the source. The R_HL of the extracted string lies 1.2 % to 1.5 % above the model's, about 2.7 Ohm on each 194.7 Ohm unit, which the block's own comparison will have to carry.
 
 The other generators
 --------------------

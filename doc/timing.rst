@@ -9,15 +9,15 @@ The table gives the measured wall time of each run of this release. The run budg
    * - Run
      - Wall time
      - Where it was measured
-   * - switch bench, one ngspice run on the extracted switch (three instances of 12 devices and 543 wiring resistors each), tt, 27 C, 2.7 V
-     - 2.9 s to 3.1 s (three repeats)
-     - the project's ngspice runner on the extracted 4-finger switch of ``make``
+   * - switch bench, one ngspice run on the extracted switch (three instances of 14 devices and 326 wiring resistors each), tt, 27 C, 2.7 V
+     - 0.47 s to 0.75 s (three repeats), against 2.9 s to 3.1 s for the earlier release's 4 x 32 um switch without dummies
+     - the project's ngspice runner on the extracted switch of ``make`` (1 x 74.92 um n, 3 x 74.92 um p), one core
    * - the same bench on the schematic switch
      - 0.5 s to 0.6 s (three repeats)
      - the project's ngspice runner
-   * - the same bench on the extracted shunt (three instances of 46 devices and 2574 wiring resistors each), tt, 27 C, 2.7 V
-     - 27.7 s to 35.2 s (three repeats)
-     - the project's ngspice runner on the extracted 21-finger shunt of ``make``
+   * - the same bench on the extracted shunt (three instances of 30 devices and 948 wiring resistors each), tt, 27 C, 2.7 V
+     - 1.35 s to 1.88 s (three repeats), against 27.7 s to 35.2 s for an earlier release's shunt of 21 x 24 um fingers
+     - the project's ngspice runner on the extracted shunt of ``make`` (5 x 97.88 um n, 15 x 97.88 um p), one core
    * - the same bench on the schematic shunt
      - 1.8 s to 2.3 s (three repeats)
      - the project's ngspice runner
@@ -81,6 +81,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - ``make test`` after it (428 tests and one expected failure, five string bench runs among them)
      - 5 min 52 s
      - the same checkout, 8 cores
+   * - string bench on the extracted switch, shunt and unit cells (464 kit MOSFET instances of the switches, the extracted wiring resistors, no capacitors), both runs in one ngspice process
+     - 105 s at tt, 27 C, 2.7 V and 102 s at ss_res_high, 85 C, 2.7 V, with 10.2 and 10.6 Newton iterations a code over the four sweeps
+     - ``make compare-extracted``, the two conditions at once on four cores (2 min 30 s for the target with its characterisation)
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
      - 66 s (2 cores)
      - the CI run below
@@ -94,7 +97,7 @@ The table gives the measured wall time of each run of this release. The run budg
      - 25 min 1 s, of which 10 min 20 s for the tests (527 and one expected failure, eight string bench runs among them)
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the generators and the ranking (before the ranking's fault hunt); 20 min 19 s and 6 min 1 s for the tests on the release before
 
-Most of ``make`` is the shunt's two extracted passes, each 15 runs of the bench on the extracted shunt at the supply where its schematic R_on is worst (2.7 V for the default block, where the schematic gives 9.77 Ohm against 4.32 Ohm at 5.5 V). The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
+``luatap size`` took 2 min 34 s on four cores in this release, with two extracted passes of each switch and the extracted curves of both cells at 30 conditions for the prediction. The extracted shunt no longer dominates it, because its bench run fell from about 30 s to under 2 s with few wide fingers. The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
 
 CI budget of the block
 ----------------------
@@ -117,4 +120,4 @@ The figures above set the budget that the block's benches start from. Every CI r
      - 19 s to 22 s (35.4 a code)
      - 32.6 s (57.3 a code)
 
-On schematic cells the block's 165 sweeps come to about 150 x 20 s + 15 x 33 s, 58 core-minutes, or 29 minutes on the two cores of CI, against about 15 minutes for the rest of .ci/run. The extracted block adds its wiring, which made each Newton iteration of the decoder ten times slower with a full resistance and capacitance extraction (table above). The string alone takes 10 iterations a code at 2.7 V, 25 % over the aim of 8, and about four times the aim at 5.5 V. The decoder adds about 25 iterations a code at 2.7 V, so the block issue must time its bench on the extracted block before it adds the mismatch and fault runs, and bring the decoder's share down (its feedback loops and thresholds) where the total passes 60 minutes. The string bench's own analysis of the iterations is in the string bench reference.
+On schematic cells the block's 165 sweeps come to about 150 x 20 s + 15 x 33 s, 58 core-minutes, or 29 minutes on the two cores of CI, against about 15 minutes for the rest of .ci/run. The extracted block adds its wiring. The string of extracted cells takes the same 10 to 11 Newton iterations a code as the schematic string at 2.7 V, but each iteration about five times as long (about 100 s a condition against about 20 s, table above), which the extracted wiring resistors of the 24 switch cells and 256 units cost. A full resistance and capacitance extraction made each Newton iteration of the decoder ten times slower (table above). The string alone takes 10 iterations a code at 2.7 V, 25 % over the aim of 8, and about four times the aim at 5.5 V. The decoder adds about 25 iterations a code at 2.7 V, so the block issue must time its bench on the extracted block before it adds the mismatch and fault runs, and bring the decoder's share down (its feedback loops and thresholds) where the total passes 60 minutes. The string bench's own analysis of the iterations is in the string bench reference.

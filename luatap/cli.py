@@ -63,20 +63,33 @@ def command_size(args):
     block_count = size.check_block_instances(spec, switch.size, shunt.size, block_decoder)
     current = size.check_supply_current(spec, switch, shunt)
 
-    # the string's figures from the wiper-voltage model, on the schematic switch curves
-    curves = predict.switch_curves(spec, switch.size, characterised / "switch", args.jobs)
-    results = predict.predict(spec, switch.size, shunt.size, unit.size, curves)
+    # the string's figures from the wiper-voltage model, on the curves of the extracted cells where the layout
+    # passes ran
+    source = "schematic" if args.schematic_only else "extracted"
+    results = model_results(spec, switch.size, shunt.size, unit.size, source, args.build, args.jobs)
     summary = predict.worst(spec, results)
-    prediction = {"worst": summary, "conditions": predict.figures_dict(results)}
+    prediction = {"source": source, "worst": summary, "conditions": predict.figures_dict(results)}
     print_sizing(allowance, switch, shunt, unit, current, count)
     print(f"decoder: {len(block_decoder.devices())} kit MOSFET instances, the block {block_count} of "
           f"{size.BLOCK_INSTANCES}")
+    print(predict.curve_source_text(source, args.build))
     print_prediction(summary)
     predict.check(spec, summary)
     path = report_path(args.build, spec)
     size.write_report(path, allowance, switch, shunt, unit, current, count, prediction)
     print(f"wrote {path}")
     return 0
+
+
+def model_results(spec, switch, shunt, unit, source, build, jobs):
+    """The model at every condition on the schematic wiper switch's curves or on both extracted switch cells."""
+    characterised = Path(build) / "characterise"
+    if source == "schematic":
+        curves = predict.switch_curves(spec, switch, characterised / "switch", jobs)
+    else:
+        extracted = predict.extracted_netlists(build, predict.SWITCH_CELLS)
+        curves = predict.switch_curves(spec, switch, characterised / "extracted", jobs, source, shunt, extracted)
+    return predict.predict(spec, switch, shunt, unit, curves, source=source)
 
 
 def sized(spec_path, build):
@@ -115,8 +128,16 @@ def command_layout(args):
 
 def command_predict(args):
     spec, (switch, shunt, unit) = sized(args.spec, args.build)
-    curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
-    results = predict.predict(spec, switch, shunt, unit, curves)
+    source = args.curves
+    if source == "auto":
+        found = all(predict.extracted_path(args.build, cell).is_file() for cell in predict.SWITCH_CELLS)
+        source = "extracted" if found else "schematic"
+    try:
+        results = model_results(spec, switch, shunt, unit, source, args.build, args.jobs)
+    except ValueError as error:
+        print(f"luatap: predict: {error}", file=sys.stderr)
+        return 2
+    print(predict.curve_source_text(source, args.build))
     print(predict.table(results))
     print_prediction(predict.worst(spec, results))
     written = predict.write_csv(Path(args.build) / "predict" / f"{spec.block.name}.csv", results)
@@ -153,6 +174,10 @@ def main(argv=None):
                                  help="size on the schematic alone, without the layout and extraction passes")
         if name == "rank":
             command.add_argument("--out", help="the ranking file to write, doc/ranking.rst unless given")
+        if name == "predict":
+            command.add_argument("--curves", choices=("auto",) + predict.SOURCES, default="auto",
+                                 help="source of the switch curves: the schematic wiper switch, the extracted "
+                                      "switch cells, or auto, the extracted cells where the build holds them")
         command.set_defaults(function=function)
     args = parser.parse_args(argv)
     try:

@@ -1,25 +1,34 @@
 import argparse
+import math
 import sys
 from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arch, bulk, invariants, linearity, model, predict, size, stringbench
+from . import arch, bulk, invariants, linearity, model, ngspice, predict, size, stringbench
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 from .cli import report_path, sized
 from .characterise import locked_corners
 
 # one condition of each kind: nominal, slow and hot with high resistors, fast and cold at the high supply
 CONDITIONS = (("tt", "min", 27.0), ("ss_res_high", "min", "max"), ("ff_res_low", "max", "min"))
+# the extracted cells at the lowest supply, nominal and where the switches are slowest
+EXTRACTED_CONDITIONS = (("tt", "min", 27.0), ("ss_res_high", "min", "max"))
+# the figures that the extracted comparison judges
+EXTRACTED_JUDGED = ("V(W) agrees", "R_W agrees")
 
 
-def conditions(spec):
+class CompareError(RuntimeError):
+    pass
+
+
+def conditions(spec, kinds=CONDITIONS):
     """The compared conditions at the specification's supply and temperature extremes."""
     supply = {"min": spec.supply.vcc_min, "max": spec.supply.vcc_max}
     temperature = {"min": spec.temperature.min_c, "max": spec.temperature.max_c}
     bases = {corner.name: corner for corner in locked_corners(row="inl")}
     chosen = []
-    for name, vdd, temp in CONDITIONS:
+    for name, vdd, temp in kinds:
         temp = temperature.get(temp, temp)
         if not spec.temperature.min_c <= temp <= spec.temperature.max_c:
             temp = temperature["min"]
@@ -53,6 +62,71 @@ def compare(spec, switch, shunt, unit, curves, build, jobs=2):
         outcomes = [invariants.monotonic(run.vw, lsb), residue] + invariants.agreement(prediction, run)
         rows.append((corner, run, outcomes))
     return rows
+
+
+def extracted_outcomes(prediction, run):
+    """The model on extracted curves against the string of extracted cells. V(W) and R_W are judged.
+    R_HL is reported only, because the model leaves out the contacts and wiring of the extracted unit."""
+    outcomes = invariants.agreement(prediction, run)
+    for outcome in outcomes:
+        outcome.judged = outcome.name in EXTRACTED_JUDGED
+    return outcomes
+
+
+def compare_extracted(spec, switch, shunt, unit, build, jobs=2):
+    """Model on the extracted switch curves against the string of extracted switch, shunt and unit cells in
+    ngspice; a row of (condition, prediction, run, outcomes) for each condition."""
+    texts = predict.extracted_netlists(build)
+    corners = conditions(spec, EXTRACTED_CONDITIONS)
+    workdir = Path(build) / "characterise" / "extracted"
+    curves = {corner.key(): curve
+              for corner, curve in predict.curves_at(corners, switch, workdir, jobs, "extracted", shunt, texts)}
+    string = bulk.for_spec(spec)
+    network = model.Network(string, unit, {SWITCH_CELL: switch, SHUNT_CELL: shunt})
+    folder = Path(build) / "compare" / "extracted"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda corner: stringbench.run(
+            string, switch, shunt, unit, corner, folder / f"{corner.name}_t{corner.temp:g}_v{corner.vdd:g}",
+            extracted=texts), corners))
+    rows = []
+    for corner, run in zip(corners, runs):
+        prediction = replace(model.solve(network, corner, curves[corner.key()]), source="extracted")
+        rows.append((corner, prediction, run, extracted_outcomes(prediction, run)))
+    return rows
+
+
+def worst_outcomes(rows, judged=EXTRACTED_JUDGED):
+    """The worst of each outcome over the conditions, by name, with its condition; ties keep the first."""
+    if not rows:
+        raise CompareError("no compared conditions to judge")
+    worst = {}
+    for corner, _, _, outcomes in rows:
+        for outcome in outcomes:
+            if not math.isfinite(outcome.worst):
+                raise CompareError(f"{outcome.name} is not a number at {predict.condition_text(corner)}")
+            if outcome.name not in worst or outcome.worst > worst[outcome.name][1].worst:
+                worst[outcome.name] = (corner, outcome)
+    missing = [name for name in judged if name not in worst]
+    if missing:
+        raise CompareError(f"no outcome {', '.join(missing)} to judge")
+    return worst
+
+
+def check_extracted(rows):
+    """Refuse a model on extracted curves that misses the string of extracted cells at any condition;
+    returns the worst of each outcome."""
+    worst = worst_outcomes(rows)
+    for corner, outcome in worst.values():
+        if outcome.judged and not outcome.passed:
+            raise CompareError(f"{outcome} at {predict.condition_text(corner)}")
+    return worst
+
+
+def iterations_a_code(run, codes):
+    """Newton iterations a code and sweep over the four sweeps of one string run."""
+    if "iterations" not in run.times:
+        raise CompareError("the string run has no iteration count")
+    return run.times["iterations"] / (stringbench.SWEEPS * codes)
 
 
 # the single stage at 6 bits, because 256 switches are 3072 kit MOSFET instances
@@ -95,13 +169,8 @@ def compare_generators(spec, switch, shunt, unit, curves, build, jobs=2):
     return rows
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m luatap.compare")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
-    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+def schematic_main(spec, switch, shunt, unit, args):
+    print(f"model against the string's schematic, {predict.curve_source_text('schematic', args.build)}")
     curves = switch_curves(spec, switch, args.build, args.jobs)
     failed = False
     for corner, run, outcomes in compare(spec, switch, shunt, unit, curves, args.build, args.jobs):
@@ -114,6 +183,46 @@ def main(argv=None):
         for outcome in outcomes:
             print(f"  {outcome}")
             failed |= not outcome.passed
+    return failed
+
+
+def extracted_main(spec, switch, shunt, unit, args):
+    print(f"model against the string of extracted cells, {predict.curve_source_text('extracted', args.build)}")
+    rows = compare_extracted(spec, switch, shunt, unit, args.build, args.jobs)
+    for corner, _, run, outcomes in rows:
+        print(f"{predict.condition_text(corner)}: ngspice {run.seconds:.0f} s, "
+              f"{iterations_a_code(run, len(run.vw)):.1f} Newton iterations a code")
+        for outcome in outcomes:
+            print(f"  {outcome}" + ("" if outcome.judged else ", reported only"))
+    for corner, outcome in worst_outcomes(rows).values():
+        if outcome.judged:
+            print(f"worst {outcome.name}: {outcome.worst:.4g} at {predict.condition_text(corner)}, code "
+                  f"{outcome.code} (limit {outcome.limit:g})")
+    try:
+        check_extracted(rows)
+    except CompareError as error:
+        print(f"the extracted comparison fails: {error}")
+        return True
+    return False
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m luatap.compare")
+    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--source", nargs="+", choices=predict.SOURCES, default=["schematic"],
+                        help="the switch curves of the model and the cells of the string, schematic unless given")
+    args = parser.parse_args(argv)
+    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    failed = False
+    try:
+        for source in dict.fromkeys(args.source):
+            comparison = schematic_main if source == "schematic" else extracted_main
+            failed |= comparison(spec, switch, shunt, unit, args)
+    except (CompareError, ValueError, model.ModelError, ngspice.SimulationError, OSError) as error:
+        print(f"luatap.compare: {error}", file=sys.stderr)
+        return 1
     return 1 if failed else 0
 
 

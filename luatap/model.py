@@ -1,3 +1,4 @@
+from collections.abc import Mapping
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -51,6 +52,8 @@ class Variation:
 @dataclass
 class Prediction(StringResult):
     passes: int = 0
+    # the origin of the switch curves, which luatap.predict names
+    source: str = None
 
 
 class Network:
@@ -59,8 +62,8 @@ class Network:
     Every resistor keeps its own value. A code's network keeps the terminals, the selected tap and
     the two ends of each closed switch; every series chain between them becomes one branch, which is
     exact because the inner nets of a chain connect to nothing else at that code. units maps each
-    resistor cell to its size, or is the size of the unit cell alone. codes limits the network to
-    some codes, for mismatch samples that need only a few.
+    resistor cell to its size, or is the size of the unit cell alone, and switches maps each switch
+    cell to its size. codes limits the network to some codes, for mismatch samples that need only a few.
     """
 
     def __init__(self, string, units, switches, codes=None):
@@ -113,6 +116,9 @@ class Network:
         self.switch_a = np.zeros((count, len(string.switches)), int)
         self.switch_b = np.zeros((count, len(string.switches)), int)
         self.switch_width = np.array([self.widths[switch.name] for switch in string.switches], float)
+        self.switch_cells = tuple(switch.cell for switch in string.switches)
+        self.switch_columns = {cell: np.array([s for s, name in enumerate(self.switch_cells) if name == cell], int)
+                               for cell in dict.fromkeys(self.switch_cells)}
         self.node = {name: np.zeros(count, int) for name in string.terminals}
         self.tap_index = np.zeros(count, int)
         number = {switch.name: s for s, switch in enumerate(string.switches)}
@@ -215,6 +221,32 @@ def _fold(elements, keep):
     return chains, incidence
 
 
+def _curves(network, curve):
+    """One curve for every switch, or the curve of each switch cell of the network from a mapping by cell."""
+    if isinstance(curve, Curve):
+        return curve
+    if not isinstance(curve, Mapping):
+        raise ModelError(f"switch curves must be a Curve or a mapping of cells to curves, not {type(curve).__name__}")
+    curves = {}
+    for cell in network.switch_columns:
+        if cell not in curve:
+            raise ModelError(f"no switch curve for {cell}, which the string instantiates")
+        if not isinstance(curve[cell], Curve):
+            raise ModelError(f"the switch curve for {cell} is a {type(curve[cell]).__name__}, not a Curve")
+        curves[cell] = curve[cell]
+    return curves
+
+
+def _ron(network, curves, va):
+    """R_on of every switch at the voltages va of its terminal A, from one curve or from its own cell's."""
+    if isinstance(curves, Curve):
+        return curves.at(va, network.switch_width)
+    ron = np.empty_like(va)
+    for cell, columns in network.switch_columns.items():
+        ron[:, columns] = curves[cell].at(va[:, columns], network.switch_width[columns])
+    return ron
+
+
 def _solve(network, fixed, curve, driven, values, injected, start=None):
     """Node voltages of every code, R_on of each closed switch taken at its own terminal A.
 
@@ -229,8 +261,9 @@ def _solve(network, fixed, curve, driven, values, injected, start=None):
     voltages = np.where(driven, values, guess)
     forced = np.nonzero(driven)
     rhs = np.where(driven, values, injected)
+    curves = _curves(network, curve)
     for passes in range(1, MAX_PASSES + 1):
-        ron = curve.at(np.take_along_axis(voltages, a, axis=1), network.switch_width)
+        ron = _ron(network, curves, np.take_along_axis(voltages, a, axis=1))
         g = np.where(network.closed, 1.0 / ron, 0.0)
         matrix = fixed.copy()
         np.add.at(matrix, (rows, a, a), g)
@@ -278,7 +311,8 @@ def _at(array, index):
 
 
 def wiper_voltage(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
-    """V(W) of every code of the network in normal operation alone, for mismatch samples."""
+    """V(W) of every code of the network in normal operation alone, for mismatch samples. curve is one
+    Curve or a mapping of each switch cell to its own, as in solve."""
     h, l, w = network.string.terminals
     vh = corner.vdd if vh is None else vh
     driven, values = _forcing(network, [(h, vh), (l, vl)])
@@ -287,7 +321,11 @@ def wiper_voltage(network, corner, curve, variation=Variation(), vh=None, vl=0.0
 
 
 def solve(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
-    """V(W), the selected tap, R_HL, R_W, R_WL and R_HW of every code at one condition."""
+    """V(W), the selected tap, R_HL, R_W, R_WL and R_HW of every code at one condition.
+
+    curve is one Curve, which every switch takes scaled to its own n width, or a mapping of each switch
+    cell to its own Curve, which each switch of that cell takes at its own n width.
+    """
     h, l, w = network.string.terminals
     vh = corner.vdd if vh is None else vh
     fixed = _fixed(network, corner, variation)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import jinja2
@@ -18,6 +19,34 @@ TEMPLATES = {"dpp_shunt": "dpp_switch", "dpp_long": "dpp_unit"}
 def render(cell, **context):
     template = TEMPLATES.get(cell, cell)
     return _env.get_template(f"{template}.spice.j2").render(cell=cell, ports=" ".join(CELL_PORTS[cell]), **context)
+
+
+def check_extracted(text, cell):
+    """The ports of an extracted netlist of cell, refused unless it holds exactly that one subcircuit, with the
+    ports of the schematic, and reads no file of its own."""
+    lines = text.splitlines()
+    # a kit include of the netlist's own would load the models again at the kit's default corner
+    for line in lines:
+        if re.match(r"\s*\.(include|inc|lib)\b", line, re.IGNORECASE):
+            raise ValueError(f"the netlist of {cell} reads a file of its own ('{line.strip()}')")
+    starts = [number for number, line in enumerate(lines) if re.match(r"\s*\.subckt\b", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ValueError(f"the netlist of {cell} holds {len(starts)} subcircuits, expected 1")
+    words = lines[starts[0]].split()
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    name = words[1] if len(words) > 1 else ""
+    if name != cell:
+        raise ValueError(f"the netlist of {cell} holds the subcircuit '{name}'")
+    ports = tuple(words[2:])
+    if ports != CELL_PORTS[cell]:
+        raise ValueError(f"the netlist of {cell} has the ports {' '.join(ports)}, "
+                         f"expected {' '.join(CELL_PORTS[cell])}")
+    if not any(re.match(r"\s*\.ends\b", line, re.IGNORECASE) for line in lines[starts[0] + 1:]):
+        raise ValueError(f"the netlist of {cell} does not end its subcircuit")
+    return ports
 
 
 def render_string(string):

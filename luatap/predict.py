@@ -1,12 +1,21 @@
 import csv
 import math
-from dataclasses import asdict
+from collections.abc import Mapping
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import bulk, linearity, model
-from .cells import SHUNT_CELL, SWITCH_CELL
-from .characterise import characterise_switch, spec_conditions
+from .cells import SHUNT_CELL, SWITCH_CELL, UNIT_CELL
+from .characterise import characterise_switch, run_point, spec_conditions
+from .netlist import check_extracted
 from .spec import SpecError
+
+# the origins of the model's switch curves
+SOURCES = ("schematic", "extracted")
+# the extracted netlists of the build folder, written by 'make extract'
+EXTRACTED = "extracted"
+SWITCH_CELLS = (SWITCH_CELL, SHUNT_CELL)
 
 # (figure, its code, specification field, at the lowest supply only)
 LIMITED = (
@@ -18,21 +27,123 @@ LIMITED = (
 )
 
 
-def switch_curves(spec, switch, workdir, jobs=4):
-    """R_on(V_A) of the schematic wiper switch at every condition of the specification."""
-    corners = spec_conditions(spec)
-    points = characterise_switch(switch, corners, workdir, jobs)
-    return [(corner, model.Curve.from_point(point, switch)) for corner, point in zip(corners, points)]
+def check_source(source):
+    if source not in SOURCES:
+        raise ValueError(f"unknown switch curve source '{source}', expected one of {', '.join(SOURCES)}")
+    return source
 
 
-def predict(spec, switch, shunt, unit, curves, variation=model.Variation()):
-    """The model's prediction and figures at every condition of the specification."""
+def extracted_path(build, cell):
+    return Path(build) / EXTRACTED / f"{cell}.spice"
+
+
+def extracted_netlists(build, cells=SWITCH_CELLS + (UNIT_CELL,)):
+    """The text of each cell's extracted netlist in the build folder, by cell."""
+    texts = {}
+    for cell in cells:
+        path = extracted_path(build, cell)
+        if not path.is_file():
+            raise ValueError(f"{path} is missing, run 'make extract' first")
+        texts[cell] = path.read_text()
+        check_extracted(texts[cell], cell)
+    return texts
+
+
+def check_extracted_size(text, cell, size):
+    """Refuse an extracted switch cell whose pass fingers and dummies are not those of size, such as one left
+    from an earlier size.
+
+    A pass finger has its gate on ON or ONB and lies between A and B, and a dummy has its gate on its well and
+    its source and drain on one terminal. The net names of the extraction start with the port or well name.
+    """
+    found = {"n": [0, 0], "p": [0, 0]}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        kind = "n" if words[5] == size.nfet else "p" if words[5] == size.pfet else None
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if kind is None or "w" not in values or "l" not in values:
+            continue
+        width, length = float(values["w"]), float(values["l"])
+        if abs(width - (size.n_width if kind == "n" else size.p_width)) > 1e-3 or abs(length - size.length) > 1e-3:
+            continue
+        drain, gate, source = (words[k].split("__")[0].lower() for k in (1, 2, 3))
+        if gate in ("on", "onb") and {drain, source} == {"a", "b"}:
+            found[kind][0] += 1
+        elif gate in ("bn", "bp") and drain == source and drain in ("a", "b"):
+            found[kind][1] += 1
+    expected = {"n": [size.n_fingers, 2], "p": [size.p_fingers, 2]}
+    if found != expected:
+        raise ValueError(f"the extracted {cell} holds {found['n'][0]} n and {found['p'][0]} p pass fingers and "
+                         f"{found['n'][1]} and {found['p'][1]} dummies of its size ({size.n_width:g} um n and "
+                         f"{size.p_width:g} um p, L {size.length:g} um), where its size asks for {size.n_fingers} and "
+                         f"{size.p_fingers} with 2 dummies each; run 'make extract' again")
+
+
+def curve_source_text(source, build):
+    """One line that names the origin of the model's switch curves."""
+    if check_source(source) == "schematic":
+        return f"switch curves: schematic ({SWITCH_CELL} at its size, scaled to the n width of every switch)"
+    paths = ", ".join(str(extracted_path(build, cell)) for cell in SWITCH_CELLS)
+    return f"switch curves: extracted ({paths})"
+
+
+def curves_at(corners, switch, workdir, jobs=4, source="schematic", shunt=None, extracted=None):
+    """R_on(V_A) at each condition, one Curve of the schematic wiper switch or, from the extracted netlists
+    (extracted maps each switch cell to its text), a mapping of each switch cell to its own Curve at its
+    own n width."""
+    if check_source(source) == "schematic":
+        points = characterise_switch(switch, corners, workdir, jobs)
+        return [(corner, model.Curve.from_point(point, switch)) for corner, point in zip(corners, points)]
+    if shunt is None:
+        raise ValueError("the extracted switch curves need the shunt's size")
+    sizes = {SWITCH_CELL: switch, SHUNT_CELL: shunt}
+    texts = {}
+    for cell in sizes:
+        text = (extracted or {}).get(cell)
+        if text is None:
+            raise ValueError(f"no extracted netlist of {cell}, run 'make extract' to write "
+                             f"{Path(EXTRACTED) / cell}.spice in the build folder")
+        check_extracted(text, cell)
+        check_extracted_size(text, cell, sizes[cell])
+        texts[cell] = text
+
+    # the slow extracted shunt runs beside the wiper switch in one pool
+    runs = [(cell, corner) for cell in sizes for corner in corners]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        points = list(pool.map(lambda run: run_point(texts[run[0]], run[1], workdir, run[0]), runs))
+    curves = {run: model.Curve.from_point(point, sizes[run[0]]) for run, point in zip(runs, points)}
+    return [(corner, {cell: curves[(cell, corner)] for cell in sizes}) for corner in corners]
+
+
+def switch_curves(spec, switch, workdir, jobs=4, source="schematic", shunt=None, extracted=None):
+    """R_on(V_A) at every condition of the specification, from the schematic wiper switch or from the
+    extracted netlists of both switch cells (see curves_at)."""
+    return curves_at(spec_conditions(spec), switch, workdir, jobs, source, shunt, extracted)
+
+
+def predict(spec, switch, shunt, unit, curves, variation=model.Variation(), source="schematic"):
+    """The model's prediction and figures at every condition of the specification, each prediction naming
+    the source of its curves."""
+    check_source(source)
     network = model.Network(bulk.for_spec(spec), unit, {SWITCH_CELL: switch, SHUNT_CELL: shunt})
     results = []
     for corner, curve in curves:
-        prediction = model.solve(network, corner, curve, variation)
+        if (source == "extracted") != isinstance(curve, Mapping):
+            raise ValueError(f"the curves at {condition_text(corner)} are not {source} curves")
+        prediction = replace(model.solve(network, corner, curve, variation), source=source)
         results.append((corner, prediction, linearity.figures(prediction)))
     return results
+
+
+def source_of(results):
+    """The one source of the switch curves of every prediction."""
+    sources = {prediction.source for _, prediction, _ in results}
+    if len(sources) != 1 or None in sources:
+        named = ", ".join(sorted(str(source) for source in sources)) or "no predictions"
+        raise ValueError(f"the predictions do not share one source of switch curves ({named})")
+    return sources.pop()
 
 
 def condition_text(corner):
@@ -114,4 +225,4 @@ def table(results):
 
 
 def figures_dict(results):
-    return [{"condition": condition_text(corner), **asdict(f)} for corner, _, f in results]
+    return [{"condition": condition_text(corner), "source": p.source, **asdict(f)} for corner, p, f in results]

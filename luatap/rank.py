@@ -169,7 +169,7 @@ class Row:
 
 def candidate(spec, name, architecture, fine_bits, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm):
     """One candidate's string and switch sizes. Its shunt is the signed-off shunt scaled as 1/R_on from
-    the signed-off budget to the budget of the candidate's own chains, in whole fingers."""
+    the signed-off budget to the budget of the candidate's own chains, its fingers chosen again."""
     chains = {"SS": 0, "BW": spec.bits, "B": spec.bits - fine_bits}.get(architecture)
     if chains is None:
         raise RankError(f"unknown architecture {architecture!r}")
@@ -177,7 +177,7 @@ def candidate(spec, name, architecture, fine_bits, long, wiper, shunt, unit, r0_
     sized_shunt = None
     if chains:
         wn = shunt.wn * shunt_budget_ohm / allowance.shunt_ron_ohm
-        sized_shunt = size.switch_for_width(wn, spec.switch, n_width=shunt.n_width, source=spec.source)
+        sized_shunt = size.switch_for_width(wn, spec.switch, source=spec.source)
     string = arch.generate(architecture, spec.bits, fine_bits, long, wiper_ohm=allowance.wire_ohm)
     long_device = bulk.long_size(unit, fine_bits, reference_temperature(spec)) if long else None
     cells = set(string.cells)

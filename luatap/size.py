@@ -10,11 +10,9 @@ from .cells import SHUNT_CELL, SWITCH_CELL, SwitchSize, UnitSize
 from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
 from .spec import FINE_BITS, SpecError
 
-# n finger width: a 32 um n finger at wp_wn_ratio 3 gives the widest p finger drawn clean, and the
-# fewer fingers leave room in the block's 800 instances for the two extra well ties of every switch
-FINGER_WIDTH = 32.0
-# widest p finger that the switch generator has drawn DRC and LVS clean
-MAX_P_FINGER_WIDTH = 96.0
+# widest finger of either pass device, the widest bin of the kit's 5 V devices; ngspice's expansion time
+# grows with instances, not with their width
+MAX_FINGER_WIDTH = 100.0
 REFERENCE_FINGERS = 2
 REFERENCE_FINGER_WIDTH = 20.0
 MAX_PASSES = 4
@@ -40,6 +38,11 @@ WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
 STRING_SWITCH_INSTANCES = BLOCK_INSTANCES - DECODER_INSTANCES
 # on-state ties: a transmission gate for each well; off-state ties: one device for each well
 TIES_PER_SWITCH = 6
+# a dummy finger at each end of both pass devices
+DUMMIES_PER_SWITCH = 4
+# relative width added to a switch over the excess of its measured R_on, so that a regrown switch
+# does not land just short of its target again
+GROWTH_MARGIN = 0.02
 
 WIPER = SWITCH_CELL
 SHUNT = SHUNT_CELL
@@ -301,16 +304,29 @@ def snap(value):
     return round(round(value / SIZE_GRID) * SIZE_GRID, 4)
 
 
-def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH, source="<dict>"):
-    """Whole n fingers for at least wn, and as many p fingers, each wp_wn_ratio times as wide.
+def snap_up(value):
+    """Up to the grid, a value within 1e-6 um over a grid line staying on it."""
+    return round(math.ceil(value / SIZE_GRID - 1e-4) * SIZE_GRID, 4)
 
-    A p finger wider than MAX_P_FINGER_WIDTH is split into more fingers of equal width.
-    """
-    fingers = max(1, math.ceil(wn / n_width - 1e-9))
+
+def switch_for_width(wn, switch_spec, source="<dict>"):
+    """Fewest n fingers of at most MAX_FINGER_WIDTH for at least wn, of equal width, and the fewest p fingers
+    for wp_wn_ratio times that, of equal width."""
+    # the width on the grid first, so that the finger count and the finger width agree on a width a hair
+    # over whole fingers
+    wn = snap_up(wn)
+    fingers = max(1, math.ceil(wn / MAX_FINGER_WIDTH - 1e-9))
+    n_width = max(snap_up(wn / fingers), kit.MIN_WIDTH[switch_spec.nfet])
+    if n_width > MAX_FINGER_WIDTH:
+        fingers += 1
+        n_width = snap_up(wn / fingers)
     wp = switch_spec.wp_wn_ratio * fingers * n_width
-    p_fingers = max(fingers, math.ceil(wp / MAX_P_FINGER_WIDTH - 1e-9))
+    p_fingers = max(1, math.ceil(wp / MAX_FINGER_WIDTH - 1e-9))
     shortest = max(kit.NFETS[switch_spec.nfet], kit.PFETS[switch_spec.pfet])
     p_width = snap(wp / p_fingers)
+    if p_width > MAX_FINGER_WIDTH:
+        p_fingers += 1
+        p_width = snap(wp / p_fingers)
     if p_width < kit.MIN_WIDTH[switch_spec.pfet]:
         raise SpecError("switch.wp_wn_ratio", f"{switch_spec.wp_wn_ratio:g} gives a {p_width:g} um p finger, "
                         f"under the {kit.MIN_WIDTH[switch_spec.pfet]:g} um that {switch_spec.pfet} takes", source)
@@ -320,7 +336,12 @@ def switch_for_width(wn, switch_spec, n_width=FINGER_WIDTH, source="<dict>"):
 
 
 def reference_switch(switch_spec, source="<dict>"):
-    return switch_for_width(REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH, switch_spec, REFERENCE_FINGER_WIDTH, source)
+    """Two n fingers of REFERENCE_FINGER_WIDTH, whatever the widest finger."""
+    one = switch_for_width(REFERENCE_FINGER_WIDTH, switch_spec, source)
+    wp = switch_spec.wp_wn_ratio * REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH
+    p_fingers = max(REFERENCE_FINGERS, math.ceil(wp / MAX_FINGER_WIDTH - 1e-9))
+    return SwitchSize(n_width=REFERENCE_FINGER_WIDTH, n_fingers=REFERENCE_FINGERS, p_width=snap(wp / p_fingers),
+                      p_fingers=p_fingers, length=one.length, tie_length=one.tie_length, nfet=one.nfet, pfet=one.pfet)
 
 
 def predict_ron(reference_point, reference, size, va):
@@ -328,7 +349,7 @@ def predict_ron(reference_point, reference, size, va):
 
 
 def instances(size):
-    return size.n_fingers + size.p_fingers + TIES_PER_SWITCH
+    return size.n_fingers + size.p_fingers + TIES_PER_SWITCH + DUMMIES_PER_SWITCH
 
 
 def _at(point):
@@ -343,8 +364,8 @@ def ron_conditions(spec, cell=WIPER):
 
 
 def grown(size, measured_ohm, target_ohm, spec):
-    """More n fingers in proportion to the excess, at least one."""
-    wn = max(size.wn + FINGER_WIDTH, size.wn * measured_ohm / target_ohm)
+    """More n width in proportion to the excess and a margin, the fingers chosen again."""
+    wn = size.wn * max(measured_ohm / target_ohm, 1.0) * (1 + GROWTH_MARGIN)
     return switch_for_width(wn, spec.switch, source=spec.source)
 
 
@@ -398,27 +419,67 @@ def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
                     f"{spec.supply.vcc_min:g} V", spec.source)
 
 
+def end_fields(spec):
+    """The ZSE and FSE fields that set the end error budget, both where they are equal."""
+    targets = spec.targets
+    if targets.zse_lsb == targets.fse_lsb:
+        return ["targets.zse_lsb", "targets.fse_lsb"]
+    return ["targets.zse_lsb" if targets.zse_lsb < targets.fse_lsb else "targets.fse_lsb"]
+
+
+def wiper_fields(spec, allowance):
+    """The wiper R_on fields that set the wiper budget, both where they are equal."""
+    targets = spec.targets
+    if targets.wiper_ron_ohm == targets.switch_ron_ohm:
+        return ["targets.wiper_ron_ohm", "targets.switch_ron_ohm"]
+    return [allowance.wiper_field]
+
+
 def check_string_instances(spec, allowance, wiper, shunt):
-    """Refuse string switches over their share of the block's instances, naming the field that could mend it."""
+    """Refuse string switches over their share of the block's instances.
+
+    The message gives the instances that the sizes need and every limit that alone asks for more than the
+    share, so that one refusal names all the fields to change.
+    """
     wipers, shunts = 2**spec.fine_bits, 2 * spec.coarse_bits
     count = wipers * instances(wiper) + shunts * instances(shunt)
     if count <= STRING_SWITCH_INSTANCES:
         return count
-    found = (f"{wipers} wiper switches of {instances(wiper)} and {shunts} shunt switches of {instances(shunt)} kit "
-             f"MOSFET instances make {count}, over the {STRING_SWITCH_INSTANCES} that the block's budget leaves the "
-             f"string's switches")
-    smallest = 2 + TIES_PER_SWITCH
-    parts = [(shunts * instances(shunt), shunts, "shunt", shunt, allowance.shunt_ron_ohm, allowance.shunt_field),
-             (wipers * instances(wiper), wipers, "wiper", wiper, allowance.wiper_ron_ohm, allowance.wiper_field)]
-    # the larger part first, named where it would fit beside the other at one finger a switch
-    for part, number, name, size, target, field_name in sorted(parts, key=lambda item: -item[0]):
-        if count - part + number * smallest <= STRING_SWITCH_INSTANCES:
-            raise SpecError(field_name, f"the {name} switch needs {size.n_fingers} n fingers for {target:.3g} Ohm, "
-                            f"so {found}", spec.source)
-    shortest = max(kit.NFETS[spec.switch.nfet], kit.PFETS[spec.switch.pfet])
-    if spec.switch.length_um > shortest:
-        raise SpecError("switch.length_um", f"at {spec.switch.length_um:g} um {found}", spec.source)
-    raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
+    found = (f"the string's switches need at least {count} kit MOSFET instances ({wipers} wiper switches of "
+             f"{instances(wiper)} and {shunts} shunt switches of {instances(shunt)}, the shunt {shunt.n_fingers} x "
+             f"{shunt.n_width:g} um n and {shunt.p_fingers} x {shunt.p_width:g} um p), over the "
+             f"{STRING_SWITCH_INSTANCES} that the block's budget leaves them")
+    smallest = 2 + TIES_PER_SWITCH + DUMMIES_PER_SWITCH
+    least = (wipers + shunts) * smallest
+    if least > STRING_SWITCH_INSTANCES:
+        shortest = max(kit.NFETS[spec.switch.nfet], kit.PFETS[spec.switch.pfet])
+        if spec.switch.length_um > shortest:
+            raise SpecError("switch.length_um", f"at {spec.switch.length_um:g} um {found}", spec.source)
+        raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
+
+    # each field's demand with the other part at one finger a switch
+    demands = []
+    for field_name, limit in allowance.shunt_limits.items():
+        if not math.isfinite(limit):
+            continue
+        needed = switch_for_width(shunt.wn * allowance.shunt_ron_ohm / limit, spec.switch, spec.source)
+        alone = wipers * smallest + shunts * instances(needed)
+        names = end_fields(spec) if field_name in ("targets.zse_lsb", "targets.fse_lsb") else [field_name]
+        demands += [(alone, name, f"{name} (shunt R_on {limit:.3g} Ohm, {alone} instances)") for name in names]
+    alone = wipers * instances(wiper) + shunts * smallest
+    demands += [(alone, name, f"{name} (wiper R_on {allowance.wiper_ron_ohm:.3g} Ohm, {alone} instances)")
+                for name in wiper_fields(spec, allowance)]
+    demands.sort(key=lambda item: -item[0])
+    binding = [item for item in demands if item[0] > STRING_SWITCH_INSTANCES]
+    if binding:
+        told = "Each of these limits alone, with the other switches at one finger, asks for more"
+    else:
+        # only the limits that set a width: the shunt's tightest and the wiper's
+        setting = set(wiper_fields(spec, allowance))
+        setting |= set(end_fields(spec)) if allowance.shunt_field in end_fields(spec) else {allowance.shunt_field}
+        binding = [item for item in demands if item[0] > least and item[1] in setting]
+        told = "None of these limits alone asks for more, but together they do"
+    raise SpecError(binding[0][1], f"{found}. {told}: {', '.join(text for _, _, text in binding)}", spec.source)
 
 
 def check_block_instances(spec, wiper, shunt, decoder):

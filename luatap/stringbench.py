@@ -9,10 +9,13 @@ import numpy as np
 from . import ngspice
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 from .linearity import WIPER_CURRENT, StringResult, part_resistance
-from .netlist import render, render_string
+from .netlist import check_extracted, render, render_string
 
+CAPACITOR = re.compile(r"^C\S*\s", re.IGNORECASE)
 RUN1 = "run1.txt"
 RUN2 = "run2.txt"
+# the code sweeps of both runs, normal and loaded, then each side of the tap
+SWEEPS = 4
 RUN1_COLUMNS = ("code", "vh", "vl", "vw", "vtap", "ih", "vw_load", "vtap_load")
 RUN2_COLUMNS = ("code", "vdrive_wl", "vl_wl", "i_wl", "vh_hw", "vdrive_hw", "i_hw")
 
@@ -40,25 +43,45 @@ class StringFigures(StringResult):
     times: dict = field(default_factory=dict)
 
 
-def cells(string, switch, shunt, unit, long=None):
-    """The subcircuits of every cell that the string instantiates, and the string."""
+def without_capacitors(text):
+    """A cell's netlist for the DC sweeps of the bench. A capacitor carries no current there, and the
+    parasitic capacitors of the extracted cells made the string's run about 60 % longer."""
+    return "\n".join(line for line in text.splitlines() if not CAPACITOR.match(line)) + "\n"
+
+
+def cells(string, switch, shunt, unit, long=None, extracted=None):
+    """The subcircuits of every cell that the string instantiates, and the string. extracted maps a cell to
+    the text of its extracted netlist, which takes the place of the schematic at its size."""
     sizes = {UNIT_CELL: unit, LONG_CELL: long, SWITCH_CELL: switch, SHUNT_CELL: shunt}
+    extracted = extracted or {}
     parts = []
     for cell in string.cells:
+        if cell in extracted:
+            check_extracted(extracted[cell], cell)
+            parts.append(without_capacitors(extracted[cell]))
+            continue
         if sizes.get(cell) is None:
             raise ValueError(f"no size for {cell}, which the string instantiates")
         parts.append(render(cell, size=sizes[cell]))
     return "".join(parts + [render_string(string)])
 
 
-def deck(string, switch, shunt, unit, corner, options=None, long=None, template="stringbench.sp.j2", outputs=None):
+def cells_kind(string, extracted=None):
+    """The cells of the bench for its title line."""
+    replaced = [cell for cell in string.cells if cell in (extracted or {})]
+    return f"extracted {' '.join(replaced)}" if replaced else "schematic"
+
+
+def deck(string, switch, shunt, unit, corner, options=None, long=None, template="stringbench.sp.j2", outputs=None,
+         extracted=None):
     options = {**OPTIONS, **(options or {})}
     run1, run2 = outputs or (RUN1, RUN2)
     return _env.get_template(template).render(
         string=string, corner=corner, header=ngspice.header(corner),
         options=" ".join(f"{key}={value:g}" for key, value in options.items()),
-        cells=cells(string, switch, shunt, unit, long), closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
-        hold_siemens=f"{HOLD_SIEMENS:g}", wiper_amp=f"{WIPER_CURRENT:g}", run1=run1, run2=run2)
+        cells_kind=cells_kind(string, extracted), cells=cells(string, switch, shunt, unit, long, extracted),
+        closed_ohm=f"{CLOSED_OHM:g}", open_ohm=f"{OPEN_OHM:g}", hold_siemens=f"{HOLD_SIEMENS:g}",
+        wiper_amp=f"{WIPER_CURRENT:g}", run1=run1, run2=run2)
 
 
 def read_table(path, columns, codes, descending=False):
@@ -144,13 +167,14 @@ def figures(run1, run2, seconds=0.0, times=None, string=None):
         seconds=seconds, times=times or {})
 
 
-def run(string, switch, shunt, unit, corner, workdir, options=None, long=None):
-    """Both runs of the string schematic at one condition, in one ngspice process."""
+def run(string, switch, shunt, unit, corner, workdir, options=None, long=None, extracted=None):
+    """Both runs of the string at one condition, in one ngspice process, on the schematic cells unless
+    extracted gives a cell's extracted netlist."""
     workdir = Path(workdir)
     for name in (RUN1, RUN2):
         (workdir / name).unlink(missing_ok=True)
     start = time.monotonic()
-    text = ngspice.run(deck(string, switch, shunt, unit, corner, options, long), workdir)
+    text = ngspice.run(deck(string, switch, shunt, unit, corner, options, long, extracted=extracted), workdir)
     seconds = time.monotonic() - start
     return figures(read_run1(workdir / RUN1, string.codes), read_run2(workdir / RUN2, string.codes),
                    seconds, read_times(text), string)
@@ -180,14 +204,14 @@ def read_vw(path, codes, descending=False):
     return read_table(path, ("code", "vw"), codes, descending)["vw"]
 
 
-def directions(string, switch, shunt, unit, corner, workdir, options=None, long=None):
+def directions(string, switch, shunt, unit, corner, workdir, options=None, long=None, extracted=None):
     """The string's normal operation swept up and down through every code, in one ngspice process."""
     workdir = Path(workdir)
     for name in (UP, DOWN):
         (workdir / name).unlink(missing_ok=True)
     start = time.monotonic()
     text = ngspice.run(deck(string, switch, shunt, unit, corner, options, long, "stringbench_updown.sp.j2",
-                            (UP, DOWN)), workdir)
+                            (UP, DOWN), extracted), workdir)
     seconds = time.monotonic() - start
     counts = [int(value) for value in re.findall(r"Total iterations = (\d+)", text)]
     if len(counts) != 2:

@@ -8,8 +8,8 @@ from luatap import arch, bulk, compare, rank, size, spec as specification, strin
 from luatap.cells import SwitchSize, UnitSize
 
 # the b44 string at the default sizes, with p fingers three times as wide as the n fingers
-WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
+SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 WIRE_OHM = 3.4
 WIRE_SEGMENT = 5

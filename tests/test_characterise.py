@@ -135,16 +135,15 @@ def test_supply_current_matches_a_second_simulation(tmp_path):
 
 def fake_extraction(monkeypatch, wiring_ohm, calls, cells=None, corners_seen=None):
     def extract(switch, build, jobs=1, cell="dpp_switch"):
-        calls.append(switch.n_fingers)
+        calls.append(switch.wn)
         if cells is not None:
             cells.append(cell)
-        return f"* fingers {switch.n_fingers}\n"
+        return f"* n width {switch.wn}\n"
 
     def characterise(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
         if corners_seen is not None:
             corners_seen.append((cell, sorted({corner.vdd for corner in corners})))
-        fingers = int(netlist.split()[-1])
-        schematic = 68.5 * 3 / fingers
+        schematic = 68.5 * 72 / float(netlist.split()[-1])
         return [point("tt", schematic * 0.8 + wiring_ohm), point("ss_res_high", schematic + wiring_ohm)]
 
     def measure(spec, switch, target, reference, predicted, passes, workdir, jobs, cell="dpp_switch"):
@@ -156,7 +155,7 @@ def fake_extraction(monkeypatch, wiring_ohm, calls, cells=None, corners_seen=Non
 
 
 def size_for(switch, target=70.0, cell="dpp_switch"):
-    return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 3 / switch.n_fingers, "ss_res_high", 85, 2.7,
+    return size.SwitchSizing(switch, target, 123.3, 68.5, 68.5 * 72 / switch.wn, "ss_res_high", 85, 2.7,
                              1.84, 1e-8, "sf 85 C 5.5 V", 1e-9, "ff 85 C 5.5 V", 1, [], cell=cell)
 
 
@@ -164,8 +163,8 @@ def test_extracted_pass_keeps_a_size_just_inside(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.49, calls)
     closed = size.close_on_layout(spec.load(DEFAULT), size.budget(spec.load(DEFAULT)), size_for(SwitchSize()), jobs=1)
-    assert calls == [3]
-    assert closed.size.n_fingers == 3
+    assert calls == [72]
+    assert closed.size.wn == 72
     assert closed.extracted_worst_ohm == pytest.approx(69.99)
     assert closed.extracted_corner.startswith("ss_res_high")
 
@@ -174,8 +173,9 @@ def test_extracted_pass_adds_fingers_just_past(monkeypatch):
     calls = []
     fake_extraction(monkeypatch, 1.51, calls)
     closed = size.close_on_layout(spec.load(DEFAULT), size.budget(spec.load(DEFAULT)), size_for(SwitchSize()), jobs=1)
-    assert calls == [3, 4]
-    assert closed.size.n_fingers == 4
+    # 70.01 Ohm at 72 um, so 72 x 70.01 / 70 x 1.02 = 73.46 um in one finger
+    assert calls == [72, 73.46]
+    assert (closed.size.n_fingers, closed.size.n_width) == (1, 73.46)
     assert closed.extracted_worst_ohm <= 70.0
 
 

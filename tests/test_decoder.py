@@ -80,10 +80,10 @@ def test_refuses_a_split_without_bits():
 
 def test_output_stages_follow_the_hand_rule():
     sized = decoder.size_for(WIPER, SHUNT)
-    # the shunt's ONB carries 17 x 96 um of p gates and three 1 um ties
-    assert sized.shunt_onb_wp == pytest.approx(math.ceil((17 * 96 + 3) / 75 * 100) / 100)
-    assert sized.shunt_onb_wn == pytest.approx(math.ceil((17 * 96 + 3) / 150 * 100) / 100)
-    assert sized.shunt_on_wp == pytest.approx(math.ceil(2 * (17 * 32 + 3) / 75 * 100) / 100)
+    # the shunt's ONB carries 15 x 97.88 um of p gates and three 1 um ties, its ON 5 x 97.88 um of n gates
+    assert sized.shunt_onb_wp == pytest.approx(math.ceil((15 * 97.88 + 3) / 75 * 100) / 100)
+    assert sized.shunt_onb_wn == pytest.approx(math.ceil((15 * 97.88 + 3) / 150 * 100) / 100)
+    assert sized.shunt_on_wp == pytest.approx(math.ceil(2 * (5 * 97.88 + 3) / 75 * 100) / 100)
     assert sized.wiper_on_wn == sized.logic_wn
 
 

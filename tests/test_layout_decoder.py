@@ -12,8 +12,8 @@ from luatap.cells import SwitchSize
 from luatap.layout import decoder as layout
 from luatap.layout import magic, tech
 
-WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
+SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
 DECODER = decoders.default(WIPER, SHUNT)
 # the latch-up reach of a tap contact (LU.2, LU.3)
 LATCHUP = 15000

@@ -3,7 +3,7 @@ import pytest
 from laygo2.object.physical import Instance, Pin, Rect
 
 from luatap.cells import SWITCH_PORTS, SwitchSize
-from luatap.layout import switch
+from luatap.layout import switch, tech
 
 OTHER = SwitchSize(n_fingers=2, p_fingers=2, tie_width=2.0)
 SIZES = {
@@ -147,8 +147,9 @@ def test_gate_count_follows_the_fingers(case, designs):
     size = SIZES[case]
     gates_n = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvnmos").values())
     gates_p = sum(len(boxes) for boxes in device_boxes(dsn, devices, "mvpmos").values())
-    assert gates_n == size.n_fingers + 3
-    assert gates_p == size.p_fingers + 3
+    # the pass fingers, a dummy at each end and three ties
+    assert gates_n == size.n_fingers + 2 + 3
+    assert gates_p == size.p_fingers + 2 + 3
 
 
 def test_generators_follow_the_size():
@@ -186,12 +187,46 @@ def test_cell_starts_at_the_origin(default):
 
 
 def pass_contacts(dsn, devices):
-    """Source and drain contacts of both pass devices, each with its net (A on even contacts)."""
+    """Source and drain contacts of both pass devices, each with its net.
+
+    Counted from the outer contact of the left dummy, the pass fingers' contacts are A on odd places and B on even
+    ones, and each dummy's outer contact takes the net of the contact that it shares with a pass finger.
+    """
     found = []
     for inst, layer in (("XMN", "mvndiffc"), ("XMP", "mvpdiffc")):
-        for k, contact in enumerate(sorted(device_boxes(dsn, devices, layer)[inst])):
-            found.append((contact, "A" if k % 2 == 0 else "B"))
+        contacts = sorted(device_boxes(dsn, devices, layer)[inst])
+        nets = ["A" if k % 2 == 1 else "B" for k in range(len(contacts))]
+        nets[0], nets[-1] = nets[1], nets[-2]
+        found += list(zip(contacts, nets))
     return found
+
+
+def placed_pass(dsn, devices):
+    """The pass devices where the design placed them."""
+    placed = {name: switch.Placed(name, devices[name][0], devices[name][1]) for name in ("XMN", "XMP")}
+    for name, inst in instances(dsn).items():
+        if name in placed:
+            placed[name].move_to(*(int(v) for v in inst.xy))
+    return placed
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_dummy_gates_reach_their_ring_on_li_alone(case, designs, tmp_path):
+    dsn, _, devices = designs(case)
+    placed = placed_pass(dsn, devices)
+    for name, net in (("XMN", "BN"), ("XMP", "BP")):
+        device = placed[name]
+        pads = device.gate_pads()
+        assert len(pads) == len(device.strips) - 1
+        ring = device.ring_top()
+        bars = net_shapes(dsn, "metal1", {"XMN": "ON", "XMP": "ONB"}[name])
+        for pad in (pads[0], pads[-1]):
+            assert any(b[1] <= pad[1] and b[3] >= ring[3] and b[0] <= pad[0] + 1 and pad[2] - 1 <= b[2]
+                       for b in net_shapes(dsn, tech.LAYERS["li"], net)), (name, pad)
+        for pad in pads[1:-1]:
+            assert any(inside(pad, bar) for bar in bars), (name, pad)
+    tcl = switch.emit_tcl(dsn, tmp_path, "dpp_switch", switch.dummy_pads(placed))
+    assert tcl.count("erase mcon") == 4
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -294,15 +329,34 @@ def test_on_nets_reach_every_gate_and_nothing_else(case, net, insts, designs):
     found = reached(dsn, devices, net)
     metal1 = metal1_of(found)
     gates = device_boxes(dsn, devices, "polycont")
+    # the outermost gate pads of a pass device are its dummies', whose li to metal1 contacts the cell's Tcl erases
+    dummies = {}
     for inst in insts:
-        assert gates[inst]
-        for gate in gates[inst]:
+        pads = pads_of(gates[inst])
+        if inst in ("XMN", "XMP"):
+            dummies[inst] = [pads[0], pads[-1]]
+            pads = pads[1:-1]
+        assert pads
+        for gate in pads:
             assert any(overlaps(gate, b) for b in metal1), (inst, gate)
     assert {owner for _, _, owner in found if owner not in devices} == {net}
     # of the generators' contacts only the gates' own
     for layer, b, owner in found:
         if layer == "viali" and owner in devices:
             assert any(inside(b, gate) for gate in gates[owner]), (owner, b)
+            if any(overlaps(b, pad) for pad in dummies.get(owner, [])):
+                assert any(inside(b, around) for around, _ in switch.dummy_pads(placed_pass(dsn, devices))), (owner, b)
+
+
+def pads_of(boxes):
+    """Poly contact tiles joined into one pad for each finger, from the left."""
+    pads = []
+    for box in sorted(boxes):
+        if pads and box[0] <= pads[-1][2]:
+            pads[-1] = (pads[-1][0], min(pads[-1][1], box[1]), max(pads[-1][2], box[2]), max(pads[-1][3], box[3]))
+        else:
+            pads.append(box)
+    return pads
 
 
 @pytest.mark.parametrize("case", CASES)

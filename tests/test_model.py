@@ -6,7 +6,7 @@ from luatap.cells import SwitchSize, UnitSize
 from luatap.ngspice import Corner
 
 SWITCH = SwitchSize(n_width=24.0, n_fingers=4, p_width=72.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 

@@ -27,8 +27,9 @@ def test_switch_netlist_follows_size():
 def test_switch_devices_follow_the_size():
     text = netlist.render("dpp_switch", size=SwitchSize(nfet="nokit_nfet", pfet="nokit_pfet"))
     models = {part[0]: part[5] for part in devices(text)}
-    # three n and three p fingers, two on-state ties for each well and one off-state tie for each
-    assert len(models) == 3 + 3 + 6
+    # three n and three p fingers, a dummy at each end of both, two on-state ties for each well and one
+    # off-state tie for each
+    assert len(models) == 3 + 3 + 4 + 6
     for name, model in models.items():
         # the second device of each on-state tie is of the other type (XTNP a p device, XTPN an n device)
         kind = name[3] if name in ("XTNP", "XTPN") else name[2]

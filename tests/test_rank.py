@@ -42,12 +42,13 @@ def test_decoder_estimate_against_its_gate_count():
 
 
 def test_switch_area_runs_through_both_drawn_cells(areas):
-    assert areas.switch(WIPER) == pytest.approx(1857.5554)
-    assert areas.switch(SHUNT) == pytest.approx(4008.2988)
-    middle = SwitchSize(n_width=32.0, n_fingers=10, p_width=96.0, p_fingers=10)
-    assert areas.switch(middle) == pytest.approx(1857.5554 + 6 * (4008.2988 - 1857.5554) / 13)
+    assert areas.switch(WIPER) == pytest.approx(1507.9)
+    assert areas.switch(SHUNT) == pytest.approx(3279.8248)
+    # 800 um of pass width between the drawn 299.68 um and 1957.6 um
+    middle = SwitchSize(n_width=50.0, n_fingers=4, p_width=75.0, p_fingers=8)
+    assert areas.switch(middle) == pytest.approx(1507.9 + (800 - 299.68) * (3279.8248 - 1507.9) / (1957.6 - 299.68))
     # the same total width in other fingers gives the same estimate
-    other = SwitchSize(n_width=24.0, n_fingers=10, p_width=80.0, p_fingers=13)
+    other = SwitchSize(n_width=40.0, n_fingers=5, p_width=100.0, p_fingers=6)
     assert areas.switch(other) == pytest.approx(areas.switch(middle))
 
 
@@ -181,7 +182,8 @@ def test_each_candidate_takes_the_shunt_of_its_own_budget(budget):
     bw = rank.candidate(SPEC, "BW", "BW", 0, False, WIPER, SHUNT, UNIT, r0, shunt_budget)
     target = size.budget(SPEC, r0, 8).shunt_ron_ohm
     assert bw.shunt_target_ohm == target
-    assert bw.shunt.n_fingers == math.ceil(SHUNT.wn * shunt_budget / target / size.FINGER_WIDTH)
+    assert bw.shunt == size.switch_for_width(SHUNT.wn * shunt_budget / target, SPEC.switch)
+    assert bw.shunt.n_fingers == math.ceil(SHUNT.wn * shunt_budget / target / size.MAX_FINGER_WIDTH)
     assert bw.wiper is None
     ss = rank.candidate(SPEC, "SS", "SS", 8, False, WIPER, SHUNT, UNIT, r0, shunt_budget)
     assert ss.shunt is None and ss.wiper == WIPER

@@ -11,8 +11,8 @@ from luatap.ngspice import Corner
 from luatap.spec import SpecError
 
 SPEC = specification.load("specs/dpp_50k.toml")
-WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
-SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
+SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
 UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 SLOW = Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
@@ -146,8 +146,9 @@ def test_refused_block_leaves_no_sizes_for_the_later_steps(monkeypatch, tmp_path
     monkeypatch.setattr(cli.size, "check_string_instances", lambda *args: 0)
     monkeypatch.setattr(cli.size, "check_supply_current", lambda *args: 0.0)
     monkeypatch.setattr(cli, "print_sizing", lambda *args: None)
-    monkeypatch.setattr(cli.predict, "switch_curves", lambda *args: [])
-    monkeypatch.setattr(cli.predict, "predict", lambda *args: [(TT, None, figures(dnl_lsb=0.9))])
+    monkeypatch.setattr(cli.predict, "switch_curves", lambda *args, **kwargs: [])
+    monkeypatch.setattr(cli.predict, "predict", lambda *args, **kwargs: [(TT, SimpleNamespace(source="schematic"),
+                                                                          figures(dnl_lsb=0.9))])
     assert cli.main(["--build", str(tmp_path), "size", "--schematic-only"]) == 2
     with pytest.raises(SystemExit):
         cli.main(["--build", str(tmp_path), "netlist"])

@@ -131,7 +131,10 @@ def test_gate_loads_count_every_tie_on_its_phase():
     widths = {"ON": 0.0, "ONB": 0.0}
     phase = {"ON": "ON", "OFFB": "ON", "ONB": "ONB", "OFF": "ONB"}
     for line in text.splitlines():
-        if line.startswith("X"):
+        if line.startswith("XD"):
+            # the dummies' gates lie on their wells, not on a phase
+            assert line.split()[2] in ("BN", "BP")
+        elif line.startswith("X"):
             width = float(re.search(r"w=(\S+)", line)[1])
             widths[phase[line.split()[2]]] += width
     assert decoder.gate_loads(SWITCH) == pytest.approx((widths["ON"], widths["ONB"]))

@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -226,20 +227,28 @@ def test_xhigh_spread_is_refused_by_a_narrow_row():
 def test_switch_follows_length_and_ratio():
     loaded = edited(switch__length_um=1.0, switch__wp_wn_ratio=1)
     chosen = size.switch_for_width(96, loaded.switch)
-    assert (chosen.n_fingers, chosen.p_fingers, chosen.p_width, chosen.length) == (3, 3, 32.0, 1.0)
+    assert (chosen.n_fingers, chosen.p_fingers, chosen.p_width, chosen.length) == (1, 1, 96.0, 1.0)
     assert chosen.tie_length == 0.5
+    # the pass fingers and the four dummies
     text = netlist.render("dpp_switch", size=chosen)
     assert text.count("l=1.0") == 6
 
 
-def test_switch_fingers_round_up():
+def test_switch_fingers_widen_before_they_are_added():
     default = spec.load(DEFAULT).switch
-    assert size.switch_for_width(96.0, default).n_fingers == 3
-    assert size.switch_for_width(96.01, default).n_fingers == 4
-    assert size.switch_for_width(95.99, default).n_fingers == 3
-    chosen = size.switch_for_width(96.0, default)
-    assert (chosen.n_width, chosen.p_fingers, chosen.p_width) == (32.0, 3, 96.0)
-    assert size.instances(chosen) == 3 + 3 + 6
+    assert size.switch_for_width(100.0, default).n_fingers == 1
+    assert size.switch_for_width(99.99, default).n_width == 99.99
+    wider = size.switch_for_width(100.01, default)
+    assert (wider.n_fingers, wider.n_width) == (2, 50.01)
+    chosen = size.switch_for_width(100.0, default)
+    assert (chosen.n_width, chosen.p_fingers, chosen.p_width) == (100.0, 3, 100.0)
+    assert size.instances(chosen) == 1 + 3 + 6 + 4
+
+
+def test_finger_width_rounds_up_to_the_grid():
+    chosen = size.switch_for_width(300.001, spec.load(DEFAULT).switch)
+    assert (chosen.n_fingers, chosen.n_width) == (4, 75.01)
+    assert chosen.wn >= 300.001
 
 
 def test_odd_ratio_keeps_the_p_width():
@@ -249,14 +258,14 @@ def test_odd_ratio_keeps_the_p_width():
 
 
 def test_p_finger_splits_just_past_the_widest():
-    widest = size.MAX_P_FINGER_WIDTH / size.FINGER_WIDTH
-    inside = size.switch_for_width(24, edited(switch__wp_wn_ratio=widest).switch)
-    assert (inside.p_fingers, inside.p_width) == (1, size.MAX_P_FINGER_WIDTH)
-    past = size.switch_for_width(24, edited(switch__wp_wn_ratio=widest * 1.01).switch)
+    widest = size.MAX_FINGER_WIDTH / 25
+    inside = size.switch_for_width(25, edited(switch__wp_wn_ratio=widest).switch)
+    assert (inside.p_fingers, inside.p_width) == (1, size.MAX_FINGER_WIDTH)
+    past = size.switch_for_width(25, edited(switch__wp_wn_ratio=widest * 1.01).switch)
     assert past.p_fingers == 2
-    assert past.p_width == pytest.approx(size.MAX_P_FINGER_WIDTH * 1.01 / 2, abs=0.01)
+    assert past.p_width == pytest.approx(size.MAX_FINGER_WIDTH * 1.01 / 2, abs=0.01)
     split = size.switch_for_width(96, edited(switch__wp_wn_ratio=4.5).switch)
-    assert (split.n_fingers, split.p_fingers, split.p_width) == (3, 5, 86.4)
+    assert (split.n_fingers, split.p_fingers, split.p_width) == (1, 5, 86.4)
 
 
 def fake_characterise(table):
@@ -281,25 +290,26 @@ def test_switch_is_sized_at_the_lowest_supply_in_both_orders(monkeypatch, tmp_pa
 
 
 def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_path):
-    # 400 instances over 16 wiper switches leave 25 each, so 9 n and 9 p fingers of 32 um beside the 6 ties.
-    # Over that, 2 fine bits would leave 100 each (47 n fingers), and over that the length or the supply.
+    # 400 instances over 16 wiper switches leave 25 each, so 15 pass fingers beside the 6 ties and 4 dummies:
+    # 366.64 um of n is 4 x 91.66 um and 11 x 99.99 um of p, 366.65 um needs 12 p fingers. 2 fine bits would
+    # leave 100 each (23 n and 67 p fingers up to 2233.3 um), and over that the length or the supply.
     def run(switch, corners, workdir, jobs, netlist=None, cell="dpp_switch"):
         return [point(c.name, ron * 40.0 / switch.wn, c.vdd, c.temp) for c in corners]
 
     monkeypatch.setattr(size, "characterise_switch", run)
-    cases = [(288, DEFAULT, None), (289, DEFAULT, "block.fine_bits"), (1504, DEFAULT, "block.fine_bits"),
-             (1505, DEFAULT, "supply.vcc_min")]
+    cases = [(366.64, DEFAULT, None), (366.65, DEFAULT, "block.fine_bits"), (2233.3, DEFAULT, "block.fine_bits"),
+             (2233.31, DEFAULT, "supply.vcc_min")]
     for width, source, field in cases:
         ron = 70.0 * width / 40.0
         loaded = spec.load(source)
         allowance = size.budget(loaded)
         if field is None:
-            assert size.size_switch(loaded, allowance, tmp_path).size.n_fingers == 9
+            assert size.instances(size.size_switch(loaded, allowance, tmp_path).size) == 25
             continue
         with pytest.raises(spec.SpecError) as caught:
             size.size_switch(loaded, allowance, tmp_path)
         assert caught.value.field == field, width
-    ron = 70.0 * 1505 / 40.0
+    ron = 70.0 * 2233.31 / 40.0
     loaded = edited(switch__length_um=1.0)
     with pytest.raises(spec.SpecError) as caught:
         size.size_switch(loaded, size.budget(loaded), tmp_path)
@@ -307,10 +317,10 @@ def test_wiper_stage_instance_budget_names_the_field_to_mend(monkeypatch, tmp_pa
 
 
 def test_narrow_p_finger_is_refused():
-    # one 32 um n finger: 0.42 um of p at the kit's least width, 0.41 um under it
-    assert size.switch_for_width(24, edited(switch__wp_wn_ratio=0.013125).switch).p_width == 0.42
+    # one 24 um n finger: 0.42 um of p at the kit's least width, 0.41 um under it
+    assert size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0175).switch).p_width == 0.42
     with pytest.raises(spec.SpecError) as caught:
-        size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0129).switch)
+        size.switch_for_width(24, edited(switch__wp_wn_ratio=0.0171).switch)
     assert caught.value.field == "switch.wp_wn_ratio"
 
 
@@ -384,13 +394,15 @@ def test_shunt_fingers_follow_the_budget(monkeypatch, tmp_path):
     wiper = sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4)
     default = spec.load(DEFAULT)
     shunt = size.size_shunt(default, size.budget(default), wiper, tmp_path)
-    assert (shunt.size.n_fingers, shunt.size.p_fingers, shunt.size.p_width) == (15, 15, 96.0)
+    # 96 um x 51.4 / 10.986 Ohm is 449.15 um, five n fingers of 89.83 um and 14 p fingers for 1347.45 um
+    assert (shunt.size.n_fingers, shunt.size.n_width, shunt.size.p_fingers, shunt.size.p_width) == (5, 89.83, 14, 96.25)
     assert shunt.measured_worst_ohm <= shunt.target_ohm == size.budget(default).shunt_ron_ohm
     assert shunt.cell == "dpp_shunt" and set(cells) == {"dpp_shunt"}
-    assert shunt.predicted_worst_ohm == pytest.approx(51.4 * 96 / (15 * 32))
-    # a 9.89 Ohm budget needs 493 um, one finger more
+    assert shunt.predicted_worst_ohm == pytest.approx(51.4 * 96 / (5 * 89.83))
+    # a 9.89 Ohm budget needs 499 um, the same fingers wider
     tight = edited(targets__zse_lsb=0.45)
-    assert size.size_shunt(tight, size.budget(tight), wiper, tmp_path).size.n_fingers == 16
+    wide = size.size_shunt(tight, size.budget(tight), wiper, tmp_path).size
+    assert (wide.n_fingers, wide.n_width, wide.p_fingers) == (5, 99.81, 15)
 
 
 def test_shunt_adds_fingers_where_the_prediction_misses(monkeypatch, tmp_path):
@@ -398,8 +410,9 @@ def test_shunt_adds_fingers_where_the_prediction_misses(monkeypatch, tmp_path):
     default = spec.load(DEFAULT)
     shunt = size.size_shunt(default, size.budget(default), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
                             tmp_path)
+    # 12.29 Ohm at 449.15 um, so 449.15 x 12.29 / 10.986 x 1.02 = 512.5 um in six fingers
     assert shunt.passes == 2
-    assert shunt.size.n_fingers == 16
+    assert (shunt.size.n_fingers, shunt.size.n_width) == (6, 85.42)
 
 
 @pytest.mark.parametrize("low, high", [(1.0, 1.2), (1.2, 1.0)])
@@ -435,45 +448,91 @@ def test_shunt_over_the_string_share_is_refused_before_simulation(monkeypatch, t
         size.size_shunt(loaded, size.budget(loaded), sizing_of(SwitchSize(n_fingers=4, p_fingers=4), ron=51.4),
                         tmp_path)
     assert caught.value.field == "targets.zse_lsb"
-    assert "600" in str(caught.value)
+    assert "600" in str(caught.value) and "targets.fse_lsb (" in str(caught.value)
 
 
 # instances of the string's switches
 
-def switch_of(n, p):
-    return SwitchSize(n_fingers=n, p_fingers=p)
+def switch_of(wn):
+    return size.switch_for_width(wn, spec.load(DEFAULT).switch)
 
 
 def test_string_instances_just_inside_and_past():
-    # 16 x (4 + 5 + 6) + 8 x (19 + 20 + 6) = 240 + 360 = 600, and one p finger more on each shunt is 608
+    # a 74.92 um wiper switch is 14 instances, 16 of them 224; a 900 um shunt is 9 + 27 + 10 = 46 and
+    # 900.01 um is 10 + 28 + 10 = 48, so 592 and 608 in all
     loaded = spec.load(DEFAULT)
     allowance = size.budget(loaded)
-    assert size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(19, 20)) == 600
+    assert size.check_string_instances(loaded, allowance, switch_of(74.92), switch_of(900)) == 592
     with pytest.raises(spec.SpecError) as caught:
-        size.check_string_instances(loaded, allowance, switch_of(4, 5), switch_of(19, 21))
+        size.check_string_instances(loaded, allowance, switch_of(74.92), switch_of(900.01))
     assert caught.value.field == "targets.zse_lsb"
-    assert "608" in str(caught.value)
+    assert "at least 608 kit MOSFET instances" in str(caught.value)
+    assert "together" in str(caught.value)
 
 
 @pytest.mark.parametrize("wiper, shunt, field", [
-    ((10, 10), (25, 25), "targets.zse_lsb"),
-    ((14, 14), (20, 20), "targets.wiper_ron_ohm"),
+    (74.92, 1100, "targets.zse_lsb"),
+    (600, 450, "targets.wiper_ron_ohm"),
 ])
-def test_string_instances_name_the_larger_part_in_both_orders(wiper, shunt, field):
-    # 16 x 24 + 8 x 54 = 816 with the shunts larger, 16 x 32 + 8 x 44 = 864 with the wiper stage larger
+def test_string_instances_name_the_binding_part_in_both_orders(wiper, shunt, field):
+    # alone with the other part at 12 instances a switch: a 1100 um shunt (54) makes 192 + 432 = 624, a 600 um
+    # wiper switch (34) 544 + 96 = 640; a 74.92 um wiper switch (320) and a 450 um shunt (424) fit
     loaded = spec.load(DEFAULT)
     with pytest.raises(spec.SpecError) as caught:
-        size.check_string_instances(loaded, size.budget(loaded), switch_of(*wiper), switch_of(*shunt))
+        size.check_string_instances(loaded, size.budget(loaded), switch_of(wiper), switch_of(shunt))
     assert caught.value.field == field
+    assert "alone" in str(caught.value)
+    other = {"targets.zse_lsb": "targets.wiper_ron_ohm", "targets.wiper_ron_ohm": "targets.zse_lsb"}[field]
+    assert f"{other} (" not in str(caught.value)
+
+
+def test_string_instances_name_every_binding_field_at_once():
+    # both parts bind alone, the wiper stage more, and ZSE and FSE share the end budget
+    loaded = spec.load(DEFAULT)
+    with pytest.raises(spec.SpecError) as caught:
+        size.check_string_instances(loaded, size.budget(loaded), switch_of(600), switch_of(1100))
+    assert caught.value.field == "targets.wiper_ron_ohm"
+    text = str(caught.value)
+    assert "at least 976 kit MOSFET instances" in text
+    for name in ("targets.wiper_ron_ohm (", "targets.zse_lsb (", "targets.fse_lsb ("):
+        assert name in text
 
 
 def test_string_instances_fall_back_to_length_and_supply():
-    # 16 x 44 + 8 x 84 = 1376, too many with either part at one finger
-    wiper, shunt = switch_of(20, 20), switch_of(40, 40)
-    for loaded, field in ((spec.load(DEFAULT), "supply.vcc_min"), (edited(switch__length_um=1.0), "switch.length_um")):
+    # 64 wiper switches and 4 shunts at one finger each are 68 x 12 = 816 instances
+    for loaded, field in ((edited(block__fine_bits=6), "supply.vcc_min"),
+                          (edited(block__fine_bits=6, switch__length_um=1.0), "switch.length_um")):
         with pytest.raises(spec.SpecError) as caught:
-            size.check_string_instances(loaded, size.budget(loaded), wiper, shunt)
+            size.check_string_instances(loaded, size.budget(loaded), switch_of(50), switch_of(100))
         assert caught.value.field == field
+
+
+def test_thirty_kilohm_part_fits_only_through_wide_fingers(monkeypatch, tmp_path):
+    # R_on as 1/W from the default wiper switch; the 6.57 Ohm shunt is 749 um, 8 n and 23 p fingers
+    loaded = spec.load(CASES / "size" / "dpp_30k.toml")
+    allowance = size.size_unit(loaded)[0]
+    monkeypatch.setattr(size, "characterise_switch", shunt_characterise(65.7 * 74.92))
+    wiper = sizing_of(REPORT_WIPER, ron=65.7)
+    shunt = size.size_shunt(loaded, allowance, wiper, tmp_path).size
+    assert (shunt.n_fingers, shunt.p_fingers) == (8, 23)
+    assert size.check_string_instances(loaded, allowance, wiper.size, shunt) == 552
+    # in fingers of 32 um n and 96 um p the same widths would take 24 and 24, 16 x 14 + 8 x 58 = 688
+    narrow = math.ceil(shunt.wn / 32) + math.ceil(shunt.wp / 96) + size.TIES_PER_SWITCH + size.DUMMIES_PER_SWITCH
+    assert 16 * size.instances(wiper.size) + 8 * narrow > size.STRING_SWITCH_INSTANCES
+
+
+def test_ten_kilohm_part_is_refused_with_every_binding_field(monkeypatch, tmp_path):
+    loaded = spec.load(CASES / "size" / "dpp_10k.toml")
+    allowance = size.size_unit(loaded)[0]
+    monkeypatch.setattr(size, "characterise_switch", no_simulation)
+    with pytest.raises(spec.SpecError) as caught:
+        size.size_shunt(loaded, allowance, sizing_of(REPORT_WIPER, ron=65.7), tmp_path)
+    text = str(caught.value)
+    assert caught.value.field == "targets.zse_lsb"
+    assert "at least 1032 kit MOSFET instances" in text
+    for name in ("targets.zse_lsb (", "targets.fse_lsb (", "targets.dnl_lsb ("):
+        assert name in text
+    assert "targets.inl_lsb" not in text
 
 
 def test_longer_switch_has_about_twice_the_on_resistance(tmp_path):
@@ -521,8 +580,8 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
 # size report
 
 # the sizes of the default specification
-REPORT_WIPER = SwitchSize(n_width=32.0, n_fingers=4, p_width=96.0, p_fingers=4)
-REPORT_SHUNT = SwitchSize(n_width=32.0, n_fingers=17, p_width=96.0, p_fingers=17)
+REPORT_WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
+REPORT_SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
 
 
 def write_default_report(path):
@@ -565,8 +624,9 @@ def test_netlists_follow_the_report(tmp_path, capsys):
     write_default_report(tmp_path / "size" / "dpp_b44.json")
     assert cli.main(["--build", str(tmp_path), "netlist"]) == 0
     text = (tmp_path / "netlist" / "dpp_shunt.spice").read_text()
-    assert text.count("XMN") == 17 and text.count("XMP") == 17 and "w=96.0" in text
-    assert (tmp_path / "netlist" / "dpp_switch.spice").read_text().count("XMN") == 4
+    assert text.count("XMN") == 5 and text.count("XMP") == 15 and "w=97.88" in text
+    assert text.count("XDN") == 2 and text.count("XDP") == 2
+    assert (tmp_path / "netlist" / "dpp_switch.spice").read_text().count("XMN") == 1
 
 
 def test_size_prints_the_shunt_against_its_budget(tmp_path, capsys):

@@ -192,8 +192,9 @@ def test_wiper_ends_within_half_an_lsb(string_runs):
 def test_string_and_wiper_resistance_in_range(string_runs):
     figures = string_runs["tt"]
     assert np.all((figures.rhl > 40e3) & (figures.rhl < 60e3))
-    # the 4 x 32 um wiper switch spans 19 Ohm to 33 Ohm at tt, 2.7 V
-    assert np.all((figures.rw > 15.0) & (figures.rw < 50.0))
+    # the 4 x 32 um switch of an earlier release spanned 19 Ohm to 33 Ohm at tt, 2.7 V, so the 74.92 um one
+    # spans about 33 Ohm to 56 Ohm
+    assert np.all((figures.rw > 25.0) & (figures.rw < 70.0))
 
 
 def test_parts_add_up_to_the_string(string_runs):

@@ -43,6 +43,8 @@ LI_WIDTH = 170
 M1_HALF = 115
 # VCC off tie right of centre, nearer the switched n-well
 OFF_TIE_SHIFT = 1000
+# dummy fingers of each pass device, one at each end
+DUMMIES = 2
 
 
 def fmt(value):
@@ -101,6 +103,26 @@ class Placed:
         tall = [b for b in self.ring_contacts if b[3] - b[1] > b[2] - b[0]]
         return min(tall) if side == "left" else max(tall)
 
+    def nets(self):
+        """A or B of every source and drain contact of a pass device, from the left.
+
+        The outermost fingers are dummies, each of whose contacts takes the net of the contact that it
+        shares with the outer pass finger.
+        """
+        count = len(self.strips)
+        inner = ["A" if k % 2 == 0 else "B" for k in range(count - 2)]
+        return [inner[0]] + inner + [inner[-1]]
+
+    def gate_pads(self):
+        """Poly contact pads of every finger, from the left, each the union of its tiles."""
+        pads = []
+        for box in sorted(self.rects("polycont")):
+            if pads and box[0] <= pads[-1][2]:
+                pads[-1] = union([pads[-1], box])
+            else:
+                pads.append(box)
+        return pads
+
     def centre_x(self):
         x0, _, x1, _ = self.diff
         return (x0 + x1) // 2
@@ -113,11 +135,14 @@ class Placed:
 
 def device_params(size):
     """(name, generator, kind, params) of every device cell of the switch."""
-    pass_n = {"w": size.n_width, "l": size.length, "nf": size.n_fingers}
-    pass_p = {"w": size.p_width, "l": size.length, "nf": size.p_fingers}
+    # a dummy finger at each end of a pass device, because Magic's resistance extraction puts about 88 Ohm (n)
+    # and 190 Ohm (p) between the outermost contact of a finger 20 um or wider and its terminal, and it does
+    # not do so where the contact lies between two gates
+    pass_n = {"w": size.n_width, "l": size.length, "nf": size.n_fingers + DUMMIES}
+    pass_p = {"w": size.p_width, "l": size.length, "nf": size.p_fingers + DUMMIES}
     tie = {"w": size.tie_width, "l": size.tie_length, "nf": 1}
-    tag_n = f"w{fmt(size.n_width)}_l{fmt(size.length)}_nf{size.n_fingers}"
-    tag_p = f"w{fmt(size.p_width)}_l{fmt(size.length)}_nf{size.p_fingers}"
+    tag_n = f"w{fmt(size.n_width)}_l{fmt(size.length)}_nf{size.n_fingers}d"
+    tag_p = f"w{fmt(size.p_width)}_l{fmt(size.length)}_nf{size.p_fingers}d"
     tag_t = f"w{fmt(size.tie_width)}_l{fmt(size.tie_length)}"
     # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap; XTNP and XTPN
     # share the cells of XTP and XTN
@@ -241,7 +266,8 @@ def tie_strap(tie, device, top):
     """
     c = tie.strips[-1]
     sx = centre(c)
-    finger = min(device.strips[::2], key=lambda s: (abs(centre(s) - sx), -centre(s)))
+    a_fingers = [strip for strip, net in zip(device.strips, device.nets()) if net == "A"]
+    finger = min(a_fingers, key=lambda s: (abs(centre(s) - sx), -centre(s)))
     ax = centre(finger)
     half = FINGER_STRAP // 2
     y0 = top + JOG_CLEAR
@@ -311,9 +337,20 @@ def strap_rows(spans, ceiling):
 
 
 def gate_bar(device):
-    """metal1 over every poly contact pad of a device (pads are the contact plus 0.06 by 0.03 um)."""
-    x0, y0, x1, y1 = device.gate
+    """metal1 over the poly contact pads of the pass fingers (pads are the contact plus 0.06 by 0.03 um)."""
+    x0, y0, x1, y1 = union(device.gate_pads()[1:-1])
     return (x0 - 60, y0 - 30, x1 + 60, y1 + 30)
+
+
+def dummy_gates(device, net):
+    """li from each dummy finger's poly contact up to the top side of its bulk ring."""
+    ring = device.ring_top()
+    shapes = []
+    for pad in (device.gate_pads()[0], device.gate_pads()[-1]):
+        x = centre(pad)
+        half = max(LI_WIDTH, pad[2] - pad[0]) // 2
+        shapes.append(tech.rect("li", x - half, pad[1], x + half, ring[3], net))
+    return shapes
 
 
 def tie_to_ring(tie, ring_li, netname, up=True):
@@ -404,12 +441,14 @@ def design(size, devices, cell=CELL):
         shapes.append(tech.rect("metal3", vx - half, wire_bottom, vx + half, y1, net))
         pins.append((net, "metal3", (vx - half, y1 - PIN_LENGTH, vx + half, y1)))
 
+    shapes += dummy_gates(mn, "BN") + dummy_gates(mp, "BP")
+
     # source/drain fishbone over both pass devices
     net_of = {}
     for device in (mn, mp):
-        for k, contact in enumerate(device.strips):
-            net_of[contact] = "A" if k % 2 == 0 else "B"
-            shapes += finger_strap(contact, net_of[contact])
+        for contact, net in zip(device.strips, device.nets()):
+            net_of[contact] = net
+            shapes += finger_strap(contact, net)
     half = FINGER_STRAP // 2
     a_end = max(centre(c) for c in contacts if net_of[c] == "A") + half + STRAP_END
     b_end = min(centre(c) for c in contacts if net_of[c] == "B") - half - STRAP_END
@@ -476,16 +515,29 @@ def design(size, devices, cell=CELL):
     return dsn, (x0, y0, x1, y1), placed, wells
 
 
-def emit_tcl(dsn, workdir, cell=CELL):
+def dummy_pads(placed):
+    """A box around the poly contact pad of each dummy finger and the pad's metal1, in nm."""
+    grow = 100
+    return [((x0 - grow, y0 - grow, x1 + grow, y1 + grow), (x0 - 60, y0 - 30, x1 + 60, y1 + 30))
+            for device in (placed["XMN"], placed["XMP"])
+            for x0, y0, x1, y1 in (device.gate_pads()[0], device.gate_pads()[-1])]
+
+
+def emit_tcl(dsn, workdir, cell=CELL, cut=()):
     """laygo2's cell, flattened into the switch.
 
     The switch's own wells and rings overlap the wells that the generators drew in the device cells,
     which Magic's hierarchical checks refuse, so the cell is written flat. Flattening drops the ports,
-    which are made again in the schematic's order.
+    which are made again in the schematic's order. The li to metal1 contacts of the dummy gates' pads
+    (cut, pairs of a box around the contact and the pad's metal1) are erased and the pad's metal1 painted
+    whole again, so that a dummy gate stays on li while the gate bar's metal1 may run over it.
     """
     ports = PORTS[cell]
     lines = [magic.laygo2_tcl(dsn, LIBNAME, ports, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),
              f"flatten {cell}", f"load {cell}", "select top cell", "edit"]
+    for around, metal in cut:
+        lines += ["box " + " ".join(f"{value / tech.UM:g}um" for value in around), "erase mcon",
+                  "box " + " ".join(f"{value / tech.UM:g}um" for value in metal), "paint metal1"]
     for index, port in enumerate(ports, start=1):
         lines += [f"findlabel {port}", f"port make {index}"]
     return "\n".join(lines) + "\n"
@@ -500,8 +552,8 @@ def build(size=None, outdir="build", cell=CELL):
     libdir = outdir / "mag"
     workdir = (outdir / "magic" / cell).resolve()
     devices = draw_devices(size, libdir, workdir)
-    dsn, bbox, _, _ = design(size, devices, cell)
-    tcl = emit_tcl(dsn, workdir, cell)
+    dsn, bbox, placed, _ = design(size, devices, cell)
+    tcl = emit_tcl(dsn, workdir, cell, dummy_pads(placed))
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{cell}_laygo2.tcl").write_text(tcl)
     mag, gds = magic.write_cell(cell, tcl, outdir, libpaths=[libdir], workdir=workdir)

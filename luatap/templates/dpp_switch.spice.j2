@@ -7,6 +7,15 @@ XMN{{ i }} A ON B BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
 {% for i in range(size.p_fingers) -%}
 XMP{{ i }} A ONB B BP {{ size.pfet }} w={{ size.p_width }} l={{ size.length }}
 {% endfor %}
+* dummy fingers at both ends of each pass device, gates on their wells, source and drain on the
+* terminal of the outer pass finger
+{% set n_end = "A" if size.n_fingers % 2 == 0 else "B" -%}
+{% set p_end = "A" if size.p_fingers % 2 == 0 else "B" -%}
+XDN0 A BN A BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
+XDN1 {{ n_end }} BN {{ n_end }} BN {{ size.nfet }} w={{ size.n_width }} l={{ size.length }}
+XDP0 A BP A BP {{ size.pfet }} w={{ size.p_width }} l={{ size.length }}
+XDP1 {{ p_end }} BP {{ p_end }} BP {{ size.pfet }} w={{ size.p_width }} l={{ size.length }}
+
 * on-state ties to terminal A, a transmission gate for each well, so that each well follows A
 * from GND to VCC: the n device of BN's tie conducts near GND and its p device, in the BP well,
 * near VCC; the p device of BP's tie conducts near VCC and its n device, in the BN well, near GND

@@ -1,4 +1,4 @@
-{{ string.name }} schematic bench, normal operation and the parts on either side of the selected tap
+{{ string.name }} {{ cells_kind }} bench, normal operation and the parts on either side of the selected tap
 .param vdd={{ corner.vdd }}
 {{ header }}
 .options {{ options }}

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 21 s on two cores. Most of the time of `make` is the extracted passes of the shunt switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 21 s on two cores. On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -32,7 +32,8 @@ make test
 | string-decoder | the schematic b44 string driven by the schematic decoder through one 256-code sweep at tt, timed (outside CI) |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
 | crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners, BUILD/decoder/crossings/crossings.md, both decoder benches at the same crossings, and BUILD/wells/crossings/crossings.md, the well bench there (outside CI) |
-| predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv |
+| predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv, on the extracted switch curves where the build holds the extracted cells (`luatap predict --curves schematic|extracted|auto`), with a line that names the source |
+| compare-extracted | the model on the extracted switch curves against the string of extracted switch, shunt and unit cells in ngspice at ss_res_high 85 C 2.7 V and tt 27 C 2.7 V, V(W) within 0.05 LSB and R_W within 5 % at every code (doc/model.rst), a non-zero exit where either misses |
 | rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst; about 40 s after `make` (8 cores). `luatap rank SPEC` without `--out` writes doc/ranking.rst, the committed ranking of the default specification. It gates nothing |
 | compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
 | bench-model | the time of the model over every code and condition against one ngspice run of the string, with the ratio (a benchmark, outside CI) |
@@ -45,26 +46,27 @@ signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build
 
 ## What `luatap size` prints
 
-The size step of `make` on the default specification printed the lines below on this release. Each switch is 4 x 32 um or 17 x 32 um of n fingers beside as many 96 um p fingers, with the transmission-gate well ties of the cell reference.
+The size step of `make` on the default specification printed the lines below on this release. The wiper switch is one 74.92 um n finger beside three 74.92 um p fingers and the shunt five 97.88 um n fingers beside fifteen 97.88 um p fingers, each pass device with a dummy finger at both ends and the transmission-gate well ties of the cell reference.
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
-switch: 4 x 32 um n, 4 x 96 um p, L 0.5 um, worst R_on 38.5 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 38.5)
-switch, off: leakage 3.08e-08 A at sf 85 C 5.5 V, VCC current 3.04e-09 A at sf 85 C 5.5 V, string switches 1.23e-07 A
-switch, extracted: worst R_on 54.3 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
-shunt: 17 x 32 um n, 17 x 96 um p, L 0.5 um, worst R_on 9.05 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 9.05)
-shunt, extracted: worst R_on 10.32 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
-instances: 544 kit MOSFET instances in the string's switches, at most 600
+switch: 1 x 74.92 um n, 3 x 74.92 um p, L 0.5 um, worst R_on 65.7 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 65.8)
+switch, off: leakage 1.84e-08 A at sf 85 C 5.5 V, VCC current 3e-09 A at sf 85 C 5.5 V, string switches 1.23e-07 A
+switch, extracted: worst R_on 68.8 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+shunt: 5 x 97.88 um n, 15 x 97.88 um p, L 0.5 um, worst R_on 10.06 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 10.06)
+shunt, extracted: worst R_on 10.69 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
+instances: 464 kit MOSFET instances in the string's switches, at most 600
 unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
 R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
-decoder: 208 kit MOSFET instances, the block 752 of 800
-predicted inl_lsb: 0.03494 at sf 85 C 2.7 V, code 143
-predicted dnl_lsb: 0.05421 at ff_res_low 85 C 2.7 V, code 128
-predicted zse_lsb: 0.122 at ff_res_low 85 C 2.7 V
-predicted fse_lsb: 0.1235 at ff_res_low 85 C 2.7 V
-predicted rw_ohm: 38.47 at ss_res_high 85 C 2.7 V, code 161
-predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 118
-predicted rhl_max_ohm: 5.817e+04 at ss_res_high 85 C 2.7 V, code 160
+decoder: 208 kit MOSFET instances, the block 672 of 800
+switch curves: extracted (build/extracted/dpp_switch.spice, build/extracted/dpp_shunt.spice)
+predicted inl_lsb: 0.04454 at ff_res_low 85 C 2.7 V, code 143
+predicted dnl_lsb: 0.0706 at ff_res_low 85 C 2.7 V, code 128
+predicted zse_lsb: 0.1532 at ff_res_low 85 C 2.7 V
+predicted fse_lsb: 0.1538 at ff_res_low 85 C 2.7 V
+predicted rw_ohm: 68.75 at ss_res_high 85 C 2.7 V, code 163
+predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 112
+predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 172
 ```
 
 | Line | Meaning |
@@ -78,7 +80,8 @@ predicted rhl_max_ohm: 5.817e+04 at ss_res_high 85 C 2.7 V, code 160
 | instances | the kit MOSFET instances of the string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts, which must leave 200 of the block's 800 for the decoder |
 | decoder | the kit MOSFET instances of the decoder, and of the block with the string's switches, which must stay at or under 800 (refused naming `block.fine_bits`) |
 | unit | devices in parallel, device, drawn width and length, the unit resistance R0 at tt and 27 C, and its mismatch sigma from the kit's coefficients |
-| predicted | the worst of each figure of the string from the wiper-voltage model (doc/model.rst) over every condition, with the condition and the code. R_W is taken at the lowest supply, where its row holds. The model runs on the schematic switch curves, and a block whose prediction misses a limit is refused naming the target field |
+| switch curves | the source of the model's switch curves, the extracted switch and shunt cells of the build (each cell's own curve at each condition) or, with `--schematic-only`, the schematic wiper switch scaled to every switch's width |
+| predicted | the worst of each figure of the string from the wiper-voltage model (doc/model.rst) over every condition, with the condition and the code. R_W is taken at the lowest supply, where its row holds. A block whose prediction misses a limit is refused naming the target field |
 | R_HL | the typical string resistance, 2^bits R0 plus the closed shunt switches at their budget (always `bits - fine_bits` of them), and its extremes over every locked process and resistor corner at the minimum, 27 C and maximum temperature. R0 is therefore a little under R_HL/2^bits. R0 is centred for equal margins to both limits of `targets.rhl_ohm`, kept within `block.rhl_tolerance` of `block.rhl_nominal_ohm` |
 
 ## Specification fields
@@ -97,7 +100,7 @@ predicted rhl_max_ohm: 5.817e+04 at ss_res_high 85 C 2.7 V, code 160
 | resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
 | switch.nfet, pfet | | the 5 V devices | the devices of both switches and of the decoder in netlist and layout |
 | switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties and the decoder keep the shortest length) |
-| switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width, as many p fingers as n fingers up to 96 um each |
+| switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width, in the fewest p fingers of up to 100 um each |
 | targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
 | targets.dnl_lsb | LSB | over 0 | the shunt budget (0.3 of it at the largest carry) and the sigma budget (the rest over 3.5 sigma) |
 | targets.zse_lsb, fse_lsb | LSB | over 0 | the shunt budget (half of the smaller, 10 % of that for wiring), and with it the shunt switch |
