@@ -133,7 +133,7 @@ The wire effect is checked against the hand calculation of section 6.5 of the th
 Listed miss
 -----------
 
-The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.96e-4 in the ``make compare`` run below, 1.48e-4 in the earlier release). At 5.5 V about 27 nA flows from VCC into the string at code 0 (26.7 nA in an operating point of the same deck), most of it gate-induced drain leakage of the p devices of the 15 open wiper switches, whose n-wells and gates sit at VCC while their terminals lie near 0 V. In normal operation it leaves through L. With L open it leaves through the held tap, so R_HW comes out low at code 0, where the model and the normal-operation R_HL agree with ngspice to 2e-6. The current grew with the wiper switch's p width (288 um to 384 um), and the transmission-gate ties, which add a 1 um p device to each open switch, do not change the mechanism (string bench reference). The case stays in tests/test_string.py as an expected failure (``test_ngspice_sum_holds_at_ff_res_low``) and does not fail CI. The model leaves this leakage out.
+The ngspice sum at ff_res_low, 5.5 V and -40 C misses 1e-4 at code 0 (1.95e-4 in the ``make compare`` run below, 1.96e-4 and 1.48e-4 in the two earlier releases). At 5.5 V about 27 nA flows from VCC into the string at code 0 (26.7 nA in an operating point of the same deck), most of it gate-induced drain leakage of the p devices of the 15 open wiper switches, whose n-wells and gates sit at VCC while their terminals lie near 0 V. In normal operation it leaves through L. With L open it leaves through the held tap, so R_HW comes out low at code 0, where the model and the normal-operation R_HL agree with ngspice to 2e-6. The current grew with the wiper switch's p width (288 um to 384 um), and the p dummies of this release, whose gates also sit at VCC in an open switch, keep the width at 375 um (225 um of pass fingers and 150 um of dummies), and the transmission-gate ties, which add a 1 um p device to each open switch, do not change the mechanism (string bench reference). The case stays in tests/test_string.py as an expected failure (``test_ngspice_sum_holds_at_ff_res_low``) and does not fail CI. The model leaves this leakage out.
 
 Predicted figures of the default block
 --------------------------------------
@@ -164,14 +164,14 @@ The figures below are from the ``luatap size`` run of specs/dpp_50k.toml on this
      - ss_res_high, 85 C, 2.7 V, code 163
    * - R_HL
      - 41.71 kOhm to 58.18 kOhm
-     - ff_res_low, -40 C, 5.5 V, code 112, and ss_res_high, 85 C, 2.7 V, code 172
+     - ff_res_low, -40 C, 5.5 V, code 112, and ss_res_high, 85 C, 2.7 V, code 160
 
 ZSE and FSE are worst at ff_res_low, where R0 is lowest against the shunts. On the schematic curves the same run would predict an R_W of 65.7 Ohm, the schematic wiper switch's worst R_on, against the 68.8 Ohm of the extracted one.
 
 The model against ngspice
 -------------------------
 
-``make compare`` of this release ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The model's own sum stays under 1.1e-11 at the three conditions. The string holds 544 kit MOSFET instances (16 wiper switches of 14 and 8 shunts of 40, each with the transmission-gate ties of the cell reference) and 992 resistors.
+``make compare`` of this release ran the string's schematic in ngspice at the three conditions and the model on the same sizes. The string holds 464 kit MOSFET instances (16 wiper switches of 14 and 8 shunts of 30, each with its dummy fingers and the transmission-gate ties of the cell reference) and 992 resistors.
 
 .. list-table::
    :header-rows: 1
@@ -183,23 +183,23 @@ The model against ngspice
      - smallest V(W) step
      - worst (R_WL + R_HW - R_HL)/R_HL in ngspice
    * - tt, 27 C, 2.7 V
-     - 0.0003 LSB at code 195
+     - 0.0003 LSB at code 61
      - 0.031 % at code 163
-     - 9e-6 at code 239
-     - 0.975 LSB
-     - 4.8e-6 at code 16
+     - 6.7e-6 at code 255
+     - 0.973 LSB
+     - 8.7e-6 at code 0
    * - ss_res_high, 85 C, 2.7 V
-     - 0.0039 LSB at code 128
-     - 0.044 % at code 228
-     - 3.5e-5 at code 143
-     - 0.975 LSB
-     - 9.9e-6 at code 128
+     - 0.0034 LSB at code 128
+     - 0.022 % at code 170
+     - 2.9e-5 at code 143
+     - 0.972 LSB
+     - 9.5e-6 at code 0
    * - ff_res_low, -40 C, 5.5 V
-     - 0.0012 LSB at code 20
-     - 0.153 % at code 0
+     - 0.0012 LSB at code 21
+     - 0.150 % at code 0
      - 7.5e-6 at code 255
-     - 0.984 LSB
-     - 1.96e-4 at code 0 (listed miss above)
+     - 0.982 LSB
+     - 1.95e-4 at code 0 (listed miss above)
 
 ``make bench-model`` on the earlier release (single-device ties under ``ngbehavior=hs``), limited by taskset to two cores while two other string runs shared the machine, timed the model over 256 codes at all 30 conditions in 1.30 s (43.2 ms a condition) against 149.7 s for one ngspice run of the string at tt, -40 C, 2.7 V with both runs (73.3 s for the normal and loaded sweeps, 74.4 s for the two part sweeps). The model is therefore about 3460 times faster for each condition. The release before the per-code folding took 104 ms a condition on the same bench, against 91.4 s for an ngspice run on a quieter machine.
 
@@ -242,26 +242,26 @@ The three invariants hold on every generator at tt, 2.7 V and 27 C. In the model
      - smallest V(W) step
      - worst sum residue, ngspice and model
    * - ss6 (64 switches, 896 instances)
-     - 11 s
-     - 3e-5 LSB at code 50
-     - 0.031 % at code 44
-     - 8e-6 at code 0
+     - 13 s
+     - 4e-5 LSB at code 12
+     - 0.029 % at code 44
+     - 4.7e-6 at code 0
      - 1.000 LSB
-     - 2.5e-6 and 1e-13
-   * - bw8 (16 shunts, 640 instances)
-     - 31 s
-     - 0.0003 LSB at code 128
-     - 1e-8 at code 243
-     - 1.1e-5 at code 128
-     - 0.975 LSB
-     - 1.1e-5 and 9e-12
-   * - b44 long (544 instances)
-     - 20 s
-     - 0.0003 LSB at code 195
+     - 4.1e-6 and 6e-14
+   * - bw8 (16 shunts, 480 instances)
+     - 40 s
+     - 0.0002 LSB at code 128
+     - 1e-8 at code 226
+     - 5.1e-6 at code 128
+     - 0.972 LSB
+     - 5.6e-6 and 7e-12
+   * - b44 long (464 instances)
+     - 16 s
+     - 0.0003 LSB at code 61
      - 0.031 % at code 163
-     - 9e-6 at code 239
-     - 0.976 LSB
-     - 4.7e-6 and 6e-12
+     - 6.7e-6 at code 255
+     - 0.973 LSB
+     - 8.7e-6 and 6e-12
 
 The long bulk blocks agree with ngspice as closely as the units do, so the resistor model carries the heads of a long device as the kit does. The CI tests repeat these runs with smaller shunts in the binary-weighted string (4 fingers) to keep the run short (``tests/test_arch.py``).
 

@@ -66,7 +66,7 @@ predicted zse_lsb: 0.1532 at ff_res_low 85 C 2.7 V
 predicted fse_lsb: 0.1538 at ff_res_low 85 C 2.7 V
 predicted rw_ohm: 68.75 at ss_res_high 85 C 2.7 V, code 163
 predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 112
-predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 172
+predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 ```
 
 | Line | Meaning |
