@@ -88,7 +88,7 @@ benches/switch_wells.sp checks that both wells are held in every state. ``make w
    * - ``start_bn_v``, ``start_bp_v``
      - largest difference of each well between the two starts, closed and open
 
-The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, a step whose V_A is not k/25 of the supply, an R_on that is not positive, a step whose start conductance was not released, and a call without runs. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check. ``make crossings`` runs the same bench outside CI at the six crossings of transistor and resistor corners of the switch, where the largest figure was 0.050 mV (open BP of the shunt at ff with high resistors, 85 C, 5.5 V, ``make crossings`` of the earlier release with 4 x 32 um and 17 x 32 um switches, not run again on the switches of this release).
+The check refuses any of these figures over 10 mV, a run with a row missing, garbled or not a number, a step whose V_A is not k/25 of the supply, an R_on that is not positive, a step whose start conductance was not released, and a call without runs. The two-start difference is held to the same 10 mV. ``tests/test_wells.py`` covers the check, reads R_on of the well bench again from the switch bench at the same condition and the floating well of the single-device ties again from a plain operating point, and applies the planted patch tests/faults/single_device_ties.patch, which removes the second device of each on-state tie and must fail the check. ``make crossings`` runs the same bench outside CI at the six crossings of transistor and resistor corners of the switch, where the largest figure was 0.051 mV (open BP of the shunt at ff with high resistors, 85 C, 5.5 V, ``python -m luatap.wellbench --crossings`` of this release).
 
 .. list-table:: Well bench (``make wells`` of this release, sized switch and shunt, 60 runs)
    :header-rows: 1
@@ -430,6 +430,6 @@ benches/decoder_tran.sp drives the b44 string (``dpp_string`` of schematic switc
    * - ``signoff run``
      - DRC clean, LVS clean, extraction of 1062.6 fF
 
-``make crossings`` runs both decoder benches once more outside CI at the six crossing conditions of the switch (slow transistors with low resistors at 85 C and -40 C, fast transistors with high resistors at -40 C and 2.7 V and at 85 C and 5.5 V, sf with high resistors at -40 C and 2.7 V, fs with low resistors at 85 C and 5.5 V). In the run of this release every output was right at every code, the largest quiescent current was 27.2 nA (ff, high resistors, 85 C, 5.5 V), the least gap 4.20 ns at the same condition, and the largest junction forward voltage 0.791 V (fs, low resistors, 85 C, 5.5 V).
+``make crossings`` runs both decoder benches once more outside CI at the six crossing conditions of the switch (slow transistors with low resistors at 85 C and -40 C, fast transistors with high resistors at -40 C and 2.7 V and at 85 C and 5.5 V, sf with high resistors at -40 C and 2.7 V, fs with low resistors at 85 C and 5.5 V). In the run of this release (``python -m luatap.decoderbench --crossings``) every output was right at every code, the largest quiescent current was 26.3 nA (ff, high resistors, 85 C, 5.5 V), the least gap 4.12 ns at the same condition, and the largest junction forward voltage 0.683 V (fs, low resistors, 85 C, 5.5 V).
 
 Each own figure is compared once with a second reading. ``tests/test_decoder.py`` reads the gap of pair 3 and the junction voltage of the lower shunt 3 again from the waveforms of the same run, counts the outputs of the static bench again from their voltages against ``luatap.decoder.expected_outputs``, and compares the static current at code 0 with an operating point. Two planted patches must be caught: predecoder bits swapped in the wiper NOR gates give 768 wrong outputs, and plain complement drive of the shunts (no feedback) gives a negative gap.

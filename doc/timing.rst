@@ -87,6 +87,9 @@ The table gives the measured wall time of each run of this release. The run budg
    * - spec check of ``signoff run``, 25 switch runs on the extracted switch
      - 66 s (2 cores)
      - the CI run below
+   * - the whole of .ci/run from a clean clone with the extracted comparison (install, sizing with layout passes and the extracted curves, layouts, ``make wells``, ``make decoder``, ``make compare-extracted``, the tests, the ranking, ``signoff run``)
+     - 19 min 54 s, of which 4 min 43 s for the tests (780 and three expected failures)
+     - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the layout issue's second commit
    * - the whole of .ci/run from a clean clone with the well bench (install, sizing with layout passes, layouts, ``make wells``, ``make decoder``, the tests, the ranking, ``signoff run``)
      - 15 min 20 s, of which 2 min 28 s for ``make wells``, 4 min 9 s for ``make decoder`` with its extraction and 4 min 6 s for the tests (694 and three expected failures)
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the wells issue's last code commit
