@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 21 s on two cores. On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 43 s on two cores within .ci/run (doc/timing.rst). On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
