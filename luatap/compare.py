@@ -79,20 +79,16 @@ def compare_extracted(spec, switch, shunt, unit, build, jobs=2):
     texts = predict.extracted_netlists(build)
     corners = conditions(spec, EXTRACTED_CONDITIONS)
     workdir = Path(build) / "characterise" / "extracted"
-    curves = {corner.key(): curve
-              for corner, curve in predict.curves_at(corners, switch, workdir, jobs, "extracted", shunt, texts)}
+    curves = predict.curves_at(corners, switch, workdir, jobs, "extracted", shunt, texts)
+    predictions = predict.predict(spec, switch, shunt, unit, curves, source="extracted")
     string = bulk.for_spec(spec)
-    network = model.Network(string, unit, {SWITCH_CELL: switch, SHUNT_CELL: shunt})
     folder = Path(build) / "compare" / "extracted"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda corner: stringbench.run(
             string, switch, shunt, unit, corner, folder / f"{corner.name}_t{corner.temp:g}_v{corner.vdd:g}",
             extracted=texts), corners))
-    rows = []
-    for corner, run in zip(corners, runs):
-        prediction = replace(model.solve(network, corner, curves[corner.key()]), source="extracted")
-        rows.append((corner, prediction, run, extracted_outcomes(prediction, run)))
-    return rows
+    return [(corner, prediction, run, extracted_outcomes(prediction, run))
+            for (corner, prediction, _), run in zip(predictions, runs)]
 
 
 def worst_outcomes(rows, judged=EXTRACTED_JUDGED):

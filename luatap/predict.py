@@ -1,13 +1,12 @@
 import csv
 import math
 from collections.abc import Mapping
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import bulk, linearity, model
 from .cells import SHUNT_CELL, SWITCH_CELL, UNIT_CELL
-from .characterise import characterise_switch, run_point, spec_conditions
+from .characterise import characterise_switch, spec_conditions
 from .netlist import check_extracted
 from .spec import SpecError
 
@@ -38,14 +37,13 @@ def extracted_path(build, cell):
 
 
 def extracted_netlists(build, cells=SWITCH_CELLS + (UNIT_CELL,)):
-    """The text of each cell's extracted netlist in the build folder, by cell."""
+    """The text of each cell's extracted netlist in the build folder, by cell, which its users check."""
     texts = {}
     for cell in cells:
         path = extracted_path(build, cell)
         if not path.is_file():
             raise ValueError(f"{path} is missing, run 'make extract' first")
         texts[cell] = path.read_text()
-        check_extracted(texts[cell], cell)
     return texts
 
 
@@ -108,13 +106,9 @@ def curves_at(corners, switch, workdir, jobs=4, source="schematic", shunt=None, 
         check_extracted(text, cell)
         check_extracted_size(text, cell, sizes[cell])
         texts[cell] = text
-
-    # the slow extracted shunt runs beside the wiper switch in one pool
-    runs = [(cell, corner) for cell in sizes for corner in corners]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        points = list(pool.map(lambda run: run_point(texts[run[0]], run[1], workdir, run[0]), runs))
-    curves = {run: model.Curve.from_point(point, sizes[run[0]]) for run, point in zip(runs, points)}
-    return [(corner, {cell: curves[(cell, corner)] for cell in sizes}) for corner in corners]
+    points = {cell: characterise_switch(sizes[cell], corners, workdir, jobs, texts[cell], cell) for cell in sizes}
+    return [(corner, {cell: model.Curve.from_point(points[cell][k], sizes[cell]) for cell in sizes})
+            for k, corner in enumerate(corners)]
 
 
 def switch_curves(spec, switch, workdir, jobs=4, source="schematic", shunt=None, extracted=None):
@@ -135,15 +129,6 @@ def predict(spec, switch, shunt, unit, curves, variation=model.Variation(), sour
         prediction = replace(model.solve(network, corner, curve, variation), source=source)
         results.append((corner, prediction, linearity.figures(prediction)))
     return results
-
-
-def source_of(results):
-    """The one source of the switch curves of every prediction."""
-    sources = {prediction.source for _, prediction, _ in results}
-    if len(sources) != 1 or None in sources:
-        named = ", ".join(sorted(str(source) for source in sources)) or "no predictions"
-        raise ValueError(f"the predictions do not share one source of switch curves ({named})")
-    return sources.pop()
 
 
 def condition_text(corner):

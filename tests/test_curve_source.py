@@ -9,10 +9,9 @@ from luatap.cells import SHUNT_CELL, SWITCH_CELL, SwitchSize, UnitSize
 from luatap.characterise import SwitchPoint
 from luatap.ngspice import Corner
 
+from conftest import SHUNT, UNIT, WIPER
+
 SPEC = specification.load("specs/dpp_50k.toml")
-WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
-SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
-UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 SLOW = Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
 PORTS = "A B ON ONB OFF OFFB VCC GND"
@@ -143,13 +142,14 @@ def test_an_extracted_cell_of_another_size_is_refused(tmp_path, other):
 def test_extracted_curves_are_by_cell_at_each_cells_width(monkeypatch, tmp_path):
     runs = []
 
-    def run_point(netlist, corner, workdir, cell):
-        runs.append((cell, corner.name))
-        assert netlist == TEXTS[cell]
+    def characterise_switch(size, corners, workdir, jobs, netlist, cell):
+        assert netlist == TEXTS[cell] and size == {SWITCH_CELL: WIPER, SHUNT_CELL: SHUNT}[cell]
         ohm = {SWITCH_CELL: 55.0, SHUNT_CELL: 10.0}[cell]
-        return SwitchPoint(corner.name, corner.temp, corner.vdd, ohm, 1.0, 0.0, 0.0, [0.0, corner.vdd], [ohm, ohm])
+        runs.extend((cell, corner.name) for corner in corners)
+        return [SwitchPoint(corner.name, corner.temp, corner.vdd, ohm, 1.0, 0.0, 0.0, [0.0, corner.vdd], [ohm, ohm])
+                for corner in corners]
 
-    monkeypatch.setattr(predict, "run_point", run_point)
+    monkeypatch.setattr(predict, "characterise_switch", characterise_switch)
     curves = predict.curves_at([TT, SLOW], WIPER, tmp_path, source="extracted", shunt=SHUNT, extracted=TEXTS)
     assert sorted(runs) == sorted((cell, corner) for cell in TEXTS for corner in ("tt", "ss_res_high"))
     assert [corner for corner, _ in curves] == [TT, SLOW]
@@ -163,12 +163,10 @@ def test_extracted_curves_are_by_cell_at_each_cells_width(monkeypatch, tmp_path)
 def test_predictions_name_their_source():
     curves = {SWITCH_CELL: flat(55.0, WIPER.wn), SHUNT_CELL: flat(10.0, SHUNT.wn)}
     results = predict.predict(SPEC, WIPER, SHUNT, UNIT, [(TT, curves)], source="extracted")
-    assert predict.source_of(results) == "extracted"
+    assert results[0][1].source == "extracted"
     assert predict.figures_dict(results)[0]["source"] == "extracted"
     schematic = predict.predict(SPEC, WIPER, SHUNT, UNIT, [(TT, flat(40.0, WIPER.wn))])
-    assert predict.source_of(schematic) == "schematic"
-    with pytest.raises(ValueError, match="share one source"):
-        predict.source_of(results + schematic)
+    assert schematic[0][1].source == "schematic"
     # curves of the other kind than the source named
     with pytest.raises(ValueError, match="not extracted curves"):
         predict.predict(SPEC, WIPER, SHUNT, UNIT, [(TT, flat(40.0, WIPER.wn))], source="extracted")

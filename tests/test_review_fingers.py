@@ -223,15 +223,14 @@ def recorded(monkeypatch, tmp_path):
     runs = []
 
     def characterise_switch(switch, corners, workdir, jobs=4, netlist=None, cell=SWITCH_CELL):
-        runs.append(("schematic", cell))
-        return [fake_point(corner, 40.0 * WIPER.wn / switch.wn) for corner in corners]
-
-    def run_point(text, corner, workdir, cell):
-        runs.append(("extracted", cell))
-        return fake_point(corner, {SWITCH_CELL: 40.0, SHUNT_CELL: 40.0 * WIPER.wn / SHUNT.wn}[cell])
+        if netlist is None:
+            runs.append(("schematic", cell))
+            return [fake_point(corner, 40.0 * WIPER.wn / switch.wn) for corner in corners]
+        runs.extend(("extracted", cell) for _ in corners)
+        return [fake_point(corner, {SWITCH_CELL: 40.0, SHUNT_CELL: 40.0 * WIPER.wn / SHUNT.wn}[cell])
+                for corner in corners]
 
     monkeypatch.setattr(predict, "characterise_switch", characterise_switch)
-    monkeypatch.setattr(predict, "run_point", run_point)
     monkeypatch.setattr(cli, "sized", lambda spec_path, build: (spec.load(DEFAULT), (WIPER, SHUNT, UNIT)))
     return runs, tmp_path
 

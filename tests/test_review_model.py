@@ -6,14 +6,12 @@ import numpy as np
 import pytest
 
 from luatap import bulk, cli, invariants, linearity, model, predict, spec as specification
-from luatap.cells import SwitchSize, UnitSize
 from luatap.ngspice import Corner
 from luatap.spec import SpecError
 
+from conftest import SHUNT, UNIT, WIPER
+
 SPEC = specification.load("specs/dpp_50k.toml")
-WIPER = SwitchSize(n_width=74.92, n_fingers=1, p_width=74.92, p_fingers=3)
-SHUNT = SwitchSize(n_width=97.88, n_fingers=5, p_width=97.88, p_fingers=15)
-UNIT = UnitSize(width=5.73, length=5.59, parallel=2)
 TT = Corner("tt", "tt", 2.7, 27.0)
 SLOW = Corner("ss_res_high", "ss", 2.7, 85.0, "high", "high")
 HOT = Corner("sf", "sf", 2.7, 85.0)
