@@ -3,15 +3,14 @@ SPEC ?= specs/dpp_50k.toml
 BUILD ?= build
 JOBS ?= 4
 
-# a stamp for each specification, so that a rerun with unchanged inputs does nothing
-TAG := $(basename $(notdir $(SPEC)))
+DEFAULT_SPEC := specs/dpp_50k.toml
 STAMPS := $(BUILD)/stamps
 SOURCES := $(wildcard luatap/*.py luatap/layout/*.py luatap/templates/*) benches/switch.sp \
 	signoff/dpp.toml signoff/dpp.limits.toml
 LUATAP := $(PYTHON) -m luatap.cli --build $(BUILD)
 
-.PHONY: all venv size netlist layout extract wells decoder string-decoder signoff crossings predict rank compare \
-	compare-extracted bench-model test clean
+.PHONY: all venv size netlist layout extract wells decoder string-decoder signoff crossings predict rank ranking-doc default-spec \
+	compare compare-extracted bench-model test clean FORCE
 
 all: layout
 
@@ -22,19 +21,28 @@ venv: .venv/.done
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-size: $(STAMPS)/$(TAG).size
-netlist: $(STAMPS)/$(TAG).netlist
-layout: $(STAMPS)/$(TAG).layout
+size: $(STAMPS)/size
+netlist: $(STAMPS)/netlist
+layout: $(STAMPS)/layout
 
-$(STAMPS)/$(TAG).size: $(SPEC) $(SOURCES) .venv/.done
+# The build holds the outputs of one specification at a time. This stamp holds the digest of the specification and
+# of the size report that the build holds, and changes only when either does, so that another specification, or a
+# report sized by hand from one, runs every step again.
+$(STAMPS)/spec: FORCE .venv/.done
+	@mkdir -p $(STAMPS)
+	@$(LUATAP) digest $(SPEC) > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(STAMPS)/size: $(STAMPS)/spec $(SOURCES)
 	$(LUATAP) size $(SPEC) --jobs $(JOBS)
-	mkdir -p $(STAMPS) && touch $@
+	$(LUATAP) digest $(SPEC) > $(STAMPS)/spec
+	touch $@
 
-$(STAMPS)/$(TAG).netlist: $(STAMPS)/$(TAG).size
+$(STAMPS)/netlist: $(STAMPS)/size
 	$(LUATAP) netlist $(SPEC)
 	touch $@
 
-$(STAMPS)/$(TAG).layout: $(STAMPS)/$(TAG).netlist
+$(STAMPS)/layout: $(STAMPS)/netlist
 	$(LUATAP) layout $(SPEC)
 	touch $@
 
@@ -62,13 +70,20 @@ crossings: extract
 	$(PYTHON) -m luatap.decoderbench $(SPEC) --build $(BUILD) --jobs $(JOBS) --crossings
 	$(PYTHON) -m luatap.wellbench $(SPEC) --build $(BUILD) --jobs $(JOBS) --crossings
 
-predict: size
+predict: extract
 	$(LUATAP) predict $(SPEC) --jobs $(JOBS)
 
-# the ranking of every architecture and split, a report that gates nothing; `luatap rank SPEC`
-# without --out writes doc/ranking.rst
+# the ranking of every architecture and split, a report that gates nothing
 rank: layout
-	$(LUATAP) rank $(SPEC) --jobs $(JOBS) --out $(BUILD)/rank/$(TAG).rst
+	$(LUATAP) rank $(SPEC) --jobs $(JOBS)
+
+# doc/ranking.rst, the committed ranking, is written from the default specification only
+ranking-doc: default-spec layout
+	@echo "writing doc/ranking.rst, the committed ranking of $(DEFAULT_SPEC)"
+	$(LUATAP) rank $(SPEC) --jobs $(JOBS) --out doc/ranking.rst
+
+default-spec:
+	@test "$(SPEC)" = "$(DEFAULT_SPEC)" || { echo "ranking-doc writes doc/ranking.rst from $(DEFAULT_SPEC) only" >&2; exit 2; }
 
 # the model against the string's schematic in ngspice at three conditions and the other generators at tt,
 # about a minute a run
@@ -89,3 +104,5 @@ test: venv
 
 clean:
 	rm -rf $(BUILD)
+
+FORCE:

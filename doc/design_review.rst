@@ -230,8 +230,8 @@ A fault hunt on the wiper-voltage model, the string description, the predicted f
    * - 31
      - A refused block left the previous size report in place, so ``luatap netlist`` and ``layout`` run directly went on with sizes that no longer matched the specification.
      - note
-     - ``luatap size`` removes the report before it sizes.
-     - ``test_refused_block_leaves_no_sizes_for_the_later_steps``
+     - Each report names the digest of the specification that it was made from, and ``luatap netlist``, ``layout``, ``predict``, ``rank`` and the bench modules refuse a report of another specification. An earlier mend removed the report before sizing, which left a build with no report after a refused run. A refused run now leaves the earlier report in place.
+     - ``test_refused_block_keeps_the_report_that_later_steps_refuse``
 
 The hunt also noted that the 0.05 LSB V(W) tolerance cannot tell the shunt R_on within about 45 % (every shunt at 1.5 or 0.5 times its R_on still passed at ff_res_low), and that the predicted figures use the schematic switch curves and no wiring. Both stand until the model is compared with the extracted block (``luatap:extract:model_vs_extracted``). Checks that held: terminal A and the current direction of the curve, the chain folding and the wire position for every split from two to six fine bits (the rendered netlist solved with ideal elements equals the model to 4e-11 V), the figure definitions and their worst picks, the mismatch draws per device, and the planted patches, where a crash errors the test instead of counting as a catch.
 

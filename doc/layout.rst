@@ -171,7 +171,7 @@ on tie's A strap. A one-finger bar lies wholly under that strap and is drawn out
 
 Every size below was written with ``luatap.layout.build_all`` in this release, one size as ``dpp_switch`` and
 one as ``dpp_shunt`` in each run, and checked with ``signoff run signoff/dpp.toml --only drc,lvs``. The last
-pair of rows is the one that ``make`` draws for the default specification, signed off by ``make signoff``. The area is the
+pair of rows is the one that ``make`` draws for the default specification, DRC and LVS clean in ``make signoff``. The area is the
 ``CELL.area_um2`` figure that the run prints, and the cell size is the GDS bbox. Fingers are given as count x
 width in um, L is 0.5 um, and the ties are 1.0 um by 0.5 um. Magic extracts one device per finger, dummy and tie,
 which is ten more than the pass fingers. The sizing takes fingers up to 100 um wide (``size.MAX_FINGER_WIDTH``,
@@ -296,7 +296,7 @@ the switch, the cell's n-well overlaps the wells that the generator draws in the
 flattened before it is saved and its ports are made again in the schematic's order.
 
 The b44 decoder at the switch sizes of the default specification (wiper 4 x 24 um n and 4 x 72 um p fingers,
-shunt 21 x 24 um n and 21 x 72 um p fingers) is drawn by ``make`` and signed off by ``signoff run`` as a cell of
+shunt 21 x 24 um n and 21 x 72 um p fingers) is drawn by ``make`` and checked by ``signoff run`` as a cell of
 signoff/dpp.toml. Its extraction takes wiring capacitance alone (``parasitics = "c"``), because with the
 resistance mesh one run of the decoder's step bench took 71 s against 13 s (tt, 5.5 V, -40 C, doc/timing.rst).
 The figures below come from ``make`` and ``signoff run`` of this release. The cell size is Magic's GDS bbox,

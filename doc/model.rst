@@ -23,7 +23,7 @@ luatap/arch.py describes the two other architectures of the plan in the same ter
    * - ``arch.bw_string(bits, wiper_ohm)``
      - binary weighted: a lower chain of blocks R0 x {1, ..., 2^(bits-1)} from L to the junction (tap0), smallest next to L, shunt k closed while bit k is 0, an upper chain from the junction, largest first, shunt k closed while bit k is 1, and one fixed unit to H, so 256 of the 511 units are active at every code. W leaves the junction through ``wiper_ohm`` of wiring, which must be positive because the junction is the tap
 
-``dpp_long`` exists for the ranking and the model comparison only; the signed-off block builds its bulk blocks from units.
+``dpp_long`` exists for the ranking and the model comparison only. The block of the default specification builds its bulk blocks from units.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,85 @@ luatap/arch.py describes the two other architectures of the plan in the same ter
      - one resistance for each wiper-stage segment, between a unit and the tap above it (zero for the schematic block)
 
 The smallest blocks sit next to the terminals, so the shunts that stay closed at most codes sit near the rails, where the gate drive is strongest. Terminal A of a shunt is its side nearer L, and terminal A of a wiper switch is its tap.
+
+The default specification (8 bits, ``block.fine_bits`` 4) gives the b44 string below, listed from L to H under the instance names of the rendered ``dpp_string``. Unit ``XRl0_0`` and shunt ``XSL0`` touch L, and unit ``XRh0_15`` and shunt ``XSU0`` touch H.
+
+.. list-table:: The b44 string of the default specification from L to H
+   :header-rows: 1
+   :widths: 8 14 6 22 15 23 12
+
+   * - Position
+     - Part
+     - Units
+     - Unit instances
+     - Switch
+     - Phase ports
+     - Closed while
+   * - 1
+     - lower block 0
+     - 16
+     - ``XRl0_0`` to ``XRl0_15``
+     - ``XSL0``
+     - lon0, lonb0, loff0, loffb0
+     - D4 = 0
+   * - 2
+     - lower block 1
+     - 32
+     - ``XRl1_0`` to ``XRl1_31``
+     - ``XSL1``
+     - lon1, lonb1, loff1, loffb1
+     - D5 = 0
+   * - 3
+     - lower block 2
+     - 64
+     - ``XRl2_0`` to ``XRl2_63``
+     - ``XSL2``
+     - lon2, lonb2, loff2, loffb2
+     - D6 = 0
+   * - 4
+     - lower block 3
+     - 128
+     - ``XRl3_0`` to ``XRl3_127``
+     - ``XSL3``
+     - lon3, lonb3, loff3, loffb3
+     - D7 = 0
+   * - 5
+     - wiper stage
+     - 16
+     - ``XRW_0`` to ``XRW_15``
+     - ``XSW0`` to ``XSW15``
+     - won\ *j*, wonb\ *j*, woff\ *j*, woffb\ *j*
+     - D[3:0] = *j*
+   * - 6
+     - upper block 3
+     - 128
+     - ``XRh3_0`` to ``XRh3_127``
+     - ``XSU3``
+     - uon3, uonb3, uoff3, uoffb3
+     - D7 = 1
+   * - 7
+     - upper block 2
+     - 64
+     - ``XRh2_0`` to ``XRh2_63``
+     - ``XSU2``
+     - uon2, uonb2, uoff2, uoffb2
+     - D6 = 1
+   * - 8
+     - upper block 1
+     - 32
+     - ``XRh1_0`` to ``XRh1_31``
+     - ``XSU1``
+     - uon1, uonb1, uoff1, uoffb1
+     - D5 = 1
+   * - 9
+     - upper block 0
+     - 16
+     - ``XRh0_0`` to ``XRh0_15``
+     - ``XSU0``
+     - uon0, uonb0, uoff0, uoffb0
+     - D4 = 1
+
+In the wiper stage *j* is the tap number, and wiper switch *j* joins tap\ *j* to W.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +308,7 @@ The model on schematic curves misses the same extracted strings by 37 % to 40 % 
 The other generators
 --------------------
 
-The three invariants hold on every generator at tt, 2.7 V and 27 C. In the model they run on the 8-bit single stage, the binary-weighted string and every bulk split from b26 to b62 with units and with long bulk blocks (``tests/test_arch.py::test_model_invariants_hold_on_every_generator``). In ngspice the single stage is built at 6 bits by the same generator, because 256 wiper switches are 3072 kit MOSFET instances. ``make compare`` on this release ran the three with the signed-off switches and the budget's 4.9 Ohm of wiring from the BW junction to W.
+The three invariants hold on every generator at tt, 2.7 V and 27 C. In the model they run on the 8-bit single stage, the binary-weighted string and every bulk split from b26 to b62 with units and with long bulk blocks (``tests/test_arch.py::test_model_invariants_hold_on_every_generator``). In ngspice the single stage is built at 6 bits by the same generator, because 256 wiper switches are 3072 kit MOSFET instances. ``make compare`` on this release ran the three with the sized switches and the budget's 4.9 Ohm of wiring from the BW junction to W.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,4 @@
-"""The single-stage (SS) and binary-weighted (BW) strings, beside the bulk string of bulk.py.
-
-Each generator returns one String, which gives both the model's network and the netlist.
-"""
+"""Single-stage (SS) and binary-weighted (BW) strings."""
 import math
 
 from .bulk import String, Switch, Unit, Wire, _block, _phases, b_string
@@ -18,11 +15,10 @@ def _lead(ohm, what):
 
 
 def ss_string(bits, lead_ohm=0.0):
-    """2^bits units between L and H, and a wiper switch from every tap to W.
+    """2^bits units from L to H, and a wiper switch from every tap to W.
 
-    Tap j is the net below unit j, so code 0 connects W to the bottom of the string and the last
-    code to the net one unit below H. lead_ohm is the wiring from L to the bottom of the string;
-    without it the bottom tap is L itself.
+    Tap j is the net below unit j. lead_ohm is wiring from L to the bottom tap, which is L itself
+    without it.
     """
     if not isinstance(bits, int) or bits < 1:
         raise ValueError(f"a single stage of {bits} bits is not a string")
@@ -38,13 +34,12 @@ def ss_string(bits, lead_ohm=0.0):
 
 
 def bw_string(bits, wiper_ohm):
-    """Two chains of binary-weighted blocks R0 x {1, 2, ..., 2^(bits-1)} with a shunt switch each.
+    """Two chains of blocks R0 x {1, 2, ..., 2^(bits-1)}, each block with a shunt switch.
 
-    The lower chain runs from L to the junction with its smallest block next to L, and its shunt k
-    opens when code bit k is set. The upper chain runs from the junction up, largest block first,
-    and its shunt k closes when bit k is set. One fixed unit sits between the upper chain and H, so
-    the active units always number 2^bits and the last code lands one LSB below H. W leaves the
-    junction through wiper_ohm of wiring, which must be positive because the junction is the tap.
+    The lower chain runs from L to the junction, smallest block first, and shunt k opens when bit k
+    is set. The upper chain runs up from the junction, largest block first, and shunt k closes when
+    bit k is set. A fixed unit below H keeps 2^bits active units, so the last code is one LSB below H.
+    wiper_ohm joins the junction (the tap) to W and must be positive.
     """
     if not isinstance(bits, int) or bits < 1:
         raise ValueError(f"a binary-weighted string of {bits} bits is not a string")
@@ -67,8 +62,8 @@ def bw_string(bits, wiper_ohm):
                   stages=stages)
 
 
-# the candidates of the ranking: (name, architecture, fine bits, long bulk blocks)
 def candidates(bits, fine_bits=range(2, 7)):
+    """Ranking candidates as (name, architecture, fine bits, long bulk blocks)."""
     rows = [("SS", "SS", bits, False), ("BW", "BW", 0, False)]
     for fine in fine_bits:
         if 0 < fine < bits:

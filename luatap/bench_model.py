@@ -1,30 +1,26 @@
-import argparse
 import sys
 import time
 from pathlib import Path
 
-from . import bulk, predict, stringbench
-from .cli import sized
+from . import bulk, cli, predict, stringbench
 from .characterise import spec_conditions
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m luatap.bench_model")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=4)
-    args = parser.parse_args(argv)
+    return cli.run(cli.bench_parser("luatap.bench_model"), timing, argv)
 
-    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+
+def timing(args):
+    spec, (switch, shunt, unit) = cli.sized(args.spec, args.build)
     curves = predict.switch_curves(spec, switch, Path(args.build) / "characterise" / "switch", args.jobs)
 
-    # the model, every code at every condition
+    # model timing
     start = time.perf_counter()
     predict.predict(spec, switch, shunt, unit, curves)
     model_seconds = time.perf_counter() - start
     per_condition = model_seconds / len(curves)
 
-    # one ngspice run of the string's schematic at the first condition
+    # ngspice timing, first condition
     corner = spec_conditions(spec)[0]
     start = time.perf_counter()
     folder = Path(args.build) / "bench_model" / corner.name

@@ -1,4 +1,4 @@
-"""The string descriptions that give both the model's network and the netlist, and the bulk string (B)."""
+"""String descriptions and the bulk string (B)."""
 import math
 from dataclasses import dataclass, field
 
@@ -104,10 +104,10 @@ def _block(units, stage, count, low, high, tag, cell=UNIT_CELL):
 def b_string(fine_bits, coarse_bits, wires=None, long=False):
     """The bulk string: lower shunt zone, wiper stage and upper shunt zone from L to H.
 
-    Bulk block k holds 2^fine_bits * 2^k units, or with long set 2^k long devices of 2^fine_bits R0
-    each (the cell LONG_CELL). The smallest blocks sit next to L and H, so the shunts that stay closed
-    at most codes sit near the rails, where the gate drive is strongest. wires gives one resistance per
-    wiper-stage segment, between a unit and the tap above it.
+    Block k holds 2^fine_bits * 2^k units, or with long set 2^k LONG_CELL devices of 2^fine_bits R0.
+    The smallest blocks sit next to L and H, so the shunts that stay closed at most codes sit near the
+    rails, where the gate drive is strongest. wires gives one resistance per wiper-stage segment,
+    between a unit and the tap above it.
     """
     for name, value in (("fine", fine_bits), ("coarse", coarse_bits)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
@@ -121,7 +121,7 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
     units, wire_elements, switches = [], [], []
     taps = tuple(f"tap{j}" for j in range(steps))
 
-    # lower shunt zone, L to tap0
+    # lower shunt zone
     lower = ["L"] + [f"l{k}" for k in range(1, coarse_bits)] + [taps[0]]
     count, cell = (1, LONG_CELL) if long else (steps, UNIT_CELL)
     for k in range(coarse_bits):
@@ -129,7 +129,7 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
         switches.append(Switch(f"SL{k}", SHUNT_CELL, lower[k], lower[k + 1], _phases("l", k),
                                bit=fine_bits + k, level=0))
 
-    # wiper stage, tap0 to the top of the stage
+    # wiper stage
     ends = list(taps[1:]) + ["wtop"]
     for j in range(steps):
         if wires[j] > 0:
@@ -139,7 +139,7 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
             units.append(Unit(f"RW_{j}", taps[j], ends[j], "wiper"))
         switches.append(Switch(f"SW{j}", SWITCH_CELL, taps[j], "W", _phases("w", j), fine=j))
 
-    # upper shunt zone, the top of the wiper stage to H, largest block first
+    # upper shunt zone
     upper = ["H"] + [f"h{k}" for k in range(1, coarse_bits)] + ["wtop"]
     for k in reversed(range(coarse_bits)):
         _block(units, f"upper{k}", count * 2**k, upper[k + 1], upper[k], f"h{k}", cell)
@@ -152,8 +152,8 @@ def b_string(fine_bits, coarse_bits, wires=None, long=False):
 
 
 def long_size(unit, fine_bits, temp=27.0):
-    """The long device of a bulk block: as many devices of the unit's width as the unit has, each as long as
-    makes 2^fine_bits R0 at res nom and tt at temp, on the length grid."""
+    """Long device of a bulk block: the unit's width and parallel count, long enough for 2^fine_bits R0
+    at res nom, tt and temp."""
     model = resistor.model(unit.device)
     condition = resistor.Condition(temp=temp)
     target = 2**fine_bits * model.resistance(unit.width, unit.length, condition)

@@ -39,7 +39,7 @@ class UnitSize:
 SWITCH_CELL = "dpp_switch"
 SHUNT_CELL = "dpp_shunt"
 UNIT_CELL = "dpp_unit"
-# a long resistor of a bulk block, the unit's circuit at another length
+# bulk block resistor
 LONG_CELL = "dpp_long"
 
 SWITCH_PORTS = ("A", "B", "ON", "ONB", "OFF", "OFFB", "VCC", "GND")
@@ -60,7 +60,7 @@ class DecoderSize:
     shunt_on_wp: float = 13.5
     shunt_onb_wn: float = 10.1
     shunt_onb_wp: float = 20.19
-    # the feedback inverter's long, narrow nfet delays the closing of the other shunt of a pair
+    # a long, narrow feedback nfet delays the other shunt's closing
     delay_wn: float = 0.42
     delay_ln: float = 16.0
     delay_wp: float = 1.0
@@ -86,6 +86,6 @@ def decoder_ports(fine_bits, coarse_bits):
 
 DECODER_PORTS = decoder_ports(4, 4)
 
-# the cells of the signed-off block, and every cell that a string may instantiate
+# cells of the block
 PORTS = {SWITCH_CELL: SWITCH_PORTS, SHUNT_CELL: SWITCH_PORTS, UNIT_CELL: UNIT_PORTS, DECODER_CELL: DECODER_PORTS}
 CELL_PORTS = {**PORTS, LONG_CELL: UNIT_PORTS}

@@ -13,7 +13,7 @@ from .netlist import render
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "switch.sp"
-# the subcircuit that the bench instantiates
+# bench subcircuit
 BENCH_CELL = "dpp_switch"
 LIMITS = ROOT / "signoff" / "dpp.limits.toml"
 CURVE = "switch_curve.txt"

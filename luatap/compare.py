@@ -1,20 +1,19 @@
-import argparse
 import math
 import sys
 from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arch, bulk, invariants, linearity, model, ngspice, predict, size, stringbench
+from . import arch, bulk, cli, invariants, linearity, model, ngspice, predict, size, stringbench
+from . import spec as specification
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
-from .cli import report_path, sized
 from .characterise import locked_corners
 
-# one condition of each kind: nominal, slow and hot with high resistors, fast and cold at the high supply
+# nominal, slow and hot, fast and cold
 CONDITIONS = (("tt", "min", 27.0), ("ss_res_high", "min", "max"), ("ff_res_low", "max", "min"))
-# the extracted cells at the lowest supply, nominal and where the switches are slowest
+# extracted cells at the lowest supply
 EXTRACTED_CONDITIONS = (("tt", "min", 27.0), ("ss_res_high", "min", "max"))
-# the figures that the extracted comparison judges
+# judged figures
 EXTRACTED_JUDGED = ("V(W) agrees", "R_W agrees")
 
 
@@ -56,8 +55,8 @@ def compare(spec, switch, shunt, unit, curves, build, jobs=2):
         prediction = model.solve(network, corner, curves[corner.key()])
         lsb = linearity.curves(run).lsb
         residue = invariants.resistance_sum(run.rwl, run.rhw, run.rhl, invariants.SUM_NGSPICE)
-        # The sum is held at the first condition only. At 5.5 V about 1 nA a switch flows from VCC
-        # into the string, and with L open it leaves through the tap, which moves R_HW.
+        # Hold the sum at the first condition only, because at 5.5 V the switches' VCC leakage leaves through
+        # the tap while L is open.
         residue.judged = number == 0
         outcomes = [invariants.monotonic(run.vw, lsb), residue] + invariants.agreement(prediction, run)
         rows.append((corner, run, outcomes))
@@ -125,7 +124,7 @@ def iterations_a_code(run, codes):
     return run.times["iterations"] / (stringbench.SWEEPS * codes)
 
 
-# the single stage at 6 bits, because 256 switches are 3072 kit MOSFET instances
+# single stage at 6 bits
 SINGLE_STAGE_BITS = 6
 
 
@@ -142,7 +141,7 @@ def generators(spec, unit, wire_ohm):
 def compare_generators(spec, switch, shunt, unit, curves, build, jobs=2):
     """Every other generator against its schematic in ngspice at the first compared condition, with the
     budget's wiring from the binary-weighted junction to W."""
-    r0, _ = size.read_budget(report_path(build, spec))
+    r0, _ = size.read_budget(size.report_path(build, spec), spec)
     wire_ohm = size.budget(spec, r0).wire_ohm
     corner = conditions(spec)[0]
     curve = curves[corner.key()]
@@ -203,19 +202,21 @@ def extracted_main(spec, switch, shunt, unit, args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m luatap.compare")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser = cli.bench_parser("luatap.compare", jobs=2)
     parser.add_argument("--source", nargs="+", choices=predict.SOURCES, default=["schematic"],
                         help="the switch curves of the model and the cells of the string, schematic unless given")
-    args = parser.parse_args(argv)
-    spec, (switch, shunt, unit) = sized(args.spec, args.build)
+    return cli.run(parser, comparisons, argv)
+
+
+def comparisons(args):
+    spec, (switch, shunt, unit) = cli.sized(args.spec, args.build)
     failed = False
     try:
         for source in dict.fromkeys(args.source):
             comparison = schematic_main if source == "schematic" else extracted_main
             failed |= comparison(spec, switch, shunt, unit, args)
+    except (size.ReportError, specification.SpecError):
+        raise
     except (CompareError, ValueError, model.ModelError, ngspice.SimulationError, OSError) as error:
         print(f"luatap.compare: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,7 @@
-import argparse
 import sys
 from pathlib import Path
 
-from . import ngspice, size, spec as specification
+from . import cli, ngspice, size, spec as specification
 from .characterise import characterise_switch
 
 
@@ -21,26 +20,12 @@ def switch_crossings(spec):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="luatap.crossings")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=4)
-    args = parser.parse_args(argv)
-    try:
-        spec = specification.load(args.spec)
-    except specification.SpecError as error:
-        print(f"luatap.crossings: {error}", file=sys.stderr)
-        return 2
-    report = Path(args.build) / "size" / f"{spec.block.name}.json"
-    if not report.is_file():
-        print(f"luatap.crossings: {report} is missing, run 'luatap size {args.spec}' first", file=sys.stderr)
-        return 2
+    return cli.run(cli.bench_parser("luatap.crossings"), crossing_runs, argv)
 
-    try:
-        switch, _, _ = size.read_report(report)
-    except ValueError as error:
-        print(f"luatap.crossings: {error}", file=sys.stderr)
-        return 2
+
+def crossing_runs(args):
+    spec = specification.load(args.spec)
+    switch, _, _ = size.read_report(size.report_path(args.build, spec), spec)
     crossings = switch_crossings(spec)
     points = characterise_switch(switch, crossings, Path(args.build) / "crossings" / "switch", args.jobs)
     lines = ["| Condition | Process | Resistors | VCC (V) | T (C) | Worst R_on (Ohm) | at V_A (V) | Off-leakage (A) |",

@@ -1,13 +1,12 @@
-"""The static decoder of the bulk string: one-hot wiper phases and non-overlapping shunt phases."""
+"""Static decoder of the bulk string."""
 import math
 from dataclasses import dataclass
 
 from . import kit
 from .cells import DECODER_CELL, DecoderSize, SwitchSize, decoder_ports
 
-# Each output stage is sized to the gate width that it drives. The opening edge (ON falling, ONB rising)
-# gets one pull-down micrometre per PULL_DOWN_LOAD of load and one pull-up micrometre per PULL_UP_LOAD,
-# because the 5 V pfet carries about half the nfet's current at the same width.
+# gate load per um of output stage width, opening edge (ON falling, ONB rising)
+# The pull-up takes half as much, because the 5 V pfet carries about half the nfet's current.
 PULL_DOWN_LOAD = 150.0
 PULL_UP_LOAD = 75.0
 MAX_WIDTH = 100.0
@@ -148,7 +147,7 @@ def build(fine_bits, coarse_bits, size=None):
     for i in range(fine_bits + coarse_bits):
         gate(f"IN{i}", "inv", [f"D{i}"], f"dn{i}")
 
-    # fine predecoders, each line low at its own value of the group
+    # fine predecoders, active low
     lines = []
     for g, group in enumerate(_groups(fine_bits)):
         if len(group) == 1:
@@ -172,7 +171,7 @@ def build(fine_bits, coarse_bits, size=None):
         gate(f"WON{j}", kind, selected, f"won{j}", size.wiper_on_wn, size.wiper_on_wp)
         gate(f"WONB{j}", "inv", [f"won{j}"], f"wonb{j}", size.wiper_onb_wn, size.wiper_onb_wp)
 
-    # shunt phases: each side closes only after the other side's ONB has risen, through a slow inverter
+    # shunt phases, break before make
     for k in range(coarse_bits):
         i = fine_bits + k
         for side, other, literal in (("l", "u", f"D{i}"), ("u", "l", f"dn{i}")):
@@ -190,10 +189,8 @@ def _width(value):
 
 
 def gate_loads(switch):
-    """Gate width on the ON and the ONB phase of one switch, its ties sharing the gate phases (OFF = ONB,
-    OFFB = ON)."""
-    # ON takes the n device of each on-state tie and, as OFFB, the VCC tie; ONB the p device of each
-    # on-state tie and, as OFF, the GND tie
+    """Gate width on ON and on ONB of one switch, ties included (OFF = ONB, OFFB = ON)."""
+    # plus two on-state ties and one off-state tie
     on = switch.wn + 3 * switch.tie_width
     onb = switch.wp + 3 * switch.tie_width
     return on, onb

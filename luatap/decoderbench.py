@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import sys
@@ -7,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bulk, decoder as decoders, ngspice, size, spec as specification
+from . import bulk, cli, decoder as decoders, ngspice, size, spec as specification
 from .cells import DECODER_CELL, SHUNT_CELL, SWITCH_CELL, UnitSize
 from .characterise import ROOT, _base_corners, _limits, spec_conditions
 from .netlist import render, render_decoder, render_string
@@ -16,9 +15,9 @@ STATIC_BENCH = ROOT / "benches" / "decoder.sp"
 STEP_BENCH = ROOT / "benches" / "decoder_tran.sp"
 SWEEP_BENCH = ROOT / "benches" / "string_decoder.sp"
 PAIRS = 4
-# the decoder's share of the block's quiescent current, the switches having the other half
+# decoder share of I_Q
 IQ_DECODER_SHARE = 1 - size.IQ_SWITCH_SHARE
-# a junction further forward than this conducts measurably at 85 C
+# forward junction limit
 FORWARD_V = 0.3
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "mil": 25.4e-6, "k": 1e3,
@@ -235,10 +234,9 @@ def run(spec, build, jobs, crossings=False):
     workdir, name = build / "decoder", "report.md"
     if crossings:
         workdir, name = workdir / "crossings", "crossings.md"
-    # a run that stops anywhere must leave no report of an earlier pass
+    # no stale report
     (workdir / name).unlink(missing_ok=True)
-    report_path = build / "size" / f"{spec.block.name}.json"
-    switch, shunt, unit = size.read_report(report_path)
+    switch, shunt, unit = size.read_report(size.report_path(build, spec), spec)
     block_decoder = decoders.for_spec(spec, switch, shunt)
     if block_decoder.ports != decoders.build(4, 4).ports:
         raise specification.SpecError("block.fine_bits", "the decoder benches are written for the b44 block "
@@ -274,7 +272,7 @@ def run(spec, build, jobs, crossings=False):
 def sweep(spec, build):
     """The schematic b44 string driven by the schematic decoder over every code at tt, timed."""
     build = Path(build)
-    switch, shunt, unit = size.read_report(build / "size" / f"{spec.block.name}.json")
+    switch, shunt, unit = size.read_report(size.report_path(build, spec), spec)
     block_decoder = decoders.for_spec(spec, switch, shunt)
     corner = ngspice.Corner("tt", "tt", spec.supply.vcc_min, 27.0)
     netlists = [render_decoder(block_decoder)] + string_cells(spec, switch, shunt, unit)
@@ -293,24 +291,20 @@ def sweep(spec, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="luatap.decoderbench")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser = cli.bench_parser("luatap.decoderbench")
     parser.add_argument("--crossings", action="store_true",
                         help="run both benches at the crossing conditions of the switch, outside CI")
     parser.add_argument("--sweep", action="store_true",
                         help="time the string with the decoder over every code at tt instead of the decoder benches")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        print(f"luatap.decoderbench: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
-        return 2
+    return cli.run(parser, benches, argv)
+
+
+def benches(args):
+    spec = specification.load(args.spec)
     try:
-        spec = specification.load(args.spec)
         text = sweep(spec, args.build) if args.sweep else run(spec, args.build, args.jobs, args.crossings)
-    except specification.SpecError as error:
-        print(f"luatap.decoderbench: {error}", file=sys.stderr)
-        return 2
+    except (specification.SpecError, size.ReportError):
+        raise
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         print(f"luatap.decoderbench: {error}", file=sys.stderr)
         return 1

@@ -4,12 +4,12 @@ import numpy as np
 
 from .linearity import curves, row as _row
 
-# tolerances of the model and of ngspice
+# model and ngspice tolerances
 SUM_MODEL = 1e-9
 SUM_NGSPICE = 1e-4
 VW_LSB = 0.05
 RW_RELATIVE = 0.05
-# V(W) is a ratio and hides a wrong resistor corner, so R_HL is compared as well
+# R_HL too, since the ratio V(W) hides a wrong resistor corner
 RHL_RELATIVE = 0.01
 TERMINAL_V = 1e-6
 

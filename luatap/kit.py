@@ -1,25 +1,37 @@
 import os
 from pathlib import Path
 
-# kit name and its variant folder under $PDK_ROOT
+# kit variants under $PDK_ROOT
 KITS = {"sky130": "sky130A"}
 
-# resistors and their drawn widths in um
+# resistors and drawn widths (um)
 RESISTORS = {
     "sky130_fd_pr__res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73),
     "sky130_fd_pr__res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
 }
 
-# switch devices and their shortest drawn length in um
+# switch devices and shortest length (um)
 NFETS = {"sky130_fd_pr__nfet_g5v0d10v5": 0.5}
 PFETS = {"sky130_fd_pr__pfet_g5v0d10v5": 0.5}
 
-# narrowest drawn finger in um, as Magic's generators take it
+# narrowest finger (um) of Magic's generators
 MIN_WIDTH = {"sky130_fd_pr__nfet_g5v0d10v5": 0.42, "sky130_fd_pr__pfet_g5v0d10v5": 0.42}
+
+
+# device name prefix
+PREFIX = "sky130_fd_pr__"
 
 
 class KitError(ValueError):
     pass
+
+
+def full_name(device):
+    return device if device.startswith(PREFIX) else PREFIX + device
+
+
+def short_name(device):
+    return device.removeprefix(PREFIX)
 
 
 def path(name="sky130"):

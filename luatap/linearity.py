@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 FIELDS = ("vh", "vl", "vw", "vtap", "rhl", "rw")
-# current forced into W for R_W
+# R_W test current
 WIPER_CURRENT = 10e-6
 
 
@@ -36,8 +36,8 @@ def row(values, name, count=None):
 
 
 def part_resistance(voltage, current, at_terminal=None):
-    """voltage / current of one part of the string, and zero at the codes where the selected tap is that
-    part's terminal itself (code 0 of a single stage)."""
+    """voltage / current of one part of the string, zero where the selected tap is that part's own
+    terminal (code 0 of a single stage)."""
     voltage = np.asarray(voltage, float)
     if at_terminal is None:
         return voltage / current

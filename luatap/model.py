@@ -7,8 +7,7 @@ from . import resistor
 from .cells import UNIT_CELL
 from .linearity import WIPER_CURRENT, StringResult, part_resistance
 
-# Fixed-point passes on R_on(V) end when no node moves by more than this. 1 uV would leave the two
-# parts of the string up to slope x 1 uV apart in R_on, which a steep R_on(V) turns into 1e-8 of R_HL.
+# settle to 1 nV, because at 1 uV a steep R_on(V) can leave the two string parts 1e-8 of R_HL apart in R_on
 SETTLED_V = 1e-9
 MAX_PASSES = 30
 
@@ -30,7 +29,7 @@ class Curve:
         where = f"{point.corner} {point.temp:g} C {point.vdd:g} V"
         if va.size < 2 or va.shape != ron.shape or not np.all(np.isfinite(ron)) or np.any(np.diff(va) <= 0):
             raise ModelError(f"unusable R_on curve at {where}")
-        # the sweep must reach both rails, because np.interp holds the end values beyond it
+        # np.interp holds its end values, so the sweep must span the supply
         step = np.max(np.diff(va))
         if va[0] > step or va[-1] < point.vdd - step:
             raise ModelError(f"unusable R_on curve at {where}: V_A spans {va[0]:g} to {va[-1]:g} V, not the supply")
@@ -52,18 +51,17 @@ class Variation:
 @dataclass
 class Prediction(StringResult):
     passes: int = 0
-    # the origin of the switch curves, which luatap.predict names
+    # origin of the switch curves
     source: str = None
 
 
 class Network:
     """The string's resistor network, folded for each code onto the nodes that matter at that code.
 
-    Every resistor keeps its own value. A code's network keeps the terminals, the selected tap and
-    the two ends of each closed switch; every series chain between them becomes one branch, which is
-    exact because the inner nets of a chain connect to nothing else at that code. units maps each
-    resistor cell to its size, or is the size of the unit cell alone, and switches maps each switch
-    cell to its size. codes limits the network to some codes, for mismatch samples that need only a few.
+    A code keeps the terminals, the selected tap and the ends of each closed switch, and every series
+    chain between them becomes one exact branch. units maps each resistor cell to its size, or is the
+    unit cell's size, switches maps each switch cell to its size, and codes limits the network to some
+    codes, for mismatch samples.
     """
 
     def __init__(self, string, units, switches, codes=None):
@@ -87,7 +85,7 @@ class Network:
         if np.any(self.codes < 0) or np.any(self.codes >= string.codes):
             raise ModelError(f"codes must be whole codes from 0 to {string.codes - 1}")
 
-        # first the chains between every net that a switch, terminal or tap touches, the same at every code
+        # chains common to every code
         fixed_nets = list(dict.fromkeys(list(string.terminals) + list(string.taps)
                                         + [net for switch in string.switches for net in (switch.a, switch.b)]))
         elements = [(unit.low, unit.high) for unit in string.units] + [(wire.low, wire.high) for wire in string.wires]
@@ -96,7 +94,7 @@ class Network:
         self.stage_of = [unit.stage for unit in string.units]
         self.cell_of = [unit.cell for unit in string.units]
 
-        # then each code's own folding of those chains
+        # each code's folding
         links = [(low, high) for low, high, _ in base]
         folded = []
         for code in self.codes:
@@ -136,7 +134,7 @@ class Network:
             for name in string.terminals:
                 self.node[name][row] = index[name]
             self.tap_index[row] = index[string.tap(int(self.codes[row]))]
-        # where the selected tap is L itself, R_WL is zero (a single stage at code 0)
+        # taps at L or H
         self.tap_is_l = np.array([string.tap(int(code)) == string.terminals[1] for code in self.codes])
         self.tap_is_h = np.array([string.tap(int(code)) == string.terminals[0] for code in self.codes])
 
@@ -311,8 +309,7 @@ def _at(array, index):
 
 
 def wiper_voltage(network, corner, curve, variation=Variation(), vh=None, vl=0.0):
-    """V(W) of every code of the network in normal operation alone, for mismatch samples. curve is one
-    Curve or a mapping of each switch cell to its own, as in solve."""
+    """V(W) of every code in normal operation alone, for mismatch samples; curve as in solve."""
     h, l, w = network.string.terminals
     vh = corner.vdd if vh is None else vh
     driven, values = _forcing(network, [(h, vh), (l, vl)])

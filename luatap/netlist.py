@@ -12,7 +12,7 @@ _env = jinja2.Environment(
 )
 
 
-# the shunt is the wiper switch's circuit and the long resistor the unit's, each under its own name
+# cells sharing another's template
 TEMPLATES = {"dpp_shunt": "dpp_switch", "dpp_long": "dpp_unit"}
 
 
@@ -22,10 +22,10 @@ def render(cell, **context):
 
 
 def check_extracted(text, cell):
-    """The ports of an extracted netlist of cell, refused unless it holds exactly that one subcircuit, with the
-    ports of the schematic, and reads no file of its own."""
+    """Ports of an extracted netlist of cell; it must hold exactly that subcircuit, with the schematic's
+    ports, and read no file."""
     lines = text.splitlines()
-    # a kit include of the netlist's own would load the models again at the kit's default corner
+    # refuse includes, which would reload the kit at its default corner
     for line in lines:
         if re.match(r"\s*\.(include|inc|lib)\b", line, re.IGNORECASE):
             raise ValueError(f"the netlist of {cell} reads a file of its own ('{line.strip()}')")

@@ -64,7 +64,7 @@ def header(corner, mismatch=False, seed=None):
         f".include {base}/continuous/parameters_cap_{corner.cap}.spice",
     ]
     lines += [f".include {base}/{name}" for name in MODEL_FILES]
-    # legacy corner files, which hold the sized resistor subcircuits
+    # legacy corners, for sized resistors
     rescap = {"nom": "typical"}
     rescap_name = f"res_{rescap.get(corner.res, corner.res)}__cap_{rescap.get(corner.cap, corner.cap)}"
     lines += [
@@ -79,11 +79,10 @@ def header(corner, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-# Spectre compatibility reads the kit as HSPICE compatibility does, but a .dc sweep starts each point from
-# the last solution instead of a fresh operating point, which halves the string's Newton iterations.
-# signoff/dpp.toml sets the same mode for sign-off's runs.
+# Spectre compatibility reads the kit as HSPICE compatibility does but starts each .dc point from the
+# last solution, which halves the string's Newton iterations. signoff/dpp.toml sets the same mode.
 SPICEINIT = "set num_threads=1\nset ngbehavior=spe\n"
-# what ngspice prints once it has read SPICEINIT
+# printed once SPICEINIT is read
 MODE_NOTE = "Compatibility modes selected: spe"
 
 

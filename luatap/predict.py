@@ -8,15 +8,16 @@ from . import bulk, linearity, model
 from .cells import SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 from .characterise import characterise_switch, spec_conditions
 from .netlist import check_extracted
-from .spec import SpecError
+from .spec import SpecError, digest
+from .units import eng, figure
 
-# the origins of the model's switch curves
+# switch curve sources
 SOURCES = ("schematic", "extracted")
-# the extracted netlists of the build folder, written by 'make extract'
+# extracted netlists of 'make extract'
 EXTRACTED = "extracted"
 SWITCH_CELLS = (SWITCH_CELL, SHUNT_CELL)
 
-# (figure, its code, specification field, at the lowest supply only)
+# figure, code, field, lowest supply only
 LIMITED = (
     ("inl_lsb", "inl_code", "targets.inl_lsb", False),
     ("dnl_lsb", "dnl_code", "targets.dnl_lsb", False),
@@ -173,23 +174,24 @@ def check(spec, summary):
         limit = getattr(targets, field_name.split(".")[1])
         entry = summary[name]
         if entry["value"] > limit:
-            raise SpecError(field_name, f"the model predicts {entry['value']:.3g} at {entry['at']}, code "
-                            f"{entry['code']}, over the {limit:g} limit", spec.source)
+            raise SpecError(field_name, f"the model predicts {figure(name, entry['value'])} at {entry['at']}, code "
+                            f"{entry['code']}, over the {figure(name, limit)} limit", spec.source)
     low, high = summary["rhl_min_ohm"], summary["rhl_max_ohm"]
     if low["value"] < targets.rhl_ohm.min or high["value"] > targets.rhl_ohm.max:
-        raise SpecError("targets.rhl_ohm", f"the model predicts R_HL from {low['value']:.0f} Ohm at {low['at']} "
-                        f"to {high['value']:.0f} Ohm at {high['at']}, outside {targets.rhl_ohm.min:g} to "
-                        f"{targets.rhl_ohm.max:g} Ohm", spec.source)
+        raise SpecError("targets.rhl_ohm", f"the model predicts R_HL from {eng(low['value'], 'Ohm')} at {low['at']} "
+                        f"to {eng(high['value'], 'Ohm')} at {high['at']}, outside {eng(targets.rhl_ohm.min, 'Ohm')} "
+                        f"to {eng(targets.rhl_ohm.max, 'Ohm')}", spec.source)
 
 
 CSV_COLUMNS = ("condition", "process", "res", "temp_c", "vcc_v", "code", "vw_v", "vtap_v", "rwl_ohm", "rhw_ohm",
                "rhl_ohm", "rw_ohm")
 
 
-def write_csv(path, results):
+def write_csv(path, spec, results):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
+        handle.write(f"# specification {spec.source}, digest {digest(spec)}\n")
         writer = csv.writer(handle)
         writer.writerow(CSV_COLUMNS)
         for corner, p, _ in results:
@@ -201,11 +203,12 @@ def write_csv(path, results):
 
 
 def table(results):
-    lines = [f"{'condition':<26} {'INL':>6} {'DNL':>6} {'ZSE':>6} {'FSE':>6} {'R_W max':>8} {'R_HL min':>9} "
-             f"{'R_HL max':>9}"]
+    lines = [f"{'condition':<26} {'INL':>6} {'DNL':>6} {'ZSE':>6} {'FSE':>6} {'R_W max':>9} {'R_HL min':>10} "
+             f"{'R_HL max':>10}"]
     for corner, _, f in results:
         lines.append(f"{condition_text(corner):<26} {f.inl_lsb:6.3f} {f.dnl_lsb:6.3f} {f.zse_lsb:6.3f} "
-                     f"{f.fse_lsb:6.3f} {f.rw_ohm:8.1f} {f.rhl_min_ohm:9.0f} {f.rhl_max_ohm:9.0f}")
+                     f"{f.fse_lsb:6.3f} {eng(f.rw_ohm, 'Ohm'):>9} {eng(f.rhl_min_ohm, 'Ohm'):>10} "
+                     f"{eng(f.rhl_max_ohm, 'Ohm'):>10}")
     return "\n".join(lines)
 
 

@@ -10,27 +10,24 @@ import numpy as np
 
 from . import arch, bulk, characterise, linearity, model, predict, size
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
+from .spec import digest
+from .units import eng
 
-DOC = Path(__file__).resolve().parent.parent / "doc" / "ranking.rst"
 
-# seeded Monte Carlo of the carry step, per-device mismatch, a fixed count of samples
+# carry step Monte Carlo
 MC_SAMPLES = 1000
 MC_FIRST_SEED = 1
 
-# Decoder estimate in kit MOSFET instances of every split (the drawn b44 decoder has 208): two inverters an address
-# bit for true and complement, a one-hot output as a NAND of its lines and an inverter (2k + 2
-# devices), predecoded in two halves above three lines (then a NAND2 and an inverter an output),
-# and a non-overlapping phase pair for each shunt bit. The bulk ties share the gate phases.
+# decoder estimate (the drawn b44 decoder has 208 instances)
 ADDRESS_DEVICES = 4
 DIRECT_ONE_HOT_BITS = 3
 PREDECODED_OUTPUT_DEVICES = 6
 SHUNT_PAIR_DEVICES = 12
-# Area allowances, not drawn figures: a decoder device with its share of a 5 V gate row, wiring and
-# drivers, and the wells, guard ring, dummies and spacing between the cells, over the cells' sum.
+# area allowances, not drawn figures
 DECODER_UM2_PER_DEVICE = 20.0
 SPACING_ALLOWANCE = 0.25
 
-# binding rows that the prediction is judged against
+# judged rows
 ROWS = ("inl", "dnl", "zse", "fse", "rw", "rhl", "dnl_mc")
 
 
@@ -40,7 +37,7 @@ class RankError(ValueError):
 
 @dataclass(frozen=True)
 class Areas:
-    """Drawn areas of the signed-off cells, from BUILD/layout/areas.json."""
+    """Drawn areas of the sized cells, from BUILD/layout/areas.json."""
     switches: tuple  # ((total pass width um, area um2), ...) of the two drawn switch cells
     unit_um2: float
     unit: object
@@ -78,15 +75,19 @@ def _positive(value, what):
     return float(value)
 
 
-def read_areas(path, switch, shunt, unit):
-    """The drawn areas, checked against the sizes of the size report."""
+def read_areas(path, spec, switch, shunt, unit):
+    """The drawn areas, checked against the specification and the sizes of the size report."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise RankError(f"{path} is missing, run 'luatap layout' first") from None
-    except (OSError, json.JSONDecodeError) as error:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise RankError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
+    try:
+        size.check_specification(data, path, spec, f"luatap --build {path.parent.parent} layout {spec.source}")
+    except size.ReportError as error:
+        raise RankError(str(error)) from None
     entries = {}
     for cell, expected in ((SWITCH_CELL, switch), (SHUNT_CELL, shunt), (UNIT_CELL, unit)):
         entry = data.get(cell) if isinstance(data, dict) else None
@@ -168,8 +169,8 @@ class Row:
 
 
 def candidate(spec, name, architecture, fine_bits, long, wiper, shunt, unit, r0_ohm, shunt_budget_ohm):
-    """One candidate's string and switch sizes. Its shunt is the signed-off shunt scaled as 1/R_on from
-    the signed-off budget to the budget of the candidate's own chains, its fingers chosen again."""
+    """One candidate's string and switch sizes. Its shunt is the sized shunt scaled as 1/R_on from the size
+    report's budget to the budget of the candidate's own chains, its fingers chosen again."""
     chains = {"SS": 0, "BW": spec.bits, "B": spec.bits - fine_bits}.get(architecture)
     if chains is None:
         raise RankError(f"unknown architecture {architecture!r}")
@@ -274,7 +275,7 @@ def evaluate(spec, row, unit, curves, areas, samples=MC_SAMPLES):
     carry = [(abs(linearity.curves(prediction).dnl[row.carry_code - 1]), corner) for corner, prediction, _ in results]
     value, corner = max(carry, key=lambda item: item[0])
     row.carry_dnl_lsb, row.carry_at = float(value), predict.condition_text(corner)
-    # the mismatch row holds at the lowest supply and the reference temperature, at every corner
+    # mismatch row at the lowest supply and reference temperature
     mismatch = [figures.dnl_lsb for corner, _, figures in results
                 if corner.vdd == spec.supply.vcc_min and corner.temp == reference_temperature(spec)]
     if not mismatch:
@@ -315,7 +316,7 @@ def rank(spec, wiper, shunt, unit, r0_ohm, shunt_budget_ohm, curves, areas, samp
     return rows
 
 
-def signed_off_name(spec):
+def own_split(spec):
     return f"b{spec.fine_bits}{spec.coarse_bits}"
 
 
@@ -329,14 +330,14 @@ def columns(row):
     return [
         row.name,
         f"{s['inl_lsb']['value']:.3f}", f"{s['dnl_lsb']['value']:.3f}", f"{s['zse_lsb']['value']:.3f}",
-        f"{s['fse_lsb']['value']:.3f}", f"{row.dnl_sigma_lsb:.4f}", f"{s['rw_ohm']['value']:.1f}",
-        f"{s['rhl_min_ohm']['value'] / 1e3:.2f} to {s['rhl_max_ohm']['value'] / 1e3:.2f}", f"{row.tcr_ppm:.0f}",
+        f"{s['fse_lsb']['value']:.3f}", f"{row.dnl_sigma_lsb:.4f}", eng(s['rw_ohm']['value'], "Ohm"),
+        f"{eng(s['rhl_min_ohm']['value'], 'Ohm')} to {eng(s['rhl_max_ohm']['value'], 'Ohm')}", f"{row.tcr_ppm:.0f}",
         f"{row.switch_count} / {row.n_width_um:.0f}", f"{row.string_instances} + {row.decoder_instances}",
         f"{row.area_mm2:.4f}", meets_text(row),
     ]
 
 
-HEADERS = ("candidate", "INL", "DNL", "ZSE", "FSE", "DNL sigma", "R_W", "R_HL (kOhm)", "TCR", "switches / n um",
+HEADERS = ("candidate", "INL", "DNL", "ZSE", "FSE", "DNL sigma", "R_W", "R_HL", "TCR", "switches / n um",
            "instances", "area mm2", "meets")
 
 
@@ -347,10 +348,10 @@ def table(rows):
 
 
 def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
-    own = signed_off_name(spec)
+    own = own_split(spec)
     if chosen is None:
         return (f"No candidate meets every row that the ranking judges within the block's budget of {budget} kit MOSFET instances, "
-                f"so the ranking makes no choice and the signed-off {own} block stays as it is.")
+                f"so the ranking makes no choice and the specification's split, {own}, stays as it is.")
     others = sorted((row for row in rows if row is not chosen and all(row.meets[name] for name in ROWS)
                      and row.instances <= budget), key=lambda row: row.area_mm2)
     text = (f"{chosen.name} meets every row that the ranking judges within the block's budget of {budget} kit MOSFET instances "
@@ -365,21 +366,21 @@ def reason(spec, rows, chosen, budget=size.BLOCK_INSTANCES):
     text += (f" The estimates of {', '.join(within)} meet the area stretch row ({goal:g} um2)." if within else
              f" No estimate meets the area stretch row ({goal:g} um2).")
     if chosen.name == own:
-        text += f" The signed-off {own} block remains the choice."
+        text += f" The specification's split, {own}, remains the choice."
     else:
-        text += f" It is not the signed-off {own} block, which this ranking does not change."
-        signed = next((row for row in rows if row.name == own), None)
-        if signed is not None:
-            parts = [(chosen.switch_um2 - signed.switch_um2, "switches",
+        text += f" It is not {own}, the specification's split (block.fine_bits), which this ranking does not change."
+        specified = next((row for row in rows if row.name == own), None)
+        if specified is not None:
+            parts = [(chosen.switch_um2 - specified.switch_um2, "switches",
                       "switch cells scaled in pass width through the two drawn ones"),
-                     (chosen.resistor_um2 - signed.resistor_um2, "resistors",
+                     (chosen.resistor_um2 - specified.resistor_um2, "resistors",
                       "the drawn unit scaled by device footprint"),
-                     (chosen.decoder_um2 - signed.decoder_um2, "the decoder estimate",
+                     (chosen.decoder_um2 - specified.decoder_um2, "the decoder estimate",
                       "a decoder allowance that no drawn cell confirms yet")]
             differ = [part for part in parts if abs(part[0]) >= 0.5]
             said = ", ".join(f"{abs(delta):.0f} um2 {'less' if delta < 0 else 'more'} in {what}"
                              for delta, what, _ in differ)
-            text += f" Against {own} ({signed.area_mm2:.4f} mm2) it takes {said or 'the same area'} before the allowance."
+            text += f" Against {own} ({specified.area_mm2:.4f} mm2) it takes {said or 'the same area'} before the allowance."
             if differ:
                 text += " The difference rests on " + "; ".join(basis for _, _, basis in differ) + "."
         units = next((row for row in rows if chosen.long and row.name == chosen.name.removesuffix(" long")), None)
@@ -407,15 +408,16 @@ def rst(spec, spec_path, rows, chosen):
     temperatures = ", ".join(f"{temp:g} C" for temp in characterise.temperatures(spec))
     samples = rows[0].samples
     lines = [
-        ".. Generated by luatap/rank.py (`luatap rank " + str(spec_path) + "`); do not edit, run it again.",
+        f".. Generated by luatap/rank.py (`luatap rank {spec_path}`, or `make ranking-doc` for doc/ranking.rst) from "
+        f"the specification of digest {digest(spec)}; do not edit, run it again.",
         "",
         "Architecture ranking",
         "====================",
         "",
         f"This file is written by ``luatap rank {spec_path}`` (luatap/rank.py) from the size report, the switch "
         f"curves and the drawn cell areas of the build. It ranks every architecture and split of the "
-        f"{spec.bits}-bit block ``{spec.block.name}`` on SKY130 with the wiper-voltage model, the signed-off wiper "
-        f"switch and unit, and a shunt sized for each split. The ranking is a report and gates nothing.",
+        f"{spec.bits}-bit block ``{spec.block.name}`` on SKY130 with the wiper-voltage model, the sized wiper "
+        f"switch and unit of the size report, and a shunt sized for each split. The ranking is a report and gates nothing.",
         "",
         "How each row is made",
         "--------------------",
@@ -423,13 +425,13 @@ def rst(spec, spec_path, rows, chosen):
         "* SS is the single stage, BW the binary-weighted string and bFC the bulk string of F fine and C coarse "
         "bits. ``long`` builds the bulk blocks from long devices of 2^F R0 (as many devices of the unit's width "
         f"as the unit has, each as long as makes 2^F R0 at res nom, tt and {reference}) in place of units.",
-        "* Every candidate uses the signed-off wiper switch. Its shunt is the signed-off shunt scaled as 1/R_on "
-        "from the signed-off budget to the budget of its own chains (the sizing rules of ZSE, DNL and INL), in "
+        "* Every candidate uses the sized wiper switch. Its shunt is the sized shunt scaled as 1/R_on "
+        "from the size report's budget to the budget of its own chains (the sizing rules of ZSE, DNL and INL), in "
         "whole fingers. BW's W leaves the junction through the budget's wiring allowance, its only R_W; no "
         "other candidate carries wiring.",
         f"* INL, DNL, ZSE, FSE (LSB), R_W (Ohm, at {spec.supply.vcc_min:g} V) and R_HL are the model's worst "
         f"over the {rows[0].conditions} conditions of the specification (every locked corner at both supplies "
-        f"and at {temperatures}), on the schematic curves of the signed-off wiper switch.",
+        f"and at {temperatures}), on the schematic curves of the sized wiper switch.",
         f"* DNL sigma is the standard deviation of the DNL at the carry step (code {rows[0].carry_code - 1} to "
         f"{rows[0].carry_code}) over {samples} seeded samples of the model (seeds {MC_FIRST_SEED} to "
         f"{MC_FIRST_SEED + samples - 1}) with per-device mismatch from the kit's coefficients, at tt, "
@@ -478,8 +480,8 @@ def rst(spec, spec_path, rows, chosen):
 def run(spec, spec_path, wiper, shunt, unit, report, build, jobs, out, samples=MC_SAMPLES):
     """Everything of `luatap rank` after the size report is read: the rows, the table, the choice and the file."""
     start = time.monotonic()
-    r0, budget = size.read_budget(report)
-    areas = read_areas(Path(build) / "layout" / "areas.json", wiper, shunt, unit)
+    r0, budget = size.read_budget(report, spec)
+    areas = read_areas(Path(build) / "layout" / "areas.json", spec, wiper, shunt, unit)
     curves = predict.switch_curves(spec, wiper, Path(build) / "characterise" / "switch", jobs)
     rows = rank(spec, wiper, shunt, unit, r0, budget, curves, areas, samples)
     chosen = choose(rows)

@@ -8,7 +8,7 @@ LENGTH_GRID = 0.01
 POLY_CD = {"tt": 0.0, "sf": 0.0, "fs": 0.0, "ss": 5.5e-3, "ff": -5.5e-3}
 # sw_poly_head_res of parameters_res_*.spice
 HEAD_FACTOR = {"low": 0.875, "nom": 1.0, "high": 1.125}
-# current crowding of the narrow widths, in both models
+# narrow-width current crowding
 CROWDING = 0.0672
 CROWDING_WIDTH = 0.69
 
@@ -41,18 +41,16 @@ class Tempco:
 class Model:
     device: str
     drawn_widths: tuple
-    # body sheet resistance of each res corner, Ohm/sq
+    # Ohm/sq per res corner
     sheet: dict = field(hash=False)
     length_extra: float
     width_extra: float
-    # width gained per um of poly CD bias
+    # width per um of poly CD bias
     cd_gain: float
-    # one head is head_sheet / (effective width + head_width_extra)
     head_sheet: float
     head_width_extra: float
     heads: int
     head_tempco: Tempco
-    # body tc1 is body_tempco.tc1 + body_tc1_per_sheet * sheet
     body_tempco: Tempco
     body_tc1_per_sheet: float
     body_mismatch: float
@@ -99,7 +97,7 @@ class Model:
         """Relative sigma of one device from the kit's body and head mismatch coefficients."""
         head = self.head(width, condition)
         body = self.body(width, length, condition)
-        # each head element draws its own deviation, and xhigh_po has two
+        # heads mismatch independently (xhigh_po has two)
         head_sigma = head * self.head_mismatch / math.sqrt(self.heads * width)
         body_sigma = body * self.body_mismatch / math.sqrt(width * length)
         return math.hypot(head_sigma, body_sigma) / (head + body)
@@ -111,7 +109,7 @@ class Model:
         return self.device_sigma(width, length, condition) / math.sqrt(parallel)
 
 
-# kit parameters_res_*.spice, models_global.spice and models_resistors.spice
+# from the kit's parameters_res_*, models_global and models_resistors files
 HIGH_PO = Model(
     device="sky130_fd_pr__res_high_po",
     drawn_widths=RESISTORS["sky130_fd_pr__res_high_po"],
@@ -130,7 +128,7 @@ HIGH_PO = Model(
     head_mismatch=6.3e-2,
 )
 
-# The kit adds sw_polycd in metres to a width in um here, so the process corner leaves the width as it is.
+# cd_gain 0, because the kit adds sw_polycd in metres to this width in um
 XHIGH_PO = Model(
     device="sky130_fd_pr__res_xhigh_po",
     drawn_widths=RESISTORS["sky130_fd_pr__res_xhigh_po"],

@@ -2,26 +2,28 @@ import json
 import math
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 from . import kit, resistor
 from .cells import SHUNT_CELL, SWITCH_CELL, SwitchSize, UnitSize
 from .characterise import ROOT, characterise_switch, spec_conditions, temperatures, worst
-from .spec import FINE_BITS, SpecError
+from .spec import FINE_BITS, SpecError, digest
+from .units import eng
 
-# widest finger of either pass device, the widest bin of the kit's 5 V devices; ngspice's expansion time
-# grows with instances, not with their width
+# Fingers widen to the kit's widest 5 V bin before more are added, because ngspice's expansion time grows with
+# instances and not with their width.
 MAX_FINGER_WIDTH = 100.0
 REFERENCE_FINGERS = 2
 REFERENCE_FINGER_WIDTH = 20.0
 MAX_PASSES = 4
 MAX_PARALLEL = 4
 SIZE_GRID = 0.01
-# relative change of R0 between passes that ends the budget and centring loop
+# R0 change that ends the centring loop
 R0_SETTLED = 1e-3
 
-# error budget shares, each of the specification's limit
+# error budget shares
 END_SHARE = 0.5
 WIRE_SHARE = 0.1
 DNL_SYSTEMATIC_SHARE = 0.3
@@ -29,19 +31,16 @@ INL_SHUNT_SHARE = 0.3
 CARRY_SIGMAS = 3.5
 IQ_SWITCH_SHARE = 0.5
 
-# The block keeps its kit MOSFET instances at or under 800, because ngspice's expansion time
-# grows faster than linearly with them. The wiper stage gets half, and the string's switches
-# together leave 200 to the decoder.
+# Instance budgets stay low because ngspice's expansion time grows faster than linearly with them.
 BLOCK_INSTANCES = 800
 DECODER_INSTANCES = 200
 WIPER_STAGE_INSTANCES = BLOCK_INSTANCES // 2
 STRING_SWITCH_INSTANCES = BLOCK_INSTANCES - DECODER_INSTANCES
-# on-state ties: a transmission gate for each well; off-state ties: one device for each well
+# well ties of a switch
 TIES_PER_SWITCH = 6
-# a dummy finger at each end of both pass devices
+# dummy fingers of a switch
 DUMMIES_PER_SWITCH = 4
-# relative width added to a switch over the excess of its measured R_on, so that a regrown switch
-# does not land just short of its target again
+# Growth adds a margin over the R_on excess so that a regrown switch does not land just short again.
 GROWTH_MARGIN = 0.02
 
 WIPER = SWITCH_CELL
@@ -160,7 +159,7 @@ def budget(spec, r0=None, coarse_bits=None):
 
 # unit resistor
 
-# drawn extent of one resistor beyond its body length, heads and contacts, and the device pitch
+# drawn extent beyond the body, and device pitch
 HEAD_EXTENT_UM = 4.2
 DEVICE_SPACING_UM = 1.3
 
@@ -250,13 +249,13 @@ def centre_unit(spec, allowance):
         target = min(max((low_row + high_row) / (low + high), band[0]), band[1])
         new_length = _length_or_none(model, width, parallel * (target - shunts) / units)
         if new_length is None:
-            raise SpecError("block.rhl_nominal_ohm", f"a {width:g} um unit cannot reach {target:.0f} Ohm of R_HL",
+            raise SpecError("block.rhl_nominal_ohm", f"a {width:g} um unit cannot reach {eng(target, 'Ohm')} of R_HL",
                             spec.source)
         if new_length == length:
             break
         length = new_length
 
-    # the length grid may step a centre at the band's edge just outside it
+    # nudge a centre that the length grid put outside the band
     values, typical = spread(length)
     step = resistor.LENGTH_GRID if typical < band[0] else -resistor.LENGTH_GRID
     if not band[0] <= typical <= band[1] and round(length + step, 4) >= model.min_length:
@@ -268,16 +267,16 @@ def centre_unit(spec, allowance):
     lowest, highest = values.index(min(values)), values.index(max(values))
     span = f"{conditions[0].temp:g} to {conditions[-1].temp:g} C"
     if max(values) / min(values) > high_row / low_row:
-        raise SpecError("resistor.device", f"{spec.resistor.device} moves R_HL from {min(values):.0f} to "
-                        f"{max(values):.0f} Ohm over the resistor corners and {span}, wider than targets.rhl_ohm "
-                        f"({low_row:g} to {high_row:g} Ohm) allows", spec.source)
+        raise SpecError("resistor.device", f"{spec.resistor.device} moves R_HL from {eng(min(values), 'Ohm')} to "
+                        f"{eng(max(values), 'Ohm')} over the resistor corners and {span}, wider than targets.rhl_ohm "
+                        f"({eng(low_row, 'Ohm')} to {eng(high_row, 'Ohm')}) allows", spec.source)
     if min(values) < low_row or max(values) > high_row:
         raise SpecError("block.rhl_nominal_ohm", f"centred within +-{tolerance:g}, R_HL spans "
-                        f"{min(values):.0f} to {max(values):.0f} Ohm over the resistor corners and {span}, "
-                        f"outside targets.rhl_ohm ({low_row:g} to {high_row:g} Ohm)", spec.source)
+                        f"{eng(min(values), 'Ohm')} to {eng(max(values), 'Ohm')} over the resistor corners and {span}, "
+                        f"outside targets.rhl_ohm ({eng(low_row, 'Ohm')} to {eng(high_row, 'Ohm')})", spec.source)
     if abs(typical - nominal) > tolerance * nominal * (1 + 1e-9):
         raise SpecError("block.rhl_tolerance", f"the {resistor.LENGTH_GRID:g} um length grid puts R_HL at "
-                        f"{typical:.0f} Ohm, outside {nominal:g} Ohm +-{tolerance:g}", spec.source)
+                        f"{eng(typical, 'Ohm')}, outside {eng(nominal, 'Ohm')} +-{tolerance:g}", spec.source)
     size = UnitSize(width=width, length=length, parallel=parallel, device=spec.resistor.device)
     return UnitSizing(size, model.unit(width, length, parallel), model.unit_sigma(width, length, parallel),
                       allowance.sigma_limit, target, typical, min(values), max(values),
@@ -312,8 +311,7 @@ def snap_up(value):
 def switch_for_width(wn, switch_spec, source="<dict>"):
     """Fewest n fingers of at most MAX_FINGER_WIDTH for at least wn, of equal width, and the fewest p fingers
     for wp_wn_ratio times that, of equal width."""
-    # the width on the grid first, so that the finger count and the finger width agree on a width a hair
-    # over whole fingers
+    # Snap first so that count and finger width agree on a width a hair over whole fingers.
     wn = snap_up(wn)
     fingers = max(1, math.ceil(wn / MAX_FINGER_WIDTH - 1e-9))
     n_width = max(snap_up(wn / fingers), kit.MIN_WIDTH[switch_spec.nfet])
@@ -375,7 +373,7 @@ def check_wiper_stage(spec, size, reference):
     if count <= WIPER_STAGE_INSTANCES:
         return
     found = (f"the wiper switch needs {size.n_fingers} n fingers of {size.n_width:g} um (worst R_on of the "
-             f"{REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH:g} um reference {reference.ron_max:.0f} Ohm at "
+             f"{REFERENCE_FINGERS * REFERENCE_FINGER_WIDTH:g} um reference {eng(reference.ron_max, 'Ohm')} at "
              f"{_at(reference)}), so the wiper stage holds {count} kit MOSFET instances, over the "
              f"{WIPER_STAGE_INSTANCES} that the block's budget leaves it")
     shortest = max(kit.NFETS[spec.switch.nfet], kit.PFETS[spec.switch.pfet])
@@ -405,17 +403,21 @@ def size_switch(spec, allowance, workdir="build/characterise/switch", jobs=4):
     """Fewest n fingers whose worst R_on at the lowest supply meets the wiper budget."""
     target = allowance.wiper_ron_ohm
     reference_size = reference_switch(spec.switch, spec.source)
+    progress(f"size: reference switch {fingers_text(reference_size)}, {len(ron_conditions(spec))} ngspice runs")
     reference = worst(characterise_switch(reference_size, ron_conditions(spec), workdir, jobs))
     size = switch_for_width(reference_size.wn * reference.ron_max / target, spec.switch, source=spec.source)
     check_wiper_stage(spec, size, reference)
     predicted = reference.ron_max * reference_size.wn / size.wn
     for passes in range(1, MAX_PASSES + 1):
+        progress(f"size: switch pass {passes}, {fingers_text(size)}, {len(spec_conditions(spec))} ngspice runs")
         sizing = measure_switch(spec, size, target, reference.ron_max, predicted, passes, workdir, jobs)
+        progress(f"size: switch pass {passes}, worst R_on {eng(sizing.measured_worst_ohm, 'Ohm', 4)} against "
+                 f"{eng(target, 'Ohm', 4)}")
         if sizing.measured_worst_ohm <= target:
             return sizing
         size = grown(size, sizing.measured_worst_ohm, target, spec)
         check_wiper_stage(spec, size, reference)
-    raise SpecError(allowance.wiper_field, f"no switch within {MAX_PASSES} passes meets {target:g} Ohm at "
+    raise SpecError(allowance.wiper_field, f"no switch within {MAX_PASSES} passes meets {eng(target, 'Ohm')} at "
                     f"{spec.supply.vcc_min:g} V", spec.source)
 
 
@@ -457,7 +459,7 @@ def check_string_instances(spec, allowance, wiper, shunt):
             raise SpecError("switch.length_um", f"at {spec.switch.length_um:g} um {found}", spec.source)
         raise SpecError("supply.vcc_min", f"at {spec.supply.vcc_min:g} V {found}", spec.source)
 
-    # each field's demand with the other part at one finger a switch
+    # each field's demand alone
     demands = []
     for field_name, limit in allowance.shunt_limits.items():
         if not math.isfinite(limit):
@@ -465,16 +467,16 @@ def check_string_instances(spec, allowance, wiper, shunt):
         needed = switch_for_width(shunt.wn * allowance.shunt_ron_ohm / limit, spec.switch, spec.source)
         alone = wipers * smallest + shunts * instances(needed)
         names = end_fields(spec) if field_name in ("targets.zse_lsb", "targets.fse_lsb") else [field_name]
-        demands += [(alone, name, f"{name} (shunt R_on {limit:.3g} Ohm, {alone} instances)") for name in names]
+        demands += [(alone, name, f"{name} (shunt R_on {eng(limit, 'Ohm')}, {alone} instances)") for name in names]
     alone = wipers * instances(wiper) + shunts * smallest
-    demands += [(alone, name, f"{name} (wiper R_on {allowance.wiper_ron_ohm:.3g} Ohm, {alone} instances)")
+    demands += [(alone, name, f"{name} (wiper R_on {eng(allowance.wiper_ron_ohm, 'Ohm')}, {alone} instances)")
                 for name in wiper_fields(spec, allowance)]
     demands.sort(key=lambda item: -item[0])
     binding = [item for item in demands if item[0] > STRING_SWITCH_INSTANCES]
     if binding:
         told = "Each of these limits alone, with the other switches at one finger, asks for more"
     else:
-        # only the limits that set a width: the shunt's tightest and the wiper's
+        # width-setting limits only
         setting = set(wiper_fields(spec, allowance))
         setting |= set(end_fields(spec)) if allowance.shunt_field in end_fields(spec) else {allowance.shunt_field}
         binding = [item for item in demands if item[0] > least and item[1] in setting]
@@ -503,12 +505,15 @@ def size_shunt(spec, allowance, wiper, workdir="build/characterise/shunt", jobs=
     check_string_instances(spec, allowance, wiper.size, size)
     predicted = wiper.measured_worst_ohm * wiper.size.wn / size.wn
     for passes in range(1, MAX_PASSES + 1):
+        progress(f"size: shunt pass {passes}, {fingers_text(size)}, {len(spec_conditions(spec))} ngspice runs")
         sizing = measure_switch(spec, size, target, wiper.measured_worst_ohm, predicted, passes, workdir, jobs, SHUNT)
+        progress(f"size: shunt pass {passes}, worst R_on {eng(sizing.measured_worst_ohm, 'Ohm', 4)} against "
+                 f"{eng(target, 'Ohm', 4)}")
         if sizing.measured_worst_ohm <= target:
             return sizing
         size = grown(size, sizing.measured_worst_ohm, target, spec)
         check_string_instances(spec, allowance, wiper.size, size)
-    raise SpecError(allowance.shunt_field, f"no shunt switch within {MAX_PASSES} passes meets {target:.3g} Ohm",
+    raise SpecError(allowance.shunt_field, f"no shunt switch within {MAX_PASSES} passes meets {eng(target, 'Ohm')}",
                     spec.source)
 
 
@@ -516,9 +521,9 @@ def check_supply_current(spec, wiper, shunt):
     """The switches' share of I_Q, each switch at its own worst VCC current."""
     current = 2**spec.fine_bits * wiper.ivcc_max_a + 2 * spec.coarse_bits * shunt.ivcc_max_a
     if current > IQ_SWITCH_SHARE * spec.targets.iq_a:
-        raise SpecError("targets.iq_a", f"the string's switches draw {current:.3g} A from VCC (wiper switch at "
+        raise SpecError("targets.iq_a", f"the string's switches draw {eng(current, 'A')} from VCC (wiper switch at "
                         f"{wiper.ivcc_corner}, shunt at {shunt.ivcc_corner}), over {IQ_SWITCH_SHARE:g} of "
-                        f"{spec.targets.iq_a:g} A", spec.source)
+                        f"{eng(spec.targets.iq_a, 'A')}", spec.source)
     return current
 
 
@@ -535,7 +540,7 @@ def extract_switch(size, build, jobs=1, cell=WIPER):
     (build / "netlist" / f"{cell}.spice").write_text(netlist.render(cell, size=size))
     switch_layout.build(size, build, cell)
 
-    # a netlist left by an earlier pass must never stand in for this one
+    # no netlist of an earlier pass
     extracted = build / "extracted" / f"{cell}.spice"
     extracted.unlink(missing_ok=True)
     command = [binary, "extract", "signoff/dpp.toml", cell, "-D", f"build={build}", "-j", str(jobs),
@@ -551,25 +556,29 @@ def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
     cell = sizing.cell
     conditions = ron_conditions(spec, cell)
     if cell == SHUNT:
-        # The extracted shunt takes about 30 s a run. Its schematic R_on at the other supply is about
-        # half, which the wiring cannot close, so the extracted passes run at the supply of the worst.
+        # Passes run at the worst supply only, because the R_on at the other supply is about half.
         conditions = [corner for corner in conditions if corner.vdd == sizing.worst_vdd]
     size = sizing.size
+    name = "shunt" if cell == SHUNT else "switch"
     for passes in range(1, MAX_PASSES + 1):
+        progress(f"size: {name} layout pass {passes}, {fingers_text(size)}, layout, extraction and "
+                 f"{len(conditions)} ngspice runs")
         text = extract_switch(size, build, jobs, cell)
         points = characterise_switch(size, conditions, Path(build) / "characterise" / "extracted", jobs, text, cell)
         measured = worst(points)
+        progress(f"size: {name} layout pass {passes}, extracted R_on {eng(measured.ron_max, 'Ohm', 4)} against "
+                 f"{eng(sizing.target_ohm, 'Ohm', 4)}")
         if measured.ron_max <= sizing.target_ohm:
             break
         size = grown(size, measured.ron_max, sizing.target_ohm, spec)
     else:
         field_name = allowance.shunt_field if cell == SHUNT else allowance.wiper_field
-        name = "shunt switch" if cell == SHUNT else "switch"
         raise SpecError(field_name, f"no extracted {name} within {MAX_PASSES} passes meets "
-                        f"{sizing.target_ohm:.3g} Ohm", spec.source)
+                        f"{eng(sizing.target_ohm, 'Ohm')}", spec.source)
     if size != sizing.size:
         predicted = sizing.predicted_worst_ohm * sizing.size.wn / size.wn
         folder = "shunt" if cell == SHUNT else "switch"
+        progress(f"size: {name} at {fingers_text(size)}, {len(spec_conditions(spec))} ngspice runs")
         sizing = measure_switch(spec, size, sizing.target_ohm, sizing.reference_worst_ohm, predicted, sizing.passes,
                                 Path(build) / "characterise" / folder, jobs, cell)
     sizing.extracted_worst_ohm = measured.ron_max
@@ -578,34 +587,96 @@ def close_on_layout(spec, allowance, sizing, build="build", jobs=4):
     return sizing
 
 
-def write_report(path, allowance, switch, shunt, unit, switch_current, switch_instances, prediction=None):
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def fingers_text(size):
+    return f"{size.n_fingers} x {size.n_width:g} um n, {size.p_fingers} x {size.p_width:g} um p"
+
+
+def report_path(build, spec):
+    return Path(build) / "size" / f"{spec.block.name}.json"
+
+
+class ReportError(ValueError):
+    pass
+
+
+def size_command(path, spec):
+    """The command that writes the size report at path, named by every refusal of a report."""
+    return f"luatap --build {Path(path).parent.parent} size {spec.source}"
+
+
+def check_specification(data, path, spec, command=None):
+    """Refuse the data of a report written from another specification than spec, naming the command that
+    writes it again (the size step unless given)."""
+    command = command or size_command(path, spec)
+    made_from = data.get("specification") if isinstance(data, dict) else None
+    if not isinstance(made_from, dict) or not isinstance(made_from.get("digest"), str):
+        raise ReportError(f"{path} names no specification, run '{command}'")
+    if made_from["digest"] != digest(spec):
+        raise ReportError(f"{path} was made from {made_from.get('source')} (digest {made_from['digest']}), not from "
+                          f"{spec.source} (digest {digest(spec)}), run '{command}'")
+
+
+def specification_entry(spec):
+    return {"source": spec.source, "digest": digest(spec)}
+
+
+def write_report(path, spec, allowance, switch, shunt, unit, switch_current, switch_instances, prediction=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"budget": asdict(allowance), "switch": asdict(switch), "shunt": asdict(shunt), "unit": asdict(unit),
-            "switch_supply_current_a": switch_current, "string_switch_instances": switch_instances}
+    data = {"specification": specification_entry(spec), "budget": asdict(allowance), "switch": asdict(switch),
+            "shunt": asdict(shunt), "unit": asdict(unit), "switch_supply_current_a": switch_current,
+            "string_switch_instances": switch_instances}
     if prediction is not None:
         data["prediction"] = prediction
     path.write_text(json.dumps(data, indent=2) + "\n")
     return data
 
 
-def read_report(path):
-    """Sizes of the wiper switch, the shunt switch and the unit from a size report."""
+def report_digest(path):
+    """The digest of the specification that the report at path names, None where it names none or is unreadable."""
     try:
-        data = json.loads(Path(path).read_text())
+        made_from = json.loads(Path(path).read_text()).get("specification")
+        return made_from["digest"] if isinstance(made_from["digest"], str) else None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError, KeyError, TypeError):
+        return None
+
+
+def _report(path, spec):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{path} is missing, run '{size_command(path, spec)}' first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path} is not a size report of this release ({type(error).__name__}: {error}), "
+                          f"run '{size_command(path, spec)}'") from None
+    check_specification(data, path, spec)
+    return data
+
+
+def read_report(path, spec):
+    """Sizes of the wiper switch, the shunt switch and the unit from the size report of spec."""
+    data = _report(path, spec)
+    try:
         return (SwitchSize(**data["switch"]["size"]), SwitchSize(**data["shunt"]["size"]),
                 UnitSize(**data["unit"]["size"]))
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ValueError(f"{path} is not a size report of this release ({type(error).__name__}: {error})") from None
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path} is not a size report of this release ({type(error).__name__}: {error}), "
+                          f"run '{size_command(path, spec)}'") from None
 
 
-def read_budget(path):
-    """R0 and the shunt on-resistance budget that a size report was sized to."""
+def read_budget(path, spec):
+    """R0 and the shunt on-resistance budget that the size report of spec was sized to."""
+    data = _report(path, spec)
     try:
-        data = json.loads(Path(path).read_text())
         r0, shunt = float(data["budget"]["r0_ohm"]), float(data["budget"]["shunt_ron_ohm"])
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{path} is not a size report of this release ({type(error).__name__}: {error})") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path} is not a size report of this release ({type(error).__name__}: {error}), "
+                          f"run '{size_command(path, spec)}'") from None
     if not (math.isfinite(r0) and r0 > 0 and math.isfinite(shunt) and shunt > 0):
-        raise ValueError(f"{path} holds an R0 of {r0} Ohm and a shunt budget of {shunt} Ohm, not positive numbers")
+        raise ReportError(f"{path} holds an R0 of {r0} Ohm and a shunt budget of {shunt} Ohm, not positive numbers")
     return r0, shunt

@@ -1,12 +1,14 @@
+import hashlib
+import json
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import kit
 
-# ranges the tool supports
+# supported ranges
 BITS = (6, 10)
 FINE_BITS = (2, 6)
 VCC_V = (1.6, 5.5)
@@ -179,6 +181,16 @@ class _Table:
             raise self.error(key, f"unknown value {value!r}, expected {expected}")
         return value
 
+    def device(self, key, devices):
+        """A kit device by its short name or the kit's full name, returned as the full name."""
+        expected = f"one of {', '.join(kit.short_name(name) for name in devices)}"
+        value = self.get(key, expected)
+        if not isinstance(value, str):
+            raise self.error(key, f"expected {expected}, got {_kind(value)}")
+        if kit.full_name(value) not in devices:
+            raise self.error(key, f"unknown value {value!r}, expected {expected} (or the kit's full name)")
+        return kit.full_name(value)
+
     def number(self, key, low=None, high=None, unit=""):
         unit_text = f" {unit}" if unit else ""
         if low is None:
@@ -256,7 +268,7 @@ def _kit(top):
 
 def _resistor(top):
     table = top.table("resistor", ("device", "widths_um"))
-    device = table.text("device", tuple(kit.RESISTORS))
+    device = table.device("device", kit.RESISTORS)
     drawn = kit.RESISTORS[device]
     allowed = ", ".join(f"{width:g}" for width in drawn)
 
@@ -284,8 +296,8 @@ def _resistor(top):
 
 def _switch(top):
     table = top.table("switch", ("nfet", "pfet", "length_um", "wp_wn_ratio"))
-    nfet = table.text("nfet", tuple(kit.NFETS))
-    pfet = table.text("pfet", tuple(kit.PFETS))
+    nfet = table.device("nfet", kit.NFETS)
+    pfet = table.device("pfet", kit.PFETS)
     shortest = max(kit.NFETS[nfet], kit.PFETS[pfet])
     length = table.number("length_um", shortest, unit="um")
     ratio = table.number("wp_wn_ratio")
@@ -362,3 +374,10 @@ def load(path):
     except OSError as error:
         raise SpecError(None, f"cannot read the file, {error.strerror}", source) from None
     return from_dict(data, source)
+
+
+def digest(spec):
+    """The digest of every field read, which each report keeps to name the specification that it was made from."""
+    fields = asdict(spec)
+    del fields["source"], fields["kit"]["path"]
+    return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()[:16]

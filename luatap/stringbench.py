@@ -14,7 +14,7 @@ from .netlist import check_extracted, render, render_string
 CAPACITOR = re.compile(r"^C\S*\s", re.IGNORECASE)
 RUN1 = "run1.txt"
 RUN2 = "run2.txt"
-# the code sweeps of both runs, normal and loaded, then each side of the tap
+# normal, loaded and part sweeps
 SWEEPS = 4
 RUN1_COLUMNS = ("code", "vh", "vl", "vw", "vtap", "ih", "vw_load", "vtap_load")
 RUN2_COLUMNS = ("code", "vdrive_wl", "vl_wl", "i_wl", "vh_hw", "vdrive_hw", "i_hw")
@@ -23,9 +23,8 @@ CLOSED_OHM = 1e-3
 OPEN_OHM = 1e15
 HOLD_SIEMENS = 1e3
 
-# Newton stops once each step is within reltol of the node voltage plus vntol, and V(W) of one code then
-# depends on the code solved before it by up to about half that tolerance. These values keep an upward and a
-# downward sweep within 1e-5 LSB of each other for about 4 % more iterations than reltol 1e-5.
+# Each code's V(W) depends on the code solved before it by up to half the Newton tolerance, so these
+# keep up and down sweeps within 1e-5 LSB for about 4 % more iterations than reltol 1e-5.
 OPTIONS = {"reltol": 1e-7, "vntol": 1e-9, "itl1": 1000, "itl2": 1000}
 UP = "up.txt"
 DOWN = "down.txt"
@@ -44,14 +43,14 @@ class StringFigures(StringResult):
 
 
 def without_capacitors(text):
-    """A cell's netlist for the DC sweeps of the bench. A capacitor carries no current there, and the
-    parasitic capacitors of the extracted cells made the string's run about 60 % longer."""
+    """A cell's netlist without capacitors. They carry no current in the DC sweeps, and the extracted
+    cells' parasitic capacitors made the string's run about 60 % longer."""
     return "\n".join(line for line in text.splitlines() if not CAPACITOR.match(line)) + "\n"
 
 
 def cells(string, switch, shunt, unit, long=None, extracted=None):
-    """The subcircuits of every cell that the string instantiates, and the string. extracted maps a cell to
-    the text of its extracted netlist, which takes the place of the schematic at its size."""
+    """Subcircuits of every cell of the string, then the string; extracted maps a cell to the text of
+    its extracted netlist, used in place of the schematic."""
     sizes = {UNIT_CELL: unit, LONG_CELL: long, SWITCH_CELL: switch, SHUNT_CELL: shunt}
     extracted = extracted or {}
     parts = []
@@ -85,8 +84,8 @@ def deck(string, switch, shunt, unit, corner, options=None, long=None, template=
 
 
 def read_table(path, columns, codes, descending=False):
-    """Columns of one output file by name, one row per code in code order (from the last code down where the
-    sweep ran downward), returned in rising code order."""
+    """Named columns of one output file, one row per code, in rising code order; descending reads a
+    file that runs from the last code down."""
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"{path} was not written")
@@ -151,8 +150,8 @@ def read_times(text):
 
 
 def figures(run1, run2, seconds=0.0, times=None, string=None):
-    """The string's figures from both runs. Where the selected tap of a code is L (or H) itself,
-    as at code 0 of a single stage, R_WL (or R_HW) is zero and not measured."""
+    """The string's figures from both runs; R_WL (or R_HW) is zero where the selected tap is L (or H)
+    itself, as at code 0 of a single stage."""
     at_l = at_h = None
     if string is not None:
         h, l, _ = string.terminals
@@ -168,8 +167,7 @@ def figures(run1, run2, seconds=0.0, times=None, string=None):
 
 
 def run(string, switch, shunt, unit, corner, workdir, options=None, long=None, extracted=None):
-    """Both runs of the string at one condition, in one ngspice process, on the schematic cells unless
-    extracted gives a cell's extracted netlist."""
+    """Both runs of the string at one condition in one ngspice process, extracted as in cells."""
     workdir = Path(workdir)
     for name in (RUN1, RUN2):
         (workdir / name).unlink(missing_ok=True)

@@ -1,24 +1,22 @@
-import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice, size, spec as specification
+from . import cli, ngspice, size, spec as specification
 from .cells import SHUNT_CELL, SWITCH_CELL
 from .characterise import BENCH_CELL, ROOT, bench_deck, spec_conditions
 from .netlist import render
 
 BENCH = ROOT / "benches" / "switch_wells.sp"
-# the furthest a switched well may sit from the potential that holds it
+# well distance limit
 WELL_LIMIT_V = 0.01
-# columns of a 'wells' row: V(A), R_on, then the closed copies (start low, start high) and the open copies
-# with B at GND and at VCC (start low, start high), each as BN then BP
+# wells row: V(A), R_on, closed copies, open copies (B at GND, at VCC), BN then BP
 COLUMNS = 14
 POINTS = 26
 VA_TOLERANCE = 1e-3
-# the start conductance is 1 S x rel^8, nothing at this rel
+# released start conductance
 RELEASED = 1e-3
 
 
@@ -38,7 +36,7 @@ class WellResult:
     start_bn_v: float
     start_bp_v: float
 
-    # the distances that the limit holds, in report order
+    # judged distances
     DISTANCES = ("on_bn_v", "on_bp_v", "off_bn_v", "off_bp_v", "start_bn_v", "start_bp_v")
 
 
@@ -71,7 +69,7 @@ def parse(text, cell, corner):
         raise BenchError(f"{cell} at {corner.name}: the start conductances were not released at every step")
     on = [row[2:6] for row in rows]
     off = [row[6:14] for row in rows]
-    # each copy pair as (start low, start high) for BN and for BP
+    # copy pairs, start low then high
     bn_pairs = [(r[0], r[2]) for r in on] + [(r[i], r[i + 2]) for r in off for i in (0, 4)]
     bp_pairs = [(r[1], r[3]) for r in on] + [(r[i], r[i + 2]) for r in off for i in (1, 5)]
     return WellResult(
@@ -134,10 +132,10 @@ def run(spec, build, jobs, crossings=False):
         from .crossings import switch_crossings
 
         workdir, name, conditions = workdir / "crossings", "crossings.md", switch_crossings(spec)
-    # a run that stops anywhere must leave no report of an earlier pass
+    # no stale report
     (workdir / name).unlink(missing_ok=True)
-    switch, shunt, _ = size.read_report(build / "size" / f"{spec.block.name}.json")
-    # each cell's schematic under the bench's subcircuit name, so that the bench reaches its wells by name
+    switch, shunt, _ = size.read_report(size.report_path(build, spec), spec)
+    # Render under the bench's cell name, which the bench uses to reach the wells.
     netlists = {SWITCH_CELL: render(BENCH_CELL, size=switch), SHUNT_CELL: render(BENCH_CELL, size=shunt)}
     jobs_list = [(cell, corner) for cell in netlists for corner in conditions]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -150,21 +148,18 @@ def run(spec, build, jobs, crossings=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="luatap.wellbench")
-    parser.add_argument("spec", nargs="?", default="specs/dpp_50k.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser = cli.bench_parser("luatap.wellbench")
     parser.add_argument("--crossings", action="store_true",
                         help="run the bench at the crossing conditions of the switch, outside CI")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        print(f"luatap.wellbench: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
-        return 2
+    return cli.run(parser, bench, argv)
+
+
+def bench(args):
+    spec = specification.load(args.spec)
     try:
-        text = run(specification.load(args.spec), args.build, args.jobs, args.crossings)
-    except specification.SpecError as error:
-        print(f"luatap.wellbench: {error}", file=sys.stderr)
-        return 2
+        text = run(spec, args.build, args.jobs, args.crossings)
+    except (specification.SpecError, size.ReportError):
+        raise
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         print(f"luatap.wellbench: {error}", file=sys.stderr)
         return 1

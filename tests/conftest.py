@@ -64,13 +64,14 @@ def string_runs(tmp_path_factory):
 
 # the drawn cell areas and the size budget of the default block, for the ranking
 RANK_CASES = Path(__file__).parent / "cases" / "rank"
+DEFAULT_SPEC = specification.load("specs/dpp_50k.toml")
 
 
 @pytest.fixture(scope="session")
 def areas():
-    return rank.read_areas(RANK_CASES / "areas_good.json", WIPER, SHUNT, UNIT)
+    return rank.read_areas(RANK_CASES / "areas_good.json", DEFAULT_SPEC, WIPER, SHUNT, UNIT)
 
 
 @pytest.fixture(scope="session")
 def budget():
-    return size.read_budget(RANK_CASES / "report_good.json")
+    return size.read_budget(RANK_CASES / "report_good.json", DEFAULT_SPEC)

@@ -276,7 +276,7 @@ def test_iterations_a_code_need_the_count():
 
 @pytest.mark.parametrize("shift, status", [(0.01, 0), (0.06, 1)])
 def test_compare_cli_names_the_extracted_source(monkeypatch, tmp_path, capsys, shift, status):
-    monkeypatch.setattr(compare, "sized", lambda spec, build: (SPEC, (WIPER, SHUNT, UNIT)))
+    monkeypatch.setattr(compare.cli, "sized", lambda spec, build: (SPEC, (WIPER, SHUNT, UNIT)))
     simulation = string_result()
     rows = [(TT, None, simulation, compare.extracted_outcomes(string_result(vw_shift=shift), simulation))]
     monkeypatch.setattr(compare, "compare_extracted", lambda *args: rows)
@@ -287,6 +287,6 @@ def test_compare_cli_names_the_extracted_source(monkeypatch, tmp_path, capsys, s
 
 
 def test_compare_cli_fails_without_extracted_netlists(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(compare, "sized", lambda spec, build: (SPEC, (WIPER, SHUNT, UNIT)))
+    monkeypatch.setattr(compare.cli, "sized", lambda spec, build: (SPEC, (WIPER, SHUNT, UNIT)))
     assert compare.main(["--build", str(tmp_path), "--source", "extracted"]) == 1
     assert f"{tmp_path}/extracted/dpp_switch.spice is missing" in capsys.readouterr().err

@@ -273,17 +273,18 @@ def test_spice_values():
         decoderbench.value("f1")
 
 
-def sized_folder(tmp_path):
+def sized_folder(tmp_path, spec=SPEC):
     (tmp_path / "size").mkdir()
-    report = CASES / "report.json"
-    (tmp_path / "size" / "dpp_b44.json").write_text(report.read_text())
+    data = json.loads((CASES / "report.json").read_text())
+    data["specification"] = size.specification_entry(spec)
+    (tmp_path / "size" / "dpp_b44.json").write_text(json.dumps(data))
     return tmp_path
 
 
 def test_bench_refuses_other_splits(tmp_path):
     b35 = specification.load(CASES / "b35.toml")
     with pytest.raises(SpecError, match="block.fine_bits"):
-        decoderbench.run(b35, sized_folder(tmp_path), 1)
+        decoderbench.run(b35, sized_folder(tmp_path, b35), 1)
 
 
 def test_bench_fails_without_extracted_cells(tmp_path):

@@ -74,9 +74,9 @@ def test_cli_stops_on_bad_kit(capsys):
     assert "kit.name" in capsys.readouterr().err
 
 
-def test_cli_needs_sizes_before_netlists(tmp_path):
-    with pytest.raises(SystemExit, match="luatap size"):
-        cli.main(["--build", str(tmp_path), "netlist"])
+def test_cli_needs_sizes_before_netlists(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "netlist"]) == 2
+    assert "size specs/dpp_50k.toml' first" in capsys.readouterr().err
 
 
 def test_signoff_configuration_keeps_the_port_order():

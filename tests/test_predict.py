@@ -66,21 +66,24 @@ def test_csv_holds_every_code_of_every_condition(tmp_path):
     prediction = model.Prediction(np.full(count, 2.7), np.zeros(count), codes * 2.7 / 256, codes * 2.7 / 256,
                                   np.full(count, 5e-5), np.full(count, 5.4e4), np.full(count, 40.0),
                                   np.full(count, 2e4), np.full(count, 3.4e4), 2)
-    path = predict.write_csv(tmp_path / "p.csv", [(LOW, prediction, None), (HIGH, prediction, None)])
-    rows = list(csv.DictReader(path.open()))
+    path = predict.write_csv(tmp_path / "p.csv", SPEC, [(LOW, prediction, None), (HIGH, prediction, None)])
+    with path.open() as handle:
+        assert handle.readline() == f"# specification {SPEC.source}, digest {specification.digest(SPEC)}\n"
+        rows = list(csv.DictReader(handle))
     assert len(rows) == 2 * count
     assert rows[300]["condition"] == "tt" and float(rows[300]["vcc_v"]) == 5.5 and rows[300]["code"] == "44"
     assert float(rows[5]["vw_v"]) == pytest.approx(5 * 2.7 / 256)
 
 
-def test_cli_predict_needs_the_size_report(tmp_path):
-    with pytest.raises(SystemExit, match="luatap size"):
-        cli.main(["--build", str(tmp_path), "predict"])
+def test_cli_predict_needs_the_size_report(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "predict"]) == 2
+    assert "size specs/dpp_50k.toml' first" in capsys.readouterr().err
     report = tmp_path / "size" / "dpp_b44.json"
     report.parent.mkdir(parents=True)
-    report.write_text(json.dumps({"switch": {}, "unit": {}}))
-    with pytest.raises(SystemExit, match="again"):
-        cli.main(["--build", str(tmp_path), "predict"])
+    report.write_text(json.dumps({"specification": {"source": SPEC.source, "digest": specification.digest(SPEC)},
+                                  "switch": {}, "unit": {}}))
+    assert cli.main(["--build", str(tmp_path), "predict"]) == 2
+    assert "not a size report" in capsys.readouterr().err
 
 
 def test_compared_conditions_follow_the_specification():
@@ -97,7 +100,7 @@ def test_compared_conditions_follow_the_specification():
 def test_compare_fails_only_on_a_judged_miss(monkeypatch, tmp_path, capsys, judged, status):
     from luatap import compare, invariants
 
-    monkeypatch.setattr(compare, "sized", lambda spec, build: (SPEC, (None, None, None)))
+    monkeypatch.setattr(compare.cli, "sized", lambda spec, build: (SPEC, (None, None, None)))
     miss = invariants.Outcome("R_WL + R_HW = R_HL", 2e-4, 0, 1e-4, False, judged)
     held = invariants.Outcome("V(W) agrees", 0.01, 3, 0.05, True)
     run = type("Run", (), {"seconds": 1.0})
@@ -112,7 +115,7 @@ def test_compare_fails_only_on_a_judged_miss(monkeypatch, tmp_path, capsys, judg
 def test_compare_fails_on_a_miss_of_another_generator(monkeypatch, tmp_path, passed, status):
     from luatap import compare, invariants
 
-    monkeypatch.setattr(compare, "sized", lambda spec, build: (SPEC, (None, None, None)))
+    monkeypatch.setattr(compare.cli, "sized", lambda spec, build: (SPEC, (None, None, None)))
     held = invariants.Outcome("V(W) agrees", 0.01, 3, 0.05, True)
     other = invariants.Outcome("R_W agrees", 0.06 if not passed else 0.01, 5, 0.05, passed)
     run = type("Run", (), {"seconds": 1.0})

@@ -133,12 +133,20 @@ def test_sum_holds_with_a_steep_switch_curve():
 
 # size report after a refusal
 
-def test_refused_block_leaves_no_sizes_for_the_later_steps(monkeypatch, tmp_path):
+def test_refused_block_keeps_the_report_that_later_steps_refuse(monkeypatch, tmp_path, capsys):
+    """A refused size run of another specification of the same block name keeps the earlier report, and the
+    later steps refuse that report for the refused specification but still take it for its own."""
     report = tmp_path / "size" / "dpp_b44.json"
     report.parent.mkdir(parents=True)
-    report.write_text(json.dumps({"switch": {"size": WIPER.as_dict()}, "shunt": {"size": SHUNT.as_dict()},
+    report.write_text(json.dumps({"specification": {"source": SPEC.source, "digest": specification.digest(SPEC)},
+                                  "switch": {"size": WIPER.as_dict()}, "shunt": {"size": SHUNT.as_dict()},
                                   "unit": {"size": UNIT.as_dict()}}))
-    monkeypatch.setattr(cli.size, "size_unit", lambda spec: (None, SimpleNamespace(size=UNIT)))
+    kept = report.read_text()
+    tight = tmp_path / "tight.toml"
+    text = open("specs/dpp_50k.toml").read()
+    assert "dnl_lsb = 0.5\n" in text
+    tight.write_text(text.replace("dnl_lsb = 0.5\n", "dnl_lsb = 0.4\n"))
+    monkeypatch.setattr(cli.size, "size_unit", lambda spec: (None, SimpleNamespace(size=UNIT, unit_ohm=194.7)))
     monkeypatch.setattr(cli.size, "size_switch", lambda *args, **kwargs: SimpleNamespace(size=WIPER))
     monkeypatch.setattr(cli.size, "size_shunt", lambda *args, **kwargs: SimpleNamespace(size=SHUNT))
     monkeypatch.setattr(cli.size, "check_string_instances", lambda *args: 0)
@@ -147,6 +155,9 @@ def test_refused_block_leaves_no_sizes_for_the_later_steps(monkeypatch, tmp_path
     monkeypatch.setattr(cli.predict, "switch_curves", lambda *args, **kwargs: [])
     monkeypatch.setattr(cli.predict, "predict", lambda *args, **kwargs: [(TT, SimpleNamespace(source="schematic"),
                                                                           figures(dnl_lsb=0.9))])
-    assert cli.main(["--build", str(tmp_path), "size", "--schematic-only"]) == 2
-    with pytest.raises(SystemExit):
-        cli.main(["--build", str(tmp_path), "netlist"])
+    assert cli.main(["--build", str(tmp_path), "size", str(tight), "--schematic-only"]) == 2
+    assert report.read_text() == kept
+    capsys.readouterr()
+    assert cli.main(["--build", str(tmp_path), "netlist", str(tight)]) == 2
+    assert f"run 'luatap --build {tmp_path} size {tight}'" in capsys.readouterr().err
+    assert cli.main(["--build", str(tmp_path), "netlist"]) == 0

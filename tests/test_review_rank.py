@@ -67,16 +67,16 @@ def test_ranking_file_states_the_sample_count_it_used(ranked):
     assert f"seeds {rank.MC_FIRST_SEED} to {rank.MC_FIRST_SEED + SAMPLES - 1}" in sigma
 
 
-def test_rhl_column_header_names_the_unit_of_its_figures(ranked):
-    """Both R_HL figures of a row must read in the unit that the column header names."""
+def test_rhl_column_names_the_unit_of_each_figure(ranked):
+    """Both R_HL figures of a row must read in the unit that each of them names."""
     column = next(i for i, text in enumerate(rank.HEADERS) if text.startswith("R_HL"))
-    unit = re.search(r"\((\w+)\)", rank.HEADERS[column]).group(1)
-    scale = {"Ohm": 1.0, "kOhm": 1e3}[unit]
     row = ranked[0]
     cell = rank.columns(row)[column]
-    low, high = (float(number) for number in re.findall(r"\d+\.?\d*", cell))
-    assert low * scale == pytest.approx(row.summary["rhl_min_ohm"]["value"], rel=1e-3)
-    assert high * scale == pytest.approx(row.summary["rhl_max_ohm"]["value"], rel=1e-3)
+    found = re.findall(r"(\d+\.?\d*) (k?)Ohm", cell)
+    assert len(found) == 2, cell
+    low, high = (float(number) * (1e3 if prefix else 1.0) for number, prefix in found)
+    assert low == pytest.approx(row.summary["rhl_min_ohm"]["value"], rel=2e-3)
+    assert high == pytest.approx(row.summary["rhl_max_ohm"]["value"], rel=2e-3)
 
 
 def test_reason_compares_long_blocks_with_the_units_of_their_own_split(ranked):
@@ -94,7 +94,7 @@ def test_dnl_mc_is_judged_at_the_conditions_of_its_own_row(areas, budget):
     """dnl_mc holds at the lowest supply and 27 C, so a carry step at 85 C must not fail it."""
     tight = specification.load(CASES / "tight_dnl.toml")
     r0 = budget[0]
-    # shunt budget of the split itself, so that the shunt stays the signed-off one
+    # shunt budget of the split itself, so that the shunt stays the sized one
     target = size.budget(tight, r0, tight.coarse_bits).shunt_ron_ohm
     curves = [(corner, flat(40.0)) for corner in spec_conditions(tight)]
     row = rank.candidate(tight, "b44 long", "B", 4, True, WIPER, SHUNT, UNIT, r0, target)
@@ -115,7 +115,7 @@ def test_dnl_mc_is_judged_at_the_conditions_of_its_own_row(areas, budget):
 def test_areas_refuse_a_shunt_cell_smaller_than_the_switch_cell():
     """A shunt drawn with more fingers but less area than the switch gives no area per finger and must be refused."""
     with pytest.raises(rank.RankError):
-        rank.read_areas(CASES / "areas_shrinking_shunt.json", WIPER, SHUNT, UNIT)
+        rank.read_areas(CASES / "areas_shrinking_shunt.json", SPEC, WIPER, SHUNT, UNIT)
 
 
 @pytest.mark.parametrize("part", ["switch length", "resistor device"])
@@ -134,12 +134,13 @@ def test_ranking_takes_the_areas_of_a_legal_wide_p_switch(tmp_path):
     wide = specification.load(CASES / "wide_p.toml")
     wiper = size.switch_for_width(WIPER.wn, wide.switch)
     shunt = size.switch_for_width(SHUNT.wn, wide.switch)
-    data = {SWITCH_CELL: {"size_um": [20.0, 80.0], "area_um2": 1600.0, "drawn": wiper.as_dict()},
+    data = {"specification": size.specification_entry(wide),
+            SWITCH_CELL: {"size_um": [20.0, 80.0], "area_um2": 1600.0, "drawn": wiper.as_dict()},
             SHUNT_CELL: {"size_um": [50.0, 80.0], "area_um2": 4000.0, "drawn": shunt.as_dict()},
             "dpp_unit": {"size_um": [15.18, 12.23], "area_um2": 185.6514, "drawn": UNIT.as_dict()}}
     path = tmp_path / "areas.json"
     path.write_text(json.dumps(data))
-    areas = rank.read_areas(path, wiper, shunt, UNIT)
+    areas = rank.read_areas(path, wide, wiper, shunt, UNIT)
     binary_weighted = size.switch_for_width(48 * 24.0, wide.switch)
     assert areas.switch(binary_weighted) > areas.switch(shunt) > areas.switch(wiper) > 0
 

@@ -563,7 +563,7 @@ def test_crossings_read_the_report_of_their_block(tmp_path, monkeypatch, capsys)
     loaded = spec.load(other)
     allowance = size.budget(loaded)
     shunt = sizing_of(SwitchSize(n_fingers=21, p_fingers=21), cell="dpp_shunt")
-    size.write_report(tmp_path / "size" / "dpp_other.json", allowance, sizing_of(SwitchSize()), shunt,
+    size.write_report(tmp_path / "size" / "dpp_other.json", loaded, allowance, sizing_of(SwitchSize()), shunt,
                       size.size_unit(loaded)[1], 1e-8, 560)
     seen = []
 
@@ -590,14 +590,14 @@ def write_default_report(path):
     wiper = sizing_of(REPORT_WIPER)
     shunt = sizing_of(REPORT_SHUNT, 2e-9, "dpp_shunt", allowance.shunt_ron_ohm, 10.3)
     shunt.extracted_worst_ohm, shunt.extracted_corner, shunt.extracted_passes = 10.7, "ss_res_high 85 C 2.7 V", 2
-    return size.write_report(path, allowance, wiper, shunt, unit, 3e-8, 544)
+    return size.write_report(path, loaded, allowance, wiper, shunt, unit, 3e-8, 544)
 
 
 def test_report_round_trips_the_shunt(tmp_path):
     data = write_default_report(tmp_path / "size" / "dpp_b44.json")
     assert set(data["shunt"]) == set(data["switch"])
     assert data["shunt"]["cell"] == "dpp_shunt" and data["shunt"]["extracted_worst_ohm"] == 10.7
-    switch, shunt, unit = size.read_report(tmp_path / "size" / "dpp_b44.json")
+    switch, shunt, unit = size.read_report(tmp_path / "size" / "dpp_b44.json", spec.load(DEFAULT))
     assert switch == REPORT_WIPER
     assert shunt == REPORT_SHUNT
     assert unit.parallel == 2
@@ -613,9 +613,9 @@ def test_a_damaged_report_fails(tmp_path, capsys, damage):
     else:
         path.write_text(path.read_text()[:200])
     with pytest.raises(ValueError, match="not a size report"):
-        size.read_report(path)
-    with pytest.raises(SystemExit, match="luatap size"):
-        cli.main(["--build", str(tmp_path), "netlist"])
+        size.read_report(path, spec.load(DEFAULT))
+    assert cli.main(["--build", str(tmp_path), "netlist"]) == 2
+    assert "size specs/dpp_50k.toml'" in capsys.readouterr().err
     assert crossings.main(["--build", str(tmp_path)]) == 2
     assert "not a size report" in capsys.readouterr().err
 
@@ -638,7 +638,7 @@ def test_size_prints_the_shunt_against_its_budget(tmp_path, capsys):
     cli.print_sizing(allowance, wiper, shunt, unit, 3e-8, 560)
     lines = {line.split(":")[0]: line for line in capsys.readouterr().out.splitlines()}
     assert lines["shunt"].startswith("shunt: 21 x 24 um n, 21 x 72 um p")
-    assert "worst R_on 10.30 Ohm at ss 85 C 2.7 V against 10.95 Ohm" in lines["shunt"]
-    assert lines["shunt, extracted"].startswith("shunt, extracted: worst R_on 10.70 Ohm at ss_res_high 85 C 2.7 V "
+    assert "worst R_on 10.3 Ohm at ss 85 C 2.7 V against 10.95 Ohm" in lines["shunt"]
+    assert lines["shunt, extracted"].startswith("shunt, extracted: worst R_on 10.7 Ohm at ss_res_high 85 C 2.7 V "
                                                 "against 10.95 Ohm, 2 layout passes")
     assert lines["instances"].startswith("instances: 560 ")

@@ -112,8 +112,8 @@ def test_spec_error_is_value_error():
         ("unknown_key.toml", "supply.vcc_mx", "allowed keys are vcc_min, vcc_max"),
         ("unknown_section.toml", "temprature", "allowed keys are block, supply, temperature"),
         ("nokit.toml", "kit.name", "'nokit', expected one of sky130"),
-        ("unknown_nfet.toml", "switch.nfet", "expected one of sky130_fd_pr__nfet_g5v0d10v5"),
-        ("unknown_resistor.toml", "resistor.device", "expected one of sky130_fd_pr__res_high_po"),
+        ("unknown_nfet.toml", "switch.nfet", "expected one of nfet_g5v0d10v5"),
+        ("unknown_resistor.toml", "resistor.device", "expected one of res_high_po, res_xhigh_po"),
         ("string_vcc.toml", "supply.vcc_max", "got the string '5.5'"),
         ("negative_rhl.toml", "block.rhl_nominal_ohm", "-50000 is out of range"),
         ("zero_bits.toml", "block.bits", "0 is out of range"),
@@ -293,7 +293,7 @@ def test_block_name():
 
 def test_switch_device_swapped():
     data = edited({"switch.pfet": "sky130_fd_pr__nfet_g5v0d10v5"})
-    fails(data, "switch.pfet", "expected one of sky130_fd_pr__pfet_g5v0d10v5")
+    fails(data, "switch.pfet", "expected one of pfet_g5v0d10v5")
 
 
 def test_switch_length():

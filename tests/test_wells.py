@@ -93,8 +93,9 @@ def test_start_conductances_must_be_released_at_every_step():
         wellbench.parse(text.replace("released 0\n", ""), "dpp_switch", HOT_SLOW)
 
 
-def test_run_without_a_size_report_fails(tmp_path):
-    assert wellbench.main(["specs/dpp_50k.toml", "--build", str(tmp_path), "--jobs", "1"]) == 1
+def test_run_without_a_size_report_fails(tmp_path, capsys):
+    assert wellbench.main(["specs/dpp_50k.toml", "--build", str(tmp_path), "--jobs", "1"]) == 2
+    assert "size specs/dpp_50k.toml' first" in capsys.readouterr().err
     assert wellbench.main(["specs/dpp_50k.toml", "--build", str(tmp_path), "--jobs", "0"]) == 2
 
 
@@ -172,7 +173,7 @@ def test_crossings_run_at_the_crossing_conditions_and_report_apart(tmp_path, mon
     from luatap import crossings, size as sizing, spec as specification
 
     loaded = specification.load(ROOT / "specs" / "dpp_50k.toml")
-    monkeypatch.setattr(sizing, "read_report", lambda path: (SWITCH, SWITCH, None))
+    monkeypatch.setattr(sizing, "read_report", lambda path, spec: (SWITCH, SWITCH, None))
     seen = []
 
     def fake(netlist, cell, corner, workdir):

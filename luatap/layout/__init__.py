@@ -3,6 +3,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from .. import netlist
+from ..size import specification_entry
 from ..cells import SwitchSize, UnitSize
 
 
@@ -26,13 +27,13 @@ def build_all(outdir="build", switch=None, shunt=None, unit=None, decoder=None):
     }
 
 
-def write_areas(path, built, sizes, workdir):
+def write_areas(path, spec, built, sizes, workdir):
     """The size and area of each written cell's GDS bbox, with the size it was drawn at, for the ranking."""
     from . import magic
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {}
+    data = {"specification": specification_entry(spec)}
     for cell, size in sizes.items():
         x0, y0, x1, y1 = magic.gds_bbox(cell, built[cell]["gds"], Path(workdir) / cell)
         data[cell] = {"size_um": [round(x1 - x0, 4), round(y1 - y0, 4)], "area_um2": round((x1 - x0) * (y1 - y0), 4),

@@ -13,33 +13,31 @@ LIBNAME = "luatap"
 KINDS = {"inv": 1, "nand2": 2, "nor2": 2, "nor3": 3}
 RAILS = ("VCC", "GND")
 
-# Channel lines are metal1 as wide as via1's pad, so that a via adds nothing beside a line. Lines of
-# neighbouring columns keep metal1 spacing, and a source or drain line steps out beside its own gate
-# contact's metal1, which the generator draws 0.06 um wider than the contact on each side.
+# channel lines as wide as via1's pad, so vias add nothing beside them
 LINE = 260
 LINE_SPACE = 140
+# generator's gate contact metal1 past the contact
 PAD_OVER = 60
 PAD_METAL = (PAD_OVER, 30)
 TRACK_WIDTH = 260
 TRACK_PITCH = 460
 TRACK_SPACE = 140
 TRACK_END = tech.EXTENSION["metal2"]
-# track centre to the nearest gate contact's metal1, half a via pad and metal1 spacing
+# track centre to gate contact metal1, half a via pad plus spacing
 CHANNEL_MARGIN = 300
 # a line starts this far inside its contact strip
 STRIP_INSET = 100
 STRIP_METAL = (30, 60)
-# diffusion to a tap, over diff/tap.15b (0.37 um) and the poly end caps
+# diffusion to tap, diff/tap.15b (0.37 um) plus the poly end caps
 TAP_SPACE = 400
 NWELL_OVER_TAP = 330
-# Latch-up asks for a tap within 15 um of every diffusion (LU.2, LU.3). A side of a row whose devices
-# stand further from its tap strip gets tap columns between gates, at most REACH from each device.
+# tap columns keep every device within REACH of a tap, under the 15 um latch-up limit (LU.2, LU.3)
 REACH = 12000
 COLUMN_SPACE = {"n": 400, "p": 300}
-# tap islands along the rails, each with one licon and one mcon
+# tap islands along the rails
 ISLAND = 700
 TAP_PITCH = 20000
-# left and right margin that holds the metal2 strap between the GND taps
+# GND strap margins
 EDGE = 700
 STRAP = (60, 460)
 # routing grid period, beyond any coordinate of the cell
@@ -431,7 +429,7 @@ def floorplan(decoder, cells):
     width = max(ends) + EDGE
     taps = {"gnd_lower": (0, 0, width, t)}
 
-    # lower row: n devices, channel, p devices
+    # lower row
     ns, ps = lower.side("n"), lower.side("p")
     lower.place_side("n", reach + max(d.height for d in ns))
     lower.assign_tracks()
@@ -441,7 +439,7 @@ def floorplan(decoder, cells):
     taps["vcc"] = (NWELL_OVER_TAP, vcc, width - NWELL_OVER_TAP, vcc + t)
     well_bottom = min(d.y for d in ps)
 
-    # upper row: p devices, channel, n devices
+    # upper row, mirrored
     ns, ps = upper.side("n"), upper.side("p")
     upper.place_side("p", vcc + t + TAP_SPACE + max(d.height for d in ps))
     upper.assign_tracks()
@@ -451,7 +449,7 @@ def floorplan(decoder, cells):
     taps["gnd_upper"] = (0, gnd, width, gnd + t)
     nwell = (0, well_bottom, width, max(d.y + d.cell.height for d in ps))
 
-    # tap columns from a row's tap rail to its channel side
+    # tap columns
     for row in (lower, upper):
         for kind, x0 in row.columns:
             devices = row.side(kind)
@@ -513,7 +511,7 @@ def tap_rail(box, kind, net, end=None):
             x = x0 + tech.snap(k * span / (count - 1))
             shapes += tech.tap_strip(x, y0, x + ISLAND, y1, kind, net)
         return shapes
-    # a column: islands from its channel end, none within half a pitch of the rail it stands on
+    # tap column
     length = y1 - y0
     down = end == y1
     k = 0
@@ -610,7 +608,7 @@ def design(decoder, cells, cell=CELL):
     for index, row in enumerate(built):
         for pin in route_channel(dsn, row, f"channel_{index}", ports):
             dsn.append(pin)
-    # rail labels beside the taps' mcon, so that they land on metal1 alone
+    # rail labels beside the taps' mcon, so they land on metal1 alone
     inset = (tech.TAP_WIDTH - tech.VIAS["mcon"].size) // 2
     middle = outline[2] // 2
     for net, tap in (("GND", taps["gnd_lower"]), ("VCC", taps["vcc"])):
@@ -622,9 +620,8 @@ def design(decoder, cells, cell=CELL):
 def emit_tcl(dsn, ports, workdir, cell=CELL):
     """laygo2's cell, flattened.
 
-    The cell's n-well overlaps the wells that the generator drew in the p device cells, which Magic's
-    hierarchical checks refuse, so the cell is written flat. Flattening drops the ports, which are made
-    again in the schematic's order.
+    The cell's n-well overlaps the p device cells' own, which Magic's hierarchical checks refuse, so the
+    cell is written flat and its ports made again in the schematic's order.
     """
     lines = [magic.laygo2_tcl(dsn, LIBNAME, ports, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),
              f"flatten {cell}", f"load {cell}", "select top cell", "edit"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import kit
 
-# fixed so that generated names and GDS writes repeat from run to run
+# fixed seed for repeatable output
 SEED = 20251
 # Magic's internal unit with the kit's "scalegrid 1 2", in nm
 INTERNAL_NM = 5

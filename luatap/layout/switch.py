@@ -9,41 +9,41 @@ from . import magic, tech
 CELL = "dpp_switch"
 LIBNAME = "luatap"
 
-# n-well ring around the deep n-well (nwell.5a, nwell.7)
+# n-well ring (nwell.5a, nwell.7)
 NWELL_INSIDE = 1030
 NWELL_OUTSIDE = 400
 DNWELL_TO_NWELL = 4500
-# bulk ring to the deep n-well edge, 0.76 um from the VCC tap (diff/tap.20)
+# bulk ring to deep n-well, 0.76 um to VCC tap (diff/tap.20)
 DNWELL_MARGIN = 1300
-# VCC tap diffusion outer edge beyond the deep n-well edge
+# VCC tap overhang past the deep n-well
 VCC_TAP_OUT = 50
 MV_NTAP_TO_PTAP = 760
 PTAP_TO_NWELL = 130
 NDIFF_TO_NWELL = 350
 NWELL_OVER_PDIFF = 335
-# poly contact of a tie to the bulk ring's diffusion (licon.14 asks 0.19 um)
+# tie poly contact to ring diffusion (licon.14, 0.19 um)
 GATE_TO_RING = 240
-# a stacked on tie's gate pad to the poly end of the tie below it (poly.2)
+# stacked tie gate pad to the poly below (poly.2)
 POLY_SPACE = 210
 VIA_INSET = 100
 # via1's metal2 pad, half across
 STRAP_HALF = 160
-# source/drain fishbone: metal2 over every contact, metal3 straps across the fingers
+# source and drain fishbone
 FINGER_STRAP = 320
 STRAPS_PER_NET = 3
 STRAP_SPACE = 500
 STRAP_END = 100
-# an on tie's metal2 jog to its A finger runs this far above the finger straps
+# on tie jog height
 JOG_CLEAR = 200
 PIN_LENGTH = 600
-# li and m1 jumpers beside a tie
+# tie jumpers, li and metal1
 JUMPER = 300
 JUMPER_OUT = 470
 LI_WIDTH = 170
 M1_HALF = 115
 # VCC off tie right of centre, nearer the switched n-well
 OFF_TIE_SHIFT = 1000
-# dummy fingers of each pass device, one at each end
+# dummy fingers per pass device
 DUMMIES = 2
 
 
@@ -135,17 +135,15 @@ class Placed:
 
 def device_params(size):
     """(name, generator, kind, params) of every device cell of the switch."""
-    # a dummy finger at each end of a pass device, because Magic's resistance extraction puts about 88 Ohm (n)
-    # and 190 Ohm (p) between the outermost contact of a finger 20 um or wider and its terminal, and it does
-    # not do so where the contact lies between two gates
+    # Dummy end fingers, because Magic's resistance extraction puts about 88 Ohm (n) and 190 Ohm (p) between
+    # the outermost contact of a finger 20 um or wider and its terminal, but not between two gates.
     pass_n = {"w": size.n_width, "l": size.length, "nf": size.n_fingers + DUMMIES}
     pass_p = {"w": size.p_width, "l": size.length, "nf": size.p_fingers + DUMMIES}
     tie = {"w": size.tie_width, "l": size.tie_length, "nf": 1}
     tag_n = f"w{fmt(size.n_width)}_l{fmt(size.length)}_nf{size.n_fingers}d"
     tag_p = f"w{fmt(size.p_width)}_l{fmt(size.length)}_nf{size.p_fingers}d"
     tag_t = f"w{fmt(size.tie_width)}_l{fmt(size.tie_length)}"
-    # pass devices and the ground tie keep the generator's guard ring, which is their bulk tap; XTNP and XTPN
-    # share the cells of XTP and XTN
+    # only the pass devices and the ground tie keep a guard ring, as their bulk tap
     return {
         "XMN": (f"{LIBNAME}_sw_mn_{tag_n}", size.nfet, "n", dict(pass_n, guard=1, topc=1, botc=0, viagr=100)),
         "XMP": (f"{LIBNAME}_sw_mp_{tag_p}", size.pfet, "p", dict(pass_p, guard=1, topc=1, botc=0, viagl=100)),
@@ -174,7 +172,7 @@ def floorplan(devices, origin=(0, 0)):
     tnp, tpn = placed["XTNP"], placed["XTPN"]
     wells = {}
 
-    # isolated p-well: pass device, the on ties stacked above it, off tie in the VCC well above those
+    # isolated p-well
     mn.move_to(*origin)
     ring = mn.ring
     tn.move_to(tech.snap(mn.centre_x() - tn.centre_x() + tn.x), ring[3] + GATE_TO_RING - tn.gate[1])
@@ -194,8 +192,8 @@ def floorplan(devices, origin=(0, 0)):
     ]
     wells["vcc_tap"] = (left - VCC_TAP_OUT, bottom - VCC_TAP_OUT, right + VCC_TAP_OUT, top + VCC_TAP_OUT)
 
-    # switched n-well, its pass device's strips ending level with the n side's at the top, so that both gate
-    # bars and their wires stay above the metal3 straps whatever the finger widths
+    # switched n-well, strip tops level with the n device's so that both gate bars stay above the metal3
+    # straps at any finger width
     nwell = mp.box("nwell")
     mp.move_to(right + DNWELL_TO_NWELL - nwell[0], tech.snap(mn.strips[0][3] - mp.strips[0][3]))
     ring_p = mp.ring
@@ -204,7 +202,7 @@ def floorplan(devices, origin=(0, 0)):
     nwell = mp.box("nwell")
     wells["bp_nwell"] = (nwell[0], ring_p[3], nwell[2], tnp.diff[3] + NWELL_OVER_PDIFF)
 
-    # ground tie in the substrate between the deep n-well and the switched n-well
+    # substrate ground tie between the wells
     lo = max(wells["vcc_tap"][2] + MV_NTAP_TO_PTAP, right + NWELL_OUTSIDE + PTAP_TO_NWELL)
     hi = min(ring_p[0] - MV_NTAP_TO_PTAP, nwell[0] - PTAP_TO_NWELL)
     ring_g = gn.ring
@@ -273,7 +271,7 @@ def tie_strap(tie, device, top):
     y0 = top + JOG_CLEAR
     y1 = y0 + 2 * STRAP_HALF
     shapes = strip_via(c, c[1] + VIA_INSET, c[3] - VIA_INSET, "A")
-    # up from the finger's own top, which is below top where the other pass device is taller
+    # from the finger's own top, lower when the other device is taller
     shapes += [
         tech.rect("metal2", sx - STRAP_HALF, y0, sx + STRAP_HALF, c[3] - VIA_INSET, "A"),
         tech.rect("metal2", min(sx, ax) - STRAP_HALF, y0, max(sx, ax) + STRAP_HALF, y1, "A"),
@@ -390,7 +388,7 @@ def design(size, devices, cell=CELL):
     shapes += [box_rect("nwell", b) for b in wells["vcc_nwell"]]
     shapes.append(box_rect("nwell", wells["bp_nwell"]))
 
-    # VCC tap around the deep n-well, with metal1 only on its left side so that wires cross the others
+    # VCC tap ring, metal1 on the left only so wires can cross
     tx0, ty0, tx1, ty1 = wells["vcc_tap"]
     t = tech.TAP_WIDTH
     sides = [
@@ -405,7 +403,7 @@ def design(size, devices, cell=CELL):
                 shapes.append(shape)
     vcc_li_top = (tx0, ty1 - t + 120, tx1, ty1 - 120)
 
-    # on ties: source to an A finger, drain to the bulk ring
+    # on ties
     contacts = [c for device in (mn, mp) for c in device.strips]
     finger_top = max(c[3] for c in contacts) + 30
     tie_span = {}
@@ -415,14 +413,13 @@ def design(size, devices, cell=CELL):
         shapes += tie_to_ring(tie, device.ring_top(), net)
     shapes += stacked_ties(mn, mp, tn, tp, tnp, tpn)
 
-    # gates, each pass device's bar joined to the gates of both on ties above it, the wire passing between
-    # the lower tie's contacts
+    # gate bars
     gate_floor = y1
     for device, tie, upper, net in ((mn, tn, tpn, "ON"), (mp, tp, tnp, "ONB")):
         bar = gate_bar(device)
         gx = (tie.gate[0] + tie.gate[2]) // 2
         shapes.append(tech.rect("metal1", gx - M1_HALF, bar[1], gx + M1_HALF, upper.gate[3] + 30, net))
-        # via stack at the bar's end away from the ring's metal1 side, clear of the tie's A strap
+        # via stack clear of the ring's metal1 and the tie's A strap
         space = tech.METALS["metal2"].space + tech.VIAS["via2"].bottom_pad[0] // 2
         strap_left, strap_right = tie_span[tie.name]
         if device.kind == "n":
@@ -431,7 +428,7 @@ def design(size, devices, cell=CELL):
             vx = max(bar[2] - STRAP_HALF, strap_right + space)
         vy = bar[1] + tech.VIAS["via1"].bottom_pad[1] // 2
         shapes += via_stack(vx, vy, ("via1", "via2"), net)
-        # a one-finger bar lies wholly under the tie's A strap and is drawn out to the stack
+        # extend a one-finger bar from under the A strap to the stack
         pad = tech.VIAS["via1"].bottom_pad[0] // 2
         bar = (min(bar[0], vx - pad), bar[1], max(bar[2], vx + pad), bar[3])
         shapes.append(box_rect("metal1", bar, net))
@@ -443,7 +440,7 @@ def design(size, devices, cell=CELL):
 
     shapes += dummy_gates(mn, "BN") + dummy_gates(mp, "BP")
 
-    # source/drain fishbone over both pass devices
+    # source and drain fishbone
     net_of = {}
     for device in (mn, mp):
         for contact, net in zip(device.strips, device.nets()):
@@ -463,7 +460,7 @@ def design(size, devices, cell=CELL):
                 x = centre(contact)
                 shapes.append(tech.rect("via2", x - via, low + VIA_INSET, x + via, high - VIA_INSET, net))
 
-    # spines, A on the left edge and B on the right
+    # A and B spines
     floor_y, top_y = rows[0][1], rows[-1][2]
     a_spine = (x0, floor_y, b_end - STRAP_SPACE, top_y)
     b_spine = (a_end + STRAP_SPACE, floor_y, x1, top_y)
@@ -473,7 +470,7 @@ def design(size, devices, cell=CELL):
     pins.append(("A", "metal3", (a_spine[0], middle - PIN_LENGTH // 2, a_spine[2], middle + PIN_LENGTH // 2)))
     pins.append(("B", "metal3", (b_spine[0], middle - PIN_LENGTH // 2, b_spine[2], middle + PIN_LENGTH // 2)))
 
-    # VCC off tie: source to the VCC tap, drain to BP's ring, gate out at the top
+    # VCC off tie
     shapes += tie_to_ring(gp, vcc_li_top, "VCC", up=False)
     c = gp.strips[-1]
     column = mp.ring_side("left")
@@ -483,7 +480,7 @@ def design(size, devices, cell=CELL):
     shapes.append(tech.rect("metal1", gx - M1_HALF, gp.gate[1] - 30, gx + M1_HALF, y1, "OFFB"))
     pins.append(("OFFB", "metal1", (gx - M1_HALF, y1 - PIN_LENGTH, gx + M1_HALF, y1)))
 
-    # GND off tie: drain to BN's ring, source to its own ring, gate out at the bottom
+    # GND off tie
     c = gn.strips[0]
     column = mn.ring_side("right")
     shapes.append(tech.rect("metal1", column[0] - 30, c[3] - 240, c[2] + 30, c[3] + 60, "BN"))
@@ -526,11 +523,10 @@ def dummy_pads(placed):
 def emit_tcl(dsn, workdir, cell=CELL, cut=()):
     """laygo2's cell, flattened into the switch.
 
-    The switch's own wells and rings overlap the wells that the generators drew in the device cells,
-    which Magic's hierarchical checks refuse, so the cell is written flat. Flattening drops the ports,
-    which are made again in the schematic's order. The li to metal1 contacts of the dummy gates' pads
-    (cut, pairs of a box around the contact and the pad's metal1) are erased and the pad's metal1 painted
-    whole again, so that a dummy gate stays on li while the gate bar's metal1 may run over it.
+    The switch's wells overlap the device cells' own, which Magic's hierarchical checks refuse, so the
+    cell is written flat and its ports made again in the schematic's order. The mcon of each dummy gate
+    pad in cut (a box around the contact, the pad's metal1) is erased and the metal1 repainted, so that
+    the dummy gate stays on li under the gate bar's metal1.
     """
     ports = PORTS[cell]
     lines = [magic.laygo2_tcl(dsn, LIBNAME, ports, workdir, scale=tech.SCALE, techname=tech.TECH_NAME),

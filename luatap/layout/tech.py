@@ -7,14 +7,13 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
-# One laygo2 unit is 1 nm and every edge stays on the 5 nm manufacturing grid. Layers carry
-# Magic's names, which laygo2.interface.magic paints as they are.
+# nm units on a 5 nm grid
 UM = 1000
 SCALE = 1.0 / UM
 MFG_GRID = 5
 TECH_NAME = "sky130A"
 
-# laygo2 layer to Magic layer
+# laygo2 layer to Magic layer, which laygo2's Magic export paints as named
 LAYERS = {
     "dnwell": "dnwell",
     "nwell": "nwell",
@@ -29,7 +28,7 @@ LAYERS = {
     "via1": "via1",
     "via2": "via2",
     "via3": "via3",
-    # substrate and well taps, thin (1.8 V) and thick oxide (5 V)
+    # taps, 1.8 V and 5 V
     "ptap": "psd",
     "ptapc": "psc",
     "ntap": "nsd",
@@ -82,14 +81,14 @@ VIAS = {
     "via3": Via("via3", "metal3", "metal4", 320, (320, 380), (330, 330)),
 }
 
-# routing tracks: metal1 and metal3 vertical, metal2 horizontal
+# routing tracks
 DIRECTION = {"metal1": "vertical", "metal2": "horizontal", "metal3": "vertical"}
 PITCH = {"metal1": 400, "metal2": 460, "metal3": 680}
 WIDTH = {"metal1": 200, "metal2": 200, "metal3": 300}
 EXTENSION = {"metal1": 160, "metal2": 185, "metal3": 190}
 PLACEMENT_PITCH = MFG_GRID
 
-# tap strips: diffusion wide enough for 0.12 um licon enclosure on both sides (licon.5/7, difftap.1)
+# tap strip, 0.12 um licon enclosure each side (licon.5/7, difftap.1)
 TAP_WIDTH = 410
 
 

@@ -11,7 +11,7 @@ CELL = "dpp_unit"
 LIBNAME = "luatap"
 # poly to poly, 0.84 um between rpm or urpm (rpm.2, urpm.2)
 RES_GAP = 1240
-# poly to the tap ring's diffusion (poly.9 asks 0.48; this also keeps psdm/npc clear)
+# poly to tap ring, poly.9's 0.48 um plus psdm and npc clearance
 TAP_GAP = 700
 
 
@@ -80,14 +80,14 @@ def design(size, device):
         x1 = max(b[1][0] for b in heads)
         y0 = max(b[0][1] for b in heads)
         y1 = min(b[1][1] for b in heads)
-        # wide metal1 and metal2 over the heads, joined by a via1 at every routing_12 crossing on a head
+        # terminal straps over the heads
         dsn.append(tech.rect("metal1", x0, y0, x1, y1, port))
         dsn.append(tech.rect("metal2", x0, y0, x1, y1, port))
         for head in heads:
             dsn.via(grid=r12, mn=via_points(r12, ((head[0][0], y0), (head[1][0], y1))))
         dsn.append(Pin(xy=tech.box(x0, y0, x1, y1), layer=tech.layer("metal2", "pin"), netname=port, name=port))
 
-    # GND on the ring's bottom metal1, beside its mcon so that the label lands on metal1 alone
+    # GND label beside the ring's mcon, on metal1 alone
     inset = (tech.TAP_WIDTH - tech.VIAS["mcon"].size) // 2
     dsn.append(Pin(xy=tech.box(0, 0, width, inset), layer=tech.layer("metal1", "pin"), netname="GND", name="GND"))
     return dsn, (0, 0, width, height)

@@ -2,7 +2,7 @@
 
 Luatap-Sizer turns a short TOML specification into a sized, laid-out and extracted digitally programmable potentiometer on SKY130. The wiper W moves between the string terminals H and L in 2^bits steps. The default specification is specs/dpp_50k.toml, an 8-bit 50 kOhm block in the multi-stage bulk architecture with four fine bits (dpp_b44).
 
-This release builds four cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block), the unit resistor `dpp_unit` and the static decoder `dpp_decoder`, which turns the code D[7:0] into the gate phases of every switch with non-overlapping phases for each shunt pair. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The same model ranks the single-stage and binary-weighted strings and every bulk split from b26 to b62, with bulk blocks of units or of long devices, in doc/ranking.rst (`luatap rank`). The block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
+This release builds four cells of the block, the bulk-driven wiper switch `dpp_switch`, the shunt switch `dpp_shunt` (the same circuit, sized to bridge a bulk block), the unit resistor `dpp_unit` and the static decoder `dpp_decoder`, which turns the code D[7:0] into the gate phases of every switch with non-overlapping phases for each shunt pair. It also describes the b44 string of these cells once, as the SPICE subcircuit `dpp_string` and as the network of the wiper-voltage model, which predicts INL, DNL, ZSE, FSE, R_W and R_HL at every condition and is held to ngspice by three invariants. The same model ranks the single-stage and binary-weighted strings and every bulk split from b26 to b62, with bulk blocks of units or of long devices, in doc/ranking.rst (`make ranking-doc`). The block and the flash ADC reference ladder follow. signoff/pending lists every row and part that is not built or met yet.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 43 s on two cores within .ci/run (doc/timing.rst). On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the specification, the package sources, the bench and the signoff files. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 43 s on two cores within .ci/run (doc/timing.rst). On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the package sources, the bench, the signoff files and the digest of the specification and of the size report that the build holds. A build folder holds the outputs of one specification at a time, so `make SPEC=...` with another specification, or a size report that `luatap size` wrote by hand from another one, runs every step again. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -23,7 +23,7 @@ make test
 
 | Target | Output |
 |---|---|
-| size | BUILD/size/NAME.json (NAME is `block.name`), with the switch characterisation cached under BUILD/characterise/ |
+| size | BUILD/size/NAME.json (NAME is `block.name`), with the switch characterisation cached under BUILD/characterise/ and the layout passes drawn and extracted under BUILD/size/passes/, so that a refused run leaves the build's cells and report as they were |
 | netlist | BUILD/netlist/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from the Jinja2 templates in luatap/templates/ |
 | layout | BUILD/mag/ and BUILD/gds/, placed with laygo2 and written by Magic |
 | extract | BUILD/extracted/dpp_switch.spice, dpp_shunt.spice, dpp_unit.spice and dpp_decoder.spice, from `signoff extract`, with its logs in BUILD/signoff/extract/ |
@@ -32,15 +32,18 @@ make test
 | string-decoder | the schematic b44 string driven by the schematic decoder through one 256-code sweep at tt, timed (outside CI) |
 | signoff | `signoff run signoff/dpp.toml` on BUILD, report in BUILD/signoff/dpp/ |
 | crossings | BUILD/crossings/switch.md, the switch bench at crossings of transistor and resistor corners, BUILD/decoder/crossings/crossings.md, both decoder benches at the same crossings, and BUILD/wells/crossings/crossings.md, the well bench there (outside CI) |
-| predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv, on the extracted switch curves where the build holds the extracted cells (`luatap predict --curves schematic|extracted|auto`), with a line that names the source |
+| predict | the wiper-voltage model's figures at every condition, printed, and every code in BUILD/predict/NAME.csv, on the curves of the extracted switch cells of `make extract` (`luatap predict --curves schematic|extracted|auto`), with a line that names the source |
 | compare-extracted | the model on the extracted switch curves against the string of extracted switch, shunt and unit cells in ngspice at ss_res_high 85 C 2.7 V and tt 27 C 2.7 V, V(W) within 0.05 LSB and R_W within 5 % at every code (doc/model.rst), a non-zero exit where either misses |
-| rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst; about 40 s after `make` (8 cores). `luatap rank SPEC` without `--out` writes doc/ranking.rst, the committed ranking of the default specification. It gates nothing |
+| rank | the ranking of every architecture and split (SS, BW, b26 to b62, each bulk split with units and with long devices) by the wiper-voltage model, printed and written to BUILD/rank/NAME.rst, about 40 s after `make` (8 cores). It gates nothing |
+| ranking-doc | doc/ranking.rst, the committed ranking, written from the default specification only (it says so when it starts and refuses another SPEC) |
 | compare | the model against the string's schematic in ngspice at three conditions (about a minute and a half a run, outside CI) |
 | bench-model | the time of the model over every code and condition against one ngspice run of the string, with the ratio (a benchmark, outside CI) |
 | test | pytest over tests/ |
 | clean | removes BUILD |
 
-Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout|predict|rank [SPEC] [--jobs N]`. `layout` also writes BUILD/layout/areas.json, the GDS bbox area of each cell as Magic reads it back, which the ranking's area estimate starts from; `rank` needs it and the size report. `size --schematic-only` sizes on the schematic alone and skips the layout passes. A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it.
+Where .venv/bin is not on PATH, the tool runs as `.venv/bin/python -m luatap.cli [--build BUILD] size|netlist|layout|predict|rank|digest [SPEC]`, where `size`, `predict` and `rank` take `--jobs N` (at least 1). `layout` also writes BUILD/layout/areas.json, the GDS bbox area of each cell as Magic reads it back, which the ranking's area estimate starts from. `rank` needs it and the size report, and writes BUILD/rank/NAME.rst unless `--out` names another file. `size --schematic-only` sizes on the schematic alone and skips the layout passes. `digest` prints the digest of the specification and of the specification that the build's size report names, which make's stamps follow.
+
+A specification that cannot be met stops with exit status 2 and one line that names the field, before any simulation where the resistor alone decides it. A bad command-line value (an unknown option or choice, `--jobs` under 1, a `--build` that is a file or cannot be written) also stops with status 2 and one line. `size` prints a progress line to stderr before and after each characterisation and each layout pass, with its ngspice run count and the R_on found. Each report (the size report, BUILD/layout/areas.json, the prediction's CSV and the ranking) names the specification that it was made from with a digest of every field read, and `netlist`, `layout`, `predict`, `rank` and the bench modules refuse a report of another specification with one line that names the command to run. A refused `size` run leaves every earlier output in place.
 
 signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build=FOLDER` is given. The make targets pass BUILD this way.
 
@@ -90,15 +93,15 @@ predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
 |---|---|---|---|
 | block.name | | a cell name | the report's file name and the block's name |
 | block.bits | | 6 to 10 | the unit count 2^bits, R0, the carry that sets the sigma budget |
-| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage, of the string's switches and of the block, the decoder's predecoders and phase outputs (the decoder benches take 4 fine and 4 coarse bits only), and the signed-off split that the ranking compares every other split with |
+| block.fine_bits | | 2 to 6, under bits | the wiper-stage size 2^fine_bits, the count of closed shunts (bits - fine_bits), the instance budgets of the wiper stage, of the string's switches and of the block, the decoder's predecoders and phase outputs (the decoder benches take 4 fine and 4 coarse bits only), and the specification's split that the ranking compares every other split with |
 | block.rhl_nominal_ohm | Ohm | 1e3 to 1e6, inside targets.rhl_ohm | R0 = rhl_nominal_ohm / 2^bits before centring, the centring band |
 | block.rhl_tolerance | | 0 to 0.5 | the band around the nominal that the centred R_HL must stay in, on the 0.01 um length grid |
 | supply.vcc_min, vcc_max | V | 1.6 to 5.5, min under max | the characterisation supplies, with the wiper switch sized at vcc_min and the shunt at both |
 | temperature.min_c, max_c | C | -40 to 125, min under max | the characterisation and R_HL temperatures (min, 27 C where inside, max); leakage is judged at max_c |
 | kit.name | | sky130 | the kit under PDK_ROOT (PDK, if set, must name its variant sky130A) |
-| resistor.device | | res_high_po, res_xhigh_po | the unit's device, model, netlist and layout |
+| resistor.device | | res_high_po, res_xhigh_po, or the kit's full names (sky130_fd_pr__res_high_po) | the unit's device, model, netlist and layout, printed and reported by its full name |
 | resistor.widths_um | um | drawn widths 0.35, 0.69, 1.41, 2.85, 5.73 | the widths that the unit may use |
-| switch.nfet, pfet | | the 5 V devices | the devices of both switches and of the decoder in netlist and layout |
+| switch.nfet, pfet | | nfet_g5v0d10v5, pfet_g5v0d10v5, or the kit's full names | the devices of both switches and of the decoder in netlist and layout, printed and reported by their full names |
 | switch.length_um | um | at least 0.5 | the pass devices' gate length (the ties and the decoder keep the shortest length) |
 | switch.wp_wn_ratio | | over 0, p fingers of at least 0.42 um | the p width against the n width, in the fewest p fingers of up to 100 um each |
 | targets.inl_lsb | LSB | over 0 | the shunt budget (0.3 of it for the shunts' INL) |
@@ -142,4 +145,4 @@ The package pins Jinja2, NumPy, laygo2, PyYAML and matplotlib (laygo2 imports th
 | benches/ | ngspice testbenches, each fed from {vdd} |
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with own inputs in tests/cases/ and planted bugs in tests/faults/ |
-| doc/ | the cell reference, the wiper-voltage model, the ranking (generated by `luatap rank`), the string bench, the layout notes, run times, the design review table and its studies |
+| doc/ | the cell reference, the wiper-voltage model, the ranking (generated by `make ranking-doc`), the string bench, the layout notes, run times, the design review table and its studies |
