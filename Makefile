@@ -78,12 +78,12 @@ rank: layout
 	$(LUATAP) rank $(SPEC) --jobs $(JOBS)
 
 # doc/ranking.rst, the committed ranking, is written from the default specification only
-ranking-doc: default-spec layout
+ranking-doc: $(if $(filter $(realpath $(DEFAULT_SPEC)),$(realpath $(SPEC))),layout,default-spec)
 	@echo "writing doc/ranking.rst, the committed ranking of $(DEFAULT_SPEC)"
 	$(LUATAP) rank $(SPEC) --jobs $(JOBS) --out doc/ranking.rst
 
 default-spec:
-	@test "$(SPEC)" = "$(DEFAULT_SPEC)" || { echo "ranking-doc writes doc/ranking.rst from $(DEFAULT_SPEC) only" >&2; exit 2; }
+	@echo "ranking-doc writes doc/ranking.rst from $(DEFAULT_SPEC) only, not from $(SPEC)" >&2; exit 2
 
 # the model against the string's schematic in ngspice at three conditions and the other generators at tt,
 # about a minute a run

@@ -310,7 +310,7 @@ A fault hunt on the three generators, the long bulk blocks, the per-code network
      - Codes must be whole numbers.
      - ``test_network_refuses_codes_that_are_not_whole_numbers``
 
-The hunt also noted the following without a case. The long-block cost is the difference of two magnitudes, each at its own condition, which the file now says. The quiescent-current, switch R_on and INL-with-mismatch rows are not judged by the ranking, which the file now says, and the choice is said to meet every row that the ranking judges. R_W of BW is the budget's wiring allowance while no other candidate carries wiring, which the file states. The mismatch draws depended on the largest device count of every size given, also of a cell that the string does not use; they now follow the cells that the string uses. ``luatap rank`` trusts the size report of the specification even where the specification changed after sizing, as every later step does (``cli.sized``).
+The hunt also noted the following without a case. The long-block cost is the difference of two magnitudes, each at its own condition, which the file now says. The quiescent-current, switch R_on and INL-with-mismatch rows are not judged by the ranking, which the file now says, and the choice is said to meet every row that the ranking judges. R_W of BW is the budget's wiring allowance while no other candidate carries wiring, which the file states. The mismatch draws depended on the largest device count of every size given, also of a cell that the string does not use; they now follow the cells that the string uses. ``luatap rank`` trusted the size report of the specification even where the specification changed after sizing, as every later step did. Each report now names the digest of its specification, which every later step holds (Review of the reports and the command line).
 
 Review of the decoder
 ---------------------
@@ -457,3 +457,90 @@ A fault hunt on the dummy fingers, the sizing of wide fingers and its refusal, a
      - ``test_a_width_a_hair_over_whole_fingers_takes_no_extra_finger``
 
 Checks that held: the widest finger and the next grid step past it in n and p with no finger over 100 um from 0.5 um to 2000 um, the instance count against the rendered cell and the dummies' nets for odd and even finger counts, growth at a measured R_on equal to the target, the refusals where one part binds alone in both orders and with FSE tighter than ZSE, ``luatap predict`` on each source asked and its refusal of a missing or stale extracted cell, the dummy nets and the contact cuts at 100 um fingers (geometry only), and the extracted comparison's refusal of a prediction with a NaN or a missing code. The requirement that the extracted R_on lies within a few percent of the schematic needs extraction and ngspice runs, which the hunt left to the layout reference.
+
+Review of the reports and the command line
+------------------------------------------
+
+A fault hunt on the digest that each report carries, the refusals of a report of another specification, make's stamps, the command-line checks, the device names, the progress lines and the printed format had only the requirements of the reports issue and the design in the README. It worked by reading, by probes against the package with the characterisation and the extraction replaced, by make runs with a stand-in for the tool, and by one ``luatap size`` run, and wrote each finding as a failing case in tests/test_review_cli.py, which passes since the fix. The last two rows were noted by the hunt without a case and have their case in tests/test_cli.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 40
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - A bench module that refused a size report of another specification deleted its earlier report first, so the refusal lost the last run's report.
+     - moderate
+     - The well and decoder benches remove their report only once the size report is read and the run starts.
+     - ``test_a_bench_that_refuses_the_report_keeps_its_earlier_report``
+   * - 63
+     - The command named in a refusal was not quoted, so a build or specification path with a space could not be pasted and run.
+     - minor
+     - The build and the specification are quoted as the shell reads them.
+     - ``test_the_named_command_runs_as_given_for_paths_with_spaces``
+   * - 64
+     - A missing or stale areas file named ``luatap layout`` without the build and the specification, which would lay out the default build.
+     - minor
+     - Both refusals name ``luatap --build BUILD layout SPEC``.
+     - ``test_rank_names_the_layout_command_of_its_own_build_and_specification``
+   * - 65
+     - ``make ranking-doc`` refused the default specification spelled ./specs/dpp_50k.toml or by its absolute path, and under ``make -j`` its guard could run beside the layout.
+     - minor
+     - The target compares the real paths and takes either the layout or the refusal as its only prerequisite.
+     - ``test_ranking_doc_takes_the_default_specification_by_any_spelling``
+   * - 66
+     - ``--build ''`` meant the current folder, and a dangling link as the build ended in a traceback at the first folder made.
+     - moderate
+     - An empty path and a link to nothing are refused with status 2 and one line.
+     - ``test_a_build_that_cannot_be_a_folder_is_refused``
+   * - 67
+     - ``rank --out`` naming a folder or a path below a file ended in a traceback after the whole ranking, and ``--out ''`` fell back to the default file.
+     - moderate
+     - ``--out`` is checked before the ranking runs, with status 2 and one line.
+     - ``test_rank_refuses_an_out_that_cannot_be_written``
+   * - 68
+     - A size report whose finger count was a string or whose width was null passed the reader, and ``netlist`` then ended in a traceback.
+     - moderate
+     - Every size field must be present and of its own type, finite where it is a number, or the report is refused.
+     - ``test_a_report_with_a_size_of_the_wrong_kind_stops_with_one_line``
+   * - 69
+     - The size output never named the switch devices, which the README says are printed by their full names.
+     - minor
+     - A ``devices`` line names the n and p devices and the unit's resistor.
+     - ``test_the_size_output_names_the_switch_devices_in_full``
+   * - 70
+     - The unit line gave its width and length without a unit.
+     - minor
+     - They print in um.
+     - ``test_the_unit_line_gives_its_width_and_length_with_their_unit``
+   * - 71
+     - The engineering notation had no atto prefix, so 4.2e-16 A printed in exponent form.
+     - minor
+     - The prefixes reach atto.
+     - ``test_engineering_notation_reaches_attoamperes``
+   * - 72
+     - The prediction table printed INL, DNL, ZSE and FSE as bare numbers beside R_W and R_HL with their units.
+     - minor
+     - Their headers give LSB.
+     - ``test_the_prediction_table_gives_the_unit_of_its_lsb_figures``
+   * - 73
+     - The crossing table printed the leakage, and the decoder bench its current refusal, in exponent form.
+     - minor
+     - Both use the engineering notation, as do the well and decoder reports.
+     - ``test_the_crossing_table_prints_the_leakage_in_engineering_notation``, ``test_the_decoder_current_refusal_prints_in_engineering_notation``
+   * - 74
+     - A size report of the same specification rewritten by hand (for example ``--schematic-only``) left make's stamps unchanged, so ``netlist`` and ``layout`` did not run again.
+     - minor
+     - The stamp also holds a hash of the size report's text.
+     - ``test_make_runs_size_again_for_another_specification``
+   * - 75
+     - ``luatap predict`` ended in a traceback where a predicted figure was not a number, because the worst pick ran outside its refusal.
+     - minor
+     - The worst pick is refused with status 2 and one line, and no CSV is written.
+     - ``test_predict_stops_with_one_line_on_a_figure_that_is_not_a_number``
+
+Checks that held: a refused size run leaves every file outside BUILD/size/passes/ unchanged, a report whose specification entry is a list or whose digest is a number is refused by every later step, the areas file of another specification is refused, the areas file, the prediction file and the ranking carry the digest, the digest follows the fields and not their spelling or the kit path, a path outside ASCII is named as given, make runs nothing again for a comment or another spelling of the path and runs the size step again for a changed source, ``make predict`` follows ``make extract``, a build in a place that cannot be written is refused, every bench module refuses a bad job count and build, a switch device of another kind or prefix is refused naming the short names, the progress lines cover the unit, the reference switch, each pass and the model, and the ranking names the split as the specification's choice and never as signed off. The real ``luatap size`` run on two cores left no step silent for more than 58 s (the shunt's second layout pass). LSB figures under 1e-4 would print in exponent form, and the compare outcome lines print their figures without a unit. Both are left as they are.

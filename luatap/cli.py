@@ -32,13 +32,27 @@ def job_count(text):
     return value
 
 
-def check_build(build):
-    path = Path(build)
+def check_folder(folder, option="--build"):
+    """Refuse an output folder that is empty, a file, a dangling link or in no writable place."""
+    if str(folder) == "":
+        raise UsageError(f"argument {option}: the path is empty")
+    path = Path(folder)
+    if path.is_symlink() and not path.exists():
+        raise UsageError(f"argument {option}: {folder} is a link to nothing")
     if path.exists() and not path.is_dir():
-        raise UsageError(f"argument --build: {build} is a file, not a folder")
-    existing = next(folder for folder in [path, *path.absolute().parents] if folder.exists())
+        raise UsageError(f"argument {option}: {folder} is a file, not a folder")
+    existing = next(parent for parent in [path, *path.absolute().parents] if parent.exists())
     if not existing.is_dir() or not os.access(existing, os.W_OK | os.X_OK):
-        raise UsageError(f"argument --build: {build} cannot be written, {existing} is not a writable folder")
+        raise UsageError(f"argument {option}: {folder} cannot be written, {existing} is not a writable folder")
+
+
+def check_file(file, option):
+    """Refuse an output file that is empty, a folder or in no writable place."""
+    if str(file) == "":
+        raise UsageError(f"argument {option}: the path is empty")
+    if Path(file).is_dir():
+        raise UsageError(f"argument {option}: {file} is a folder, not a file")
+    check_folder(Path(file).absolute().parent, option)
 
 
 def print_sizing(allowance, switch, shunt, unit, current, count):
@@ -46,6 +60,7 @@ def print_sizing(allowance, switch, shunt, unit, current, count):
     print(f"budget: shunt R_on {eng(allowance.shunt_ron_ohm, 'Ohm', 4)} ({allowance.shunt_field}), wiper R_on "
           f"{eng(allowance.wiper_ron_ohm, 'Ohm', 4)} ({allowance.wiper_field}), sigma_u {allowance.sigma_limit:.3%} "
           f"({allowance.sigma_field})")
+    print(f"devices: {s.nfet} (n), {s.pfet} (p), {unit.size.device} (unit)")
     print(f"switch: {s.n_fingers} x {s.n_width:g} um n, {s.p_fingers} x {s.p_width:g} um p, L {s.length:g} um, "
           f"worst R_on {eng(switch.measured_worst_ohm, 'Ohm', 4)} at {switch.worst_corner} {switch.worst_temp:g} C "
           f"{switch.worst_vdd:g} V, V_A {eng(switch.worst_va, 'V')} (predicted {eng(switch.predicted_worst_ohm, 'Ohm', 4)})")
@@ -64,7 +79,7 @@ def print_sizing(allowance, switch, shunt, unit, current, count):
               f"against {eng(shunt.target_ohm, 'Ohm', 4)}, {shunt.extracted_passes} layout passes")
     print(f"instances: {count} kit MOSFET instances in the string's switches, at most {size.STRING_SWITCH_INSTANCES}")
     u = unit.size
-    print(f"unit: {u.parallel} x {u.device} w {u.width:g} l {u.length:g}, R0 {eng(unit.unit_ohm, 'Ohm', 4)}, "
+    print(f"unit: {u.parallel} x {u.device} w {u.width:g} um l {u.length:g} um, R0 {eng(unit.unit_ohm, 'Ohm', 4)}, "
           f"sigma_u {unit.sigma_u:.3%}")
     print(f"R_HL: {eng(unit.rhl_nominal_ohm, 'Ohm')} typical ({eng(unit.shunts_ohm, 'Ohm')} of closed shunts), "
           f"{eng(unit.rhl_min_ohm, 'Ohm')} at {unit.rhl_min_at} to {eng(unit.rhl_max_ohm, 'Ohm')} at {unit.rhl_max_at}")
@@ -169,12 +184,13 @@ def command_predict(args):
         source = "extracted" if found else "schematic"
     try:
         results = model_results(spec, switch, shunt, unit, source, args.build, args.jobs)
+        summary = predict.worst(spec, results)
     except ValueError as error:
         print(f"luatap: predict: {error}", file=sys.stderr)
         return 2
     print(predict.curve_source_text(source, args.build))
     print(predict.table(results))
-    print_prediction(predict.worst(spec, results))
+    print_prediction(summary)
     written = predict.write_csv(Path(args.build) / "predict" / f"{spec.block.name}.csv", spec, results)
     print(f"wrote {written}")
     return 0
@@ -183,6 +199,8 @@ def command_predict(args):
 def command_rank(args):
     from . import rank
 
+    if args.out is not None:
+        check_file(args.out, "--out")
     spec, (switch, shunt, unit) = sized(args.spec, args.build)
     out = args.out or Path(args.build) / "rank" / f"{spec.block.name}.rst"
     try:
@@ -233,7 +251,7 @@ def run(command_parser, body, argv=None):
     """body(args) after parsing; a bad value, specification or size report stops it with status 2 and one line."""
     try:
         args = command_parser.parse_args(argv)
-        check_build(args.build)
+        check_folder(args.build)
         return body(args)
     except (UsageError, specification.SpecError, size.ReportError) as error:
         print(f"{command_parser.prog}: {error}", file=sys.stderr)

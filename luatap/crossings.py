@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import cli, ngspice, size, spec as specification
 from .characterise import characterise_switch
+from .units import eng
 
 
 def switch_crossings(spec):
@@ -28,11 +29,11 @@ def crossing_runs(args):
     switch, _, _ = size.read_report(size.report_path(args.build, spec), spec)
     crossings = switch_crossings(spec)
     points = characterise_switch(switch, crossings, Path(args.build) / "crossings" / "switch", args.jobs)
-    lines = ["| Condition | Process | Resistors | VCC (V) | T (C) | Worst R_on (Ohm) | at V_A (V) | Off-leakage (A) |",
+    lines = ["| Condition | Process | Resistors | VCC (V) | T (C) | Worst R_on | at V_A | Off-leakage |",
              "|---|---|---|---|---|---|---|---|"]
     for corner, point in zip(crossings, points):
         lines.append(f"| {corner.name} | {corner.process} | {corner.res} | {corner.vdd:g} | {corner.temp:g} | "
-                     f"{point.ron_max:.1f} | {point.v_at_max:.2f} | {point.ioff_max:.3g} |")
+                     f"{eng(point.ron_max, 'Ohm')} | {eng(point.v_at_max, 'V')} | {eng(point.ioff_max, 'A')} |")
     text = "\n".join(lines) + "\n"
     out = Path(args.build) / "crossings" / "switch.md"
     out.parent.mkdir(parents=True, exist_ok=True)

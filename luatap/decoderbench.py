@@ -10,6 +10,7 @@ from . import bulk, cli, decoder as decoders, ngspice, size, spec as specificati
 from .cells import DECODER_CELL, SHUNT_CELL, SWITCH_CELL, UnitSize
 from .characterise import ROOT, _base_corners, _limits, spec_conditions
 from .netlist import render, render_decoder, render_string
+from .units import eng
 
 STATIC_BENCH = ROOT / "benches" / "decoder.sp"
 STEP_BENCH = ROOT / "benches" / "decoder_tran.sp"
@@ -181,8 +182,8 @@ def check_static(results, iq_limit, vcc_max, temp_max):
     if not highest:
         raise BenchError(f"no static run at {vcc_max:g} V and {temp_max:g} C")
     if worst.iq_a > iq_limit:
-        raise BenchError(f"the decoder draws {worst.iq_a:.3g} A at {label(worst.corner)}, over its share "
-                         f"{iq_limit:.3g} A")
+        raise BenchError(f"the decoder draws {eng(worst.iq_a, 'A')} at {label(worst.corner)}, over its share "
+                         f"{eng(iq_limit, 'A')}")
     return worst
 
 
@@ -197,7 +198,7 @@ def check_steps(results):
         if least is None or result.nonoverlap_min_s < least.nonoverlap_min_s:
             least = result
     if least.nonoverlap_min_s <= 0:
-        raise BenchError(f"shunt phases overlap by {-least.nonoverlap_min_s:.3g} s at {label(least.corner)}")
+        raise BenchError(f"shunt phases overlap by {eng(-least.nonoverlap_min_s, 's')} at {label(least.corner)}")
     return least
 
 
@@ -210,10 +211,10 @@ def most_forward(results):
 
 def report(static, steps, iq_worst, least, forward, iq_limit):
     lines = ["# Decoder benches", "", "Static bench (benches/decoder.sp), all 256 codes, extracted decoder.", "",
-             "| Condition | Wrong outputs | Largest VCC current (A) |", "|---|---|---|"]
-    lines += [f"| {label(r.corner)} | {r.wrong_outputs:g} | {r.iq_a:.3g} |" for r in static]
+             "| Condition | Wrong outputs | Largest VCC current |", "|---|---|---|"]
+    lines += [f"| {label(r.corner)} | {r.wrong_outputs:g} | {eng(r.iq_a, 'A')} |" for r in static]
     lines += ["", f"Largest quiescent current at the highest temperature, {label(iq_worst.corner)}: "
-                  f"{iq_worst.iq_a:.3g} A, share {iq_limit:.3g} A.",
+                  f"{eng(iq_worst.iq_a, 'A')}, share {eng(iq_limit, 'A')}.",
               "", "Step bench (benches/decoder_tran.sp), extracted decoder driving the b44 string.", "",
               "| Condition | Least non-overlap of pairs 0 to 3 (ns) | Largest junction forward voltage (V) | Run (s) |",
               "|---|---|---|---|"]
@@ -234,14 +235,14 @@ def run(spec, build, jobs, crossings=False):
     workdir, name = build / "decoder", "report.md"
     if crossings:
         workdir, name = workdir / "crossings", "crossings.md"
-    # no stale report
-    (workdir / name).unlink(missing_ok=True)
     switch, shunt, unit = size.read_report(size.report_path(build, spec), spec)
     block_decoder = decoders.for_spec(spec, switch, shunt)
     if block_decoder.ports != decoders.build(4, 4).ports:
         raise specification.SpecError("block.fine_bits", "the decoder benches are written for the b44 block "
                                       f"(4 fine and 4 coarse bits), not {spec.fine_bits} and {spec.coarse_bits}",
                                       spec.source)
+    # no stale report once the run starts
+    (workdir / name).unlink(missing_ok=True)
     extracted = {}
     for cell in (DECODER_CELL, SWITCH_CELL, SHUNT_CELL):
         path = build / "extracted" / f"{cell}.spice"
@@ -285,9 +286,9 @@ def sweep(spec, build):
         raise BenchError("the sweep printed no iteration count")
     least, span = found["vw_least_step_v"][-1], found["vw_span_v"][-1]
     if least <= 0:
-        raise BenchError(f"V(W) does not rise at every code (least step {least:.3g} V)")
+        raise BenchError(f"V(W) does not rise at every code (least step {eng(least, 'V')})")
     return (f"string with decoder, {label(corner)}: {seconds:.1f} s, {int(iterations.group(1))} Newton iterations "
-            f"over 256 codes, V(W) span {span:.4f} V, least step {least:.3g} V")
+            f"over 256 codes, V(W) span {eng(span, 'V', 4)}, least step {eng(least, 'V')}")
 
 
 def main(argv=None):

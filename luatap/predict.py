@@ -203,11 +203,11 @@ def write_csv(path, spec, results):
 
 
 def table(results):
-    lines = [f"{'condition':<26} {'INL':>6} {'DNL':>6} {'ZSE':>6} {'FSE':>6} {'R_W max':>9} {'R_HL min':>10} "
-             f"{'R_HL max':>10}"]
+    lines = [f"{'condition':<26} {'INL (LSB)':>9} {'DNL (LSB)':>9} {'ZSE (LSB)':>9} {'FSE (LSB)':>9} {'R_W max':>9} "
+             f"{'R_HL min':>10} {'R_HL max':>10}"]
     for corner, _, f in results:
-        lines.append(f"{condition_text(corner):<26} {f.inl_lsb:6.3f} {f.dnl_lsb:6.3f} {f.zse_lsb:6.3f} "
-                     f"{f.fse_lsb:6.3f} {eng(f.rw_ohm, 'Ohm'):>9} {eng(f.rhl_min_ohm, 'Ohm'):>10} "
+        lines.append(f"{condition_text(corner):<26} {f.inl_lsb:9.3f} {f.dnl_lsb:9.3f} {f.zse_lsb:9.3f} "
+                     f"{f.fse_lsb:9.3f} {eng(f.rw_ohm, 'Ohm'):>9} {eng(f.rhl_min_ohm, 'Ohm'):>10} "
                      f"{eng(f.rhl_max_ohm, 'Ohm'):>10}")
     return "\n".join(lines)
 

@@ -1,6 +1,7 @@
 """The ranking of every architecture and split by the wiper-voltage model, a report that gates nothing."""
 import json
 import math
+import shlex
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -75,17 +76,22 @@ def _positive(value, what):
     return float(value)
 
 
+def layout_command(path, spec):
+    """The command that writes the areas file at path."""
+    return f"luatap --build {shlex.quote(str(Path(path).parent.parent))} layout {shlex.quote(spec.source)}"
+
+
 def read_areas(path, spec, switch, shunt, unit):
     """The drawn areas, checked against the specification and the sizes of the size report."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise RankError(f"{path} is missing, run 'luatap layout' first") from None
+        raise RankError(f"{path} is missing, run '{layout_command(path, spec)}' first") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise RankError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
     try:
-        size.check_specification(data, path, spec, f"luatap --build {path.parent.parent} layout {spec.source}")
+        size.check_specification(data, path, spec, layout_command(path, spec))
     except size.ReportError as error:
         raise RankError(str(error)) from None
     entries = {}
@@ -94,7 +100,8 @@ def read_areas(path, spec, switch, shunt, unit):
         if not isinstance(entry, dict) or "area_um2" not in entry or not isinstance(entry.get("drawn"), dict):
             raise RankError(f"{path} has no area of {cell}")
         if entry["drawn"] != expected.as_dict():
-            raise RankError(f"{path} holds {cell} drawn at another size than the size report, run 'luatap layout' again")
+            raise RankError(f"{path} holds {cell} drawn at another size than the size report, run "
+                            f"'{layout_command(path, spec)}' again")
         entries[cell] = _positive(entry["area_um2"], f"the area of {cell} in {path}")
     widths = (switch.wn + switch.wp, shunt.wn + shunt.wp)
     if widths[0] == widths[1]:

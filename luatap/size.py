@@ -1,9 +1,11 @@
+import hashlib
 import json
 import math
+import shlex
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, asdict, field
+from dataclasses import dataclass, asdict, field, fields
 from pathlib import Path
 
 from . import kit, resistor
@@ -605,7 +607,7 @@ class ReportError(ValueError):
 
 def size_command(path, spec):
     """The command that writes the size report at path, named by every refusal of a report."""
-    return f"luatap --build {Path(path).parent.parent} size {spec.source}"
+    return f"luatap --build {shlex.quote(str(Path(path).parent.parent))} size {shlex.quote(spec.source)}"
 
 
 def check_specification(data, path, spec, command=None):
@@ -637,12 +639,32 @@ def write_report(path, spec, allowance, switch, shunt, unit, switch_current, swi
 
 
 def report_digest(path):
-    """The digest of the specification that the report at path names, None where it names none or is unreadable."""
+    """The digest of the specification that the report at path names and a hash of the report's text, None where
+    the report is missing, unreadable or names no specification."""
     try:
-        made_from = json.loads(Path(path).read_text()).get("specification")
-        return made_from["digest"] if isinstance(made_from["digest"], str) else None
+        text = Path(path).read_text()
+        made_from = json.loads(text).get("specification")
+        if not isinstance(made_from["digest"], str):
+            return None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError, KeyError, TypeError):
         return None
+    return f"{made_from['digest']} {hashlib.sha256(text.encode()).hexdigest()[:16]}"
+
+
+def _sized(kind, data):
+    """A size dataclass from report data, each field of its own type."""
+    if not isinstance(data, dict):
+        raise TypeError(f"{kind.__name__} is {type(data).__name__}, not a table")
+    for item in fields(kind):
+        if item.name not in data:
+            raise TypeError(f"{kind.__name__}.{item.name} is missing")
+        value = data[item.name]
+        number = item.type in (int, float)
+        if (isinstance(value, bool) or not isinstance(value, (int, float) if item.type is float else item.type)
+                or number and not math.isfinite(value)):
+            expected = f"a finite {item.type.__name__}" if number else f"a {item.type.__name__}"
+            raise TypeError(f"{kind.__name__}.{item.name} is {value!r}, not {expected}")
+    return kind(**data)
 
 
 def _report(path, spec):
@@ -662,8 +684,8 @@ def read_report(path, spec):
     """Sizes of the wiper switch, the shunt switch and the unit from the size report of spec."""
     data = _report(path, spec)
     try:
-        return (SwitchSize(**data["switch"]["size"]), SwitchSize(**data["shunt"]["size"]),
-                UnitSize(**data["unit"]["size"]))
+        return (_sized(SwitchSize, data["switch"]["size"]), _sized(SwitchSize, data["shunt"]["size"]),
+                _sized(UnitSize, data["unit"]["size"]))
     except (KeyError, TypeError) as error:
         raise ReportError(f"{path} is not a size report of this release ({type(error).__name__}: {error}), "
                           f"run '{size_command(path, spec)}'") from None

@@ -8,6 +8,7 @@ from . import cli, ngspice, size, spec as specification
 from .cells import SHUNT_CELL, SWITCH_CELL
 from .characterise import BENCH_CELL, ROOT, bench_deck, spec_conditions
 from .netlist import render
+from .units import eng
 
 BENCH = ROOT / "benches" / "switch_wells.sp"
 # well distance limit
@@ -112,13 +113,13 @@ def check(results, limit=WELL_LIMIT_V):
 def report(results, worst, limit=WELL_LIMIT_V):
     lines = ["# Switch wells", "", "benches/switch_wells.sp on the schematic cells, V_A from GND to VCC in 25 steps, "
              "each well started at GND and at VCC through a conductance released in a sweep.", "",
-             "| Cell and condition | R_on max (Ohm) | closed BN-A (mV) | closed BP-A (mV) | open BN-GND (mV) | "
-             "open BP-VCC (mV) | two starts BN (mV) | two starts BP (mV) |", "|---|---|---|---|---|---|---|---|"]
+             "| Cell and condition | R_on max | closed BN-A | closed BP-A | open BN-GND | open BP-VCC | two starts BN | "
+             "two starts BP |", "|---|---|---|---|---|---|---|---|"]
     for r in results:
-        figures = " | ".join(f"{getattr(r, name) * 1e3:.3g}" for name in WellResult.DISTANCES)
-        lines.append(f"| {label(r)} | {r.ron_max_ohm:.2f} | {figures} |")
-    lines += ["", f"Limit {limit * 1e3:g} mV on every figure. Largest:", ""]
-    lines += [f"- {name}: {getattr(result, name) * 1e3:.3g} mV, {label(result)}" for name, result in worst.items()]
+        figures = " | ".join(eng(getattr(r, name), "V") for name in WellResult.DISTANCES)
+        lines.append(f"| {label(r)} | {eng(r.ron_max_ohm, 'Ohm')} | {figures} |")
+    lines += ["", f"Limit {eng(limit, 'V')} on every figure. Largest:", ""]
+    lines += [f"- {name}: {eng(getattr(result, name), 'V')}, {label(result)}" for name, result in worst.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -132,9 +133,9 @@ def run(spec, build, jobs, crossings=False):
         from .crossings import switch_crossings
 
         workdir, name, conditions = workdir / "crossings", "crossings.md", switch_crossings(spec)
-    # no stale report
-    (workdir / name).unlink(missing_ok=True)
     switch, shunt, _ = size.read_report(size.report_path(build, spec), spec)
+    # no stale report once the run starts
+    (workdir / name).unlink(missing_ok=True)
     # Render under the bench's cell name, which the bench uses to reach the wells.
     netlists = {SWITCH_CELL: render(BENCH_CELL, size=switch), SHUNT_CELL: render(BENCH_CELL, size=shunt)}
     jobs_list = [(cell, corner) for cell in netlists for corner in conditions]

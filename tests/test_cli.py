@@ -137,7 +137,7 @@ def test_digest_names_the_report_that_the_build_holds(tmp_path, capsys):
     other = specification.load(spec_file(tmp_path, "other.toml", ("dnl_lsb = 0.5", "dnl_lsb = 0.4")))
     write_report(tmp_path, other)
     assert cli.main(["--build", str(tmp_path), "digest"]) == 0
-    assert capsys.readouterr().out.splitlines()[1] == f"report {specification.digest(other)}"
+    assert capsys.readouterr().out.splitlines()[1].startswith(f"report {specification.digest(other)} ")
     size.report_path(tmp_path, SPEC).write_text("{garbled")
     assert cli.main(["--build", str(tmp_path), "digest"]) == 0
     assert capsys.readouterr().out.splitlines()[1] == "report none"
@@ -195,11 +195,19 @@ def test_make_runs_size_again_for_another_specification(tmp_path):
     assert make_size(fake, build, first) == 0 and len(count()) == 4
     assert make_size(fake, build, first) == 0 and len(count()) == 4
 
+    # a report of the same specification changed by hand
+    path = size.report_path(build, SPEC)
+    data = json.loads(path.read_text())
+    data["note"] = "sized again by hand"
+    path.write_text(json.dumps(data))
+    assert make_size(fake, build, first) == 0 and len(count()) == 5
+    assert make_size(fake, build, first) == 0 and len(count()) == 5
+
     # a refused run keeps the report and is tried again
     kept = size.report_path(build, SPEC).read_text()
-    assert make_size(fake, build, refused) != 0 and len(count()) == 5
-    assert size.report_path(build, SPEC).read_text() == kept
     assert make_size(fake, build, refused) != 0 and len(count()) == 6
+    assert size.report_path(build, SPEC).read_text() == kept
+    assert make_size(fake, build, refused) != 0 and len(count()) == 7
 
 
 # device names
@@ -304,3 +312,13 @@ def test_ranking_doc_refuses_another_specification(tmp_path):
     done = subprocess.run(["make", "-s", "ranking-doc", "SPEC=specs/other.toml", f"BUILD={tmp_path}"], cwd=ROOT,
                           capture_output=True, text=True, env={**os.environ, "MAKEFLAGS": ""})
     assert done.returncode != 0 and "from specs/dpp_50k.toml only" in done.stderr
+
+
+def test_predict_stops_with_one_line_on_a_figure_that_is_not_a_number(monkeypatch, tmp_path, capsys):
+    from test_review_model import TT, figures
+
+    write_report(tmp_path)
+    monkeypatch.setattr(cli, "model_results", lambda *args: [(TT, None, figures(inl_lsb=math.nan))])
+    assert cli.main(["--build", str(tmp_path), "predict", "--curves", "schematic"]) == 2
+    assert "inl_lsb is not a number" in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "predict").exists()

@@ -229,6 +229,9 @@ def test_reason_says_whether_the_specifications_split_remains(ranked):
     other = next(entry for entry in ranked if entry.name == "b35")
     assert "does not change" in rank.reason(SPEC, ranked, other)
     assert "no choice" in rank.reason(SPEC, ranked, None)
+    for chosen in (own, other, None):
+        assert "signed" not in rank.reason(SPEC, ranked, chosen)
+    assert "signed" not in rank.rst(SPEC, "specs/dpp_50k.toml", ranked, other)
 
 
 def test_committed_ranking_names_its_generator():

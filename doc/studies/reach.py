@@ -32,7 +32,9 @@ def short(device):
     return device.split("__")[-1]
 
 
-def kohm(value):
+def ohms(value):
+    if value >= 1e6:
+        return f"{value / 1e6:g} MOhm"
     return f"{value / 1e3:g} kOhm"
 
 
@@ -108,16 +110,20 @@ def unit_text(found):
     return f"{s.parallel} x {s.width:g} x {s.length:g} um, sigma_u {found.sigma_u:.2%}"
 
 
+def outcome_text(found):
+    return f"refused on {found.field}" if isinstance(found, SpecError) else "sized"
+
+
 def print_reach():
-    print(f"unit reach, targets.rhl_ohm at nominal +-{REACH_WINDOW:.0%}")
-    print(f"{'device':14}{'drawn from':13}{'sized from':13}{'refused between on':21}{'unit at sized from':36}"
-          f"{'unit at 1 MOhm':36}at 1 MOhm, +-{DEFAULT_WINDOW:.0%}")
+    top = ohms(RHL_OHM[1])
+    print(f"unit reach, targets.rhl_ohm at nominal +-{REACH_WINDOW:.0%}, {top} the specification's ceiling")
+    print(f"{'device':14}{'drawn from':12}{'sized from':12}{'refused between on':20}{'unit at sized from':36}"
+          f"{'unit at ' + top:36}at {top}, +-{DEFAULT_WINDOW:.0%}")
     for device in kit.RESISTORS:
-        drawn_from, sized_from, between, first, top, top_default = reach(device)
-        default = "sized" if not isinstance(top_default, SpecError) else f"refused on {top_default.field}"
-        top_text = unit_text(top) if not isinstance(top, SpecError) else f"refused on {top.field}"
-        print(f"{short(device):14}{kohm(drawn_from):13}{kohm(sized_from):13}{between:21}{unit_text(first):36}"
-              f"{top_text:36}{default}")
+        drawn_from, sized_from, between, first, ceiling, ceiling_default = reach(device)
+        ceiling_text = unit_text(ceiling) if not isinstance(ceiling, SpecError) else outcome_text(ceiling)
+        print(f"{short(device):14}{ohms(drawn_from):12}{ohms(sized_from):12}{between:20}{unit_text(first):36}"
+              f"{ceiling_text:36}{outcome_text(ceiling_default)}")
     print()
 
     print(f"R_HL over the locked corners at {DEFAULT['temperature']['min_c']} C, 27 C and "
@@ -127,14 +133,13 @@ def print_reach():
         for nominal in SAMPLES_OHM:
             found = unit(variant(nominal, device, REACH_WINDOW))
             if isinstance(found, SpecError):
-                print(f"{short(device):14}{kohm(nominal):12}refused on {found.field}")
+                print(f"{short(device):14}{ohms(nominal):12}{outcome_text(found)}")
                 continue
             lowest = f"{found.rhl_min_ohm / found.rhl_nominal_ohm - 1:+.1%} at {found.rhl_min_at}"
             highest = f"{found.rhl_max_ohm / found.rhl_nominal_ohm - 1:+.1%} at {found.rhl_max_at}"
             window = f"+-{narrowest_window(device, nominal):.1%}"
-            default = unit(variant(nominal, device, DEFAULT_WINDOW))
-            default = "sized" if not isinstance(default, SpecError) else f"refused on {default.field}"
-            print(f"{short(device):14}{kohm(nominal):12}{lowest:32}{highest:32}{window:14}{default}")
+            default = outcome_text(unit(variant(nominal, device, DEFAULT_WINDOW)))
+            print(f"{short(device):14}{ohms(nominal):12}{lowest:32}{highest:32}{window:14}{default}")
     print()
 
 
@@ -173,7 +178,7 @@ def budget_row(fine_bits, nominal, outcome):
             block = f"{count} of {size.BLOCK_INSTANCES}"
             where = "block"
         refusal = f"{where}, {fields(outcome.refused)}"
-    print(f"{fine_bits:<11}{kohm(nominal):12}{string:22}{block:13}{refusal}")
+    print(f"{fine_bits:<11}{ohms(nominal):12}{string:22}{block:13}{refusal}".rstrip())
 
 
 def print_budget(build, jobs):

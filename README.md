@@ -53,24 +53,38 @@ The size step of `make` on the default specification printed the lines below on 
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
-switch: 1 x 74.92 um n, 3 x 74.92 um p, L 0.5 um, worst R_on 65.7 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 65.8)
-switch, off: leakage 1.84e-08 A at sf 85 C 5.5 V, VCC current 3e-09 A at sf 85 C 5.5 V, string switches 1.23e-07 A
-switch, extracted: worst R_on 68.8 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
-shunt: 5 x 97.88 um n, 15 x 97.88 um p, L 0.5 um, worst R_on 10.06 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 10.06)
+switch: 1 x 74.92 um n, 3 x 74.92 um p, L 0.5 um, worst R_on 65.72 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 65.76 Ohm)
+switch, off: leakage 18.4 nA at sf 85 C 5.5 V, VCC current 3 nA at sf 85 C 5.5 V, string switches 123 nA
+switch, extracted: worst R_on 68.76 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
+shunt: 5 x 97.88 um n, 15 x 97.88 um p, L 0.5 um, worst R_on 10.06 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 10.06 Ohm)
 shunt, extracted: worst R_on 10.69 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
 instances: 464 kit MOSFET instances in the string's switches, at most 600
-unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.69 Ohm, sigma_u 0.356%
-R_HL: 49885 Ohm typical (43.8 Ohm of closed shunts), 41746 Ohm at ff, res low, -40 C to 58190 Ohm at ss, res high, 85 C
+unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.7 Ohm, sigma_u 0.356%
+R_HL: 49.9 kOhm typical (43.8 Ohm of closed shunts), 41.7 kOhm at ff, res low, -40 C to 58.2 kOhm at ss, res high, 85 C
 decoder: 208 kit MOSFET instances, the block 672 of 800
-switch curves: extracted (build/extracted/dpp_switch.spice, build/extracted/dpp_shunt.spice)
-predicted inl_lsb: 0.04454 at ff_res_low 85 C 2.7 V, code 143
-predicted dnl_lsb: 0.0706 at ff_res_low 85 C 2.7 V, code 128
-predicted zse_lsb: 0.1532 at ff_res_low 85 C 2.7 V
-predicted fse_lsb: 0.1538 at ff_res_low 85 C 2.7 V
-predicted rw_ohm: 68.75 at ss_res_high 85 C 2.7 V, code 163
-predicted rhl_min_ohm: 4.171e+04 at ff_res_low -40 C 5.5 V, code 112
-predicted rhl_max_ohm: 5.818e+04 at ss_res_high 85 C 2.7 V, code 160
+switch curves: extracted (build/size/passes/extracted/dpp_switch.spice, build/size/passes/extracted/dpp_shunt.spice)
+predicted inl_lsb: 0.0445 LSB at ff_res_low 85 C 2.7 V, code 143
+predicted dnl_lsb: 0.0706 LSB at ff_res_low 85 C 2.7 V, code 128
+predicted zse_lsb: 0.153 LSB at ff_res_low 85 C 2.7 V
+predicted fse_lsb: 0.154 LSB at ff_res_low 85 C 2.7 V
+predicted rw_ohm: 68.8 Ohm at ss_res_high 85 C 2.7 V, code 163
+predicted rhl_min_ohm: 41.7 kOhm at ff_res_low -40 C 5.5 V, code 112
+predicted rhl_max_ohm: 58.2 kOhm at ss_res_high 85 C 2.7 V, code 166
 ```
+
+On stderr the same run printed a progress line before and after each characterisation and each layout pass, with its ngspice run count or the R_on found against its budget. The lines of the shunt were these:
+
+```
+size: shunt pass 1, 5 x 89.93 um n, 14 x 96.35 um p, 30 ngspice runs
+size: shunt pass 1, worst R_on 10.95 Ohm against 10.95 Ohm
+size: shunt layout pass 1, 5 x 89.93 um n, 14 x 96.35 um p, layout, extraction and 15 ngspice runs
+size: shunt layout pass 1, extracted R_on 11.69 Ohm against 10.95 Ohm
+size: shunt layout pass 2, 5 x 97.88 um n, 15 x 97.88 um p, layout, extraction and 15 ngspice runs
+size: shunt layout pass 2, extracted R_on 10.69 Ohm against 10.95 Ohm
+size: shunt at 5 x 97.88 um n, 15 x 97.88 um p, 30 ngspice runs
+```
+
+Figures print in engineering notation with their unit, to three significant digits, or four where a figure stands against its budget.
 
 | Line | Meaning |
 |---|---|
