@@ -76,11 +76,14 @@ The table gives the measured wall time of each run of this release. The run budg
      - 36 s to 55 s (five runs), 44.7 s on 2 cores
      - the development checkout, 8 cores, while other runs shared the machine, and ``make rank`` in the CI run below
    * - ``make`` with no .venv and no build (install, characterisation at 30 conditions, sizing of both switches with two layout passes each, the model's prediction, layouts)
-     - 6 min 0 s
-     - the development checkout, 8 cores, ``JOBS=6``
-   * - ``make test`` after it (428 tests and one expected failure, five string bench runs among them)
-     - 5 min 52 s
-     - the same checkout, 8 cores
+     - 3 min 23 s, and 0.4 s for a second ``make``
+     - a fresh clone with shared/ beside it, limited to 4 cores with taskset, ``JOBS=4``, on the reports issue's second commit
+   * - ``make test`` after it (900 tests and three expected failures, the string bench runs among them)
+     - 3 min 45 s
+     - the same clone, 4 cores
+   * - ``luatap size`` alone in a new build folder, with a progress line before and after each step
+     - 3 min 17 s, the longest step without a line 58 s (the shunt's second layout pass)
+     - ``make size`` limited to 2 cores with taskset, ``JOBS=2``, and the fault hunt's run on the same cores
    * - string bench on the extracted switch, shunt and unit cells (464 kit MOSFET instances of the switches, the extracted wiring resistors, no capacitors), both runs in one ngspice process
      - 105 s at tt, 27 C, 2.7 V and 102 s at ss_res_high, 85 C, 2.7 V, with 10.2 and 10.6 Newton iterations a code over the four sweeps
      - ``make compare-extracted``, the two conditions at once on four cores (2 min 30 s for the target with its characterisation)
@@ -100,7 +103,7 @@ The table gives the measured wall time of each run of this release. The run budg
      - 25 min 1 s, of which 10 min 20 s for the tests (527 and one expected failure, eight string bench runs among them)
      - clean clone with shared/ beside it, empty HOME, limited to 2 cores with taskset, on the first commit of the generators and the ranking (before the ranking's fault hunt); 20 min 19 s and 6 min 1 s for the tests on the release before
 
-``luatap size`` took 2 min 34 s on four cores in this release, with two extracted passes of each switch and the extracted curves of both cells at 30 conditions for the prediction. The extracted shunt no longer dominates it, because its bench run fell from about 30 s to under 2 s with few wide fingers. The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
+``luatap size`` took 2 min 34 s on four cores in the layout issue's release, with two extracted passes of each switch and the extracted curves of both cells at 30 conditions for the prediction. The extracted shunt no longer dominates it, because its bench run fell from about 30 s to under 2 s with few wide fingers. The string bench runs the eight kit runs of the tests (five of b44, one each of the 6-bit single stage, the binary-weighted string and b44 with long bulk blocks) two at a time in one session fixture.
 
 CI budget of the block
 ----------------------

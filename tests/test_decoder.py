@@ -211,7 +211,7 @@ def test_report_names_the_judged_runs():
     runs = [static(iq=2e-8, vdd=2.7), static(iq=1e-8)]
     steps = [step(2e-9, 0.2, corner(2.7)), step(1e-9, 0.4, corner(5.5))]
     text = decoderbench.report(runs, steps, runs[0], steps[1], steps[1], 5e-7)
-    assert "Largest quiescent current at the highest temperature, tt 85 C 2.7 V: 2e-08 A" in text
+    assert "Largest quiescent current at the highest temperature, tt 85 C 2.7 V: 20 nA" in text
     assert "Least non-overlap 1.00 ns at tt 85 C 5.5 V." in text
     assert "over 0.3 V at 1 of 2 conditions" in text
 

@@ -12,7 +12,7 @@ from luatap.spec import RHL_OHM, SpecError
 DEFAULT = tomllib.loads(Path(DEFAULT_SPEC).read_text())
 # half the R_HL window of the reach, wide enough that only the unit itself refuses
 REACH_WINDOW = 0.5
-DEFAULT_WINDOW = 0.2
+DEFAULT_WINDOW = DEFAULT["targets"]["rhl_ohm"]["max"] / DEFAULT["block"]["rhl_nominal_ohm"] - 1
 SAMPLES_OHM = (50e3, 200e3, 1e6)
 NOMINAL_STEP_OHM = 10.0
 WINDOW_STEP = 1e-3
@@ -92,8 +92,7 @@ def reach(device):
     low, high = round(RHL_OHM[0] / NOMINAL_STEP_OHM), round(RHL_OHM[1] / NOMINAL_STEP_OHM)
     drawn_from = least(drawn, low, high)
     sized_from = least(lambda steps: not isinstance(result(steps), SpecError), drawn_from, high)
-    between = result((drawn_from + sized_from) // 2)
-    return [drawn_from * NOMINAL_STEP_OHM, sized_from * NOMINAL_STEP_OHM, between.field,
+    return [drawn_from * NOMINAL_STEP_OHM, sized_from * NOMINAL_STEP_OHM, result(sized_from - 1).field,
             result(sized_from), result(high), result(high, DEFAULT_WINDOW)]
 
 
@@ -116,13 +115,13 @@ def outcome_text(found):
 
 def print_reach():
     top = ohms(RHL_OHM[1])
-    print(f"unit reach, targets.rhl_ohm at nominal +-{REACH_WINDOW:.0%}, {top} the specification's ceiling")
-    print(f"{'device':14}{'drawn from':12}{'sized from':12}{'refused between on':20}{'unit at sized from':36}"
+    print(f"unit reach, targets.rhl_ohm at nominal +-{REACH_WINDOW:.0%}, up to the specification's ceiling of {top}")
+    print(f"{'device':14}{'drawn from':12}{'sized from':12}{'refused just below':20}{'unit at sized from':36}"
           f"{'unit at ' + top:36}at {top}, +-{DEFAULT_WINDOW:.0%}")
     for device in kit.RESISTORS:
-        drawn_from, sized_from, between, first, ceiling, ceiling_default = reach(device)
+        drawn_from, sized_from, below, first, ceiling, ceiling_default = reach(device)
         ceiling_text = unit_text(ceiling) if not isinstance(ceiling, SpecError) else outcome_text(ceiling)
-        print(f"{short(device):14}{ohms(drawn_from):12}{ohms(sized_from):12}{between:20}{unit_text(first):36}"
+        print(f"{short(device):14}{ohms(drawn_from):12}{ohms(sized_from):12}{below:20}{unit_text(first):36}"
               f"{ceiling_text:36}{outcome_text(ceiling_default)}")
     print()
 

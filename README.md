@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. With no .venv and no build on this machine (8 cores, `JOBS=6`) `make` took 6 min 0 s and `make test` 5 min 52 s on an earlier release, most of it five ngspice runs of the string schematic, and a second `make` returned at once. On this release `make test` took 4 min 43 s on two cores within .ci/run (doc/timing.rst). On this release `luatap size` took 2 min 34 s on four cores, with two layout passes of each switch (doc/timing.rst). A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the package sources, the bench, the signoff files and the digest of the specification and of the size report that the build holds. A build folder holds the outputs of one specification at a time, so `make SPEC=...` with another specification, or a size report that `luatap size` wrote by hand from another one, runs every step again. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. On this release, in a fresh clone with no .venv and no build, limited to four cores (`taskset -c 0-3`, `JOBS=4`), `make` took 3 min 23 s, with two layout passes of each switch, and `make test` then took 3 min 45 s. A second `make` returns at once. A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the package sources, the bench, the signoff files and the digest of the specification and of the size report that the build holds. A build folder holds the outputs of one specification at a time, so `make SPEC=...` with another specification, or a size report that `luatap size` wrote by hand from another one, runs every step again. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -49,17 +49,18 @@ signoff/dpp.toml reads its cells from `$build`, which is build/ unless `-D build
 
 ## What `luatap size` prints
 
-The size step of `make` on the default specification printed the lines below on this release. The wiper switch is one 74.92 um n finger beside three 74.92 um p fingers and the shunt five 97.88 um n fingers beside fifteen 97.88 um p fingers, each pass device with a dummy finger at both ends and the transmission-gate well ties of the cell reference.
+The size step of `make` on the default specification printed the lines below on this release (the fresh-clone run above). The wiper switch is one 74.92 um n finger beside three 74.92 um p fingers and the shunt five 97.88 um n fingers beside fifteen 97.88 um p fingers, each pass device with a dummy finger at both ends and the transmission-gate well ties of the cell reference.
 
 ```
 budget: shunt R_on 10.95 Ohm (targets.zse_lsb), wiper R_on 70 Ohm (targets.wiper_ron_ohm), sigma_u 0.600% (targets.sigma_u)
+devices: sky130_fd_pr__nfet_g5v0d10v5 (n), sky130_fd_pr__pfet_g5v0d10v5 (p), sky130_fd_pr__res_high_po (unit)
 switch: 1 x 74.92 um n, 3 x 74.92 um p, L 0.5 um, worst R_on 65.72 Ohm at ss_res_high 85 C 2.7 V, V_A 1.84 V (predicted 65.76 Ohm)
 switch, off: leakage 18.4 nA at sf 85 C 5.5 V, VCC current 3 nA at sf 85 C 5.5 V, string switches 123 nA
 switch, extracted: worst R_on 68.76 Ohm at ss_res_high 85 C 2.7 V, 2 layout passes
 shunt: 5 x 97.88 um n, 15 x 97.88 um p, L 0.5 um, worst R_on 10.06 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm (predicted 10.06 Ohm)
 shunt, extracted: worst R_on 10.69 Ohm at ss_res_high 85 C 2.7 V against 10.95 Ohm, 2 layout passes
 instances: 464 kit MOSFET instances in the string's switches, at most 600
-unit: 2 x sky130_fd_pr__res_high_po w 5.73 l 5.59, R0 194.7 Ohm, sigma_u 0.356%
+unit: 2 x sky130_fd_pr__res_high_po w 5.73 um l 5.59 um, R0 194.7 Ohm, sigma_u 0.356%
 R_HL: 49.9 kOhm typical (43.8 Ohm of closed shunts), 41.7 kOhm at ff, res low, -40 C to 58.2 kOhm at ss, res high, 85 C
 decoder: 208 kit MOSFET instances, the block 672 of 800
 switch curves: extracted (build/size/passes/extracted/dpp_switch.spice, build/size/passes/extracted/dpp_shunt.spice)
@@ -89,6 +90,7 @@ Figures print in engineering notation with their unit, to three significant digi
 | Line | Meaning |
 |---|---|
 | budget | what the limits leave for one closed shunt switch, for the wiper switch and for the unit's mismatch sigma, each with the field that binds it (see the cell reference) |
+| devices | the kit's full names of the switches' n and p devices and of the unit's resistor |
 | switch | n fingers x finger width, p fingers x finger width and gate length of the chosen wiper switch, and its worst schematic on-resistance over the characterisation conditions at the lowest supply, with the terminal voltage V_A where it occurs. The predicted figure is the reference switch's worst R_on scaled as 1/W. The switch is sized to the wiper budget, which is tighter than the switch R_on row (`targets.switch_ron_ohm`), because the wiper resistance row also carries the wiring |
 | switch, off | the worst terminal leakage of an open switch and the worst current from VCC of one switch at the highest temperature, and the VCC current of all switches of the string (the wiper switches and the shunts, each at its own worst), which must stay under half of `targets.iq_a` |
 | switch, extracted | the worst R_on of the extracted switch (Magic, `parasitics = "rc"`) and how many layout and extraction passes were needed until it met the budget |
