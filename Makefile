@@ -27,7 +27,7 @@ layout: $(STAMPS)/layout
 
 # The build holds the outputs of one specification at a time. This stamp holds the digest of the specification and
 # of the size report that the build holds, and changes only when either does, so that another specification, or a
-# report sized by hand from one, runs every step again.
+# report that `luatap size` wrote outside make, runs every step again.
 $(STAMPS)/spec: FORCE .venv/.done
 	@mkdir -p $(STAMPS)
 	@$(LUATAP) digest $(SPEC) > $@.new

@@ -533,7 +533,7 @@ A fault hunt on the digest that each report carries, the refusals of a report of
      - Both use the engineering notation, as do the well and decoder reports.
      - ``test_the_crossing_table_prints_the_leakage_in_engineering_notation``, ``test_the_decoder_current_refusal_prints_in_engineering_notation``
    * - 74
-     - A size report of the same specification rewritten by hand (for example ``--schematic-only``) left make's stamps unchanged, so ``netlist`` and ``layout`` did not run again.
+     - A size report of the same specification written again outside make (for example by ``luatap size --schematic-only``) left make's stamps unchanged, so ``netlist`` and ``layout`` did not run again.
      - minor
      - The stamp also holds a hash of the size report's text.
      - ``test_make_runs_size_again_for_another_specification``

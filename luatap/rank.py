@@ -1,5 +1,4 @@
 """The ranking of every architecture and split by the wiper-voltage model, a report that gates nothing."""
-import json
 import math
 import shlex
 import time
@@ -85,13 +84,7 @@ def read_areas(path, spec, switch, shunt, unit):
     """The drawn areas, checked against the specification and the sizes of the size report."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RankError(f"{path} is missing, run '{layout_command(path, spec)}' first") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RankError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
-    try:
-        size.check_specification(data, path, spec, layout_command(path, spec))
+        data = size.read_named(path, spec, layout_command(path, spec), "areas file")
     except size.ReportError as error:
         raise RankError(str(error)) from None
     entries = {}

@@ -667,17 +667,22 @@ def _sized(kind, data):
     return kind(**data)
 
 
-def _report(path, spec):
+def read_named(path, spec, command, kind="size report"):
+    """The data of a JSON report at path, refused unless it names spec, each refusal naming command."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise ReportError(f"{path} is missing, run '{size_command(path, spec)}' first") from None
+        raise ReportError(f"{path} is missing, run '{command}' first") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ReportError(f"{path} is not a size report of this release ({type(error).__name__}: {error}), "
-                          f"run '{size_command(path, spec)}'") from None
-    check_specification(data, path, spec)
+        raise ReportError(f"{path} is not a {kind} of this release ({type(error).__name__}: {error}), "
+                          f"run '{command}'") from None
+    check_specification(data, path, spec, command)
     return data
+
+
+def _report(path, spec):
+    return read_named(path, spec, size_command(path, spec))
 
 
 def read_report(path, spec):

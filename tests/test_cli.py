@@ -190,15 +190,15 @@ def test_make_runs_size_again_for_another_specification(tmp_path):
     assert make_size(fake, build, second) == 0 and count()[-1] == str(second)
     assert make_size(fake, build, first) == 0 and count()[-1] == str(first) and len(count()) == 3
 
-    # a report sized by hand from another specification
+    # a report of another specification written outside make
     write_report(build, specification.load(second))
     assert make_size(fake, build, first) == 0 and len(count()) == 4
     assert make_size(fake, build, first) == 0 and len(count()) == 4
 
-    # a report of the same specification changed by hand
+    # a report of the same specification written again outside make
     path = size.report_path(build, SPEC)
     data = json.loads(path.read_text())
-    data["note"] = "sized again by hand"
+    data["note"] = "sized again outside make"
     path.write_text(json.dumps(data))
     assert make_size(fake, build, first) == 0 and len(count()) == 5
     assert make_size(fake, build, first) == 0 and len(count()) == 5

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. On this release, in a fresh clone with no .venv and no build, limited to four cores (`taskset -c 0-3`, `JOBS=4`), `make` took 3 min 23 s, with two layout passes of each switch, and `make test` then took 3 min 45 s. A second `make` returns at once. A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the package sources, the bench, the signoff files and the digest of the specification and of the size report that the build holds. A build folder holds the outputs of one specification at a time, so `make SPEC=...` with another specification, or a size report that `luatap size` wrote by hand from another one, runs every step again. `make test` only needs the virtual environment.
+`make` creates the virtual environment .venv from pyproject.toml on its first run. It then characterises the switch, sizes the wiper switch, the shunt switch and the unit resistor, lays out and extracts each switch until its extracted on-resistance meets its budget, predicts the string's figures with the wiper-voltage model, on the curves of the extracted switch cells, and writes the netlists and layouts of the four cells, the decoder sized to the gates of the switches that it drives. On this release, in a fresh clone with no .venv and no build, limited to four cores (`taskset -c 0-3`, `JOBS=4`), `make` took 3 min 23 s, with two layout passes of each switch, and `make test` then took 3 min 45 s. A second `make` returns at once. A rerun with unchanged inputs does nothing, because each step leaves a stamp in build/stamps/ that depends on the package sources, the bench, the signoff files and the digest of the specification and of the size report that the build holds. A build folder holds the outputs of one specification at a time, so `make SPEC=...` with another specification, or a size report that `luatap size` wrote outside make, runs every step again. `make test` only needs the virtual environment.
 
 | Variable | Default | Meaning |
 |---|---|---|
