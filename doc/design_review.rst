@@ -461,7 +461,7 @@ Checks that held: the widest finger and the next grid step past it in n and p wi
 Review of the reports and the command line
 ------------------------------------------
 
-A fault hunt on the digest that each report carries, the refusals of a report of another specification, make's stamps, the command-line checks, the device names, the progress lines and the printed format had only the requirements of the reports issue and the design in the README. It worked by reading, by probes against the package with the characterisation and the extraction replaced, by make runs with a stand-in for the tool, and by one ``luatap size`` run, and wrote each finding as a failing case in tests/test_review_cli.py, which passes since the fix. The last two rows were noted by the hunt without a case and have their case in tests/test_cli.py.
+A fault hunt on the digest that each report carries, the refusals of a report of another specification, make's stamps, the command-line checks, the device names, the progress lines and the printed format had only the requirements of the reports issue and the design in the README. It worked by reading, by probes against the package with the characterisation and the extraction replaced, by make runs with a stand-in for the tool, and by one ``luatap size`` run, and wrote each finding as a failing case in tests/test_review_cli.py, which passes since the fix. Rows 74 and 75 were noted by the hunt without a case and have their case in tests/test_cli.py.
 
 .. list-table::
    :header-rows: 1
@@ -542,5 +542,10 @@ A fault hunt on the digest that each report carries, the refusals of a report of
      - minor
      - The worst pick is refused with status 2 and one line, and no CSV is written.
      - ``test_predict_stops_with_one_line_on_a_figure_that_is_not_a_number``
+   * - 76
+     - Some valid nominals (11 of 20000 log-spaced res_high_po nominals from 9 kOhm to 1 MOhm, such as 50731.49 Ohm, and 5 of res_xhigh_po) were refused because R0 did not settle within four passes. The budget and the centred unit flipped between two grid lengths. The reach study (doc/studies/reach.py) found it, outside the hunt.
+     - moderate
+     - Where the unit returns to the size of two passes before, the pass whose budget was taken at no more than its unit's R0 is kept, because its shunt budget is the tighter.
+     - ``test_a_unit_that_flips_between_two_lengths_settles_on_the_tighter_budget``, ``test_a_unit_that_settles_keeps_its_own_budget``
 
 Checks that held: a refused size run leaves every file outside BUILD/size/passes/ unchanged, a report whose specification entry is a list or whose digest is a number is refused by every later step, the areas file of another specification is refused, the areas file, the prediction file and the ranking carry the digest, the digest follows the fields and not their spelling or the kit path, a path outside ASCII is named as given, make runs nothing again for a comment or another spelling of the path and runs the size step again for a changed source, ``make predict`` follows ``make extract``, a build in a place that cannot be written is refused, every bench module refuses a bad job count and build, a switch device of another kind or prefix is refused naming the short names, the progress lines cover the unit, the reference switch, each pass and the model, and the ranking names the split as the specification's choice and never as signed off. The real ``luatap size`` run on two cores left no step silent for more than 58 s (the shunt's second layout pass). LSB figures under 1e-4 would print in exponent form, and the compare outcome lines print their figures without a unit. Both are left as they are.

@@ -289,11 +289,19 @@ def centre_unit(spec, allowance):
 def size_unit(spec):
     """Budgets and unit together, the budgets taken again at the centred R0 until it settles."""
     r0 = spec.r0_ohm
+    passes = []
     for _ in range(MAX_PASSES):
         allowance = budget(spec, r0)
         unit = centre_unit(spec, allowance)
         if unit.sigma_u <= allowance.sigma_limit and abs(unit.unit_ohm - r0) <= R0_SETTLED * r0:
             return allowance, unit
+        if len(passes) >= 2 and passes[-2][1].size == unit.size:
+            # The length grid flips the unit between two sizes, each centred for the other's budget. The pass
+            # whose budget was taken at no more than its unit's R0 is kept, because its shunt budget is tighter.
+            for kept_allowance, kept_unit in (passes[-1], (allowance, unit)):
+                if kept_allowance.r0_ohm <= kept_unit.unit_ohm and kept_unit.sigma_u <= kept_allowance.sigma_limit:
+                    return kept_allowance, kept_unit
+        passes.append((allowance, unit))
         r0 = unit.unit_ohm
     raise SpecError("block.rhl_nominal_ohm", f"R0 does not settle within {MAX_PASSES} passes "
                     f"({r0:.3f} Ohm last)", spec.source)

@@ -642,3 +642,26 @@ def test_size_prints_the_shunt_against_its_budget(tmp_path, capsys):
     assert lines["shunt, extracted"].startswith("shunt, extracted: worst R_on 10.7 Ohm at ss_res_high 85 C 2.7 V "
                                                 "against 10.95 Ohm, 2 layout passes")
     assert lines["instances"].startswith("instances: 560 ")
+
+
+# unit centring on the length grid
+
+@pytest.mark.parametrize("device, nominal", [("sky130_fd_pr__res_high_po", 50731.49211533758),
+                                             ("sky130_fd_pr__res_high_po", 13987.34),
+                                             ("sky130_fd_pr__res_xhigh_po", 99011.91)])
+def test_a_unit_that_flips_between_two_lengths_settles_on_the_tighter_budget(device, nominal):
+    """The budget and the centred unit flip between two grid lengths at these nominals. The pass whose budget
+    was taken at no more than its unit's R0 is kept, within one length step of it."""
+    data = tomllib.loads(DEFAULT.read_text())
+    data["block"]["rhl_nominal_ohm"] = nominal
+    spread = 0.4 if "xhigh" in device else 0.2
+    data["targets"]["rhl_ohm"] = {"min": (1 - spread) * nominal, "max": (1 + spread) * nominal}
+    data["resistor"]["device"] = device
+    allowance, unit = size.size_unit(spec.from_dict(data))
+    assert allowance.r0_ohm <= unit.unit_ohm <= allowance.r0_ohm * 1.005
+    assert unit.sigma_u <= allowance.sigma_limit
+
+
+def test_a_unit_that_settles_keeps_its_own_budget():
+    allowance, unit = size.size_unit(spec.load(DEFAULT))
+    assert unit.unit_ohm == pytest.approx(allowance.r0_ohm, rel=size.R0_SETTLED)

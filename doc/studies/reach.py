@@ -162,27 +162,28 @@ def sized_switches(nominal, fine_bits, build, jobs):
     return Outcome(string, block)
 
 
-def budget_row(fine_bits, nominal, outcome):
+def budget_row(fine_bits, nominal, outcome, up_to=False):
     string = "-" if outcome.string is None else f"{outcome.string} of {size.STRING_SWITCH_INSTANCES}"
     block = "-" if outcome.block is None else f"{outcome.block} of {size.BLOCK_INSTANCES}"
     refusal = ""
     if outcome.refused is not None:
         count = re.search(r"(\d+) kit MOSFET instances", outcome.refused.problem).group(1)
         if "wiper stage" in outcome.refused.problem:
-            where = f"wiper stage {count} of {size.WIPER_STAGE_INSTANCES}"
+            where = f"wiper stage, {count} of {size.WIPER_STAGE_INSTANCES}"
         elif outcome.string is None:
             string = f"at least {count} of {size.STRING_SWITCH_INSTANCES}"
-            where = "string"
+            where = "string budget"
         else:
             block = f"{count} of {size.BLOCK_INSTANCES}"
-            where = "block"
-        refusal = f"{where}, {fields(outcome.refused)}"
-    print(f"{fine_bits:<11}{ohms(nominal):12}{string:22}{block:13}{refusal}".rstrip())
+            where = "block budget"
+        refusal = f"{where} ({fields(outcome.refused)})"
+    where = f"up to {ohms(nominal)}" if up_to else ohms(nominal)
+    print(f"{fine_bits:<11}{where:14}{string:22}{block:13}{refusal}".rstrip())
 
 
 def print_budget(build, jobs):
     print(f"instance budget, schematic sizes, targets.rhl_ohm at nominal +-{DEFAULT_WINDOW:.0%}")
-    print(f"{'fine bits':11}{'R_HL':12}{'string switches':22}{'block':13}refused on")
+    print(f"{'fine bits':11}{'R_HL':14}{'string switches':22}{'block':13}refused by")
     for fine_bits in FINE_BITS:
         outcomes = {}
 
@@ -196,7 +197,7 @@ def print_budget(build, jobs):
         while outcome(high).string is None and high < top:
             low, high = high, min(2 * high, top)
         if outcome(high).string is None:
-            budget_row(fine_bits, high * BUDGET_STEP_OHM, outcome(high))
+            budget_row(fine_bits, high * BUDGET_STEP_OHM, outcome(high), up_to=True)
             continue
         if outcome(low).string is not None:
             budget_row(fine_bits, low * BUDGET_STEP_OHM, outcome(low))

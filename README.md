@@ -132,6 +132,29 @@ Figures print in engineering notation with their unit, to three significant digi
 
 An unknown key, a missing field, a wrong type or a value out of range stops the reader with an error that names the field. The locked limits (signoff/dpp.limits.toml) stay the sign-off of the default block, whatever specification was sized.
 
+## What the devices and the instance budget reach
+
+The unit resistor and the instance budget of the string's switches limit the R_HL that `luatap size` accepts. The figures below come from `.venv/bin/python doc/studies/reach.py --build FOLDER --jobs 2` on this release (doc/studies/reach.txt), which calls the sizer's own functions on specs/dpp_50k.toml at other values of `block.rhl_nominal_ohm`, `resistor.device` and `block.fine_bits`, with 8 bits and the default limits otherwise. It took 1 min 24 s on two cores with an empty FOLDER and about 2 s once the switch characterisation was cached.
+
+A unit holds at most four devices in parallel, each of a drawn width and at least 0.5 um long, and the sizer sets no upper length. Below the least R_HL that such a unit can draw, the size step refuses naming `block.rhl_nominal_ohm`. A short unit also misses the default sigma budget of 0.6 %, so an R_HL between the two lower limits of the table is refused naming `targets.sigma_u`. Both devices reach the 1 MOhm ceiling of `block.rhl_nominal_ohm`, where the res_high_po unit is one 1.41 um x 15.72 um device.
+
+| Device | Least R_HL drawn | Least R_HL sized (unit) | R_HL over corners and temperature | Narrowest window of targets.rhl_ohm |
+|---|---|---|---|---|
+| res_high_po | 6.46 kOhm | 8.94 kOhm (4 x 5.73 um x 1.18 um) | -16.7 % to +17.0 % | +-16.9 % |
+| res_xhigh_po | 13.19 kOhm | 54.52 kOhm (4 x 5.73 um x 2.32 um) | -25.5 % to +36.2 % | +-34.9 % |
+
+The last two columns give the widest figures at 50 kOhm, 200 kOhm and 1 MOhm, over every locked process and resistor corner at -40 C, 27 C and 85 C against the typical R_HL. The window is the least half width, in steps of 0.1 %, of a `targets.rhl_ohm` centred on the nominal that the sizer accepts with the default `block.rhl_tolerance`. The body of res_xhigh_po has a tempco of about -0.25 %/K against +0.05 %/K for res_high_po, so its R_HL is lowest at ff, res low, 85 C and highest at ss, res high, -40 C. With the default window of +-20 % res_xhigh_po is refused at every R_HL, naming `resistor.device` from 54.52 kOhm up and `targets.sigma_u` below.
+
+The string's 2^fine_bits wiper switches and 2 (bits - fine_bits) shunts must fit in 600 kit MOSFET instances, and the block with the decoder in 800. The shunt budget is a share of the ZSE and FSE limits in ohms and falls with R0, so a lower R_HL needs shunts of more fingers. The table gives the least R_HL in whole kOhm that fits, with `targets.rhl_ohm` at +-20 % of the nominal, and the instances that 1 kOhm less needs. The schematic columns come from the study, which sizes as `luatap size --schematic-only` does. The layout passes of a full `luatap size` widen the shunt by about 9 % to meet its budget on the extracted cell, which costs one finger. Those columns come from `luatap size` on tests/cases/size/reach_27k.toml, reach_28k.toml, reach_b35_33k.toml and reach_b35_34k.toml, 4 to 5.5 min each on two cores.
+
+| Fine bits | Least R_HL, schematic sizes | 1 kOhm less | Least R_HL, with layout passes | 1 kOhm less |
+|---|---|---|---|---|
+| 4 | 25 kOhm (592 instances, block 800) | at least 616 | 28 kOhm (592 instances, block 800) | at least 608 |
+| 3 | 31 kOhm (592 instances, block 752) | at least 602 | 34 kOhm (592 instances, block 752) | at least 602 |
+| 5 | none | | none | |
+
+Near these limits the refusal names `targets.zse_lsb`, `targets.fse_lsb` and `targets.wiper_ron_ohm`, which ask for too many instances only together. At 10 kOhm with 4 fine bits the shunts need at least 1032 instances, and `targets.zse_lsb`, `targets.fse_lsb` and `targets.dnl_lsb` each ask for too many alone. With 5 fine bits the 32 wiper switches hold 448 instances, over the 400 of the wiper stage, and every R_HL is refused naming `block.fine_bits`.
+
 ## Required tools
 
 The tools below must be on PATH. The SKY130A kit must be installed under $PDK_ROOT, and PDK_ROOT must be set.
