@@ -247,8 +247,9 @@ def bench_parser(prog, jobs=4):
     return bench
 
 
-def run(command_parser, body, argv=None):
-    """body(args) after parsing; a bad value, specification or size report stops it with status 2 and one line."""
+def run(command_parser, body, argv=None, failures=()):
+    """body(args) after parsing. A bad value, specification or size report stops it with status 2 and one line,
+    and an error of the kinds in failures with status 1 and one line."""
     try:
         args = command_parser.parse_args(argv)
         check_folder(args.build)
@@ -256,6 +257,9 @@ def run(command_parser, body, argv=None):
     except (UsageError, specification.SpecError, size.ReportError) as error:
         print(f"{command_parser.prog}: {error}", file=sys.stderr)
         return 2
+    except failures as error:
+        print(f"{command_parser.prog}: {error}", file=sys.stderr)
+        return 1
 
 
 def main(argv=None):

@@ -5,7 +5,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import arch, bulk, cli, invariants, linearity, model, ngspice, predict, size, stringbench
-from . import spec as specification
 from .cells import LONG_CELL, SHUNT_CELL, SWITCH_CELL, UNIT_CELL
 from .characterise import locked_corners
 
@@ -205,21 +204,16 @@ def main(argv=None):
     parser = cli.bench_parser("luatap.compare", jobs=2)
     parser.add_argument("--source", nargs="+", choices=predict.SOURCES, default=["schematic"],
                         help="the switch curves of the model and the cells of the string, schematic unless given")
-    return cli.run(parser, comparisons, argv)
+    return cli.run(parser, comparisons, argv,
+                   (CompareError, ValueError, model.ModelError, ngspice.SimulationError, OSError))
 
 
 def comparisons(args):
     spec, (switch, shunt, unit) = cli.sized(args.spec, args.build)
     failed = False
-    try:
-        for source in dict.fromkeys(args.source):
-            comparison = schematic_main if source == "schematic" else extracted_main
-            failed |= comparison(spec, switch, shunt, unit, args)
-    except (size.ReportError, specification.SpecError):
-        raise
-    except (CompareError, ValueError, model.ModelError, ngspice.SimulationError, OSError) as error:
-        print(f"luatap.compare: {error}", file=sys.stderr)
-        return 1
+    for source in dict.fromkeys(args.source):
+        comparison = schematic_main if source == "schematic" else extracted_main
+        failed |= comparison(spec, switch, shunt, unit, args)
     return 1 if failed else 0
 
 

@@ -297,19 +297,12 @@ def main(argv=None):
                         help="run both benches at the crossing conditions of the switch, outside CI")
     parser.add_argument("--sweep", action="store_true",
                         help="time the string with the decoder over every code at tt instead of the decoder benches")
-    return cli.run(parser, benches, argv)
+    return cli.run(parser, benches, argv, (BenchError, ngspice.SimulationError, ValueError, OSError))
 
 
 def benches(args):
     spec = specification.load(args.spec)
-    try:
-        text = sweep(spec, args.build) if args.sweep else run(spec, args.build, args.jobs, args.crossings)
-    except (specification.SpecError, size.ReportError):
-        raise
-    except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
-        print(f"luatap.decoderbench: {error}", file=sys.stderr)
-        return 1
-    print(text)
+    print(sweep(spec, args.build) if args.sweep else run(spec, args.build, args.jobs, args.crossings))
     return 0
 
 

@@ -103,10 +103,10 @@ def check(results, limit=WELL_LIMIT_V):
                 raise BenchError(f"{name} is not a number for {label(result)}")
             if name not in worst or figure > getattr(worst[name], name):
                 worst[name] = result
-    over = [f"{name} {getattr(result, name) * 1e3:.3g} mV for {label(result)}" for name, result in worst.items()
+    over = [f"{name} {eng(getattr(result, name), 'V')} for {label(result)}" for name, result in worst.items()
             if getattr(result, name) > limit]
     if over:
-        raise BenchError(f"wells further than {limit * 1e3:g} mV: " + "; ".join(over))
+        raise BenchError(f"wells further than {eng(limit, 'V')}: " + "; ".join(over))
     return worst
 
 
@@ -152,19 +152,11 @@ def main(argv=None):
     parser = cli.bench_parser("luatap.wellbench")
     parser.add_argument("--crossings", action="store_true",
                         help="run the bench at the crossing conditions of the switch, outside CI")
-    return cli.run(parser, bench, argv)
+    return cli.run(parser, bench, argv, (BenchError, ngspice.SimulationError, ValueError, OSError))
 
 
 def bench(args):
-    spec = specification.load(args.spec)
-    try:
-        text = run(spec, args.build, args.jobs, args.crossings)
-    except (specification.SpecError, size.ReportError):
-        raise
-    except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
-        print(f"luatap.wellbench: {error}", file=sys.stderr)
-        return 1
-    print(text)
+    print(run(specification.load(args.spec), args.build, args.jobs, args.crossings))
     return 0
 
 

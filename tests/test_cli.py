@@ -322,3 +322,15 @@ def test_predict_stops_with_one_line_on_a_figure_that_is_not_a_number(monkeypatc
     assert cli.main(["--build", str(tmp_path), "predict", "--curves", "schematic"]) == 2
     assert "inl_lsb is not a number" in one_line(capsys.readouterr().err)
     assert not (tmp_path / "predict").exists()
+
+
+def test_a_bench_failure_stops_with_status_1_and_one_line(tmp_path, capsys):
+    def failing(args):
+        raise wellbench.BenchError("wells further than 10 mV")
+
+    parser = cli.bench_parser("luatap.test")
+    assert cli.run(parser, failing, ["--build", str(tmp_path)], (wellbench.BenchError,)) == 1
+    assert one_line(capsys.readouterr().err) == "luatap.test: wells further than 10 mV"
+    with pytest.raises(wellbench.BenchError):
+        cli.run(parser, failing, ["--build", str(tmp_path)])
+    assert cli.run(parser, failing, ["--build", str(tmp_path / "x"), "--jobs", "0"], (wellbench.BenchError,)) == 2
